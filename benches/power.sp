@@ -1,0 +1,26 @@
+* lcvco power: whole circuit at code 16
+* ----------------------------------------------------------------------------
+* power.sp  supply and reference power over whole cycles
+* ----------------------------------------------------------------------------
+* The reference source hangs on VDD, so the supply current holds it too.
+* The mean is taken over 30 whole CK4 cycles after 150 ns.
+
+.include ../cells/lcvco_core.spice
+.include ../cells/sqbuf.spice
+.include ../cells/tspc_div2.spice
+.include harness.spice
+
+.param vdd=1.2 vtune=0.6 ramp=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1
+.save v(ck4) v(sup) i(vsup)
+
+.control
+tran 10p 300n 0 8p
+meas tran cycle_start when v(ck4)=0.6 rise=1 td=150n
+meas tran cycle_end when v(ck4)=0.6 rise=31 td=150n
+let supply_power = -v(sup)*i(vsup)
+meas tran power_mean avg supply_power from=$&cycle_start to=$&cycle_end
+let p_mw = power_mean * 1000
+print p_mw
+.endc
+.end

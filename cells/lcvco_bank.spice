@@ -1,0 +1,106 @@
+* ----------------------------------------------------------------------
+* lcvco_bank.spice
+* Five-bit switched MIM bank with mid-rail off bias
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Unit cell
+* ----------------------------------------------------------------------
+.subckt lcvco_bank_unit LP LN G BIAS VSS
+
+* coupling capacitors
+xcp      LP     A                    cap_cmim      w=6.73u   l=6.73u            ; 69 fF, 34.5 fF in series
+xcn      LN     B                    cap_cmim      w=6.73u   l=6.73u            ; 69 fF
+
+* switch
+xsw      A      G      B      VSS    sg13_lv_nmos  w=16u     l=0.13u   ng=4     ; unit Q about 130 on, 5 fF off
+
+* off bias
+* Each side is 200k in three bars. A longer bar adds no parallel resistance
+* at 960 MHz, because its own capacitance shunts it, and only slows the bias.
+xra1     A      ra1    VSS           rhigh         w=0.5u    l=20.45u           ; 66.7k
+xra2     ra1    ra2    VSS           rhigh         w=0.5u    l=20.45u
+xra3     ra2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
+xrb1     B      rb1    VSS           rhigh         w=0.5u    l=20.45u           ; 66.7k
+xrb2     rb1    rb2    VSS           rhigh         w=0.5u    l=20.45u
+xrb3     rb2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
+.ends lcvco_bank_unit
+
+* ----------------------------------------------------------------------
+* Bank
+* ----------------------------------------------------------------------
+.subckt lcvco_bank LP LN B0 B1 B2 B3 B4 VDD VSS
+
+* fixed capacitance
+* sized last, so that code 16 lands on 960 MHz at tt
+xcfp     LP     LN                   cap_cmim      w=15.56u  l=15.56u           ; 0.366 pF
+xcfn     LN     LP                   cap_cmim      w=15.56u  l=15.56u           ; 0.366 pF, mirrored plates
+
+* bias complements
+xin0     BIAS0  B0     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u            ; holds BIAS at 0, no DC load
+xip0     BIAS0  B0     VB     VB     sg13_lv_pmos  w=0.5u    l=0.13u            ; width follows the bit weight, carries the start-up charge
+xin1     BIAS1  B1     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xip1     BIAS1  B1     VB     VB     sg13_lv_pmos  w=1u      l=0.13u
+xin2     BIAS2  B2     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xip2     BIAS2  B2     VB     VB     sg13_lv_pmos  w=2u      l=0.13u
+xin3     BIAS3  B3     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xip3     BIAS3  B3     VB     VB     sg13_lv_pmos  w=4u      l=0.13u
+xin4     BIAS4  B4     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xip4     BIAS4  B4     VB     VB     sg13_lv_pmos  w=8u      l=0.13u
+
+* bit 4
+xb4u0    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u1    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u2    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u3    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u4    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u5    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u6    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u7    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u8    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u9    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u10   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u11   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u12   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u13   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u14   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+xb4u15   LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
+
+* bit 3
+xb3u0    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u1    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u2    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u3    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u4    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u5    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u6    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+xb3u7    LP     LN     B3     BIAS3  VSS    lcvco_bank_unit
+
+* bit 2
+xb2u0    LP     LN     B2     BIAS2  VSS    lcvco_bank_unit
+xb2u1    LP     LN     B2     BIAS2  VSS    lcvco_bank_unit
+xb2u2    LP     LN     B2     BIAS2  VSS    lcvco_bank_unit
+xb2u3    LP     LN     B2     BIAS2  VSS    lcvco_bank_unit
+
+* bit 1
+xb1u0    LP     LN     B1     BIAS1  VSS    lcvco_bank_unit
+xb1u1    LP     LN     B1     BIAS1  VSS    lcvco_bank_unit
+
+* bit 0
+xb0u0    LP     LN     B0     BIAS0  VSS    lcvco_bank_unit
+
+* off bias level
+* A replica follower with a shunt holds VB. At code 0 the off units return
+* about 1.5 pC through their bias bars after a supply ramp, and the shunt
+* sinks it, which a 10 uA divider alone cannot do within 50 ns.
+xrra     VDD    VREF   VSS           rhigh         w=0.5u    l=49.3u            ; 160k
+xrrc     VREF   VSS    VSS           rhigh         w=0.5u    l=98.7u            ; 320k, 0.6 VDD less the replica share
+xmr      VG     VG     VREF   VREF   sg13_lv_pmos  w=2u      l=0.5u             ; half of xmf at half its current
+xrrb     VG     VSS    VSS           rhigh         w=0.5u    l=131.5u           ; 426k, about 0.75 uA
+xmf      VX     VG     VB     VB     sg13_lv_pmos  w=4u      l=0.5u             ; follower
+xrx      VX     VSS    VSS           rhigh         w=0.5u    l=61.7u            ; 200k, about 1.5 uA
+xmsh     VB     VX     VSS    VSS    sg13_lv_nmos  w=20u     l=0.13u   ng=4     ; sinks over 100 uA on the ramp
+xrpu     VDD    VB     VSS           rhigh         w=0.5u    l=29.55u           ; 96k feed, 5 uA
+xcvt     VDD    VB                   cap_cmim      w=19.95u  l=19.95u           ; 0.6 pF, with xcvb keeps VB at 0.6 VDD on the ramp
+xcvb     VB     VSS                  cap_cmim      w=16.27u  l=16.27u           ; 0.4 pF
+.ends lcvco_bank

@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* lcvco_pair.spice  NMOS cross-coupled pair and mirror tail
+* ----------------------------------------------------------------------------
+
+.subckt lcvco_pair LP LN IREF VSS
+
+* cross-coupled pair
+* 20 um / 0.13 um: gm about 10 mS each at 0.8 mA, three times the 3.5 mS
+* that a 570 ohm differential tank needs, so start-up holds at ss_cold
+xmp  LP  LN  TAIL  VSS  sg13_lv_nmos  w=20u  l=0.13u  ng=10
+xmn  LN  LP  TAIL  VSS  sg13_lv_nmos  w=20u  l=0.13u  ng=10
+
+* tail mirror 1:16 from IREF
+* L = 1 um for output resistance and matching; 4 um per finger unit, the
+* reference is 2 units and the tail 32, so 100 uA gives 1.6 mA
+xmref  IREF  IREF  VSS  VSS  sg13_lv_nmos  w=8u    l=1u  ng=2
+xmtail TAIL  IREF  VSS  VSS  sg13_lv_nmos  w=128u  l=1u  ng=32
+
+.ends lcvco_pair

@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* sqbuf.spice  tank swing to CMOS clock squaring buffer
+* ----------------------------------------------------------------------------
+
+.subckt sqbuf LP LN CK1 VDD VSS
+
+* ----------------------------------------------------------------------------
+* AC coupling
+* ----------------------------------------------------------------------------
+* The MIM top plate goes on the inverter input so that the bottom-plate
+* parasitic lands on the tank, where it is negligible.
+xccp   INP  LP   cap_cmim      w=8u    l=8u                $ 97 fF, tank sees about 8 fF
+xccn   INN  LN   cap_cmim      w=8u    l=8u                $ as xccp
+
+* ----------------------------------------------------------------------------
+* Self-biased input stages
+* ----------------------------------------------------------------------------
+xrfp   P1   INP  VSS  rhigh    w=0.5u  l=34u               $ 100 kohm, Rf Cc about 10 ns
+xmp1p  P1   INP  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 2:1 puts the trip near VDD/2
+xmn1p  P1   INP  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ about 20 uA at the trip point
+xrfn   N1   INN  VSS  rhigh    w=0.5u  l=34u               $ as xrfp
+xmp1n  N1   INN  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ as xmp1p
+xmn1n  N1   INN  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ as xmn1p
+
+* ----------------------------------------------------------------------------
+* Gain stages
+* ----------------------------------------------------------------------------
+xmp2p  P2   P1   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ same ratio, same trip as stage 1
+xmn2p  P2   P1   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xmp2n  N2   N1   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmn2n  N2   N1   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
+* weak latch between the two paths
+xmpla  N2   P2   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  $ 0.3 of stage 2, so the input stages win
+xmnla  N2   P2   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xmplb  P2   N2   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+xmnlb  P2   N2   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+xmp3p  P3   P2   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmn3p  P3   P2   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+* N3 is left open. This stage only loads N2 exactly as P2 is loaded.
+xmp3n  N3   N2   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmn3n  N3   N2   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
+* ----------------------------------------------------------------------------
+* Output driver
+* ----------------------------------------------------------------------------
+xmp4   CK1  P3   VDD  VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ divider clock gates plus wire
+xmn4   CK1  P3   VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
+
+.ends sqbuf

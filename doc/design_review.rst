@@ -1,0 +1,118 @@
+==============================
+lcvco design review
+==============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand (headroom, range, start-up,
+the search sequence, run time) and reported only the faults that they could
+show. Each fault below keeps its failing case, its severity, the fix that the
+plan took, and the test or run that covers it now. A case whose part is not
+built yet says so.
+
+.. list-table:: Faults found in the plan
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two uncoupled 5 nH halves put the common-mode resonance near 1.7 GHz.
+       Vtune 1.0 V at code 16 lifts it onto 2f, where the varactors'
+       even-order charge pulls f by 1 to 3%.
+     - high
+     - Halves of 2.941 nH coupled with k = 0.7 and 2.513 ohm each
+       (models/ind_ct10n.spice), 0.88 nH common-mode at each node.
+     - The steps bench prints cm_ratio, the common-mode resonance over 2f at
+       codes 0 and 31 and Vtune 0.2 and 1.0 V, held to 1.5 or more by the
+       project's row cm_ratio.
+   * - R2
+     - The sg13_lv threshold with the source at Vtune puts the C-V centre
+       near 0.7 V, so the low half (0.37 to 0.6 V) holds too little
+       capacitance for tune_low at 1.08 V and -40 C.
+     - high
+     - Per-half window on the swing-averaged curve, checked first, and
+       sections of different length. Short channels (0.13 and 0.16 um)
+       moved the centre down.
+     - make varactor (scripts/varactor_cv.tcl) writes runs/varactor_cv.md at
+       tt, ss and ff; the tune_low and tune_high rows.
+   * - R3
+     - An off unit with its nodes biased at VDD sees 1.64 to 1.74 V
+       gate-drain at 1.32 V and a 0.75 V swing.
+     - high
+     - Off nodes biased at VB, about 0.6 VDD, from a shared generator that
+       also supplies the complement inverters.
+     - The start bench prints stress_v over every lv device of the circuit,
+       held to 1.5 V by the project's row stress.
+   * - R4
+     - Span and coverage pull on the same part of the varactor curve. A 2 fF
+       off unit understated the off capacitance, and gear integration at a
+       coarse step reads f 0.1 to 0.4% low.
+     - high
+     - Unit 34.5 fF on and 5 fF off, per-half varactor window, 8 ps maximum
+       step checked against half of it.
+     - span_high, span_low and step_max at every corner; the step
+       convergence run in runs/span_step.md.
+   * - R5
+     - The model's quadrature state has its only equilibrium at zero and no
+       event may kick it, so it never starts.
+     - high
+     - A continuous s ddt(V(VDD)) term kicks the state on the supply ramp.
+     - Not built yet: the model stands in signoff/pending.
+   * - R6
+     - The inductor's Rp falls to 624 ohm at 891 MHz, and the varactor Q was
+       judged on the quasi-static card, so the loss budget did not close.
+     - medium
+     - Varactors with rfmode=1, Rp of at least 570 ohm at the trimmed code
+       and 520 ohm at code 31.
+     - The pnoise bench prints q_tank at codes 0, 16 and 31; the swing rows.
+   * - R7
+     - Seven search windows take 43.3 us, past a run stopped at 42 us.
+     - medium
+     - Counts of c and c+1 kept from the SAR trials, at most 6 windows
+       (37 us), runs stopped on done and failed at 45 us.
+     - Not built yet: the trim logic stands in signoff/pending.
+   * - R8
+     - A bias bar of 272 kohm or less is needed for settling at ss_cold,
+       381 kohm or more for 3% loss at ff_hot.
+     - medium
+     - Three or more series segments; the value set by simulation.
+     - settle at ss_cold; q_tank. See the design notes on the bar's own
+       capacitance, which sets the loss whatever the length.
+   * - R9
+     - At the passives-against-transistors crossings the span rows cannot
+       hold with a 5-bit bank inside the 0.8% step.
+     - medium
+     - None within the specification. Those crossings are run and their
+       misses listed, and the trim must still bracket 960 MHz there.
+     - Not run yet: the crossings stand in signoff/pending.
+   * - R10
+     - Seven-transient searches put CI at 60 to 90 minutes on 2 cores.
+     - low
+     - The code is predicted from one AC sweep and confirmed by transient
+       at c and c+1.
+     - scripts/vco.tcl (vco::trim); CI wall time in the README.
+   * - S1
+     - The fused code has no path back to the bank. After a power cycle
+       with rst_n asserted the bank takes the search register's reset
+       value, and at code 0 the PLL cannot lock at 960 MHz. Wiring the
+       fuses to B as well puts two drivers on each pin.
+     - high
+     - The trim logic gets fuse[4:0] and a trim-mode input. B follows the
+       search register in trim mode and the fuses otherwise, also while
+       reset is asserted.
+     - Not built yet: the rule is in the trim logic's description
+       (section 2) and the case stands in signoff/pending.
+
+2. Rules carried into parts not built yet
+=========================================
+
+The trim logic must drive the bank from the fuse inputs whenever it is not in
+trim mode, including while rst_n is asserted, and from the search register
+only in trim mode. Its logic bench must include a reset after fusing, which
+checks that the bank code equals the fused code before and after the reset.

@@ -1,0 +1,55 @@
+# ==============================================================================
+#  start.tcl   Start-up of the whole circuit from a supply ramp
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+set folder  [vco::need SIGNOFF_DIR]
+set netlist [vco::need SIGNOFF_NETLIST]
+set vdd     [vco::need SIGNOFF_VDD]
+
+# trim at 27 C and 1.2 V
+lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
+
+# whole circuit from the ramp, no initial conditions
+lassign [vco::stress_lines $netlist] found stress nodes
+set deck [file join $folder start.sp]
+set wave [file join $folder start.txt]
+vco::spit $deck [join [list \
+    "* lcvco start-up at code $code" \
+    [vco::point_header] \
+    ".include \"$netlist\"" \
+    [vco::code_params $code] \
+    [vco::harness 0.6 1] \
+    ".options method=gear reltol=1e-4" \
+    ".save v(lp) v(ln) v(ck4) [join [lmap node $nodes {string cat v( $node )}]]" \
+    ".tran 10p 400n 0 $vco::step" \
+    ".control" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "run" \
+    "wrdata $wave v(lp) v(ln) v(ck4)" \
+    {*}$stress \
+    ".endc" \
+    ".end" \
+] \n]
+set text [vco::ngspice $deck]
+set data [measure::read_waveform $wave {time v(lp) v(ln) v(ck4)}]
+file delete $wave
+
+# swing and settling over the last 100 ns
+set swing [measure::swing $data v(lp) v(ln) 100e-9]
+set tank [measure::differential_frequency $data v(lp) v(ln) 200e-9 400e-9 100]
+set divided [measure::clock_frequency $data v(ck4) [expr {$vdd / 2.0}] 200e-9 400e-9 40]
+set levels [measure::output_levels $data v(ck4) $vdd 300e-9 400e-9 20]
+lassign [vco::worst_stress $text $found] stress where
+
+puts "code = $code"
+puts "f_trim_mhz = [format %.4f [expr {$trimmed / 1e6}]]"
+puts "f_tank_mhz = [format %.4f [expr {$tank / 1e6}]]"
+puts "swing_v = [format %.4f [dict get $swing swing_v]]"
+puts "settle_ns = [format %.3f [dict get $swing settle_ns]]"
+puts "ratio = [format %.5f [expr {$tank / $divided}]]"
+puts "out_swing_pct = [format %.3f [dict get $levels out_swing_pct]]"
+puts "stress_v = [format %.4f $stress]"
+puts "worst stress at $where"

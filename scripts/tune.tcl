@@ -1,0 +1,23 @@
+# ==============================================================================
+#  tune.tcl   Coverage of the varactor at the trimmed code
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+set folder  [vco::need SIGNOFF_DIR]
+set netlist [vco::need SIGNOFF_NETLIST]
+
+# trim at 27 C and 1.2 V
+lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
+
+# code held at the point's supply and temperature
+set header [vco::point_header]
+set low  [vco::tran_frequency $folder tune_low  $header $netlist $code 0.2]
+set high [vco::tran_frequency $folder tune_high $header $netlist $code 1.0]
+
+puts "code = $code"
+puts "f_trim_mhz = [format %.4f [expr {$trimmed / 1e6}]]"
+puts "f_low_mhz = [format %.4f [expr {$low / 1e6}]]"
+puts "f_high_mhz = [format %.4f [expr {$high / 1e6}]]"
+puts "low_pct = [format %.4f [expr {($low / $vco::target - 1) * 100}]]"
+puts "high_pct = [format %.4f [expr {($high / $vco::target - 1) * 100}]]"

@@ -1,0 +1,381 @@
+# ==============================================================================
+#  vco.tcl   Deck writing, ngspice runs and the bench trim search
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval vco {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable target 960e6
+    variable step 8p
+
+    # a search confirms at most this many codes by transient
+    variable max_transients 6
+
+    # The swing-averaged varactor holds less than its small-signal value, so
+    # the transient runs about 2% above the AC resonance. The factor only
+    # picks the first pair to confirm; the walk corrects a wrong guess.
+    variable ac_scale 1.02
+}
+
+# ------------------------------------------------------------------------------
+#  Environment from signoff
+# ------------------------------------------------------------------------------
+
+proc vco::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "vco: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc vco::slurp {path} {
+    if {![file readable $path]} {
+        error "vco: can't read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc vco::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The header's own .temp and vdd are replaced, not overridden, so that the
+# trim condition holds for every device card that reads them.
+proc vco::header_at {header vdd temp} {
+    set text [slurp $header]
+    set count_temp [regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temp" text]
+    set count_vdd [regsub -all -line {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$vdd" text]
+    if {$count_temp != 1 || $count_vdd != 1} {
+        error "vco: $header holds $count_temp .temp and $count_vdd vdd lines, not one each"
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+#  Deck pieces
+# ------------------------------------------------------------------------------
+
+# Code bits as parameters; a bit follows the supply through 1 kohm.
+proc vco::code_params {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines ".param b$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [join $lines \n]
+}
+
+# The bench around the whole circuit, from benches/harness.spice with its
+# paths made whole. ramp: VDD and IREF ramp from 0 in 20 ns, else they are DC
+# and the run starts from the operating point.
+proc vco::harness {vtune ramp} {
+    variable root
+    set text [slurp $root/benches/harness.spice]
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {../} $root/] $text]
+    return ".param ramp=$ramp vtune=$vtune\n$text"
+}
+
+# ------------------------------------------------------------------------------
+#  ngspice
+# ------------------------------------------------------------------------------
+
+# Runs a deck and returns its log. Any error line, a failed measure or a
+# missing output voids the run.
+proc vco::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        if {![file exists $log]} {
+            error "vco: ngspice did not run on $deck: $message"
+        }
+    }
+    set text [slurp $log]
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*$}
+        {(?m)^.*[Tt]imestep too small.*$}
+        {(?m)^.*simulation\(s\) aborted.*$}
+        {(?m)^.*=\s*failed\s*$}
+        {(?m)^.*doAnalyses:.*$}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "vco: ngspice failed on [file tail $deck]: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# Value of a 'name = number' line in a log.
+proc vco::logged {text name} {
+    if {![regexp -line -nocase "^\\s*${name}\\s*=\\s*(\\S+)" $text -> value]
+            || ![measure::is_number $value]} {
+        error "vco: the log holds no number for $name"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+#  Frequency runs
+# ------------------------------------------------------------------------------
+
+# Differential resonance of the tank at every code from one AC sweep each,
+# at the operating point: where the imaginary part of the admittance seen
+# between LP and LN crosses zero. The bit sources are altered in place, so
+# the circuit is parsed once. 12.5 MHz between points puts the linear
+# interpolation error near 0.01 MHz.
+proc vco::ac_frequencies {folder header netlist vtune} {
+    variable root
+    set deck [file join $folder ac.sp]
+    set loop [list "op" "let supply = v(sup)" {set supply = "$&supply"}]
+    for {set code 0} {$code < 32} {incr code} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend loop "alter vb$bit dc=[expr {($code >> $bit) & 1 ? {$supply} : 0}]"
+        }
+        lappend loop "ac lin 41 750meg 1250meg" \
+            "let yim$code = imag(1/(v(lp)-v(ln)))" \
+            "meas ac fac$code when yim$code=0 cross=1"
+    }
+    spit $deck [join [list \
+        "* lcvco AC resonance at every code" \
+        $header \
+        ".include \"$netlist\"" \
+        [code_params 0] \
+        [harness $vtune 0] \
+        "iac  ln  lp  dc 0 ac 1" \
+        ".control" \
+        {*}$loop \
+        ".endc" \
+        ".end" \
+    ] \n]
+    set text [ngspice $deck]
+    set result {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend result [logged $text fac$code]
+    }
+    return $result
+}
+
+# Tank frequency at one code from a transient started at the operating
+# point: interpolated zero crossings of LP-LN over 100 cycles. A 1 mA kick
+# starts the tank near its full swing, so 30 ns is enough to settle.
+proc vco::tran_frequency {folder name header netlist code vtune} {
+    variable step
+    set deck [file join $folder $name.sp]
+    set wave [file join $folder $name.txt]
+    spit $deck [join [list \
+        "* lcvco frequency at code $code, VTUNE $vtune" \
+        $header \
+        ".include \"$netlist\"" \
+        [code_params $code] \
+        [harness $vtune 0] \
+        ".param kick=1m" \
+        ".save v(lp) v(ln)" \
+        ".tran 10p 150n 0 $step" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata $wave v(lp) v(ln)" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    ngspice $deck
+    set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+    set frequency [measure::differential_frequency $data v(lp) v(ln) 30e-9 150e-9 100]
+    file delete $wave
+    return $frequency
+}
+
+# ------------------------------------------------------------------------------
+#  Trim search, as the logic does it
+# ------------------------------------------------------------------------------
+
+# The logic keeps the highest code whose frequency is still at or above the
+# target (f falls as the code rises), then the nearer of it and the next.
+# One AC sweep predicts that code and transients confirm the bracketing
+# pair, walking a code at a time where the prediction was off.
+# Returns {code frequency}.
+proc vco::trim {folder header netlist} {
+    variable target
+    variable max_transients
+    variable ac_scale
+    set ac [ac_frequencies $folder $header $netlist 0.6]
+
+    set code -1
+    for {set candidate 0} {$candidate < 32} {incr candidate} {
+        if {$ac_scale * [lindex $ac $candidate] >= $target} {
+            set code $candidate
+        }
+    }
+
+    set runs 0
+    while 1 {
+        foreach probe [list $code [expr {$code + 1}]] {
+            if {$probe >= 0 && $probe < 32 && ![info exists measured($probe)]} {
+                if {[incr runs] > $max_transients} {
+                    error "vco: the trim search needed more than $max_transients transients"
+                }
+                set measured($probe) [tran_frequency $folder trim$probe $header $netlist $probe 0.6]
+            }
+        }
+        if {$code >= 0 && $measured($code) < $target} {
+            incr code -1
+        } elseif {$code < 31 && $measured([expr {$code + 1}]) >= $target} {
+            incr code
+        } else {
+            break
+        }
+    }
+
+    if {$code < 0} {
+        return [list 0 $measured(0)]
+    }
+    if {$code == 31} {
+        return [list 31 $measured(31)]
+    }
+    set next [expr {$code + 1}]
+    set chosen [measure::nearer_code $target $code $measured($code) $measured($next)]
+    return [list $chosen $measured($chosen)]
+}
+
+# Header text at the trim condition: 27 C and 1.2 V of the point's process.
+proc vco::trim_header {} {
+    return [header_at [need SIGNOFF_HEADER] 1.2 27]
+}
+
+proc vco::point_header {} {
+    return [slurp [need SIGNOFF_HEADER]]
+}
+
+# ------------------------------------------------------------------------------
+#  Device stress
+# ------------------------------------------------------------------------------
+
+# Subcircuits of a netlist: name -> {ports instances}, each instance
+# {name nodes model}. Parameters and comments are dropped.
+proc vco::subcircuits {texts} {
+    set table {}
+    foreach text $texts {
+        regsub -all {\n\+} $text " " text
+        set current ""
+        foreach line [split $text \n] {
+            set line [string trim [regsub {[;$].*} $line ""]]
+            if {$line eq "" || [string index $line 0] eq "*"} {
+                continue
+            }
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set plain {}
+            foreach word $words {
+                if {[string first = $word] < 0} {
+                    lappend plain $word
+                } else {
+                    break
+                }
+            }
+            switch -glob -- [lindex $plain 0] {
+                .subckt {
+                    set current [lindex $plain 1]
+                    # ngspice keeps the first definition of a subcircuit
+                    if {[dict exists $table $current]} {
+                        set current ""
+                    } else {
+                        dict set table $current [list [lrange $plain 2 end] {}]
+                    }
+                }
+                .ends {
+                    set current ""
+                }
+                x* {
+                    if {$current ne ""} {
+                        set entry [dict get $table $current]
+                        lset entry 1 end+1 [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end]]
+                        dict set table $current $entry
+                    }
+                }
+            }
+        }
+    }
+    return $table
+}
+
+# Every sg13_lv MOS under an instance, as {path d g s b} in ngspice's names.
+proc vco::devices {table model path nodes} {
+    set found {}
+    lassign [dict get $table $model] ports instances
+    set map {}
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    foreach instance $instances {
+        lassign $instance name pins child
+        set mapped {}
+        foreach pin $pins {
+            if {[dict exists $map $pin]} {
+                lappend mapped [dict get $map $pin]
+            } elseif {$pin in {0 gnd}} {
+                lappend mapped 0
+            } else {
+                lappend mapped $path.$pin
+            }
+        }
+        if {$child in {sg13_lv_nmos sg13_lv_pmos}} {
+            lappend found [list $path.$name {*}[lrange $mapped 0 3]]
+        } elseif {[dict exists $table $child]} {
+            lappend found {*}[devices $table $child $path.$name $mapped]
+        }
+    }
+    return $found
+}
+
+proc vco::probe {node} {
+    expr {$node eq "0" ? "0" : "v($node)"}
+}
+
+# Control lines that print the peak gate-source, gate-drain and drain-source
+# voltage of each device as stress<k>, and the list of devices in that order.
+proc vco::stress_lines {netlist} {
+    variable root
+    set table [subcircuits [list [slurp $netlist] [slurp $root/cells/lcvco.spice]]]
+    set top {vdd 0 iref vtune b0 b1 b2 b3 b4 lp ln ck4}
+    set found [devices $table lcvco xdut $top]
+    if {[llength $found] == 0} {
+        error "vco: no sg13_lv device found under the top cell"
+    }
+    set lines {}
+    set nodes {}
+    set index 0
+    foreach device $found {
+        lassign $device name drain gate source bulk
+        foreach {a b} [list $gate $source $gate $drain $drain $source] {
+            lappend lines "let stress$index = vecmax(abs([probe $a]-[probe $b]))" "print stress$index"
+            incr index
+        }
+        foreach node [list $drain $gate $source] {
+            if {$node ne "0"} {
+                lappend nodes $node
+            }
+        }
+    }
+    return [list $found $lines [lsort -unique $nodes]]
+}
+
+# Largest of the printed stress<k>, with the device it belongs to.
+proc vco::worst_stress {text found} {
+    set worst -1
+    set where ""
+    set index 0
+    foreach device $found {
+        foreach kind {gs gd ds} {
+            set value [logged $text stress$index]
+            if {$value > $worst} {
+                set worst $value
+                set where "[lindex $device 0] v$kind"
+            }
+            incr index
+        }
+    }
+    return [list $worst $where]
+}
