@@ -55,7 +55,7 @@ XLOAD   CK4_N  CK4  VDD  0           sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 2p {tend+2n} 0 5p
 
 * ----------------------------------------------------------------------------
@@ -119,5 +119,35 @@ XLOAD   CK4_N  CK4  VDD  0           sg13g2_inv_1
 * ----------------------------------------------------------------------------
 .meas tran ck1_first   WHEN v(ck1)=vmid FALL=1
 .meas tran ck1_first_ns param='1e9*ck1_first'
+
+* ----------------------------------------------------------------------------
+* Divider device stress over the whole run
+* ----------------------------------------------------------------------------
+* Largest of |Vgs|, |Vgd| and |Vds| for each device, limit 1.5 V
+.meas tran div1_xm1  MAX par('max(max(abs(v(xdiv1.d)-v(vdd)),abs(v(xdiv1.d)-v(xdiv1.s1))),abs(v(xdiv1.s1)-v(vdd)))')
+.meas tran div1_xm2  MAX par('max(max(abs(v(ck1)-v(xdiv1.s1)),abs(v(ck1)-v(xdiv1.a))),abs(v(xdiv1.a)-v(xdiv1.s1)))')
+.meas tran div1_xm3  MAX par('max(max(abs(v(xdiv1.d)),abs(v(xdiv1.d)-v(xdiv1.a))),abs(v(xdiv1.a)))')
+.meas tran div1_xm4  MAX par('max(max(abs(v(ck1)-v(vdd)),abs(v(ck1)-v(xdiv1.b))),abs(v(xdiv1.b)-v(vdd)))')
+.meas tran div1_xm5  MAX par('max(max(abs(v(xdiv1.a)-v(xdiv1.s2)),abs(v(xdiv1.a)-v(xdiv1.b))),abs(v(xdiv1.b)-v(xdiv1.s2)))')
+.meas tran div1_xm6  MAX par('max(max(abs(v(ck1)),abs(v(ck1)-v(xdiv1.s2))),abs(v(xdiv1.s2)))')
+.meas tran div1_xm7  MAX par('max(max(abs(v(xdiv1.b)-v(vdd)),abs(v(xdiv1.b)-v(xdiv1.d))),abs(v(xdiv1.d)-v(vdd)))')
+.meas tran div1_xm8  MAX par('max(max(abs(v(ck1)-v(xdiv1.s3)),abs(v(ck1)-v(xdiv1.d))),abs(v(xdiv1.d)-v(xdiv1.s3)))')
+.meas tran div1_xm9  MAX par('max(max(abs(v(xdiv1.b)),abs(v(xdiv1.b)-v(xdiv1.s3))),abs(v(xdiv1.s3)))')
+.meas tran div1_xm10 MAX par('max(max(abs(v(xdiv1.d)-v(vdd)),abs(v(xdiv1.d)-v(ck2))),abs(v(ck2)-v(vdd)))')
+.meas tran div1_xm11 MAX par('max(max(abs(v(xdiv1.d)),abs(v(xdiv1.d)-v(ck2))),abs(v(ck2)))')
+.meas tran div2_xm1  MAX par('max(max(abs(v(xdiv2.d)-v(vdd)),abs(v(xdiv2.d)-v(xdiv2.s1))),abs(v(xdiv2.s1)-v(vdd)))')
+.meas tran div2_xm2  MAX par('max(max(abs(v(ck2)-v(xdiv2.s1)),abs(v(ck2)-v(xdiv2.a))),abs(v(xdiv2.a)-v(xdiv2.s1)))')
+.meas tran div2_xm3  MAX par('max(max(abs(v(xdiv2.d)),abs(v(xdiv2.d)-v(xdiv2.a))),abs(v(xdiv2.a)))')
+.meas tran div2_xm4  MAX par('max(max(abs(v(ck2)-v(vdd)),abs(v(ck2)-v(xdiv2.b))),abs(v(xdiv2.b)-v(vdd)))')
+.meas tran div2_xm5  MAX par('max(max(abs(v(xdiv2.a)-v(xdiv2.s2)),abs(v(xdiv2.a)-v(xdiv2.b))),abs(v(xdiv2.b)-v(xdiv2.s2)))')
+.meas tran div2_xm6  MAX par('max(max(abs(v(ck2)),abs(v(ck2)-v(xdiv2.s2))),abs(v(xdiv2.s2)))')
+.meas tran div2_xm7  MAX par('max(max(abs(v(xdiv2.b)-v(vdd)),abs(v(xdiv2.b)-v(xdiv2.d))),abs(v(xdiv2.d)-v(vdd)))')
+.meas tran div2_xm8  MAX par('max(max(abs(v(ck2)-v(xdiv2.s3)),abs(v(ck2)-v(xdiv2.d))),abs(v(xdiv2.d)-v(xdiv2.s3)))')
+.meas tran div2_xm9  MAX par('max(max(abs(v(xdiv2.b)),abs(v(xdiv2.b)-v(xdiv2.s3))),abs(v(xdiv2.s3)))')
+.meas tran div2_xm10 MAX par('max(max(abs(v(xdiv2.d)-v(vdd)),abs(v(xdiv2.d)-v(ck4))),abs(v(ck4)-v(vdd)))')
+.meas tran div2_xm11 MAX par('max(max(abs(v(xdiv2.d)),abs(v(xdiv2.d)-v(ck4))),abs(v(ck4)))')
+.meas tran div1_stress param='max(max(max(max(max(max(max(max(max(max(div1_xm1,div1_xm2),div1_xm3),div1_xm4),div1_xm5),div1_xm6),div1_xm7),div1_xm8),div1_xm9),div1_xm10),div1_xm11)'
+.meas tran div2_stress param='max(max(max(max(max(max(max(max(max(max(div2_xm1,div2_xm2),div2_xm3),div2_xm4),div2_xm5),div2_xm6),div2_xm7),div2_xm8),div2_xm9),div2_xm10),div2_xm11)'
+.meas tran stress_v    param='max(div1_stress,div2_stress)'
 
 .end
