@@ -9,8 +9,8 @@
 .subckt lcvco_bank_unit LP LN G BIAS VSS
 
 * coupling capacitors
-xcp      LP     A                    cap_cmim      w=6.73u   l=6.73u            ; 69 fF, 34.5 fF in series
-xcn      LN     B                    cap_cmim      w=6.73u   l=6.73u            ; 69 fF
+xcp      LP     A                    cap_cmim      w=6.48u   l=6.48u            ; 64 fF, 32 fF in series
+xcn      LN     B                    cap_cmim      w=6.48u   l=6.48u            ; 64 fF
 
 * switch
 xsw      A      G      B      VSS    sg13_lv_nmos  w=16u     l=0.13u   ng=4     ; unit Q about 130 on, 5 fF off
@@ -33,8 +33,8 @@ xrb3     rb2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
 
 * fixed capacitance
 * sized last, so that code 16 lands on 960 MHz at tt
-xcfp     LP     LN                   cap_cmim      w=15.56u  l=15.56u           ; 0.366 pF
-xcfn     LN     LP                   cap_cmim      w=15.56u  l=15.56u           ; 0.366 pF, mirrored plates
+xcfp     LP     LN                   cap_cmim      w=15.77u  l=15.77u           ; 0.376 pF
+xcfn     LN     LP                   cap_cmim      w=15.77u  l=15.77u           ; 0.376 pF, mirrored plates
 
 * bias complements
 xin0     BIAS0  B0     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u            ; holds BIAS at 0, no DC load
