@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH    ?= tclsh
 
-.PHONY: all test unit signoff varactor pending clean
+.PHONY: all test unit signoff varactor span-step results pending clean
 
 # main job: whole circuit at typical
 all:
@@ -32,6 +32,15 @@ pending:
 # swing-averaged varactor C-V at each process corner, into runs/
 varactor:
 	$(TCLSH) scripts/varactor_cv.tcl
+
+# span bench at half its maximum time step, into runs/
+span-step:
+	$(TCLSH) scripts/span_step.tcl
+
+# README results table from the last whole run; RUN names it
+RUN ?= the last whole run
+results:
+	$(TCLSH) scripts/results_table.tcl build/signoff/lcvco "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,52 +1,13 @@
 * ----------------------------------------------------------------------------
 * harness.spice  bench sources and loads around the lcvco top
 * ----------------------------------------------------------------------------
-* Parameters: vdd, vtune, b0..b4 (code bits), ramp (1: supply ramp from 0,
-* 0: DC supply and a start from the operating point), iref (default 100u),
-* kick (default 10u, the start-up kick's current).
 
 .include ../cells/lcvco.spice
 .include ../models/ind_ct10n.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-.param iref=100u kick=10u
-
-* supply, reference and code
-.if (ramp == 1)
-vsup   sup  0     pwl(0 0 20n {vdd})
-irf    vdd  iref  pwl(0 0 20n {iref})
-vb0    bs0  0     pwl(0 0 20n {vdd*b0})
-vb1    bs1  0     pwl(0 0 20n {vdd*b1})
-vb2    bs2  0     pwl(0 0 20n {vdd*b2})
-vb3    bs3  0     pwl(0 0 20n {vdd*b3})
-vb4    bs4  0     pwl(0 0 20n {vdd*b4})
-ikick  0    kick  pulse(0 {kick} 20n 100p 100p 1n 1)
-.else
-vsup   sup  0     dc {vdd}
-irf    vdd  iref  dc {iref}
-vb0    bs0  0     dc {vdd*b0}
-vb1    bs1  0     dc {vdd*b1}
-vb2    bs2  0     dc {vdd*b2}
-vb3    bs3  0     dc {vdd*b3}
-vb4    bs4  0     dc {vdd*b4}
-ikick  0    kick  pulse(0 {kick} 1n 100p 100p 1n 1)
-.endif
-rsup   sup  vdd  1
-rb0    bs0  b0   1k
-rb1    bs1  b1   1k
-rb2    bs2  b2   1k
-rb3    bs3  b3   1k
-rb4    bs4  b4   1k
-
-* tuning input
-vtn    tn0    0      dc {vtune}
-rtn    tn0    vtune  1k
-ctn    vtune  0      10p
+.include sources.spice
 
 * circuit, inductor and load
 xdut   vdd 0 iref vtune b0 b1 b2 b3 b4 lp ln ck4  lcvco
 xind   lp  ln  vdd  ind_ct10n
 xload  ckl ck4 vdd 0  sg13g2_inv_1
-
-* start-up kick for 1 ns through 1 kohm
-rkick  kick  lp  1k

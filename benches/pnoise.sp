@@ -12,11 +12,9 @@
 *   swing:  transient amplitude A at code 16, signal power A^2/(2 Rp)
 *   Leeson: L = 10 log10(2 F k T / P (1 + (f0 / (2 Q df))^2)), with
 *           F = i_n^2 / (4 k T / Rp) taken at the balanced operating point.
+* The circuit is the tank of tank.spice, without the dividers.
 
-.include ../cells/lcvco_core.spice
-.include ../cells/sqbuf.spice
-.include ../cells/tspc_div2.spice
-.include harness.spice
+.include tank.spice
 
 .param vdd=1.2 vtune=0.6 ramp=0
 .param b0=0 b1=0 b2=0 b3=0 b4=1

@@ -3,16 +3,14 @@
 * steps.sp  bank steps and common-mode resonance
 * ----------------------------------------------------------------------------
 * The tank is the core with its inductor and the buffer and wire loads, at
-* the operating point and VTUNE 0.6 V. Each code's frequency is where the
-* imaginary part of the admittance between LP and LN crosses zero; 12.5 MHz
-* between points puts the interpolation error near 0.01 MHz. A step is
-* positive when the frequency falls as the code rises. Sources are altered
-* in place, so one sample keeps its mismatch through every code.
+* the operating point and VTUNE 0.6 V, without the dividers (tank.spice).
+* Each code's frequency is where the imaginary part of the admittance
+* between LP and LN crosses zero; 12.5 MHz between points puts the
+* interpolation error near 0.01 MHz. A step is positive when the frequency
+* falls as the code rises. Sources are altered in place, so one sample keeps
+* its mismatch through every code.
 
-.include ../cells/lcvco_core.spice
-.include ../cells/sqbuf.spice
-.include ../cells/tspc_div2.spice
-.include harness.spice
+.include tank.spice
 
 .param vdd=1.2 vtune=0.6 ramp=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0

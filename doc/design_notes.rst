@@ -32,12 +32,14 @@ on that unit's curve.
 1.3 Slow transients in depletion
 --------------------------------
 
-At 1.08 V, -40 C and Vtune 1.0 V the varactor is depleted, and its NQS
-channel nodes cut the time step to 1 to 2 ps. A 180 ns frequency run took
-15 minutes with eight varactor instances. One instance per section (four in
-all) and a 150 ns run started by a 1 mA kick bring the trim transients at
-27 C to under a minute. The depleted corner stays the slowest run of the
-tune bench, and the tolerances were not loosened for it.
+At 1.08 V, -40 C and Vtune 1.0 V the varactor is depleted, and the step
+control on its NQS channel charges cut the time step to 1 to 2 ps. A 180 ns
+frequency run took 15 minutes at tt, and at ss_cold the tune bench ran past
+signoff's 30-minute limit. One instance per section (four in all) and a
+150 ns run started by a 1 mA kick brought the trim transients at 27 C to
+under a minute. chgtol = 1e-13 C made a 20 ns slice of the depleted case nine
+times faster, and moved the frequency of three reference runs by 0.003% at
+most (runs/chgtol_check.md), so every run now uses it.
 
 2. Bank
 =======
@@ -64,7 +66,18 @@ supply ramp, because at code 0 the off units return about 1.5 pC through
 their bias bars. VB now comes from a pmos replica follower with an nmos shunt
 and a 0.6 pF / 0.4 pF MIM pair that keeps VB at 0.6 VDD during the ramp.
 
-2.3 Fixed MIM placeholder
+2.3 Largest step at ss_cold
+---------------------------
+
+With 69 fF unit MIMs the largest step was 0.63% at tt but 0.83% at ss_cold,
+against 0.8%. At 1.08 V and -40 C the varactor's operating point at Vtune
+0.6 V lies in depletion, so the small-signal tank at code 0 holds 12% less
+than at tt while the wcs MIMs make the LSB 10% larger. The unit MIMs were cut
+to 64 fF and the fixed MIM raised to keep code 16 near 960 MHz. The step at
+ss_cold is now 0.757%, and code 0 at ff_hot stays at 1019 MHz against the
+1010 MHz of span_high.
+
+2.4 Fixed MIM placeholder
 -------------------------
 
 With the placeholder of 1.2 pF the first span run gave 962 MHz at code 0 and
@@ -89,6 +102,32 @@ bar is 100 kohm.
 A long nmos from the inverter output to its input, tried for faster start-up,
 rectified the large swing and shifted the bias. CK1 duty fell to 44.6% at tt
 and the ss_cold run at 0.3 V stopped toggling. It was removed.
+
+3.3 Divider stress
+------------------
+
+The first whole-circuit start run at ff_hot gave 1.502 V across xm5 of the
+first divider, over the 1.5 V that every lv device must hold. The stack node
+S2 undershot to -0.19 V and the dynamic node B overshot to 1.44 V, kicked by
+the clock edges while they floated. Halving the clocked devices, swapping
+xm5 and xm6, and a weaker clock driver did not help. Small MIMs to VSS on
+S1, A, S2, B, D and CK (3.6 to 6.3 fF) bring the worst device to 1.43 V at
+every 1.32 V corner (runs/buffer_divider.md), at 45 uA for both dividers.
+
+3.4 Dividers without a DC state
+-------------------------------
+
+The steps bench at ss_cold and some mismatch samples hung in ngspice's
+transient fallback for the operating point, because the TSPC dynamic nodes
+have no DC path while the clock rests at mid-rail. A skewed third buffer
+stage that parks CK1 at a rail was tried and dropped, because it moved the
+duty by up to 5%. Every run now sets rshunt = 1e12 ohm, 1 pS from each node
+to ground, the size of ngspice's own gmin, and the operating point takes
+0.2 s instead of failing. Six of the 30 mismatch samples of the steps bench
+still fell back to a transient operating point, and three of them hung, so
+the AC and noise benches (steps, pnoise) now load the tank with the core,
+buffer, inductor and wire loads alone (benches/tank.spice), and CK1 with a
+14 fF estimate of the first divider's clock input.
 
 4. Benches
 ==========

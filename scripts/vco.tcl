@@ -76,7 +76,8 @@ proc vco::code_params {code} {
 proc vco::harness {vtune ramp} {
     variable root
     set text [slurp $root/benches/harness.spice]
-    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {../} $root/] $text]
+    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {../} $root/ \
+        { sources.spice} " $root/benches/sources.spice"] $text]
     return ".param ramp=$ramp vtune=$vtune\n$text"
 }
 

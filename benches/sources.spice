@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* sources.spice  bench supply, reference, tuning and code sources
+* ----------------------------------------------------------------------------
+* Parameters: vdd, vtune, b0..b4 (code bits), ramp (1: supply ramp from 0,
+* 0: DC supply and a start from the operating point), iref (default 100u),
+* kick (default 10u, the start-up kick's current).
+
+.param iref=100u kick=10u
+
+* supply, reference and code
+.if (ramp == 1)
+vsup   sup  0     pwl(0 0 20n {vdd})
+irf    vdd  iref  pwl(0 0 20n {iref})
+vb0    bs0  0     pwl(0 0 20n {vdd*b0})
+vb1    bs1  0     pwl(0 0 20n {vdd*b1})
+vb2    bs2  0     pwl(0 0 20n {vdd*b2})
+vb3    bs3  0     pwl(0 0 20n {vdd*b3})
+vb4    bs4  0     pwl(0 0 20n {vdd*b4})
+ikick  0    kick  pulse(0 {kick} 20n 100p 100p 1n 1)
+.else
+vsup   sup  0     dc {vdd}
+irf    vdd  iref  dc {iref}
+vb0    bs0  0     dc {vdd*b0}
+vb1    bs1  0     dc {vdd*b1}
+vb2    bs2  0     dc {vdd*b2}
+vb3    bs3  0     dc {vdd*b3}
+vb4    bs4  0     dc {vdd*b4}
+ikick  0    kick  pulse(0 {kick} 1n 100p 100p 1n 1)
+.endif
+rsup   sup  vdd  1
+rb0    bs0  b0   1k
+rb1    bs1  b1   1k
+rb2    bs2  b2   1k
+rb3    bs3  b3   1k
+rb4    bs4  b4   1k
+
+* tuning input
+vtn    tn0    0      dc {vtune}
+rtn    tn0    vtune  1k
+ctn    vtune  0      10p
+
+* start-up kick for 1 ns through 1 kohm
+rkick  kick  lp  1k
