@@ -1,5 +1,11 @@
 # lcvco_bank, AC and bias results
 
+These figures were measured on the first cut of the bank: 69 fF unit MIMs,
+four 50 kohm bars a side and a 2 x 0.6 pF fixed MIM. The bank now has 64 fF
+units, three 66.7 kohm bars a side and a 2 x 0.376 pF fixed MIM, and was not
+run through benches/bank_ac.sp again. Its steps in the whole tank come from
+the steps bench (README, section 1).
+
 ## 1. Design
 
 The bank (cells/lcvco_bank.spice) contains 31 identical units on LP and LN, with bit k made of 2^k units. Each unit is two 69 fF MIMs (w = l = 6.73 um) around an sg13_lv_nmos switch (16 um / 0.13 um, 4 fingers). When a bit is off, its switch nodes are held at VB through 200 kohm of rhigh on each side, in four 50 kohm bars. A complement inverter per bit, supplied from VB, sets the bit's bias line to 0 V (on) or VB (off). VB comes from a replica pmos follower with an nmos shunt, fed from a 96 kohm pull-up, and a 0.6 pF / 0.4 pF MIM pair keeps VB near 0.6 VDD during a supply ramp. A fixed 2 x 0.6 pF anti-parallel MIM is a placeholder until code 16 is trimmed to 960 MHz.

@@ -16,7 +16,7 @@ The crossings were run once each. The two ss crossings use the ss_cold process a
 
 ## 3. Results at the corners
 
-The following table gives the results at 960 MHz and 0.6 V peak differential.
+The following table gives the results at 960 MHz and 0.6 V peak differential. The buffer rows (duty, LP to INP swing, buffer current, first toggle, bias error) were measured with the divider before its node capacitors; the ratio, CK4 swing, divider current and stress rows with the divider as it is now.
 
 | Figure                        | tt    | ss_cold | ff_hot | ss 1.32 V | ff 1.08 V | ss bcs | ff wcs | Limit       |
 |-------------------------------|-------|---------|--------|-----------|-----------|--------|--------|-------------|
