@@ -7,8 +7,9 @@
 # rewrites the table between the results markers of README.md.
 
 package require json
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
 
-set root    [file dirname [file dirname [file normalize [info script]]]]
+set root    $vco::root
 set corners {tt ss_cold ff_hot}
 
 if {[llength $argv] != 2} {
@@ -16,22 +17,12 @@ if {[llength $argv] != 2} {
 }
 lassign $argv folder run_name
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "results_table: can't read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # rows of the configuration: name -> {min max unit stretch}, in file order
 set order {}
 foreach file [list signoff/lcvco.limits.toml signoff/lcvco.toml] {
     set current ""
     set section ""
-    foreach line [split [slurp [file join $root $file]] \n] {
+    foreach line [split [vco::slurp [file join $root $file]] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             set current ""
@@ -56,7 +47,7 @@ foreach file [list signoff/lcvco.limits.toml signoff/lcvco.toml] {
 }
 
 # item status from the report
-set report [json::json2dict [slurp [file join $folder report.json]]]
+set report [json::json2dict [vco::slurp [file join $folder report.json]]]
 set verdict [dict get $report verdict]
 foreach item [dict get $report checks spec items] {
     set state [dict get $item status]
@@ -67,7 +58,7 @@ foreach item [dict get $report checks spec items] {
 }
 
 # values: row -> corner -> list
-foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
+foreach line [lrange [split [string trim [vco::slurp [file join $folder spec values.csv]]] \n] 1 end] {
     lassign [split $line ,] name where value
     set corner [lindex [split $where] 0]
     lappend values($name,$corner) $value
@@ -135,7 +126,7 @@ lappend lines "" "The run ended SIGNOFF [string toupper $verdict]."
 
 # README between the markers
 set readme [file join $root README.md]
-set text [slurp $readme]
+set text [vco::slurp $readme]
 set begin "<!-- results begin -->"
 set end "<!-- results end -->"
 set first [string first $begin $text]
