@@ -17,7 +17,10 @@ half from 0.37 to 0.6 V held less than half of the high half. The centre
 follows the channel length (0.64 V at 0.13 um, 0.80 V at 0.8 um). The
 varactor was rebuilt from sections of 0.13 um and 0.16 um. The swing-averaged
 halves are now 0.22 and 0.28 pF differential at tt (make varactor,
-runs/varactor_cv.md).
+runs/varactor_cv.md). The window of the plan is still missed at ff, where
+the low half holds 0.187 pF against 0.19 pF, and the slope near 0.6 V is
+1.3 pF/V against 1.2 pF/V at every process. The tune rows that the window
+stands for are met at every corner with these figures.
 
 1.2 Multi-finger RF card loses Q
 --------------------------------
@@ -95,6 +98,10 @@ With 250 kohm feedback and 97 fF coupling the buffer's input bias was 57 to
 73 mV off at 30 ns, because the ramp couples the input near VDD while the
 inverter output is low, so the time constant is the plain R C. The feedback
 bar is 100 kohm.
+
+With 100 kohm the bias is still 34 mV off at 30 ns at ss_cold with a 0.9 V
+input (runs/buffer_divider.md). The settle rows of the whole circuit are met
+with it.
 
 3.2 Start-up assist rectified the swing
 ---------------------------------------
