@@ -75,10 +75,17 @@ proc vco::code_params {code} {
 # and the run starts from the operating point.
 proc vco::harness {vtune ramp} {
     variable root
-    set text [slurp $root/benches/harness.spice]
-    set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {../} $root/ \
-        { sources.spice} " $root/benches/sources.spice"] $text]
-    return ".param ramp=$ramp vtune=$vtune\n$text"
+    set folder $root/benches
+    set lines {}
+    foreach line [split [slurp $folder/harness.spice] \n] {
+        # includes are relative to the harness's own folder
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
+            set line ".include [file normalize [file join $folder $path]]"
+        }
+        lappend lines $line
+    }
+    return ".param ramp=$ramp vtune=$vtune\n[join $lines \n]"
 }
 
 # ------------------------------------------------------------------------------
