@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Parameters: vdd, vtune, b0..b4 (code bits), ramp (1: supply ramp from 0,
 * 0: DC supply and a start from the operating point), iref (default 100u),
-* kick (default 10u, the start-up kick's current).
+* kick (default 10u, the start-up kick's current), vstep and tstep (a supply
+* step with a 100 ps edge on the DC supply, default none).
 
-.param iref=100u kick=10u
+.param iref=100u kick=10u vstep=0 tstep=1
 
 * supply, reference and code
 .if (ramp == 1)
@@ -18,7 +19,7 @@ vb3    bs3  0     pwl(0 0 20n {vdd*b3})
 vb4    bs4  0     pwl(0 0 20n {vdd*b4})
 ikick  0    kick  pulse(0 {kick} 20n 100p 100p 1n 1)
 .else
-vsup   sup  0     dc {vdd}
+vsup   sup  0     dc {vdd}  pulse({vdd} {vdd+vstep} {tstep} 100p 100p 1 2)
 irf    vdd  iref  dc {iref}
 vb0    bs0  0     dc {vdd*b0}
 vb1    bs1  0     dc {vdd*b1}

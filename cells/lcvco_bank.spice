@@ -93,14 +93,21 @@ xb0u0    LP     LN     B0     BIAS0  VSS    lcvco_bank_unit
 * A replica follower with a shunt holds VB. At code 0 the off units return
 * about 1.5 pC through their bias bars after a supply ramp, and the shunt
 * sinks it, which a 10 uA divider alone cannot do within 50 ns.
+* VB is the loop's dominant pole. Its 4 pF puts that pole lowest at code 31,
+* where no off unit loads it, and the 25k at VX keeps the second pole far
+* above, so VB settles without ringing after a step. The 20 uA feed restores
+* the charge that the units of a bit draw from VB when it turns off, because
+* the loop itself can only sink.
 xrra     VDD    VREF   VSS           rhigh         w=0.5u    l=49.3u            ; 160k
-xrrc     VREF   VSS    VSS           rhigh         w=0.5u    l=98.7u            ; 320k, 0.6 VDD less the replica share
-xmr      VG     VG     VREF   VREF   sg13_lv_pmos  w=2u      l=0.5u             ; half of xmf at half its current
+xrrc     VREF   VSS    VSS           rhigh         w=0.5u    l=74.0u            ; 240k, 0.6 VDD less the replica share
+xmr      VG     VG     VREF   VREF   sg13_lv_pmos  w=0.25u   l=0.5u             ; a sixteenth of xmf at a sixteenth of its current
 xrrb     VG     VSS    VSS           rhigh         w=0.5u    l=131.5u           ; 426k, about 0.75 uA
 xmf      VX     VG     VB     VB     sg13_lv_pmos  w=4u      l=0.5u             ; follower
-xrx      VX     VSS    VSS           rhigh         w=0.5u    l=61.7u            ; 200k, about 1.5 uA
+xrx      VX     VSS    VSS           rhigh         w=0.5u    l=7.7u             ; 25k, about 12 uA
 xmsh     VB     VX     VSS    VSS    sg13_lv_nmos  w=20u     l=0.13u   ng=4     ; sinks over 100 uA on the ramp
-xrpu     VDD    VB     VSS           rhigh         w=0.5u    l=29.55u           ; 96k feed, 5 uA
-xcvt     VDD    VB                   cap_cmim      w=19.95u  l=19.95u           ; 0.6 pF, with xcvb keeps VB at 0.6 VDD on the ramp
-xcvb     VB     VSS                  cap_cmim      w=16.27u  l=16.27u           ; 0.4 pF
+xrpu     VDD    VB     VSS           rhigh         w=0.5u    l=7.4u             ; 24k feed, 20 uA, restores VB after a code change
+xcvt1    VDD    VB                   cap_cmim      w=28.28u  l=28.28u           ; 2 x 1.2 pF, with xcvb keeps VB at 0.6 VDD on the ramp
+xcvt2    VDD    VB                   cap_cmim      w=28.28u  l=28.28u
+xcvb1    VB     VSS                  cap_cmim      w=23.09u  l=23.09u           ; 2 x 0.8 pF
+xcvb2    VB     VSS                  cap_cmim      w=23.09u  l=23.09u
 .ends lcvco_bank

@@ -166,9 +166,12 @@ proc vco::ac_frequencies {folder header netlist vtune} {
     return $result
 }
 
-# Tank frequency at one code from a transient started at the operating
-# point: interpolated zero crossings of LP-LN over 100 cycles. A 1 mA kick
-# starts the tank near its full swing, so 30 ns is enough to settle.
+# Tank frequency at one code from a transient started on the supply ramp:
+# interpolated zero crossings of LP-LN over 100 cycles from 120 ns. The run
+# never solves an operating point of the cross-coupled pair, which failed at
+# some process, supply and temperature points. A 1 mA kick at the end of the
+# ramp starts the tank near its full swing, and the bank bias has settled by
+# 120 ns (f within 0.06% of a 280 ns window at ss_cold).
 proc vco::tran_frequency {folder name header netlist code vtune} {
     variable step
     set deck [file join $folder $name.sp]
@@ -178,10 +181,10 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
         $header \
         ".include \"$netlist\"" \
         [code_params $code] \
-        [harness $vtune 0] \
+        [harness $vtune 1] \
         ".param kick=1m" \
         ".save v(lp) v(ln)" \
-        ".tran 10p 150n 0 $step" \
+        ".tran 10p 240n 0 $step" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -192,7 +195,7 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
     ] \n]
     ngspice $deck
     set data [measure::read_waveform $wave {time v(lp) v(ln)}]
-    set frequency [measure::differential_frequency $data v(lp) v(ln) 30e-9 150e-9 100]
+    set frequency [measure::differential_frequency $data v(lp) v(ln) 120e-9 240e-9 100]
     file delete $wave
     return $frequency
 }
