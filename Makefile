@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH    ?= tclsh
 
-.PHONY: all test unit signoff varactor span-step results pending clean
+.PHONY: all test unit signoff varactor span-step grid crossings results pending clean
 
 # main job: whole circuit at typical
 all:
@@ -36,6 +36,14 @@ varactor:
 # span bench at half its maximum time step, into runs/
 span-step:
 	$(TCLSH) scripts/span_step.tcl
+
+# frequency runs over process, supply and temperature, into runs/
+grid:
+	$(TCLSH) scripts/grid.tcl
+
+# each block's shortest bench at the crossings of the ranges, into runs/
+crossings:
+	$(TCLSH) scripts/crossings.tcl
 
 # README results table from the last whole run; RUN names it
 RUN ?= the last whole run

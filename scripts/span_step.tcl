@@ -16,7 +16,7 @@ set coarse [vco::slurp [file join $folder run.log]]
 
 # same deck at 4 ps
 set deck [vco::slurp [file join $folder run.sp]]
-if {[regsub -all {tran 10p 150n 0 8p} $deck {tran 10p 150n 0 4p} deck] != 2} {
+if {[regsub -all {(tran 10p \S+ 0) 8p} $deck {\1 4p} deck] != 2} {
     error "span_step: the span deck no longer holds two 8 ps transients"
 }
 set half [file join $folder run_half.sp]

@@ -1,0 +1,103 @@
+# ==============================================================================
+#  records.tcl   Parallel signoff sim runs for the records in runs/
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+namespace eval records {
+    variable config scripts/records.toml
+    variable workers 6
+    variable running 0
+    variable queue {}
+    variable failures {}
+}
+
+# One run: {key bench corner at}, at a list like {vdd=1.32 temp=-40}. Each
+# gets its own folder under build/records, named by its key.
+proc records::command {run} {
+    variable config
+    lassign $run key bench corner at
+    set words [list signoff sim $config $bench --corner $corner --out build/records/$key]
+    foreach setting $at {
+        lappend words --at $setting
+    }
+    return $words
+}
+
+proc records::start_next {} {
+    variable queue
+    variable running
+    variable workers
+    while {$running < $workers && [llength $queue]} {
+        set queue [lassign $queue run]
+        set key [lindex $run 0]
+        file delete -force build/records/$key
+        file mkdir build/records
+        set pipe [open |[concat [command $run] [list 2>@1]] r]
+        fconfigure $pipe -blocking 0
+        set ::records::output($key) ""
+        fileevent $pipe readable [list records::finished $pipe $key]
+        incr running
+        puts "started $key"
+    }
+}
+
+proc records::finished {pipe key} {
+    variable running
+    variable failures
+    append ::records::output($key) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    vco::spit build/records/$key.log $::records::output($key)
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend failures $key
+        puts "failed $key: [string range $message 0 200]"
+    } else {
+        puts "done $key"
+    }
+    incr running -1
+    start_next
+    if {$running == 0} {
+        set ::records::all_done 1
+    }
+}
+
+# Runs every run of the list, at most $workers at a time.
+proc records::run_all {runs} {
+    variable queue $runs
+    variable running 0
+    start_next
+    if {$running} {
+        vwait ::records::all_done
+    }
+}
+
+# Every 'name = number' that the run's logs and its console printed.
+proc records::values {key} {
+    set values {}
+    set texts [list [vco::slurp build/records/$key.log]]
+    foreach log [glob -nocomplain build/records/$key/spec/*/*/run.log] {
+        lappend texts [vco::slurp $log]
+    }
+    foreach text $texts {
+        foreach {-> name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+            if {[measure::is_number $value]} {
+                dict set values [string tolower $name] $value
+            }
+        }
+    }
+    return $values
+}
+
+# Figure against a limit: {min max}, either may be empty.
+proc records::judge {value min max} {
+    if {$value eq ""} {
+        return "not measured"
+    }
+    if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
+        return "missed"
+    }
+    return "met"
+}
