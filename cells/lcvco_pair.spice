@@ -6,9 +6,11 @@
 
 * cross-coupled pair
 * 20 um / 0.13 um: gm about 10 mS each at 0.8 mA, three times the 3.5 mS
-* that a 570 ohm differential tank needs, so start-up holds at ss_cold
-xmp  LP  LN  TAIL  VSS  sg13_lv_nmos  w=20u  l=0.13u  ng=10
-xmn  LN  LP  TAIL  VSS  sg13_lv_nmos  w=20u  l=0.13u  ng=10
+* that a 570 ohm differential tank needs, so start-up holds at ss_cold.
+* The gates are on the tank, so the pair is written as the extraction
+* simulates it, one 2 um finger a device with rfmode=1 and pre_layout=0.
+xmp  LP  LN  TAIL  VSS  sg13_lv_nmos  w=2u  l=0.13u  ng=1  m=10  rfmode=1  pre_layout=0
+xmn  LN  LP  TAIL  VSS  sg13_lv_nmos  w=2u  l=0.13u  ng=1  m=10  rfmode=1  pre_layout=0
 
 * tail mirror 1:16 from IREF
 * L = 1 um for output resistance and matching; 4 um per finger unit, the

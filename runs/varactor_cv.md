@@ -7,8 +7,8 @@ figures are half of one side's.
 
 | Process | C at 0.6 V (pF diff) | 0.37 to 0.6 V (pF diff) | 0.6 to 0.82 V (pF diff) | slope at 0.6 V (pF/V diff) | lowest Q, 0.5 to 0.7 V |
 |---|---|---|---|---|---|
-| tt | 1.320 | 0.222 | 0.279 | 1.32 | 169 |
-| ss | 1.222 | 0.250 | 0.257 | 1.31 | 173 |
-| ff | 1.430 | 0.187 | 0.298 | 1.28 | 163 |
+| tt | 0.883 | 0.222 | 0.241 | 1.21 | 315 |
+| ss | 0.803 | 0.244 | 0.217 | 1.18 | 302 |
+| ff | 0.976 | 0.191 | 0.264 | 1.20 | 315 |
 
 The window for each half is 0.19 to 0.30 pF differential, and the slope stays at or below 1.2 pF/V.
