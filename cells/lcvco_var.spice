@@ -2,14 +2,12 @@
 * lcvco_var.spice  inversion-mode MOS tuning varactors
 * ----------------------------------------------------------------------------
 * Written as the extraction simulates it: one finger a device, rfmode=1 and
-* pre_layout=0, m on the kit device. The charge length of an RF finger at
-* L = 0.13 um is then 1.47 times that of a 4-finger schematic device, so a
-* multi-finger or pre_layout=1 form would under-state the tuning range by
-* 30 to 40%.
+* pre_layout=0, m on the kit device. The RF card's charge length depends on
+* ng and pre_layout, and a 4-finger schematic device moves only 0.72 times
+* as much as the one-finger devices that sign-off simulates.
 *
 * L = 0.13 um keeps the C-V centre lowest and the Q highest (over 300). The
-* 1 um finger gives the most low-half capacitance for the slope at 0.6 V,
-* because the RF card widens every finger's channel charge by 0.47 um.
+* 1 um finger holds the slope at 0.6 V lowest for the low half at ff.
 
 .subckt lcvco_var LP LN VTUNE VSS
 

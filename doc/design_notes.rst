@@ -8,6 +8,119 @@ fix that was taken. The runs that showed them are named where they are kept.
 1. Varactor
 ===========
 
+The varactor is one section a side of sg13_lv_nmos at L = 0.13 um, made of
+1160 fingers of 1 um (m on the kit device). The gate is on the tank node,
+source and drain are on VTUNE and the bulk is on VSS, so each side sees VDD
+minus VTUNE. Every finger is written as the extraction simulates it, with
+ng=1, rfmode=1 and pre_layout=0 (note 1.4). The cross-coupled pair, whose
+gates are also on the tank, is written the same way as ten 2 um fingers a
+side.
+
+The swing-averaged curve at 27 C and 1.2 V is given below for each process
+(make varactor, 2026-12-23, schematic, runs/varactor_cv.md). The window of
+the plan is 0.19 to 0.30 pF differential for each half, with a slope of at
+most 1.2 pF/V at 0.6 V.
+
+.. list-table:: Swing-averaged varactor, differential
+   :header-rows: 1
+
+   * - Process
+     - C at 0.6 V (pF)
+     - 0.37 to 0.6 V (pF)
+     - 0.6 to 0.82 V (pF)
+     - Slope at 0.6 V (pF/V)
+     - Lowest Q, 0.5 to 0.7 V
+   * - tt
+     - 0.883
+     - 0.222
+     - 0.241
+     - 1.206
+     - 315
+   * - ss
+     - 0.803
+     - 0.244
+     - 0.217
+     - 1.178
+     - 302
+   * - ff
+     - 0.976
+     - 0.191
+     - 0.264
+     - 1.202
+     - 315
+
+Every half lies in the window. The slope is 0.2 to 0.5% above its limit at
+tt and ff, for the reason given in note 1.5.
+
+The rows that the varactor and the fixed MIM bear on were run on the
+schematic with estimated wire loads on 2026-12-23, each with
+signoff sim signoff/lcvco.toml BENCH --corner CORNER (span, steps and start
+alone, tune with --at vdd=V --at temp=T at each of the four supply and
+temperature extremes). The table below gives the worst figure of each row
+at each corner.
+
+.. list-table:: Rows with the rewritten varactor, schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tune_low (%)
+     - <= -3.0
+     - -4.318
+     - -4.917
+     - -3.507
+   * - tune_high (%)
+     - >= 3.0
+     - 4.779
+     - 4.105
+     - 5.626
+   * - span_high (MHz)
+     - >= 1010
+     - 1046.5
+     - 1058.1
+     - 1030.9
+   * - span_low (MHz)
+     - <= 910
+     - 893.6
+     - 893.3
+     - 895.1
+   * - step_max (%)
+     - <= 0.8
+     - 0.575
+     - 0.713
+     - 0.498
+   * - step_max_mismatch (%)
+     - <= 0.8
+     - 0.580
+     - 0.716
+     - 0.502
+   * - step_monotonic_mismatch (%)
+     - >= 0.0
+     - 0.423
+     - 0.498
+     - 0.378
+   * - cm_ratio
+     - >= 1.5
+     - 1.927
+     - 1.974
+     - 1.878
+
+The worst tune_low is at ff, 1.08 V and 105 C, and the worst tune_high at
+ss, 1.32 V and 105 C. The trim chose code 16 at tt (958.76 MHz), 13 at ss
+(957.46 MHz) and 19 at ff (961.53 MHz). The start bench at tt gave a swing
+of 0.677 V, a settling time of 64.6 ns and a stress of 1.296 V.
+
+The fixed MIM of 2 x 0.599 pF puts code 16 at tt 0.13% below 960 MHz, where
+the nearer of codes 15 and 16 stays 16 for 0.12% more. It leaves 2.06% to
+span_high at ff_hot and 1.84% to span_low at ss_cold. An even split would
+need the tank 0.11% slower, which puts tt on the boundary between codes 15
+and 16, so span_high keeps the larger share. That share is the one that
+extraction takes first, because wiring that replaces fixed MIM loses the
+MIM's -10% at ff_hot and +10% at ss_cold.
+
 1.1 C-V centre too high
 -----------------------
 
@@ -16,11 +129,11 @@ drain on Vtune has its centre at Vtune 0.78 V (tt, 27 C, 1.2 V), so the low
 half from 0.37 to 0.6 V held less than half of the high half. The centre
 follows the channel length (0.64 V at 0.13 um, 0.80 V at 0.8 um). The
 varactor was rebuilt from sections of 0.13 um and 0.16 um. The swing-averaged
-halves are now 0.22 and 0.28 pF differential at tt (make varactor,
-runs/varactor_cv.md). The window of the plan is still missed at ff, where
-the low half holds 0.187 pF against 0.19 pF, and the slope near 0.6 V is
-1.3 pF/V against 1.2 pF/V at every process. The tune rows that the window
-stands for are met at every corner with these figures.
+halves were then 0.22 and 0.28 pF differential at tt (make varactor). The window of the plan was still missed
+at ff, where the low half held 0.187 pF against 0.19 pF, and the slope near
+0.6 V was 1.3 pF/V against 1.2 pF/V at every process. These figures belong
+to the 4-finger schematic form (runs/varactor_cv.md at commit f2b9be9), which
+note 1.4 replaced, and the 0.16 um section was dropped with it.
 
 1.2 Multi-finger RF card loses Q
 --------------------------------
@@ -28,9 +141,10 @@ stands for are met at every corner with these figures.
 One 212-finger rfmode=1 device of 530 um showed Q = 5.3 at 960 MHz, against
 Q = 265 for a single 2.5 um finger, because the kit's RF card does not divide
 its gate resistance by ng. Its capacitance per finger also differs with ng
-(4.8 fF at one finger, 3.7 fF at four). The varactor is built from 4-finger
-units of 10 um repeated with m, which gives Q of about 170, and it is sized
-on that unit's curve.
+(4.8 fF at one finger, 3.7 fF at four). The varactor was built from 4-finger
+units of 10 um repeated with m, which gave a Q of about 170. The one-finger
+devices of note 1.4 carry the card's gate resistance a finger each, and the
+lowest Q from Vtune 0.5 to 0.7 V is now 302 to 315.
 
 1.3 Slow transients in depletion
 --------------------------------
@@ -43,6 +157,70 @@ signoff's 30-minute limit. One instance per section (four in all) and a
 under a minute. chgtol = 1e-13 C made a 20 ns slice of the depleted case nine
 times faster, and moved the frequency of three reference runs by 0.003% at
 most (runs/chgtol_check.md), so every run now uses it.
+
+The one-finger form keeps one instance a side, and the pair adds two NQS
+instances. The tune bench at ss_cold, 1.08 V and -40 C, which holds the
+depleted case, took 501 s in all, trim included (signoff sim
+signoff/lcvco.toml tune --corner ss_cold --at vdd=1.08 --at temp=-40,
+2026-12-23, schematic). The slowest of the twelve tune runs, at ss, 1.32 V
+and -40 C, took 508 s.
+
+1.4 Schematic varactor unlike the extracted one
+-----------------------------------------------
+
+The sign-off tool simulates every extracted MOS whose gate is on LP or LN
+finger by finger, with rfmode=1 and pre_layout=0. In the kit's card the
+charge length offset dlq of an RF nmos is -13.7 nm - (1 - pre_layout) 20 nm
++ rfmode (-15.4 nm + (ng < 3 ? 40 nm : 0)), so the 4-finger schematic unit
+at -29.1 nm would have become four one-finger devices at -9.1 nm. At
+L = 0.13 um that is 1.47 times the charge length. The table below gives one
+10 um unit in three forms at tt (make varactor, 2026-12-23,
+runs/varactor_cv.md).
+
+.. list-table:: One 10 um unit at L = 0.13 um, tt, 27 C, gate at 1.2 V
+   :header-rows: 1
+
+   * - Form
+     - C at 0.2 V (fF)
+     - C at 1.0 V (fF)
+     - 0.2 to 1.0 V (fF)
+   * - ng=4, pre_layout=1 (former schematic)
+     - 16.74
+     - 10.69
+     - 6.05
+   * - four devices of ng=1, pre_layout=0 (as extracted)
+     - 16.14
+     - 7.68
+     - 8.46
+   * - ng=4, pre_layout=0 (merged by fingers)
+     - 10.45
+     - 7.17
+     - 3.28
+
+The variable part of the extracted varactor was 1.40 times that of the
+schematic, which alone would have broken both span rows. A netlist merged
+for speed must therefore keep one-finger parameters and merge by m. The
+varactor and the pair are now written in cells/ in the extracted form, the
+varactor was refit (note 1.5), and the fixed MIM was raised from 2 x 0.376
+to 2 x 0.599 pF to hold code 16 at tt. The rewritten varactor holds 0.88 pF
+at tt instead of 1.32 pF, so more of the tank is MIM, whose +10% at ss_cold
+and -10% at ff_hot run against the varactor's drift. The span rows now hold
+with about 2% to spare on both sides, against 0.41% and 0.89% before.
+
+1.5 Window and slope not both reachable
+---------------------------------------
+
+With one-finger devices the slope at 0.6 V and the low half at ff scale
+together. Over finger widths of 0.15 to 5 um and lengths of 0.13 to 0.3 um
+the largest slope over the three processes was at least 6.32 times the low
+half at ff (per volt), at widths of 0.75 to 1 um and L = 0.13 um. The window
+allows 1.2 / 0.19 = 6.32. Longer channels raise the centre and lose the low
+half faster, and wider fingers lose the 0.47 um that the RF card adds to
+every finger's charge width. These figures come from AC sweeps of single
+devices at 27 C and 1.2 V (bare ngspice, 2026-12-23), which are not kept in
+runs/. The varactor was sized to hold the low half at ff at 0.19 pF, which
+leaves the slope 0.5% over at tt. The tune and span rows that the window
+stands for are met with margin (table above).
 
 2. Bank
 =======
