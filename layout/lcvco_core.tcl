@@ -1,0 +1,476 @@
+# ==============================================================================
+#  lcvco_core.tcl   Magic layout of the VCO core
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+#  Device table
+# ------------------------------------------------------------------------------
+
+# varactor, each side: one-finger devices, sections of {length fingers rows}
+set varactor_width      2.5
+set varactor_sections   {{0.13 40 8} {0.16 44 8}}
+
+# cross-coupled pair, fingers a device
+set pair_width          2.0
+set pair_length         0.13
+set pair_fingers        10
+
+# tail mirror, fingers a device, in two rows
+set tail_width          4.0
+set tail_length         1.0
+set tail_fingers        32
+set reference_fingers   2
+
+# ------------------------------------------------------------------------------
+#  Placement rules
+# ------------------------------------------------------------------------------
+# Units are um. The axis of symmetry is x = 0, the inductor edge is the top.
+# The LP half of every matched group is the mirror image of its LN half.
+# Every device is a one-finger or multi-finger PCell with its gate contacted
+# at the top only. Terminals leave the device on Metal1 stubs, vertically,
+# to horizontal Metal2 tracks (gates above, drains and sources below), so a
+# stub may cross every track it does not belong to. Metal3 and Metal4 carry
+# the vertical and horizontal links between groups.
+# Varactor rows stack upwards. Gates join on a Metal1 bar at the top of each
+# row and reach the LP or LN trunk at the inner edge of the half; sources and
+# drains join on a Metal1 bar under the row and reach the VTUNE trunk at the
+# outer edge. Ptap strips run beside each half so that no nmos lies more
+# than 13 um from a tap.
+# The pair is one row of single fingers, ABBA repeated, with an end dummy on
+# each side, between the varactor halves. The tail lies under it in two
+# identical rows, each a dummy, half the tail, the reference finger, the
+# other half and a dummy, so the reference sits on the tail's centroid.
+# Dummies have every terminal on VSS, so LVS drops them.
+# The bank cell lies under all of this. LP and LN leave on TopMetal2 at the
+# top, every other port on Metal2 at the bottom.
+
+set gap         0.6
+set track_pitch 0.8
+set track_width 0.4
+
+# ------------------------------------------------------------------------------
+#  Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# contact squares on a metal ladder, centred on x y
+array set via_size {via1 0.24 via2 0.24 via3 0.24 via4 0.24 via5 0.8 via6 2.0}
+array set via_pad  {via1 0.36 via2 0.4 via3 0.4 via4 0.4 via5 2.2 via6 2.4}
+set ladder {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 via6 m7}
+
+proc via {from to x y} {
+    global via_size via_pad ladder
+    set i [lsearch $ladder $from]
+    set j [lsearch $ladder $to]
+    for {set k [expr {$i + 1}]} {$k < $j} {incr k 2} {
+        set cut [lindex $ladder $k]
+        set h [expr {$via_pad($cut) / 2.0}]
+        rect [lindex $ladder [expr {$k - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect [lindex $ladder [expr {$k + 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set h [expr {$via_size($cut) / 2.0}]
+        rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make $index
+}
+
+# ------------------------------------------------------------------------------
+#  Devices
+# ------------------------------------------------------------------------------
+
+# One PCell per size, placed by its centre. A device's geometry follows
+# from the generator's pitch (length + 0.38) and its margins with a top
+# gate contact: the poly end cap under the diffusion (0.18) and the gate
+# pad over it (0.37).
+array set device_cell {}
+
+proc device_cell {w l nf} {
+    global device_cell
+    set key "$w/$l/$nf"
+    if {![info exists device_cell($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_nmos proto w $w l $l nf $nf guard 0 \
+            topc 1 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
+        set device_cell($key) [instance list celldef proto]
+        select cell proto
+        delete
+        select clear
+    }
+    return $device_cell($key)
+}
+
+proc device_height {w} { expr {$w + 0.55} }
+proc device_span {l nf} { expr {$nf * ($l + 0.38) + 0.3} }
+
+# places a device with the bottom of its bounding box at y
+proc place {w l nf x y {orient 0}} {
+    set cell [device_cell $w $l $nf]
+    set cy [expr {$y + [device_height $w] / 2.0}]
+    box $x $cy $x $cy
+    getcell $cell child 0 0 parent $x $cy
+    select clear
+}
+
+# x of the source or drain stripe i, and of gate i
+proc stripe_x {x l nf i} { expr {$x + ($i - $nf / 2.0) * ($l + 0.38)} }
+proc gate_x {x l nf i} { expr {$x + ($i - ($nf - 1) / 2.0) * ($l + 0.38)} }
+
+# diffusion top and bottom for a device placed at y
+proc diff_bottom {y} { expr {$y + 0.18} }
+proc diff_top {w y} { expr {$y + 0.18 + $w} }
+
+# Metal1 stub from stripe i down to a track at yt, via at the track
+proc stripe_down {x w l nf i y yt} {
+    set xs [stripe_x $x $l $nf $i]
+    rect m1 [expr {$xs - 0.13}] [expr {$yt - 0.18}] [expr {$xs + 0.13}] [expr {[diff_bottom $y] + 0.2}]
+    via m1 m2 $xs $yt
+}
+
+# Metal1 stub from gate i up to a track at yt, via at the track
+proc gate_up {x w l nf i y yt} {
+    set xg [gate_x $x $l $nf $i]
+    set yp [expr {[diff_top $w $y] + 0.14}]
+    rect m1 [expr {$xg - 0.13}] $yp [expr {$xg + 0.13}] [expr {$yt + 0.18}]
+    via m1 m2 $xg $yt
+}
+
+proc track {layer x1 x2 y} {
+    global track_width
+    set h [expr {$track_width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# ------------------------------------------------------------------------------
+#  Varactor half (LN side: inner edge at x = 0)
+# ------------------------------------------------------------------------------
+
+proc varactor_half {} {
+    global varactor_width varactor_sections gap
+    set w $varactor_width
+    cellname create lcvco_varhalf
+    edit
+    load lcvco_varhalf
+
+    # columns
+    set trunk_inner  {0 2.0}
+    set tap_inner    {2.5 3.0}
+    set x_devices    3.6
+    set widest 0
+    foreach section $varactor_sections {
+        lassign $section l nf rows
+        set widest [expr {max($widest, [device_span $l $nf])}]
+    }
+    set x_end        [expr {$x_devices + $widest}]
+    set tap_outer    [list [expr {$x_end + 0.6}] [expr {$x_end + 1.1}]]
+    set trunk_outer  [list [expr {$x_end + 1.6}] [expr {$x_end + 3.6}]]
+
+    # rows
+    set y 1.0
+    foreach section $varactor_sections {
+        lassign $section l nf rows
+        set span [device_span $l $nf]
+        set xc [expr {$x_devices + $span / 2.0}]
+        for {set r 0} {$r < $rows} {incr r} {
+            set yb [expr {$y + 0.35}]
+            place $w $l $nf $xc $yb
+
+            # gates to the inner trunk
+            set yp [expr {[diff_top $w $yb] + 0.14}]
+            rect m1 0.2 $yp [gate_x $xc $l $nf [expr {$nf - 1}]] [expr {$yp + 0.16}]
+            rect m1 0.2 $yp 1.8 [expr {$yp + 0.3}]
+            via m1 m2 1.0 [expr {$yp + 0.15}]
+
+            # sources and drains to the outer trunk
+            rect m1 [stripe_x $xc $l $nf 0] $y [expr {[lindex $trunk_outer 1] - 0.3}] [expr {$y + 0.3}]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set xs [stripe_x $xc $l $nf $i]
+                rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {[diff_bottom $yb] + 0.2}]
+            }
+            via m1 m2 [expr {[lindex $trunk_outer 0] + 1.0}] [expr {$y + 0.15}]
+
+            # tap contacts between the bars, 6 um at most from any part of a strip
+            set ym [expr {$yb + [device_height $w] / 2.0}]
+            foreach strip [list $tap_inner $tap_outer] {
+                lassign $strip x1 x2
+                rect m1 $x1 [expr {$ym - 0.25}] $x2 [expr {$ym + 0.25}]
+                rect ptapc [expr {$x1 + 0.1}] [expr {$ym - 0.15}] [expr {$x2 - 0.1}] [expr {$ym + 0.15}]
+            }
+
+            set y [expr {$yb + [device_height $w] + 0.25}]
+        }
+    }
+    set y_top $y
+
+    # trunks
+    rect m2 0 0 2.0 $y_top
+    rect m2 [lindex $trunk_outer 0] 0 [lindex $trunk_outer 1] $y_top
+    rect m3 0 0 2.0 $y_top
+    for {set yv 1.0} {$yv < $y_top - 0.5} {set yv [expr {$yv + 1.0}]} {
+        via m2 m3 0.6 $yv
+        via m2 m3 1.4 $yv
+    }
+
+    # taps, joined by the Metal1 bands at the bottom and top
+    rect ptap [lindex $tap_inner 0] -0.9 [lindex $tap_inner 1] [expr {$y_top + 0.9}]
+    rect ptap [lindex $tap_outer 0] -0.9 [lindex $tap_outer 1] [expr {$y_top + 0.9}]
+    rect ptap 0 -0.9 [lindex $trunk_outer 1] -0.4
+    rect ptap 0 [expr {$y_top + 0.4}] [lindex $trunk_outer 1] [expr {$y_top + 0.9}]
+    rect m1 0 -0.9 [lindex $trunk_outer 1] -0.4
+    rect m1 0 [expr {$y_top + 0.4}] [lindex $trunk_outer 1] [expr {$y_top + 0.9}]
+    rect ptapc 0.3 -0.8 [expr {[lindex $trunk_outer 1] - 0.3}] -0.5
+    rect ptapc 0.3 [expr {$y_top + 0.5}] [expr {[lindex $trunk_outer 1] - 0.3}] [expr {$y_top + 0.8}]
+
+    return [list [lindex $trunk_outer 1] $y_top]
+}
+
+# ------------------------------------------------------------------------------
+#  Rows of one-finger devices
+# ------------------------------------------------------------------------------
+
+# Each role is {gate left right}, the track of each terminal.
+proc finger_row {w l x0 pitch y roles tracks} {
+    set k 0
+    foreach role $roles {
+        set x [expr {$x0 + $k * $pitch}]
+        place $w $l 1 $x $y
+        lassign $role gate left right
+        gate_up     $x $w $l 1 0 $y [dict get $tracks $gate]
+        stripe_down $x $w $l 1 0 $y [dict get $tracks $left]
+        stripe_down $x $w $l 1 1 $y [dict get $tracks $right]
+        if {$left eq $right} {
+            set yt [dict get $tracks $left]
+            rect m1 [stripe_x $x $l 1 0] [expr {$yt - 0.18}] [stripe_x $x $l 1 1] [expr {$yt + 0.18}]
+        }
+        incr k
+    }
+}
+
+# track heights: names above the row upwards, names below it downwards
+proc row_tracks {w y above below} {
+    global track_pitch
+    set tracks [dict create]
+    set yt [expr {$y + [device_height $w] + 0.5}]
+    foreach name $above {
+        dict set tracks $name $yt
+        set yt [expr {$yt + $track_pitch}]
+    }
+    set yt [expr {$y - 0.5}]
+    foreach name $below {
+        dict set tracks $name $yt
+        set yt [expr {$yt - $track_pitch}]
+    }
+    return $tracks
+}
+
+# ------------------------------------------------------------------------------
+#  Build
+# ------------------------------------------------------------------------------
+
+drc off
+units microns
+snap internal
+crashbackups stop
+file mkdir build/gds
+gds readonly true
+
+lassign [varactor_half] half_width half_height
+
+# centre column, between the varactor halves
+set column 20.5
+
+# varactor alone, for its own extraction
+proc varactor {gap half_width} {
+    cellname create lcvco_var
+    edit
+    load lcvco_var
+    box [expr {-$gap}] 0 [expr {-$gap}] 0
+    getcell lcvco_varhalf child 0 0 parent [expr {-$gap}] 0 h
+    getcell lcvco_varhalf child 0 0 parent $gap 0
+    select clear
+
+    # VTUNE: the outer trunks joined on Metal4 under the rows
+    set x_outer [expr {$gap + $half_width - 1.0}]
+    rect m4 [expr {-$x_outer - 1.0}] -0.2 [expr {$x_outer + 1.0}] 0.4
+    via m2 m4 [expr {-$x_outer}] 0.1
+    via m2 m4 $x_outer 0.1
+}
+
+varactor $column $half_width
+pin LP    m3 [expr {-$column - 2.0}] [expr {$half_height - 1.0}] [expr {-$column}] $half_height 1
+pin LN    m3 $column [expr {$half_height - 1.0}] [expr {$column + 2.0}] $half_height 2
+pin VTUNE m4 -1.0 -0.2 1.0 0.4 3
+rect m1 [expr {-$column - 0.1}] -0.9 [expr {$column + 0.1}] -0.4
+pin VSS   m1 -0.5 -0.9 0.5 -0.4 4
+select top cell
+puts "lcvco_var [box values]"
+gds write build/gds/lcvco_var.gds
+
+# the core's own copy, without labels
+cellname create lcvco_vargroup
+edit
+load lcvco_vargroup
+box 0 0 0 0
+getcell lcvco_varhalf child 0 0 parent [expr {-$column}] 0 h
+getcell lcvco_varhalf child 0 0 parent $column 0
+select clear
+set x_outer [expr {$column + $half_width - 1.0}]
+rect m4 [expr {-$x_outer - 1.0}] -0.2 [expr {$x_outer + 1.0}] 0.4
+via m2 m4 [expr {-$x_outer}] 0.1
+via m2 m4 $x_outer 0.1
+
+cellname create lcvco_core
+edit
+load lcvco_core
+box 0 0 0 0
+getcell lcvco_vargroup child 0 0 parent 0 0
+select clear
+
+# ------------------------------------------------------------------------------
+#  Tail: two rows, dummy, half tail, reference, half tail, dummy
+# ------------------------------------------------------------------------------
+
+set tail_pitch 2.0
+set half [expr {$tail_fingers / 4}]
+set roles [list {VSSg VSSs VSSs}]
+for {set i 0} {$i < $half} {incr i} { lappend roles {IREFg TAILd VSSs} }
+for {set i 0} {$i < $reference_fingers / 2} {incr i} { lappend roles {IREFg IREFd VSSs} }
+for {set i 0} {$i < $half} {incr i} { lappend roles {IREFg TAILd VSSs} }
+lappend roles {VSSg VSSs VSSs}
+set count [llength $roles]
+set tail_x0 [expr {-($count - 1) * $tail_pitch / 2.0}]
+set tail_x1 [expr {-$tail_x0}]
+
+set y_row 4.1
+set tail_rows {}
+foreach r {0 1} {
+    set tracks [row_tracks $tail_width $y_row {IREFg VSSg} {TAILd IREFd VSSs}]
+    finger_row $tail_width $tail_length $tail_x0 $tail_pitch $y_row $roles $tracks
+    dict for {name yt} $tracks { track m2 [expr {$tail_x0 - 1.3}] [expr {$tail_x1 + 1.3}] $yt }
+    foreach name {VSSg VSSs} { via m2 m3 [expr {$tail_x0 - 1.0}] [dict get $tracks $name] }
+    foreach name {IREFg IREFd} { via m2 m3 [expr {$tail_x1 + 1.0}] [dict get $tracks $name] }
+    via m2 m3 0 [dict get $tracks TAILd]
+    lappend tail_rows $tracks
+    set y_row [expr {[dict get $tracks VSSg] + 0.8 + 2.1}]
+}
+set tail_top [dict get [lindex $tail_rows 1] VSSg]
+
+# ------------------------------------------------------------------------------
+#  Pair: ABBA repeated, an end dummy on each side
+# ------------------------------------------------------------------------------
+
+set pair_pitch 1.3
+set roles [list {VSSg VSSd VSSd}]
+for {set i 0} {$i < 2 * $pair_fingers} {incr i} {
+    if {$i % 4 == 0 || $i % 4 == 3} {
+        lappend roles {LNg LPd TAIL}
+    } else {
+        lappend roles {LPg LNd TAIL}
+    }
+}
+lappend roles {VSSg VSSd VSSd}
+set count [llength $roles]
+set pair_x0 [expr {-($count - 1) * $pair_pitch / 2.0}]
+set pair_x1 [expr {-$pair_x0}]
+set y_pair [expr {$tail_top + 0.8 + 0.5 + 3 * $track_pitch}]
+set tracks [row_tracks $pair_width $y_pair {LNg LPg VSSg} {LPd LNd TAIL VSSd}]
+finger_row $pair_width $pair_length $pair_x0 $pair_pitch $y_pair $roles $tracks
+set xl [expr {$pair_x0 - 1.3}]
+set xr [expr {$pair_x1 + 1.3}]
+set xtrunk [expr {$column + 1.0}]
+track m2 [expr {-$xtrunk}] $xr [dict get $tracks LPg]
+track m2 [expr {-$xtrunk}] $xr [dict get $tracks LPd]
+track m2 $xl $xtrunk [dict get $tracks LNg]
+track m2 $xl $xtrunk [dict get $tracks LNd]
+track m2 $xl $xr [dict get $tracks TAIL]
+track m2 $xl $xr [dict get $tracks VSSg]
+track m2 $xl $xr [dict get $tracks VSSd]
+via m2 m3 0 [dict get $tracks TAIL]
+set pair_top [dict get $tracks VSSg]
+
+# tail node
+rect m3 -0.2 [dict get [lindex $tail_rows 1] TAILd] 0.2 [dict get $tracks TAIL]
+rect m3 -0.2 [dict get [lindex $tail_rows 0] TAILd] 0.2 [dict get [lindex $tail_rows 1] TAILd]
+
+# substrate tie over the pair, joined to both VSS tracks
+set y_tie [expr {$pair_top + 1.0}]
+rect ptap [expr {-$column + 0.5}] $y_tie [expr {$column - 0.5}] [expr {$y_tie + 0.5}]
+rect m1 [expr {-$column + 0.5}] $y_tie [expr {$column - 0.5}] [expr {$y_tie + 0.5}]
+rect ptapc [expr {-$column + 0.7}] [expr {$y_tie + 0.1}] [expr {$column - 0.7}] [expr {$y_tie + 0.4}]
+foreach x [list [expr {$pair_x0 - 1.0}] [expr {$pair_x1 + 1.0}]] {
+    via m2 m3 $x [dict get $tracks VSSg]
+    via m2 m3 $x [dict get $tracks VSSd]
+    via m1 m3 $x [expr {$y_tie + 0.25}]
+    rect m3 [expr {$x - 0.2}] [dict get $tracks VSSd] [expr {$x + 0.2}] [expr {$y_tie + 0.25}]
+}
+set x [expr {$pair_x0 - 1.0}]
+rect m3 [expr {$x - 0.2}] $tail_top [expr {$x + 0.2}] [dict get $tracks VSSd]
+rect m2 [expr {$x - 0.2}] [expr {$tail_top - 0.2}] [expr {$tail_x0 - 0.8}] [expr {$tail_top + 0.2}]
+via m2 m3 $x $tail_top
+
+# tail rails: VSS to the bottom band, IREF down to its pin
+set x [expr {$tail_x0 - 1.0}]
+rect m3 [expr {$x - 0.2}] -0.65 [expr {$x + 0.2}] [dict get [lindex $tail_rows 1] VSSg]
+rect m1 [expr {-$column - 0.1}] -0.9 [expr {$column + 0.1}] -0.4
+via m1 m3 $x -0.65
+set x_iref [expr {$tail_x1 + 1.0}]
+rect m3 [expr {$x_iref - 0.2}] -3.0 [expr {$x_iref + 0.2}] [dict get [lindex $tail_rows 1] IREFg]
+
+# ------------------------------------------------------------------------------
+#  LP and LN on TopMetal2
+# ------------------------------------------------------------------------------
+
+foreach side {-1 1} {
+    set x [expr {$side * ($column + 1.0)}]
+    for {set y 3.0} {$y < $half_height - 2.0} {set y [expr {$y + 8.0}]} {
+        via m3 m7 $x $y
+    }
+    rect m7 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] [expr {$half_height + 3.0}]
+}
+
+# ------------------------------------------------------------------------------
+#  Guard ring and ports
+# ------------------------------------------------------------------------------
+
+set x_ring [expr {$column + $half_width}]
+set y_ring_bottom -6.0
+set y_ring_top [expr {$half_height + 0.9}]
+foreach layer {ptap m1} {
+    rect $layer [expr {-$x_ring - 1.0}] $y_ring_bottom [expr {-$x_ring}] $y_ring_top
+    rect $layer $x_ring $y_ring_bottom [expr {$x_ring + 1.0}] $y_ring_top
+    rect $layer [expr {-$x_ring - 1.0}] $y_ring_bottom [expr {$x_ring + 1.0}] [expr {$y_ring_bottom + 1.0}]
+    rect $layer [expr {-$x_ring}] [expr {$half_height + 0.4}] $x_ring $y_ring_top
+}
+rect ptapc [expr {-$x_ring - 0.8}] [expr {$y_ring_bottom + 0.2}] [expr {-$x_ring - 0.2}] [expr {$y_ring_top - 0.2}]
+rect ptapc [expr {$x_ring + 0.2}] [expr {$y_ring_bottom + 0.2}] [expr {$x_ring + 0.8}] [expr {$y_ring_top - 0.2}]
+rect ptapc [expr {-$x_ring + 0.2}] [expr {$y_ring_bottom + 0.2}] [expr {$x_ring - 0.2}] [expr {$y_ring_bottom + 0.8}]
+rect ptapc [expr {-$column + 0.2}] [expr {$half_height + 0.5}] [expr {$column - 0.2}] [expr {$half_height + 0.8}]
+
+set y_pin [expr {$y_ring_bottom - 1.5}]
+pin LP    m7 [expr {-$column - 4.0}] [expr {$half_height + 1.0}] [expr {-$column + 2.0}] [expr {$half_height + 3.0}] 1
+pin LN    m7 [expr {$column - 2.0}] [expr {$half_height + 1.0}] [expr {$column + 4.0}] [expr {$half_height + 3.0}] 2
+
+# VTUNE leaves beside the LP half, IREF beside the tail
+set x_vt [expr {-$x_ring + 2.0}]
+via m3 m4 $x_vt 0.1
+rect m3 [expr {$x_vt - 0.2}] $y_pin [expr {$x_vt + 0.2}] 0.1
+via m2 m3 $x_vt [expr {$y_pin + 0.5}]
+pin VTUNE m2 [expr {$x_vt - 0.3}] $y_pin [expr {$x_vt + 0.3}] [expr {$y_pin + 0.7}] 3
+via m2 m3 $x_iref [expr {$y_pin + 0.5}]
+rect m3 [expr {$x_iref - 0.2}] $y_pin [expr {$x_iref + 0.2}] -3.0
+pin IREF  m2 [expr {$x_iref - 0.3}] $y_pin [expr {$x_iref + 0.3}] [expr {$y_pin + 0.7}] 4
+via m1 m2 0 [expr {$y_ring_bottom + 0.5}]
+rect m2 -0.3 $y_pin 0.3 [expr {$y_ring_bottom + 0.5}]
+pin VSS   m2 -0.3 $y_pin 0.3 [expr {$y_pin + 0.7}] 11
+
+select top cell
+puts "lcvco_core [box values]"
+gds write build/gds/lcvco_core.gds
+quit -noprompt
