@@ -57,21 +57,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# contact squares on a metal ladder, centred on x y
+# contact squares on a metal ladder, centred on x y; a larger size makes
+# arrays, the top via its own
 array set via_size {via1 0.24 via2 0.24 via3 0.24 via4 0.24 via5 0.8 via6 2.0}
-array set via_pad  {via1 0.36 via2 0.4 via3 0.4 via4 0.4 via5 2.2 via6 2.4}
+array set via_pad  {via1 0.12 via2 0.16 via3 0.16 via4 0.16 via5 1.4 via6 0.4}
 set ladder {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 via6 m7}
 
-proc via {from to x y} {
+proc via {from to x y {size 0} {top 0}} {
     global via_size via_pad ladder
     set i [lsearch $ladder $from]
     set j [lsearch $ladder $to]
     for {set k [expr {$i + 1}]} {$k < $j} {incr k 2} {
         set cut [lindex $ladder $k]
-        set h [expr {$via_pad($cut) / 2.0}]
+        set region [expr {max($via_size($cut), $cut eq "via6" ? $top : $size)}]
+        set h [expr {($region + $via_pad($cut)) / 2.0}]
+        if {$cut eq "via5"} { set h [expr {max($h, 1.1)}] }
         rect [lindex $ladder [expr {$k - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         rect [lindex $ladder [expr {$k + 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        set h [expr {$via_size($cut) / 2.0}]
+        set h [expr {$region / 2.0}]
         rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
 }
@@ -186,7 +189,7 @@ proc varactor_half {} {
             set yp [expr {[diff_top $w $yb] + 0.14}]
             rect m1 0.2 $yp [gate_x $xc $l $nf [expr {$nf - 1}]] [expr {$yp + 0.16}]
             rect m1 0.2 $yp 1.8 [expr {$yp + 0.3}]
-            via m1 m2 1.0 [expr {$yp + 0.15}]
+            rect via1 0.3 [expr {$yp + 0.05}] 1.7 [expr {$yp + 0.25}]
 
             # sources and drains to the outer trunk
             rect m1 [stripe_x $xc $l $nf 0] $y [expr {[lindex $trunk_outer 1] - 0.3}] [expr {$y + 0.3}]
@@ -194,7 +197,7 @@ proc varactor_half {} {
                 set xs [stripe_x $xc $l $nf $i]
                 rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {[diff_bottom $yb] + 0.2}]
             }
-            via m1 m2 [expr {[lindex $trunk_outer 0] + 1.0}] [expr {$y + 0.15}]
+            rect via1 [expr {[lindex $trunk_outer 0] + 0.1}] [expr {$y + 0.05}] [expr {[lindex $trunk_outer 0] + 1.6}] [expr {$y + 0.25}]
 
             # tap contacts between the bars, 6 um at most from any part of a strip
             set ym [expr {$yb + [device_height $w] / 2.0}]
@@ -279,6 +282,7 @@ units microns
 snap internal
 crashbackups stop
 file mkdir build/gds
+file delete -force build/gds/lcvco_core.gds build/gds/lcvco_var.gds
 gds readonly true
 
 lassign [varactor_half] half_width half_height
@@ -430,7 +434,7 @@ rect m3 [expr {$x_iref - 0.2}] -3.0 [expr {$x_iref + 0.2}] [dict get [lindex $ta
 foreach side {-1 1} {
     set x [expr {$side * ($column + 1.0)}]
     for {set y 3.0} {$y < $half_height - 2.0} {set y [expr {$y + 8.0}]} {
-        via m3 m7 $x $y
+        via m3 m7 $x $y 1.8 3.9
     }
     rect m7 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] [expr {$half_height + 3.0}]
 }

@@ -1,0 +1,107 @@
+# ==============================================================================
+#  merge_fingers.tcl   Parallel one-finger devices merged by m
+# ==============================================================================
+# usage: tclsh scripts/merge_fingers.tcl IN OUT
+
+lassign $argv source target
+if {$source eq "" || $target eq ""} {
+    puts stderr "usage: tclsh scripts/merge_fingers.tcl IN OUT"
+    exit 2
+}
+
+# read, joining continuation lines
+set handle [open $source]
+set lines {}
+foreach line [split [read $handle] \n] {
+    if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $handle
+
+proc si {value} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $value - number suffix]} {
+        if {$suffix eq ""} { return [expr {double($number)}] }
+        return [expr {$number * $scale([string tolower $suffix])}]
+    }
+    error "merge_fingers: cannot read the number $value"
+}
+
+# group MOS instances by nodes, model and every parameter but the junction
+# sizes; source and drain are interchangeable in the kit's symmetric model
+set junction {ad as pd ps}
+set order {}
+array set groups {}
+set body {}
+set devices 0
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^x} [lindex $words 0]] || [llength $words] < 6 \
+            || ![string match -nocase "sg13_*mos" [lindex $words 5]]} {
+        lappend body [list line $line]
+        continue
+    }
+    lassign $words name drain gate source bulk model
+    set params [dict create]
+    foreach pair [lrange $words 6 end] {
+        lassign [split $pair =] key value
+        dict set params [string tolower $key] $value
+    }
+    if {[dict exists $params m] && [si [dict get $params m]] != 1} {
+        error "merge_fingers: $name already carries m"
+    }
+    if {[dict exists $params ng] && [si [dict get $params ng]] != 1} {
+        error "merge_fingers: $name has more than one finger"
+    }
+    foreach key $junction {
+        if {![dict exists $params $key]} { dict set params $key 0 }
+    }
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        lassign [list [dict get $params as] [dict get $params ad]] ad as
+        lassign [list [dict get $params ps] [dict get $params pd]] pd ps
+        dict set params ad $ad
+        dict set params as $as
+        dict set params pd $pd
+        dict set params ps $ps
+    }
+    set fixed [dict remove $params {*}$junction m ng]
+    set key [list $drain $gate $source $bulk $model [lsort -stride 2 -index 0 $fixed]]
+    if {![info exists groups($key)]} {
+        lappend order $key
+        lappend body [list group $key]
+        set groups($key) {0 0 0 0 0}
+    }
+    lassign $groups($key) count ad as pd ps
+    set groups($key) [list [incr count] \
+        [expr {$ad + [si [dict get $params ad]]}] [expr {$as + [si [dict get $params as]]}] \
+        [expr {$pd + [si [dict get $params pd]]}] [expr {$ps + [si [dict get $params ps]]}]]
+    incr devices
+}
+
+# write, each group in place of its first finger
+set out {}
+set index 0
+foreach item $body {
+    lassign $item kind value
+    if {$kind eq "line"} {
+        lappend out $value
+        continue
+    }
+    lassign $value drain gate source bulk model fixed
+    lassign $groups($value) count ad as pd ps
+    set words [list "Xm$index" $drain $gate $source $bulk $model]
+    foreach {key number} $fixed { lappend words "$key=$number" }
+    lappend words ng=1 m=$count \
+        [format ad=%.6g [expr {$ad / $count}]] [format as=%.6g [expr {$as / $count}]] \
+        [format pd=%.6g [expr {$pd / $count}]] [format ps=%.6g [expr {$ps / $count}]]
+    lappend out [join $words " "]
+    incr index
+}
+set handle [open $target w]
+puts $handle [join $out \n]
+close $handle
+puts "merge_fingers: $devices one-finger devices into $index instances, $target"
