@@ -5,15 +5,23 @@
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH    ?= tclsh
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff varactor span-step results pending clean
+.PHONY: all test layout unit signoff varactor span-step results pending clean
 
 # main job: whole circuit at typical
-all:
+all: layout
 	$(SIGNOFF) sim signoff/lcvco.toml start --corner tt
 	$(SIGNOFF) sim signoff/lcvco.toml power --corner tt
 
-test: unit signoff pending
+test: layout unit signoff pending
+
+# drawn core: GDS, Magic's netlist, and that netlist with its fingers merged
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lcvco_core.tcl </dev/null
+	$(SIGNOFF) extract -D merged= signoff/lcvco_core.toml lcvco_core
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
 
 unit:
 	$(TCLSH) tests/all.tcl

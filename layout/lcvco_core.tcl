@@ -6,9 +6,9 @@
 #  Device table
 # ------------------------------------------------------------------------------
 
-# varactor, each side: one-finger devices, sections of {length fingers rows}
+# varactor, each side: sections of {length fingers rows}, two devices a row
 set varactor_width      2.5
-set varactor_sections   {{0.13 40 8} {0.16 44 8}}
+set varactor_sections   {{0.13 40 4} {0.16 44 4}}
 
 # cross-coupled pair, fingers a device
 set pair_width          2.0
@@ -156,52 +156,56 @@ proc track {layer x1 x2 y} {
 # ------------------------------------------------------------------------------
 
 proc varactor_half {} {
-    global varactor_width varactor_sections gap
+    global varactor_width varactor_sections
     set w $varactor_width
     cellname create lcvco_varhalf
     edit
     load lcvco_varhalf
 
-    # columns
-    set trunk_inner  {0 2.0}
-    set tap_inner    {2.5 3.0}
-    set x_devices    3.6
+    # columns: inner trunk, tap, device, tap, device, tap, outer trunk
+    set x_devices 3.6
     set widest 0
     foreach section $varactor_sections {
         lassign $section l nf rows
         set widest [expr {max($widest, [device_span $l $nf])}]
     }
-    set x_end        [expr {$x_devices + $widest}]
-    set tap_outer    [list [expr {$x_end + 0.6}] [expr {$x_end + 1.1}]]
-    set trunk_outer  [list [expr {$x_end + 1.6}] [expr {$x_end + 3.6}]]
+    set x_second  [expr {$x_devices + $widest + 1.7}]
+    set x_end     [expr {$x_second + $widest}]
+    set taps [list {2.5 3.0} \
+        [list [expr {$x_devices + $widest + 0.6}] [expr {$x_devices + $widest + 1.1}]] \
+        [list [expr {$x_end + 0.6}] [expr {$x_end + 1.1}]]]
+    set trunk_outer [list [expr {$x_end + 1.6}] [expr {$x_end + 3.6}]]
+    lassign $trunk_outer xo1 xo2
 
-    # rows
+    # rows of two devices
     set y 1.0
     foreach section $varactor_sections {
         lassign $section l nf rows
         set span [device_span $l $nf]
-        set xc [expr {$x_devices + $span / 2.0}]
+        set centres [list [expr {$x_devices + $span / 2.0}] [expr {$x_second + $span / 2.0}]]
         for {set r 0} {$r < $rows} {incr r} {
             set yb [expr {$y + 0.35}]
-            place $w $l $nf $xc $yb
+            foreach xc $centres { place $w $l $nf $xc $yb }
 
             # gates to the inner trunk
             set yp [expr {[diff_top $w $yb] + 0.14}]
-            rect m1 0.2 $yp [gate_x $xc $l $nf [expr {$nf - 1}]] [expr {$yp + 0.16}]
+            rect m1 0.2 $yp [gate_x [lindex $centres 1] $l $nf [expr {$nf - 1}]] [expr {$yp + 0.16}]
             rect m1 0.2 $yp 1.8 [expr {$yp + 0.3}]
             rect via1 0.3 [expr {$yp + 0.05}] 1.7 [expr {$yp + 0.25}]
 
             # sources and drains to the outer trunk
-            rect m1 [stripe_x $xc $l $nf 0] $y [expr {[lindex $trunk_outer 1] - 0.3}] [expr {$y + 0.3}]
-            for {set i 0} {$i <= $nf} {incr i} {
-                set xs [stripe_x $xc $l $nf $i]
-                rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {[diff_bottom $yb] + 0.2}]
+            rect m1 [stripe_x [lindex $centres 0] $l $nf 0] $y [expr {$xo2 - 0.3}] [expr {$y + 0.3}]
+            foreach xc $centres {
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set xs [stripe_x $xc $l $nf $i]
+                    rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {[diff_bottom $yb] + 0.2}]
+                }
             }
-            rect via1 [expr {[lindex $trunk_outer 0] + 0.1}] [expr {$y + 0.05}] [expr {[lindex $trunk_outer 0] + 1.6}] [expr {$y + 0.25}]
+            rect via1 [expr {$xo1 + 0.1}] [expr {$y + 0.05}] [expr {$xo1 + 1.6}] [expr {$y + 0.25}]
 
             # tap contacts between the bars, 6 um at most from any part of a strip
             set ym [expr {$yb + [device_height $w] / 2.0}]
-            foreach strip [list $tap_inner $tap_outer] {
+            foreach strip $taps {
                 lassign $strip x1 x2
                 rect m1 $x1 [expr {$ym - 0.25}] $x2 [expr {$ym + 0.25}]
                 rect ptapc [expr {$x1 + 0.1}] [expr {$ym - 0.15}] [expr {$x2 - 0.1}] [expr {$ym + 0.15}]
@@ -214,24 +218,26 @@ proc varactor_half {} {
 
     # trunks
     rect m2 0 0 2.0 $y_top
-    rect m2 [lindex $trunk_outer 0] 0 [lindex $trunk_outer 1] $y_top
     rect m3 0 0 2.0 $y_top
+    rect m2 $xo1 0 $xo2 $y_top
     for {set yv 1.0} {$yv < $y_top - 0.5} {set yv [expr {$yv + 1.0}]} {
         via m2 m3 0.6 $yv
         via m2 m3 1.4 $yv
     }
 
-    # taps, joined by the Metal1 bands at the bottom and top
-    rect ptap [lindex $tap_inner 0] -0.9 [lindex $tap_inner 1] [expr {$y_top + 0.9}]
-    rect ptap [lindex $tap_outer 0] -0.9 [lindex $tap_outer 1] [expr {$y_top + 0.9}]
-    rect ptap 0 -0.9 [lindex $trunk_outer 1] -0.4
-    rect ptap 0 [expr {$y_top + 0.4}] [lindex $trunk_outer 1] [expr {$y_top + 0.9}]
-    rect m1 0 -0.9 [lindex $trunk_outer 1] -0.4
-    rect m1 0 [expr {$y_top + 0.4}] [lindex $trunk_outer 1] [expr {$y_top + 0.9}]
-    rect ptapc 0.3 -0.8 [expr {[lindex $trunk_outer 1] - 0.3}] -0.5
-    rect ptapc 0.3 [expr {$y_top + 0.5}] [expr {[lindex $trunk_outer 1] - 0.3}] [expr {$y_top + 0.8}]
+    # tap strips, joined by the Metal1 bands at the bottom and top
+    foreach strip $taps {
+        lassign $strip x1 x2
+        rect ptap $x1 -0.9 $x2 [expr {$y_top + 0.9}]
+    }
+    foreach layer {ptap m1} {
+        rect $layer 0 -0.9 $xo2 -0.4
+        rect $layer 0 [expr {$y_top + 0.4}] $xo2 [expr {$y_top + 0.9}]
+    }
+    rect ptapc 0.3 -0.8 [expr {$xo2 - 0.3}] -0.5
+    rect ptapc 0.3 [expr {$y_top + 0.5}] [expr {$xo2 - 0.3}] [expr {$y_top + 0.8}]
 
-    return [list [lindex $trunk_outer 1] $y_top]
+    return [list $xo2 $y_top]
 }
 
 # ------------------------------------------------------------------------------
@@ -278,12 +284,24 @@ proc row_tracks {w y above below} {
 # ------------------------------------------------------------------------------
 
 drc off
-units microns
-snap internal
 crashbackups stop
 file mkdir build/gds
 file delete -force build/gds/lcvco_core.gds build/gds/lcvco_var.gds
 gds readonly true
+
+# The bank is drawn first, in Magic's default units. Its script saves its
+# cells in the current directory and reloads any it finds there, so that
+# directory starts empty.
+source layout/lcvco_bank.tcl
+set here [pwd]
+file delete -force build/magic
+file mkdir build/magic
+cd build/magic
+lcvco_bank::draw
+cd $here
+addpath build/magic
+units microns
+snap internal
 
 lassign [varactor_half] half_width half_height
 
@@ -425,7 +443,7 @@ rect m3 [expr {$x - 0.2}] -0.65 [expr {$x + 0.2}] [dict get [lindex $tail_rows 1
 rect m1 [expr {-$column - 0.1}] -0.9 [expr {$column + 0.1}] -0.4
 via m1 m3 $x -0.65
 set x_iref [expr {$tail_x1 + 1.0}]
-rect m3 [expr {$x_iref - 0.2}] -3.0 [expr {$x_iref + 0.2}] [dict get [lindex $tail_rows 1] IREFg]
+rect m3 [expr {$x_iref - 0.2}] -3.2 [expr {$x_iref + 0.2}] [dict get [lindex $tail_rows 1] IREFg]
 
 # ------------------------------------------------------------------------------
 #  LP and LN on TopMetal2
@@ -440,39 +458,88 @@ foreach side {-1 1} {
 }
 
 # ------------------------------------------------------------------------------
+#  Bank
+# ------------------------------------------------------------------------------
+
+# centred under the varactor, its ports read from the bank script
+set bank_width  $lcvco_bank::geo(width)
+set bank_height $lcvco_bank::geo(height)
+set x_bank [expr {-$bank_width / 2.0}]
+set y_bank [expr {-4.0 - $bank_height}]
+box 0 0 0 0
+getcell lcvco_bank child 0 0 parent $x_bank $y_bank
+select clear
+array set bank_port {}
+foreach {name layer x1 y1 x2 y2} [lcvco_bank::ports] {
+    set bank_port($name) [list [expr {$x_bank + $x1}] [expr {$y_bank + $y1}] [expr {$x_bank + $x2}] [expr {$y_bank + $y2}]]
+}
+
+# LP and LN buses down to the bank's own TopMetal2 ports
+foreach {name side} {LP -1 LN 1} {
+    lassign $bank_port($name) x1 y1 x2 y2
+    set xc [expr {$side * ($column + 1.0)}]
+    rect m7 [expr {min($x1, $xc - 3.0)}] -4.0 [expr {max($x2, $xc + 3.0)}] -1.0
+    rect m7 [expr {$xc - 3.0}] -4.0 [expr {$xc + 3.0}] 0
+    rect m7 $x1 [expr {$y1 - 1.0}] $x2 $y1
+}
+
+# ------------------------------------------------------------------------------
 #  Guard ring and ports
 # ------------------------------------------------------------------------------
 
-set x_ring [expr {$column + $half_width}]
-set y_ring_bottom -6.0
+set x_ring [expr {max($column + $half_width, $bank_width / 2.0 + 2.5)}]
+set y_ring_bottom [expr {$y_bank - 2.5}]
 set y_ring_top [expr {$half_height + 0.9}]
 foreach layer {ptap m1} {
     rect $layer [expr {-$x_ring - 1.0}] $y_ring_bottom [expr {-$x_ring}] $y_ring_top
     rect $layer $x_ring $y_ring_bottom [expr {$x_ring + 1.0}] $y_ring_top
     rect $layer [expr {-$x_ring - 1.0}] $y_ring_bottom [expr {$x_ring + 1.0}] [expr {$y_ring_bottom + 1.0}]
     rect $layer [expr {-$x_ring}] [expr {$half_height + 0.4}] $x_ring $y_ring_top
+    rect $layer [expr {-$x_ring}] -0.9 [expr {-$column - $half_width}] -0.4
+    rect $layer [expr {$column + $half_width}] -0.9 $x_ring -0.4
 }
 rect ptapc [expr {-$x_ring - 0.8}] [expr {$y_ring_bottom + 0.2}] [expr {-$x_ring - 0.2}] [expr {$y_ring_top - 0.2}]
 rect ptapc [expr {$x_ring + 0.2}] [expr {$y_ring_bottom + 0.2}] [expr {$x_ring + 0.8}] [expr {$y_ring_top - 0.2}]
 rect ptapc [expr {-$x_ring + 0.2}] [expr {$y_ring_bottom + 0.2}] [expr {$x_ring - 0.2}] [expr {$y_ring_bottom + 0.8}]
 rect ptapc [expr {-$column + 0.2}] [expr {$half_height + 0.5}] [expr {$column - 0.2}] [expr {$half_height + 0.8}]
+set x_half [expr {$column + $half_width}]
+if {$x_ring > $x_half + 1.0} {
+    foreach y [list -0.8 [expr {$half_height + 0.5}]] {
+        rect ptapc [expr {-$x_ring + 0.2}] $y [expr {-$x_half - 0.3}] [expr {$y + 0.3}]
+        rect ptapc [expr {$x_half + 0.3}] $y [expr {$x_ring - 0.2}] [expr {$y + 0.3}]
+    }
+}
 
 set y_pin [expr {$y_ring_bottom - 1.5}]
 pin LP    m7 [expr {-$column - 4.0}] [expr {$half_height + 1.0}] [expr {-$column + 2.0}] [expr {$half_height + 3.0}] 1
 pin LN    m7 [expr {$column - 2.0}] [expr {$half_height + 1.0}] [expr {$column + 4.0}] [expr {$half_height + 3.0}] 2
 
-# VTUNE leaves beside the LP half, IREF beside the tail
-set x_vt [expr {-$x_ring + 2.0}]
+# VTUNE leaves on the left of the bank, IREF on its right
+set x_vt [expr {-$bank_width / 2.0 - 1.2}]
+rect m4 $x_vt -0.2 [expr {-$column - $half_width}] 0.4
 via m3 m4 $x_vt 0.1
 rect m3 [expr {$x_vt - 0.2}] $y_pin [expr {$x_vt + 0.2}] 0.1
 via m2 m3 $x_vt [expr {$y_pin + 0.5}]
 pin VTUNE m2 [expr {$x_vt - 0.3}] $y_pin [expr {$x_vt + 0.3}] [expr {$y_pin + 0.7}] 3
-via m2 m3 $x_iref [expr {$y_pin + 0.5}]
-rect m3 [expr {$x_iref - 0.2}] $y_pin [expr {$x_iref + 0.2}] -3.0
-pin IREF  m2 [expr {$x_iref - 0.3}] $y_pin [expr {$x_iref + 0.3}] [expr {$y_pin + 0.7}] 4
-via m1 m2 0 [expr {$y_ring_bottom + 0.5}]
-rect m2 -0.3 $y_pin 0.3 [expr {$y_ring_bottom + 0.5}]
-pin VSS   m2 -0.3 $y_pin 0.3 [expr {$y_pin + 0.7}] 11
+
+set x_out [expr {$bank_width / 2.0 + 1.2}]
+rect m3 [expr {$x_iref - 0.2}] -3.2 $x_out -2.8
+rect m3 [expr {$x_out - 0.2}] $y_pin [expr {$x_out + 0.2}] -2.8
+via m2 m3 $x_out [expr {$y_pin + 0.5}]
+pin IREF  m2 [expr {$x_out - 0.3}] $y_pin [expr {$x_out + 0.3}] [expr {$y_pin + 0.7}] 4
+
+# code bits and supplies straight down from the bank; VSS joins the ring
+set index 5
+foreach name {B0 B1 B2 B3 B4 VDD VSS} {
+    lassign $bank_port($name) x1 y1 x2 y2
+    rect m2 $x1 $y_pin $x2 [expr {$y1 + 0.5}]
+    pin $name m2 $x1 $y_pin $x2 [expr {$y_pin + 0.7}] $index
+    incr index
+}
+lassign $bank_port(VSS) x1 y1 x2 y2
+rect m1 [expr {$x1 - 0.1}] $y_ring_bottom [expr {$x2 + 0.1}] [expr {$y_ring_bottom + 1.0}]
+box values $x1 [expr {$y_ring_bottom + 0.3}] $x2 [expr {$y_ring_bottom + 0.7}]
+paint via1
 
 select top cell
 puts "lcvco_core [box values]"
