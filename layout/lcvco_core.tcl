@@ -163,7 +163,7 @@ proc varactor_half {} {
     load lcvco_varhalf
 
     # columns: inner trunk, tap, device, tap, device, tap, outer trunk
-    set x_devices 3.6
+    set x_devices 5.6
     set widest 0
     foreach section $varactor_sections {
         lassign $section l nf rows
@@ -171,7 +171,7 @@ proc varactor_half {} {
     }
     set x_second  [expr {$x_devices + $widest + 1.7}]
     set x_end     [expr {$x_second + $widest}]
-    set taps [list {2.5 3.0} \
+    set taps [list {4.5 5.0} \
         [list [expr {$x_devices + $widest + 0.6}] [expr {$x_devices + $widest + 1.1}]] \
         [list [expr {$x_end + 0.6}] [expr {$x_end + 1.1}]]]
     set trunk_outer [list [expr {$x_end + 1.6}] [expr {$x_end + 3.6}]]
@@ -187,11 +187,21 @@ proc varactor_half {} {
             set yb [expr {$y + 0.35}]
             foreach xc $centres { place $w $l $nf $xc $yb }
 
-            # gates to the inner trunk
+            # Gates to the inner trunk on Metal1, Metal2 and Metal3 together:
+            # a Metal1 bar alone over the 48 um row measured about 30 ohm.
             set yp [expr {[diff_top $w $yb] + 0.14}]
-            rect m1 0.2 $yp [gate_x [lindex $centres 1] $l $nf [expr {$nf - 1}]] [expr {$yp + 0.16}]
-            rect m1 0.2 $yp 1.8 [expr {$yp + 0.3}]
-            rect via1 0.3 [expr {$yp + 0.05}] 1.7 [expr {$yp + 0.25}]
+            set x_last [expr {[gate_x [lindex $centres 1] $l $nf [expr {$nf - 1}]] + 0.3}]
+            rect m1 0.2 $yp $x_last [expr {$yp + 0.3}]
+            rect via1 0.3 [expr {$yp + 0.05}] 3.7 [expr {$yp + 0.25}]
+            foreach xc $centres {
+                for {set i 0} {$i < $nf} {incr i} {
+                    set xg [gate_x $xc $l $nf $i]
+                    rect via1 [expr {$xg - 0.1}] [expr {$yp + 0.05}] [expr {$xg + 0.1}] [expr {$yp + 0.25}]
+                }
+            }
+            rect m2 0 $yp $x_last [expr {$yp + 1.2}]
+            rect m3 0 $yp $x_last [expr {$yp + 1.2}]
+            rect via2 4.3 [expr {$yp + 0.5}] [expr {$x_last - 0.2}] [expr {$yp + 1.0}]
 
             # sources and drains to the outer trunk
             rect m1 [stripe_x [lindex $centres 0] $l $nf 0] $y [expr {$xo2 - 0.3}] [expr {$y + 0.3}]
@@ -211,19 +221,16 @@ proc varactor_half {} {
                 rect ptapc [expr {$x1 + 0.1}] [expr {$ym - 0.15}] [expr {$x2 - 0.1}] [expr {$ym + 0.15}]
             }
 
-            set y [expr {$yb + [device_height $w] + 0.25}]
+            set y [expr {$yp + 1.55}]
         }
     }
     set y_top $y
 
     # trunks
-    rect m2 0 0 2.0 $y_top
-    rect m3 0 0 2.0 $y_top
+    rect m2 0 0 4.0 $y_top
+    rect m3 0 0 4.0 $y_top
     rect m2 $xo1 0 $xo2 $y_top
-    for {set yv 1.0} {$yv < $y_top - 0.5} {set yv [expr {$yv + 1.0}]} {
-        via m2 m3 0.6 $yv
-        via m2 m3 1.4 $yv
-    }
+    rect via2 0.2 0.2 3.8 [expr {$y_top - 0.2}]
 
     # tap strips, joined by the Metal1 bands at the bottom and top
     foreach strip $taps {
@@ -450,9 +457,9 @@ rect m3 [expr {$x_iref - 0.2}] -3.2 [expr {$x_iref + 0.2}] [dict get [lindex $ta
 # ------------------------------------------------------------------------------
 
 foreach side {-1 1} {
-    set x [expr {$side * ($column + 1.0)}]
-    for {set y 3.0} {$y < $half_height - 2.0} {set y [expr {$y + 8.0}]} {
-        via m3 m7 $x $y 1.8 3.9
+    set x [expr {$side * ($column + 2.0)}]
+    for {set y 3.0} {$y < $half_height - 2.0} {set y [expr {$y + 7.0}]} {
+        via m3 m7 $x $y 3.8 3.9
     }
     rect m7 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] [expr {$half_height + 3.0}]
 }
@@ -477,7 +484,7 @@ foreach {name layer x1 y1 x2 y2} [lcvco_bank::ports] {
 # LP and LN buses down to the bank's own TopMetal2 ports
 foreach {name side} {LP -1 LN 1} {
     lassign $bank_port($name) x1 y1 x2 y2
-    set xc [expr {$side * ($column + 1.0)}]
+    set xc [expr {$side * ($column + 2.0)}]
     rect m7 [expr {min($x1, $xc - 3.0)}] -4.0 [expr {max($x2, $xc + 3.0)}] -1.0
     rect m7 [expr {$xc - 3.0}] -4.0 [expr {$xc + 3.0}] 0
     rect m7 $x1 [expr {$y1 - 1.0}] $x2 $y1
@@ -511,8 +518,8 @@ if {$x_ring > $x_half + 1.0} {
 }
 
 set y_pin [expr {$y_ring_bottom - 1.5}]
-pin LP    m7 [expr {-$column - 4.0}] [expr {$half_height + 1.0}] [expr {-$column + 2.0}] [expr {$half_height + 3.0}] 1
-pin LN    m7 [expr {$column - 2.0}] [expr {$half_height + 1.0}] [expr {$column + 4.0}] [expr {$half_height + 3.0}] 2
+pin LP    m7 [expr {-$column - 5.0}] [expr {$half_height + 1.0}] [expr {-$column + 1.0}] [expr {$half_height + 3.0}] 1
+pin LN    m7 [expr {$column - 1.0}] [expr {$half_height + 1.0}] [expr {$column + 5.0}] [expr {$half_height + 3.0}] 2
 
 # VTUNE leaves on the left of the bank, IREF on its right
 set x_vt [expr {-$bank_width / 2.0 - 1.2}]
