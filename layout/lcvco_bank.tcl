@@ -56,7 +56,7 @@ array set size {
     inv_p_w         {0.5 1 2 4 8}
     dummy_cap_w     2
     strap_w_min     2.0
-    header_h        5.0
+    header_h        6.0
 }
 
 # ------------------------------------------------------------------------------
@@ -284,20 +284,20 @@ proc setup {} {
     set geo(dummy_t)  [expr {$geo(ya1) + 0.6}]
     set geo(frame_t)  [expr {$geo(dummy_t) + $geo(dummy_w) + 0.6}]
     set geo(lp_via_b) [expr {$geo(frame_t) + 1.0 + 0.35 + 1.64}]
-    set geo(ln_hdr_b) [expr {$geo(lp_via_b) + 2.9 + 2.0}]
+    set geo(lp_via_h) 5.9
+    set geo(ln_hdr_b) [expr {$geo(lp_via_b) + $geo(lp_via_h) + 2.0}]
     set geo(ln_hdr_t) [expr {$geo(ln_hdr_b) + $size(header_h)}]
     set geo(lp_hdr_b) [expr {$geo(ln_hdr_t) + 2.0}]
     set geo(lp_hdr_t) [expr {$geo(lp_hdr_b) + $size(header_h)}]
     set geo(ln_stub_b) [expr {$geo(lp_hdr_t) + 2.0}]
-    set geo(height)   [snap [expr {$geo(ln_stub_b) + 3.0}]]
+    set geo(height)   [snap [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]]
 
-    # ports at the top: the LN port crosses under the LP header between the
-    # LP straps of columns 4 and 5
+    # ports at the top: the LN port crosses under the LP header just right of
+    # the LP strap of column 4
+    set geo(port_w)    12.0
     set lp4 [lindex [strap_x 4 P] 1]
-    set lp5 [lindex [strap_x 5 P] 0]
-    set geo(ln_port_x) [expr {($lp4 + $lp5) / 2.0}]
+    set geo(ln_port_x) [expr {$lp4 + 1.64 + 0.4 + $geo(port_w) / 2.0}]
     set geo(lp_port_x) [expr {$geo(width) - $geo(ln_port_x)}]
-    set geo(port_w)    6.0
 
     # tracks under the cap row, top to bottom
     set geo(tracks) {B4 BIAS4 B3 BIAS3 B2 BIAS2 B1 BIAS1 B0 BIAS0 VB VX VG VREF VDD VSS}
@@ -312,11 +312,13 @@ proc setup {} {
     set geo(track_x1) [expr {$geo(width) - 1.4}]
 }
 
-# x range of the TopMetal1 plate of a unit's P or N MIM in column c
+# x range of the TopMetal1 plate of a unit's P or N MIM in column c; odd
+# columns are mirrored, so that neighbouring columns face each other with
+# plates and straps of the same net
 proc strap_x {c side} {
     variable geo
     set x0 [expr {$geo(xa) + $c * $geo(uw)}]
-    if {$side eq "P"} {
+    if {($side eq "P") == ($c % 2 == 0)} {
         set x1 [expr {$x0 + $geo(mx) + 0.8}]
     } else {
         set x1 [expr {$x0 + $geo(uw) - $geo(mx) - $geo(pl) + 0.8}]
@@ -378,7 +380,7 @@ proc draw_unit {name dummy} {
     erase *
     set cap [device lcvco_bank_ucap cap_cmim w $size(unit_cap_w) l $size(unit_cap_l)]
     set sw  [device lcvco_bank_switch sg13_lv_nmos w $wf l $size(switch_l) nf $nf \
-        guard 0 topc 1 botc 0]
+        guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
     set bar [device lcvco_bank_bar rhigh w $size(bar_w) l $size(bar_l) nx 1 \
         guard 0 bar 0]
 
@@ -403,12 +405,14 @@ proc draw_unit {name dummy} {
     centred ptapc $u(xc) [expr {$u(pb) + 0.55}] 0.36 0.36
     centred m1 $u(xc) [expr {$u(pb) + 0.55}] 0.46 0.46
 
-    # switch drains (A) on Metal3 below the device, sources (B) lower
+    # switch drains (A) on Metal3 below the device, sources (B) lower. The
+    # fingers keep Metal1 only, because Metal2 on every finger doubled the
+    # drain-source coupling, which adds straight to the off capacitance.
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$u(xc) + ($i - $nf / 2.0) * $u(pitch)}]
         set y [expr {$i % 2 == 0 ? $u(a_y) : $u(b_y)}]
-        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$u(diff_b) + 0.3}]
-        via 2 $x $y
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$u(diff_b) + 0.3}]
+        stack 1 3 $x $y
     }
     set xs0 [expr {$u(xc) - $nf / 2.0 * $u(pitch)}]
     set xs1 [expr {$u(xc) + $nf / 2.0 * $u(pitch)}]
@@ -661,11 +665,9 @@ proc draw {} {
         for {set c 0} {$c < 8} {incr c} {
             set cell [expr {[lindex $map $r $c] eq "D" ? "lcvco_bank_dummy" : "lcvco_bank_unit"}]
             set x0 [expr {$geo(xa) + $c * $geo(uw)}]
-            if {$r % 2 == 0} {
-                place $cell $x0 [expr {$y0 + $geo(uh)}] v
-            } else {
-                place $cell $x0 $y0
-            }
+            set flip [expr {$c % 2}]
+            set orient [lindex {{0 h} {v 180}} [expr {1 - $r % 2}] $flip]
+            place $cell [expr {$x0 + $flip * $geo(uw)}] [expr {$y0 + (1 - $r % 2) * $geo(uh)}] $orient
         }
     }
 
@@ -756,21 +758,53 @@ proc draw {} {
 
     # ---- LP and LN straps and headers ---------------------------------------
     set ybot [row_y 3 $u(pb)]
-    set xs_lp0 [lindex [strap_x 0 P] 0]
-    set xs_lp1 [lindex [strap_x 7 P] 1]
-    set xs_ln0 [lindex [strap_x 0 N] 0]
-    set xs_ln1 [lindex [strap_x 7 N] 1]
+    foreach side {P N} {
+        set lo($side) $W
+        set hi($side) 0
+        for {set c 0} {$c < 8} {incr c} {
+            lassign [strap_x $c $side] x1 x2
+            set lo($side) [expr {min($lo($side), $x1)}]
+            set hi($side) [expr {max($hi($side), $x2)}]
+        }
+    }
+    set xs_lp0 $lo(P)
+    set xs_lp1 $hi(P)
+    set xs_ln0 $lo(N)
+    set xs_ln1 $hi(N)
     rect m7 $xs_ln0 $geo(ln_hdr_b) $xs_ln1 $geo(ln_hdr_t)
     rect m7 $xs_lp0 $geo(lp_hdr_b) $xs_lp1 $geo(lp_hdr_t)
     set tm1 [expr {$geo(ph) / 2.0 - 0.8}]
-    for {set c 0} {$c < 8} {incr c} {
-        lassign [strap_x $c P] x1 x2
-        rect m7 $x1 $ybot $x2 [expr {$geo(lp_via_b) + 2.9}]
-        rect m6 $x1 $geo(lp_via_b) $x2 [expr {$geo(lp_hdr_b) + 3.9}]
-        topvia2 $x1 $geo(lp_via_b) $x2 [expr {$geo(lp_via_b) + 2.9}]
-        topvia2 $x1 [expr {$geo(lp_hdr_b) + 1.0}] $x2 [expr {$geo(lp_hdr_b) + 3.9}]
-        lassign [strap_x $c N] x1 x2
+    # Straps of the same net in neighbouring columns are drawn as one. The
+    # LP straps of the end columns lie outside the LN header and go straight
+    # up; the others cross under it on TopMetal1.
+    foreach side {P N} {
+        set groups($side) {}
+        for {set c 0} {$c < 8} {incr c} {
+            lassign [strap_x $c $side] x1 x2
+            set last [lindex $groups($side) end]
+            if {$last ne "" && $x1 - [lindex $last 1] < 3.0} {
+                lset groups($side) end 1 $x2
+            } else {
+                lappend groups($side) [list $x1 $x2]
+            }
+        }
+    }
+    foreach group $groups(N) {
+        lassign $group x1 x2
         rect m7 $x1 $ybot $x2 $geo(ln_hdr_t)
+    }
+    foreach group $groups(P) {
+        lassign $group x1 x2
+        if {$x2 < $xs_ln0 - 2.0 || $x1 > $xs_ln1 + 2.0} {
+            rect m7 $x1 $ybot $x2 $geo(lp_hdr_t)
+            continue
+        }
+        rect m7 $x1 $ybot $x2 [expr {$geo(lp_via_b) + $geo(lp_via_h)}]
+        rect m6 $x1 $geo(lp_via_b) $x2 $geo(lp_hdr_t)
+        topvia2 $x1 $geo(lp_via_b) $x2 [expr {$geo(lp_via_b) + $geo(lp_via_h)}]
+        topvia2 $x1 $geo(lp_hdr_b) $x2 $geo(lp_hdr_t)
+    }
+    for {set c 0} {$c < 8} {incr c} {
         for {set r 0} {$r < 4} {incr r} {
             if {[lindex $map $r $c] eq "D"} continue
             set yc [row_y $r $u(pc)]
@@ -784,9 +818,9 @@ proc draw {} {
     # LN port crosses under the LP header on TopMetal1
     set xp1 [expr {$geo(ln_port_x) - $geo(port_w) / 2.0}]
     set xp2 [expr {$geo(ln_port_x) + $geo(port_w) / 2.0}]
-    rect m6 $xp1 [expr {$geo(ln_hdr_b) + 1.0}] $xp2 [expr {$geo(ln_stub_b) + 2.9}]
-    topvia2 $xp1 [expr {$geo(ln_hdr_b) + 1.0}] $xp2 [expr {$geo(ln_hdr_b) + 3.9}]
-    topvia2 $xp1 $geo(ln_stub_b) $xp2 [expr {$geo(ln_stub_b) + 2.9}]
+    rect m6 $xp1 $geo(ln_hdr_b) $xp2 [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]
+    topvia2 $xp1 $geo(ln_hdr_b) $xp2 $geo(ln_hdr_t)
+    topvia2 $xp1 $geo(ln_stub_b) $xp2 [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]
     rect m7 $xp1 $geo(ln_stub_b) $xp2 $H
     set xq1 [expr {$geo(lp_port_x) - $geo(port_w) / 2.0}]
     set xq2 [expr {$geo(lp_port_x) + $geo(port_w) / 2.0}]
@@ -859,26 +893,37 @@ proc draw_caps {} {
     set fixed [device lcvco_bank_fixed cap_cmim w $size(fixed_cap_w) l $size(fixed_cap_l)]
     array set u [unit_local]
 
-    lassign [strap_x 0 P] lp1 lp2
-    lassign [strap_x 0 N] ln1 ln2
-    set xf0 [expr {max($lp1 - 0.8, $ln1 + 3.0 - $pf)}]
-    set xf1 [expr {$xf0 + $pf}]
-    if {$lp2 - ($xf0 + 0.8) < 2.9} {error "fixed MIM too narrow to reach both straps"}
-    set lp1 [expr {max($lp1, $xf0 + 0.8)}]
-    set tab1 [expr {min($xf1, $ln2)}]
+    # Both end columns have LP outside and LN inside. xcfp (LP over LN) at
+    # the left takes its top plate from the outer strap and its bottom plate
+    # from the inner one; xcfn (LN over LP) at the right the other way round.
+    # Coordinates below run inwards from each edge.
+    lassign [strap_x 0 P] o1 o2
+    lassign [strap_x 0 N] i1 i2
     set yfb [expr {$y1 - $hf}]
     set ytab [expr {$yfb - 5.3}]
-
-    # xcfp (LP over LN) at the left, xcfn (LN over LP) mirrored at the right
     foreach side {left right} {
+        if {$side eq "left"} {
+            set xf0 [expr {max($o1 - 0.8, $i1 + 3.0 - $pf)}]
+            set top [list [expr {max($o1, $xf0 + 0.8)}] $o2]
+            set tab [list $i1 [expr {min($xf0 + $pf, $i2)}]]
+        } else {
+            set xf0 [expr {max($o1 - 0.8, $i1 + 3.9 - $pf)}]
+            set top [list $i1 [expr {min($i2, $xf0 + $pf - 0.8)}]]
+            set tab [list [expr {max($o1, $xf0)}] $o2]
+        }
+        if {[lindex $top 1] - [lindex $top 0] < 2.9 || [lindex $tab 1] - [lindex $tab 0] < 2.9} {
+            error "fixed MIM too narrow to reach both straps"
+        }
+        set edge($side) [expr {max($xf0 + $pf, [lindex $tab 1])}]
+        set tm1($side) [expr {$xf0 + $pf - 0.8}]
         set sx [expr {$side eq "left" ? 1 : -1}]
         set ox [expr {$side eq "left" ? 0 : $W}]
         set fx [expr {$ox + $sx * ($xf0 + $pf / 2.0)}]
         place $fixed $fx [expr {$yfb + $hf / 2.0}]
-        set a1 [expr {$ox + $sx * $lp1}]
-        set a2 [expr {$ox + $sx * $lp2}]
-        set b1 [expr {$ox + $sx * $ln1}]
-        set b2 [expr {$ox + $sx * $tab1}]
+        set a1 [expr {$ox + $sx * [lindex $top 0]}]
+        set a2 [expr {$ox + $sx * [lindex $top 1]}]
+        set b1 [expr {$ox + $sx * [lindex $tab 0]}]
+        set b2 [expr {$ox + $sx * [lindex $tab 1]}]
 
         # top plate under the own-side strap, which runs on down over it
         rect m7 $a1 [expr {$yfb + 0.8}] $a2 [row_y 3 $u(pb)]
@@ -893,8 +938,7 @@ proc draw_caps {} {
     }
 
     # VX island, room, xcvb, xcvt with its VB tab, VDD island
-    set tm1r [expr {$xf1 - 0.8}]
-    set xi [expr {max($tab1 + 0.6 + 0.5, $tm1r + 1.64 + 0.85)}]
+    set xi [expr {max($edge(left) + 0.6 + 0.5, $tm1(left) + 1.64 + 0.85)}]
     set room0 [expr {$xi + 0.5 + 0.6}]
     set room1 [expr {$room0 + $size(vx_room_w)}]
     set geo(vx_island) $xi
@@ -902,13 +946,16 @@ proc draw_caps {} {
     set hb [plate $size(vbbot_cap_l)]
     set pt [plate $size(vbtop_cap_w)]
     set ht [plate $size(vbtop_cap_l)]
-    set xb0 [expr {$room1 - 0.6}]
+    # xcvb shares the VSS bottom plate of the room; its top plate needs the
+    # TopMetal1 spacing from the VX top plates
+    set xb0 [expr {$room1 - 0.6 + 0.64}]
     set xb1 [expr {$xb0 + $pb}]
     set t0 [expr {$xb1 + 0.6}]
     set xt0 [expr {$t0 + 2.5}]
     set xt1 [expr {$xt0 + $pt}]
     set xd [expr {$xt1 + 0.6 + 0.5}]
-    if {$xd + 0.5 + 0.6 > $W - $xf1} {error "cap row does not fit: [expr {$xd + 1.1}] > [expr {$W - $xf1}]"}
+    set limit [expr {min($W - $edge(right) - 0.6, $W - $tm1(right) - 1.64 - 0.85)}]
+    if {$xd + 0.5 > $limit} {error "cap row does not fit: [expr {$xd + 0.5}] > $limit"}
 
     # VX MIMs, bottom plates merged, top plates bridged, island at the left
     if {$size(vx_cap_count) > 0} {
@@ -925,8 +972,8 @@ proc draw_caps {} {
             place $vx $xv [expr {$y1 - $hv / 2.0}]
             set xv [expr {$xv + $step}]
         }
-        rect m5 $room0 [expr {$y1 - $hv}] [expr {$room0 + $span}] $y1
-        rect m6 [expr {$room0 + 0.8}] [expr {$y1 - 0.8 - 2.0}] \
+        rect m5 $room0 [expr {$y1 - $hv}] [expr {$xb0 + 0.1}] $y1
+        rect m6 [expr {$room0 + 0.8}] [expr {$y1 - $hv + 0.8}] \
             [expr {$room0 + $span - 0.8}] [expr {$y1 - 0.8}]
         set yi [expr {$y1 - 1.8}]
         rect m5 [expr {$xi - 0.5}] [track VX] [expr {$xi + 0.5}] [expr {$yi + 0.5}]
@@ -1007,8 +1054,8 @@ proc ports {} {
     setup
     set H $geo(height)
     set list {}
-    lappend list LP m7 [expr {$geo(lp_port_x) - 3}] $H [expr {$geo(lp_port_x) + 3}] $H
-    lappend list LN m7 [expr {$geo(ln_port_x) - 3}] $H [expr {$geo(ln_port_x) + 3}] $H
+    lappend list LP m7 [expr {$geo(lp_port_x) - $geo(port_w) / 2.0}] $H [expr {$geo(lp_port_x) + $geo(port_w) / 2.0}] $H
+    lappend list LN m7 [expr {$geo(ln_port_x) - $geo(port_w) / 2.0}] $H [expr {$geo(ln_port_x) + $geo(port_w) / 2.0}] $H
     set x 9.0
     foreach net {B0 B1 B2 B3 B4 VDD} {
         lappend list $net m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0
