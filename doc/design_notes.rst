@@ -171,3 +171,78 @@ harness connected it the other way round.
 With whole-number frequencies, Tcl divided as integers and the steps test
 gave 0 instead of 1.0101%. Every division in scripts/measure.tcl now converts
 to floating point first.
+
+5. Layout
+=========
+
+The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
+generators, with the bank of layout/lcvco_bank.tcl placed under the
+varactor (doc/layout.png, made by scripts/layout_png.py). It measures
+196.14 x 185.17 um, passes the kit's KLayout DRC with no error and matches
+cells/lcvco_core.spice in LVS (`signoff run signoff/lcvco_core.toml`,
+2026-12-23). Its extraction against the budgets is kept in
+runs/extraction.md, and the varactor alone in runs/varactor_extracted.md.
+
+5.1 Finger-by-finger netlist too slow
+-------------------------------------
+
+Magic's netlist holds every finger as its own device, 1344 for the
+varactor alone. Three AC points of the varactor took 5 min 49 s on it, and
+the depleted transient (ss, 1.08 V, -40 C, VTUNE 1.0 V, 10 ns) 6 min
+48 s, against about 2 s for each on the same fingers merged by m. The core is
+therefore signed off on Magic's netlist with the identical parallel fingers
+of each section merged (scripts/merge_fingers.tcl, run by make layout),
+which keeps the one-finger parameters and every capacitor. The two agree
+to five figures in C and Q and within 0.014% in the transient's peak.
+
+5.2 Varactor bars shorted VTUNE to the ring
+-------------------------------------------
+
+The first core failed LVS with VTUNE and VSS shorted, because the Metal1
+source and drain bar of every varactor row ran out to the edge of its half
+and touched the guard ring. The bars now stop 0.3 um inside the VTUNE
+trunk.
+
+5.3 Gate bars too resistive
+---------------------------
+
+The gates of a varactor row were first joined by a 0.16 um Metal1 bar
+alone, about 30 ohm along the 48 um row and 1.4 ohm for one side's eight
+rows in parallel, which bounds the varactor's Q near 40 at VTUNE 0.6 V.
+Capacitance-only extraction cannot show this, so it was found by hand. Each
+row now has a 1.2 um Metal2 and Metal3 strap over its gate contacts with a
+Via1 on every gate, and the inner trunks are 4 um wide with five via-array
+stacks to TopMetal2, about 0.27 ohm in all. The straps add 29 fF to VSS on
+each side.
+
+5.4 Extracted tank below the span
+---------------------------------
+
+On the extracted core the span bench gave 1001.7 MHz at code 0 and
+881.4 MHz at code 31 at tt (`signoff sim signoff/lcvco.toml span --corner
+tt`, 4 min 20 s), against 1050 MHz and 894.7 MHz in the last whole run on
+the schematic, so span_high is missed. Two things add up, as the plan foresaw: the varactor
+simulated finger by finger swings 1.30 times as far as the four-finger
+schematic, and the wiring adds 0.210 pF differential across LP and LN
+(0.160 pF beyond the schematic's estimated loads). The varactor and the
+fixed MIM must be refit on the one-finger form, and the estimated wire loads
+of the core leave cells/lcvco.spice.
+
+5.5 Bank straps and switch nodes over budget
+--------------------------------------------
+
+The drawn bank misses three budgets of the extraction. Each unit's top
+plate takes its TopMetal2 strap through four TopVia2 cuts (0.275 ohm), so
+the LP and LN paths to a unit come to 0.65 to 0.88 ohm against 0.5 ohm.
+Each switch node carries 7.0 to 7.7 fF of wiring against 1 fF. LP carries
+28 fF more than LN to VSS, so the core reads 35 to 37 fF of LP/LN imbalance
+against 11 to 13 fF for the schematic. These stand open with the bank.
+
+5.6 Bank drawn in the wrong units
+---------------------------------
+
+The bank script works in Magic's default units and saves its cells in the
+current directory, reloading any it finds there. Drawn after the core had
+set units to microns, its outline came out 200 times too large, and a
+second build picked up the first one's cells. The core script now draws the
+bank first, in build/magic, which it empties beforehand.
