@@ -215,18 +215,22 @@ Via1 on every gate, and the inner trunks are 4 um wide with five via-array
 stacks to TopMetal2, about 0.27 ohm in all. The straps add 29 fF to VSS on
 each side.
 
-5.4 Extracted tank below the span
----------------------------------
+5.4 Extracted tank near the span limit
+--------------------------------------
 
-On the extracted core the span bench gave 1001.7 MHz at code 0 and
-881.4 MHz at code 31 at tt (`signoff sim signoff/lcvco.toml span --corner
-tt`, 4 min 20 s), against 1050 MHz and 894.7 MHz in the last whole run on
-the schematic, so span_high is missed. Two things add up, as the plan foresaw: the varactor
+On the first extracted core the span bench gave 1001.7 MHz at code 0 at tt
+(`signoff sim signoff/lcvco.toml span --corner tt`, 4 min 20 s), so
+span_high was missed. Two things add up, as the plan foresaw: the varactor
 simulated finger by finger swings 1.30 times as far as the four-finger
-schematic, and the wiring adds 0.210 pF differential across LP and LN
-(0.160 pF beyond the schematic's estimated loads). The varactor and the
-fixed MIM must be refit on the one-finger form, and the estimated wire loads
-of the core leave cells/lcvco.spice.
+schematic, and the wiring then added 0.238 pF differential across LP and LN
+with 9.7 fF on each switch node. Once the bank's straps were merged
+(0.210 pF across LP and LN, 7.4 fF a switch node) the same bench gave
+1017.7 MHz at code 0 and 885.4 MHz at code 31 at tt (4 min 3 s), against
+1050 MHz and 894.7 MHz in the last whole run on the schematic. The margin
+at code 0 is thus 7.7 MHz at tt, and ss_cold and ff_hot were not run on the
+extracted core. The varactor and the fixed MIM must be refit on the
+one-finger form, and the estimated wire loads of the core leave
+cells/lcvco.spice.
 
 5.5 Bank straps and switch nodes over budget
 --------------------------------------------

@@ -2,16 +2,18 @@
 #  lcvco_bank.tcl   Switched MIM bank of lcvco, drawn in Magic
 # ==============================================================================
 #
-#  Outline     0,0 to lcvco_bank::width x lcvco_bank::height (um), lower left
-#              at the origin of the cell.
-#  LP          TopMetal2, top edge, left of the centre line
-#  LN          TopMetal2, top edge, right of the centre line (LP mirrored)
-#  B0 .. B4    Metal2, bottom edge
-#  VDD         Metal2, bottom edge
-#  VSS         Metal2, bottom edge; also the ptap ring on Metal1 around the cell
+#  Outline   0,0 to 189.08,135.41 um with the sizes below (lower left at the
+#             cell origin, prBoundary drawn); draw returns width and height.
+#  LP         TopMetal2, top edge, x 73.12 to 85.12
+#  LN         TopMetal2, top edge, x 103.96 to 115.96 (LP mirrored about
+#             the centre line x = 94.54)
+#  B0 .. B4   Metal2, bottom edge, 0.3 um wide at x 9.0, 9.7, 10.4, 11.1, 11.8
+#  VDD        Metal2, bottom edge, 0.3 um wide at x 12.5
+#  VSS        Metal2, bottom edge, x 13.5 to 13.9, from the ptap ring (Metal1,
+#             0.2 to 1.0 um inside the outline on all four sides)
 #
 #  lcvco_bank::draw creates and saves lcvco_bank and its subcells in the
-#  current directory; lcvco_bank::ports returns the port rectangles.
+#  current directory; lcvco_bank::ports lists the port edges.
 
 namespace eval lcvco_bank {
 
@@ -55,7 +57,6 @@ array set size {
     inv_l           0.13
     inv_p_w         {0.5 1 2 4 8}
     dummy_cap_w     2
-    strap_w_min     2.0
     header_h        6.0
 }
 
@@ -83,11 +84,23 @@ array set size {
 #  plates of both MIMs, the switch and the bias bars), so LVS drops it as a
 #  shorted dummy. Its top plates get no TopVia2 from the straps above.
 #
-#  LP and LN each have one TopMetal2 strap over every column, on the plate of
-#  their own side, and one header across the top. The LP straps cross under
-#  the LN header on TopMetal1, and the LN port crosses under the LP header on
-#  TopMetal1, so each side has one TopMetal1 crossing and the two sides
-#  mirror each other about the centre line.
+#  Odd columns are mirrored left to right, so that neighbouring columns face
+#  each other with plates of the same net. Their straps are drawn as one,
+#  which halves the LP to LN coupling of the straps and the strap resistance.
+#
+#  LP and LN each have one TopMetal2 strap over their plates in every column
+#  and one header across the top. The LP straps cross under the LN header on
+#  TopMetal1, except those of the two end columns, which lie outside it; the
+#  LN port crosses under the LP header on TopMetal1. The ports mirror each
+#  other about the centre line. From the top edge to any unit, a side must
+#  stay at or below 0.5 ohm: every TopMetal1 crossing gets three rows of
+#  TopVia2, and every plate a 3 x 3 array.
+#
+#  Only the strap of its own top plate runs over a switch node's plate, and the
+#  column lines keep to the channel between the plates.
+#
+#  The VX room at the middle of the cap row holds up to 4 pF of MIM to VSS
+#  (three 29.8 um squares), the tracks and the generator run under it.
 
 variable map {
     {4 3 4 2 2 4 3 4}
@@ -141,13 +154,14 @@ proc topvia1 {x y} {
     centred via5 $x $y 0.62 0.62
 }
 
-# TopVia2 array over an area that already has TopMetal1 and TopMetal2.
+# TopVia2 array over an area of TopMetal1 and TopMetal2. Magic's via6 area
+# already holds the 0.5 um enclosure.
 proc topvia2 {x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     rect m6 $x1 $y1 $x2 $y2
     rect m7 $x1 $y1 $x2 $y2
-    rect via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    rect via6 $x1 $y1 $x2 $y2
 }
 
 proc port_label {name layer x1 y1 x2 y2 index {use signal}} {
@@ -251,7 +265,6 @@ proc setup {} {
     # bias bar, drawn vertical by the generator and placed horizontal
     set geo(bar_len)    [expr {$size(bar_l) + 0.86}]
     set geo(bar_pad)    [expr {$size(bar_l) / 2.0 + 0.28}]
-    set geo(tap_y)      0
     set geo(bar_pitch)  0.98
 
     # unit cell
@@ -941,7 +954,6 @@ proc draw_caps {} {
     set xi [expr {max($edge(left) + 0.6 + 0.5, $tm1(left) + 1.64 + 0.85)}]
     set room0 [expr {$xi + 0.5 + 0.6}]
     set room1 [expr {$room0 + $size(vx_room_w)}]
-    set geo(vx_island) $xi
     set pb [plate $size(vbbot_cap_w)]
     set hb [plate $size(vbbot_cap_l)]
     set pt [plate $size(vbtop_cap_w)]
@@ -957,24 +969,34 @@ proc draw_caps {} {
     set limit [expr {min($W - $edge(right) - 0.6, $W - $tm1(right) - 1.64 - 0.85)}]
     if {$xd + 0.5 > $limit} {error "cap row does not fit: [expr {$xd + 0.5}] > $limit"}
 
-    # VX MIMs, bottom plates merged, top plates bridged, island at the left
+    # VX MIMs in rows across the room, bottom plates merged, top plates
+    # bridged along each row and joined at the left, island at the left. Rows
+    # stand 1.24 um apart, so that their bridges keep the TopMetal1 spacing.
     if {$size(vx_cap_count) > 0} {
         set vx [device lcvco_bank_vx cap_cmim w $size(vx_cap_w) l $size(vx_cap_l)]
         set pv [plate $size(vx_cap_w)]
         set hv [plate $size(vx_cap_l)]
         set step [expr {$size(vx_cap_w) + 0.6}]
-        set span [expr {$size(vx_cap_count) * $step + 0.6}]
-        if {$span > $size(vx_room_w) + 0.01 || $hv > $size(vx_room_h) + 0.01} {
+        set cols [expr {int(($size(vx_room_w) - 0.6 + 0.001) / $step)}]
+        set rows [expr {($size(vx_cap_count) + $cols - 1) / max($cols, 1)}]
+        set cols [expr {min($cols, $size(vx_cap_count))}]
+        set span [expr {$cols * $step + 0.6}]
+        set rise [expr {$hv + 0.64}]
+        if {$cols < 1 || $rows * $rise - 0.64 > $size(vx_room_h) + 0.01} {
             error "VX MIMs do not fit their room"
         }
-        set xv [expr {$room0 + $pv / 2.0}]
         for {set i 0} {$i < $size(vx_cap_count)} {incr i} {
-            place $vx $xv [expr {$y1 - $hv / 2.0}]
-            set xv [expr {$xv + $step}]
+            set top [expr {$y1 - ($i / $cols) * $rise}]
+            place $vx [expr {$room0 + $pv / 2.0 + ($i % $cols) * $step}] [expr {$top - $hv / 2.0}]
         }
-        rect m5 $room0 [expr {$y1 - $hv}] [expr {$xb0 + 0.1}] $y1
-        rect m6 [expr {$room0 + 0.8}] [expr {$y1 - $hv + 0.8}] \
-            [expr {$room0 + $span - 0.8}] [expr {$y1 - 0.8}]
+        set ylow [expr {$y1 - ($rows - 1) * $rise - $hv}]
+        rect m5 $room0 $ylow [expr {$xb0 + 0.1}] $y1
+        for {set row 0} {$row < $rows} {incr row} {
+            set top [expr {$y1 - $row * $rise}]
+            rect m6 [expr {$room0 + 0.8}] [expr {$top - $hv + 0.8}] \
+                [expr {$room0 + $span - 0.8}] [expr {$top - 0.8}]
+        }
+        rect m6 [expr {$room0 + 0.8}] [expr {$ylow + 0.8}] [expr {$room0 + 2.8}] [expr {$y1 - 0.8}]
         set yi [expr {$y1 - 1.8}]
         rect m5 [expr {$xi - 0.5}] [track VX] [expr {$xi + 0.5}] [expr {$yi + 0.5}]
         topvia1 $xi $yi

@@ -6,7 +6,8 @@
 #  Device table
 # ------------------------------------------------------------------------------
 
-# varactor, each side: sections of {length fingers rows}, two devices a row
+# varactor, each side: sections of {length, fingers a device, rows}, two
+# devices a row
 set varactor_width      2.5
 set varactor_sections   {{0.13 40 4} {0.16 44 4}}
 
@@ -32,10 +33,10 @@ set reference_fingers   2
 # stub may cross every track it does not belong to. Metal3 and Metal4 carry
 # the vertical and horizontal links between groups.
 # Varactor rows stack upwards. Gates join on a Metal1 bar at the top of each
-# row and reach the LP or LN trunk at the inner edge of the half; sources and
-# drains join on a Metal1 bar under the row and reach the VTUNE trunk at the
-# outer edge. Ptap strips run beside each half so that no nmos lies more
-# than 13 um from a tap.
+# row, strapped on Metal2 and Metal3, and reach the LP or LN trunk at the
+# inner edge of the half. Sources and drains join on a Metal1 bar under the
+# row and reach the VTUNE trunk at the outer edge. Ptap strips run beside
+# each device of a row, so that no nmos lies more than 13 um from a tap.
 # The pair is one row of single fingers, ABBA repeated, with an end dummy on
 # each side, between the varactor halves. The tail lies under it in two
 # identical rows, each a dummy, half the tail, the reference finger, the
@@ -44,7 +45,6 @@ set reference_fingers   2
 # The bank cell lies under all of this. LP and LN leave on TopMetal2 at the
 # top, every other port on Metal2 at the bottom.
 
-set gap         0.6
 set track_pitch 0.8
 set track_width 0.4
 
@@ -114,7 +114,7 @@ proc device_height {w} { expr {$w + 0.55} }
 proc device_span {l nf} { expr {$nf * ($l + 0.38) + 0.3} }
 
 # places a device with the bottom of its bounding box at y
-proc place {w l nf x y {orient 0}} {
+proc place {w l nf x y} {
     set cell [device_cell $w $l $nf]
     set cy [expr {$y + [device_height $w] / 2.0}]
     box $x $cy $x $cy
@@ -188,7 +188,7 @@ proc varactor_half {} {
             foreach xc $centres { place $w $l $nf $xc $yb }
 
             # Gates to the inner trunk on Metal1, Metal2 and Metal3 together:
-            # a Metal1 bar alone over the 48 um row measured about 30 ohm.
+            # a Metal1 bar alone along the 48 um row is about 30 ohm.
             set yp [expr {[diff_top $w $yb] + 0.14}]
             set x_last [expr {[gate_x [lindex $centres 1] $l $nf [expr {$nf - 1}]] + 0.3}]
             rect m1 0.2 $yp $x_last [expr {$yp + 0.3}]
