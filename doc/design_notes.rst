@@ -226,11 +226,12 @@ schematic, and the wiring then added 0.238 pF differential across LP and LN
 with 9.7 fF on each switch node. Once the bank's straps were merged
 (0.210 pF across LP and LN, 7.4 fF a switch node) the same bench gave
 1017.7 MHz at code 0 and 885.4 MHz at code 31 at tt (4 min 3 s), against
-1050 MHz and 894.7 MHz in the last whole run on the schematic. The margin
-at code 0 is thus 7.7 MHz at tt, and ss_cold and ff_hot were not run on the
-extracted core. The varactor and the fixed MIM must be refit on the
-one-finger form, and the estimated wire loads of the core leave
-cells/lcvco.spice.
+1050 MHz and 894.7 MHz in the last whole run on the schematic. At ff_hot
+code 0 gave 978.9 MHz (2 min 53 s), 31 MHz short of span_high, and at
+ss_cold code 31 gave 906.3 MHz (5 min 36 s), which still meets span_low.
+The extracted tank therefore misses span_high at ff_hot. The varactor and
+the fixed MIM must be refit on the one-finger form, and the estimated wire
+loads of the core leave cells/lcvco.spice.
 
 5.5 Bank straps and switch nodes over budget
 --------------------------------------------

@@ -111,3 +111,20 @@ The varactor is fed from the same bus through five stacks a side (each 64
 Via3, 64 Via4, 16 TopVia1 and 4 TopVia2 cuts, 0.69 ohm), 0.14 ohm in
 parallel, and then through its Metal2 and Metal3 trunk and row straps, about
 0.27 ohm in all to its gates.
+
+## 5. Span on the extracted core
+
+With the core's [[cell]] in signoff/lcvco.toml pointing at the merged
+netlist, the span bench ran on the extracted core with the buffer and
+dividers as schematics (`signoff sim signoff/lcvco.toml span --corner C`,
+2026-12-23). The schematic figures are those of the last whole run on the
+schematic.
+
+| Corner | f at code 0, extracted (MHz) | schematic | f at code 31, extracted (MHz) | schematic | Wall time |
+|---|---|---|---|---|---|
+| tt | 1017.7 | 1050 | 885.4 | 894.7 | 4 min 3 s |
+| ss_cold | 1057.0 | 1081 | 906.3 | 906.3 | 5 min 36 s |
+| ff_hot | 978.9 | 1019 | 870.6 | 887.9 | 2 min 53 s |
+
+span_high (at least 1010 MHz) is missed at ff_hot, span_low (at most
+910 MHz) is met at every corner.
