@@ -5,15 +5,26 @@
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH    ?= tclsh
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff varactor span-step grid crossings results pending clean
+.PHONY: all test gds layout unit signoff varactor span-step grid results pending clean
 
 # main job: whole circuit at typical
-all:
+all: layout
 	$(SIGNOFF) sim signoff/lcvco.toml start --corner tt
 	$(SIGNOFF) sim signoff/lcvco.toml power --corner tt
 
-test: unit signoff pending
+test: gds unit signoff pending
+
+# drawn core: GDS, then Magic's netlist and that netlist with its fingers
+# merged, which needs the layout to match cells/
+gds:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lcvco_core.tcl </dev/null
+
+layout: gds
+	$(SIGNOFF) extract -D merged= signoff/lcvco_core.toml lcvco_core
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -40,10 +51,6 @@ span-step:
 # frequency runs over process, supply and temperature, into runs/
 grid:
 	$(TCLSH) scripts/grid.tcl
-
-# each block's shortest bench at the crossings of the ranges, into runs/
-crossings:
-	$(TCLSH) scripts/crossings.tcl
 
 # README results table from the last whole run; RUN names it
 RUN ?= the last whole run

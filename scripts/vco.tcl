@@ -13,9 +13,10 @@ namespace eval vco {
     variable max_transients 6
 
     # The swing-averaged varactor holds less than its small-signal value, so
-    # the transient runs about 2% above the AC resonance. The factor only
-    # picks the first pair to confirm; the walk corrects a wrong guess.
-    variable ac_scale 1.02
+    # the transient runs 0.3% (ss) to 1.7% (ff) above the AC resonance at the
+    # trimmed code. The factor only picks the first pair to confirm; the walk
+    # corrects a wrong guess.
+    variable ac_scale 1.012
 }
 
 # ------------------------------------------------------------------------------

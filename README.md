@@ -10,7 +10,7 @@ stages divide it by 4. Its main figure is coverage: after a bank trim at
 27 C and 1.2 V, the varactor alone holds 960 MHz over process, 1.08 to 1.32 V
 and -40 to 105 C.
 
-The bank is built from 31 identical unit cells (two 69 fF MIMs around one
+The bank is built from 31 identical unit cells (two 64 fF MIMs around one
 NMOS switch), bit k being 2^k of them, so on and off parasitics scale exactly
 with the code. An off unit's switch nodes are biased at a shared mid-rail VB
 of about 0.6 VDD, which keeps the junctions reverse-biased and the switch
