@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test gds layout unit signoff varactor span-step grid results pending clean
+.PHONY: all test gds layout unit signoff varactor span-step grid crossings results pending clean
 
 # main job: whole circuit at typical
 all: layout
@@ -51,6 +51,10 @@ span-step:
 # frequency runs over process, supply and temperature, into runs/
 grid:
 	$(TCLSH) scripts/grid.tcl
+
+# each block's shortest bench at the crossings of the ranges, into runs/
+crossings:
+	$(TCLSH) scripts/crossings.tcl
 
 # README results table from the last whole run; RUN names it
 RUN ?= the last whole run

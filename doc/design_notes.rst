@@ -266,6 +266,33 @@ less than 833 MHz at code 31. The fixed MIM was cut to 2 x 0.366 pF from the
 AC resonance of the whole tank (the steps bench), which put code 0 at
 1054.6 MHz and code 31 at 886.3 MHz at tt.
 
+2.5 VB loop rang after a step
+-----------------------------
+
+The vbstep bench (20 mV supply step, tail off, VB probed inside the bank)
+gave 129.5% ringing at code 31 at tt on the first loop, whose VB (1 pF) and
+VX (200k) poles lay within a factor of two. A MIM from VX to VSS of 1 to
+4 pF did not cure it, because at code 0 the off units load VB with about
+4 pF behind their bars and bring its pole down to meet the VX pole (29% at
+tt with 4 pF). A capacitor from VX to VB made it worse (166 to 283%),
+since xmf already carries VB to VX in phase. VB is now the dominant pole,
+with 4 pF of MIM in the 0.6 to 0.4 ratio that holds it on the ramp, and
+25k at VX keeps the second pole far above. The worst ringing is 7.1% at tt
+(runs/vb_loop.md).
+
+2.6 VB slow to recover after a code change
+------------------------------------------
+
+The loop only sinks, so when a bit turns off its units draw their nodes'
+charge from VB and the feed alone restores it. With the 96k feed (5 uA) VB
+needed 439 ns at tt to return within 1% after bit 4 turned off, and had not
+returned 500 ns after it at ss_cold, against the 667 ns that a trim window
+leaves. The feed is now 24k (20 uA), and recovery takes 156 ns at tt and
+334 ns at ss_cold (runs/vb_loop.md). The replica was narrowed to a
+sixteenth of xmf and the VREF divider lowered to hold VB near 0.6 VDD at
+the higher shunt current. The generator now draws about 36 uA, above the
+10 uA of the plan's budget, which is not a row.
+
 3. Buffer and divider
 =====================
 
@@ -350,16 +377,41 @@ With whole-number frequencies, Tcl divided as integers and the steps test
 gave 0 instead of 1.0101%. Every division in scripts/measure.tcl now converts
 to floating point first.
 
+4.5 Operating point of the pair away from the corners
+-----------------------------------------------------
+
+At a process, supply and temperature point that CI does not visit, the tune
+bench's transient stopped with "Transient op failed, timestep too small",
+because it began from an operating point of the cross-coupled pair. Every
+frequency transient (vco::tran_frequency and the span bench) now starts on
+the supply ramp with a 1 mA kick at its end and measures 100 cycles from
+120 ns. On the span bench at ss_cold the 120 ns window read 0.06% above a
+window at 280 ns, which agrees with the 150 ns window to the digit. The
+grid of runs/grid.md (five process corners at both supply and temperature
+extremes, on the four-finger varactor before note 1.4) completed at every
+point.
+
+4.6 Trim prediction off on the one-finger varactor
+--------------------------------------------------
+
+With the one-finger varactor the transient runs only 0.3% above the AC
+resonance at the trimmed code at ss (1.7% at ff), so the fixed 1.02 factor
+of the AC prediction started the ss search away from the bracketing pair,
+and it needed five transients, near the limit of six. The factor is now 1.012.
+
 5. Layout
 =========
 
 The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
 generators, with the bank of layout/lcvco_bank.tcl placed under the
 varactor (doc/layout.png, made by scripts/layout_png.py). It measures
-196.14 x 185.17 um, passes the kit's KLayout DRC with no error and matches
-cells/lcvco_core.spice in LVS (`signoff run signoff/lcvco_core.toml`,
-2026-12-23). Its extraction against the budgets is kept in
-runs/extraction.md, and the varactor alone in runs/varactor_extracted.md.
+196.14 x 185.17 um and passes the kit's KLayout DRC with no error. It
+matched cells/lcvco_core.spice in LVS as the cells stood before the
+one-finger varactor and the VB loop of note 2.5 (`signoff run
+signoff/lcvco_core.toml` on the layout branch, 2026-12-23), and it does not
+match the current cells (note 5.7). Its extraction against the budgets is
+kept in runs/extraction.md, and the varactor alone in
+runs/varactor_extracted.md.
 
 5.1 Finger-by-finger netlist too slow
 -------------------------------------
@@ -429,3 +481,33 @@ current directory, reloading any it finds there. Drawn after the core had
 set units to microns, its outline came out 200 times too large, and a
 second build picked up the first one's cells. The core script now draws the
 bank first, in build/magic, which it empties beforehand.
+
+5.7 Layout behind the refit cells
+---------------------------------
+
+The varactor and pair were rewritten as one-finger sections, the fixed MIM
+grew to 2 x 0.599 pF and the VB loop gained four larger MIMs while the core
+was being drawn. Against these cells LVS reports 45 nmos in the layout and
+43 in the schematic, with LP, LN, VTUNE and VSS reaching devices that the
+schematic does not give them (`signoff run signoff/lcvco_core.toml`,
+2026-12-23). The bank's cap row fits a fixed MIM of about 16.5 um a side
+and the old VB MIMs only, so it must be rearranged before the drawn core
+can match. Until then the rows of signoff/lcvco.toml run on the schematic
+core, and the failing checks of signoff/lcvco_core.toml stand in
+signoff/pending.
+
+5.8 Generator devices against the kit's rules
+---------------------------------------------
+
+Magic wrote rhigh without its EXTBlock and nSD layers, so LVS saw no
+resistors. The bank script now writes small marker cells and reads them
+with `gds readonly true`, matched to Magic's pSD, which merges gaps under
+0.37 um. The generators' Metal2 resistor end pads were under the minimum
+area and are widened, the gate-contact pads of the four-finger devices sat
+0.08 um apart and are merged into one bar, and guard rings with top
+contacts broke the pmos implant spacing, so the pmos share a drawn N-well
+with an ntap stripe. The array switches lay more than 20 um from any
+substrate tie, so every unit has its own ptap. The first LP and LN bus
+measured 1.19 ohm through single-row TopVia2 arrays, and three rows with
+the via areas filled to their edges brought it to 0.45 to 0.47 ohm by hand
+from the header to a unit plate.

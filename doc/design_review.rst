@@ -109,7 +109,73 @@ built yet says so.
      - Not built yet: the rule is in the trim logic's description
        (section 2) and the case stands in signoff/pending.
 
-2. Rules carried into parts not built yet
+2. Review of the first circuit and the layout plan
+==================================================
+
+A second review read the plan, the first circuit as built and the kit's
+model cards by hand. Its findings were checked against the kit's card, the
+sign-off tool's extraction and a start-up waveform at ss_cold, and V1 came
+from runs beyond the signed-off corners. The locked limits gained one row,
+vb_ringing. No limit was eased.
+
+.. list-table:: Faults found in the first circuit and the layout plan
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The extracted tank misses both span rows. The tool simulates the
+       varactor finger by finger with pre_layout=0, which grows its variable
+       part 1.35 to 1.40 times, and wiring does not follow the MIM's corner.
+     - high
+     - The varactor and pair are written in cells/ as the extraction
+       simulates them (one finger a device, rfmode=1, pre_layout=0), the
+       window refit and the fixed MIM raised to 2 x 0.599 pF.
+     - span_high and span_low at every corner, on the schematic so far. On
+       the first extracted core (four-finger cells) span_high was 978.9 MHz
+       at ff_hot (design notes 5.4). The drawn core does not match the refit
+       cells yet, so the rows are not yet judged on extraction
+       (signoff/pending, layout).
+   * - L2
+     - The extracted varactor is 1,344 NQS devices, far too slow for CI.
+     - high
+     - Magic's netlist with identical parallel fingers merged by m, each
+       keeping its one-finger parameters (scripts/merge_fingers.tcl).
+     - runs/varactor_extracted.md (same C and Q to five figures, 2 s against
+       6 min 48 s). The chgtol check on the extracted netlist is not rerun.
+   * - L3
+     - The VB shunt loop is an uncompensated two-pole loop, 36% ringing at
+       ss_cold start-up.
+     - medium
+     - VB made the dominant pole (4 pF), 25k at VX, 20 uA feed.
+     - The vbstep bench and the locked row vb_ringing at every corner;
+       start-up and code-change recovery in runs/vb_loop.md.
+   * - L4
+     - A registered fuse path resets to a wrong code or stays unknown.
+     - medium
+     - fuse[4:0] unregistered into the multiplexer, select through two
+       flops reset to 0.
+     - Not built yet: the trim logic stands in signoff/pending.
+   * - L5
+     - Capacitance-only extraction cannot fail the bus-resistance budget.
+     - low
+     - Bus resistance computed by hand from the drawn widths, squares and
+       vias.
+     - runs/extraction.md (0.65 to 0.88 ohm a side, over the 0.5 ohm
+       budget; design notes 5.5).
+   * - V1
+     - A frequency transient away from the three corners stopped on the
+       pair's operating point.
+     - medium
+     - Every frequency transient starts on the supply ramp.
+     - runs/grid.md, twenty points over five process corners and the supply
+       and temperature extremes, every one completed.
+
+3. Rules carried into parts not built yet
 =========================================
 
 The trim logic must drive the bank from the fuse inputs whenever it is not in

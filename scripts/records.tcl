@@ -77,7 +77,10 @@ proc records::run_all {runs} {
 # Every 'name = number' that the run's logs and its console printed.
 proc records::values {key} {
     set values {}
-    set texts [list [vco::slurp build/records/$key.log]]
+    set texts {}
+    if {[file exists build/records/$key.log]} {
+        lappend texts [vco::slurp build/records/$key.log]
+    }
     foreach log [glob -nocomplain build/records/$key/spec/*/*/run.log] {
         lappend texts [vco::slurp $log]
     }

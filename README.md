@@ -90,20 +90,24 @@ Two commands serve.
 | Command | Does |
 |---|---|
 | `make` | the main job at typical: the whole circuit from a supply ramp (trimmed code, frequency, swing, divide ratio) and its power |
-| `make test` | builds everything, runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | draws the core (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-Three more targets keep records outside CI. `make varactor` writes the
+More targets keep records outside CI. `make varactor` writes the
 swing-averaged varactor C-V at each process corner into runs/varactor_cv.md,
 `make span-step` reruns the span bench at half its time step into
-runs/span_step.md, and `make results RUN="..."` rewrites the table of
-section 1 from the last whole run in build/signoff/lcvco.
+runs/span_step.md, `make grid` runs the span bench over five process
+corners and the supply and temperature extremes into runs/grid.md, and
+`make results RUN="..."` rewrites the table of section 1 from the last whole
+run in build/signoff/lcvco. `make layout` draws the core and merges the
+fingers of Magic's netlist, which needs the layout to match cells/.
+scripts/records.toml names the extra corners and benches of these records.
 
 The sign-off command `signoff` is a required tool. It runs the benches at the
 corners of the specification and holds each figure to its limit. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list, signoff/pending, which `make test`
-prints. ngspice 45, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT are needed
-as well. `.ci/run` installs the Debian packages it uses and calls `make test`.
+prints. ngspice 45, Magic, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT
+are needed as well. `.ci/run` installs the Debian packages it uses and calls `make test`.
 
 ## 3. Blocks
 
@@ -119,6 +123,10 @@ Each block is one SPICE subcircuit in its own file.
 | Divider | cells/tspc_div2.spice | CK Q VDD VSS |
 | Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 LP LN CK4 |
 | Inductor model | models/ind_ct10n.spice | LP LN CT |
+
+The core is drawn by layout/lcvco_core.tcl with the bank of
+layout/lcvco_bank.tcl, 196.14 x 185.17 um (doc/layout.png). Its drawn checks
+are in signoff/lcvco_core.toml.
 
 ## 4. Benches
 
@@ -136,17 +144,21 @@ the 10 uA, 1 ns start-up kick through 1 kohm.
 | start, start_schematic | scripts/start.tcl | swing_v, settle_ns, ratio, out_swing_pct, stress_v |
 | power | benches/power.sp | p_mw |
 | pnoise | benches/pnoise.sp | q_tank0, q_tank16, q_tank31, pn_1mhz_dbc (an estimate) |
+| vbstep | benches/vbstep.sp | ringing_pct |
+| core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
 
 The trimmed code is found as the trim logic finds it, at 27 C and 1.2 V of
 the corner's process: one AC resonance sweep over all 32 codes predicts it,
 and transients confirm the bracketing pair, keeping the nearer. Frequency is
-taken from interpolated zero crossings of LP-LN over 100 cycles with an 8 ps
-maximum step. The waveform measures are in scripts/measure.tcl, with their
+taken from interpolated zero crossings of LP-LN over 100 cycles from 120 ns
+with an 8 ps maximum step, each transient starting on the supply ramp so
+that no operating point of the cross-coupled pair is solved. The waveform measures are in scripts/measure.tcl, with their
 tests in tests/.
 
 ## 5. Open items
 
 What is not built or not met is listed in signoff/pending, each with its
-reason. The Verilog-A model, the trim logic, its flow and the layout are not
-built yet, so the rows that judge them stand there, and every figure above
-comes from the schematic netlists with estimated wire loads.
+reason. The Verilog-A model, the trim logic and its flow are not built yet,
+so the rows that judge them stand there. The drawn core lags the refit
+varactor, pair and VB loop of the cells, so it fails LVS, and every figure
+above comes from the schematic netlists with estimated wire loads.

@@ -8,7 +8,9 @@ extract` and the merged netlist through scripts/merge_fingers.tcl.
 errors, an LVS match of 309 devices and 11 ports, and an area of
 196.14 x 185.17 um (36,319 um2). Extraction is capacitance only. The
 schematic figures come from cells/ as they stand at that commit, with the
-varactor in four-finger form.
+varactor in four-finger form. cells/ has since been refit (one-finger
+varactor and pair, 2 x 0.599 pF fixed MIM, four VB MIMs), and the drawn core
+does not match it yet.
 
 ## 1. Device counts
 
