@@ -7,10 +7,10 @@ lcvco squaring buffer and divider chain bench
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* ss_cold  mos_ss  res_wcs  cap_wcs  vdd=1.08  -40 C
-* ff_hot   mos_ff  res_bcs  cap_bcs  vdd=1.32  105 C
+* Run through `signoff sim scripts/records.toml buffer_divider`, which sets
+* the models, temperature and supply of the corner; run alone, it is tt at
+* 27 C.
 .param vdd=1.2
-.temp 27
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

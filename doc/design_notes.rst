@@ -399,6 +399,14 @@ resonance at the trimmed code at ss (1.7% at ff), so the fixed 1.02 factor
 of the AC prediction started the ss search away from the bracketing pair,
 and it needed five transients, near the limit of six. The factor is now 1.012.
 
+4.7 Block bench with its own temperature
+----------------------------------------
+
+benches/buffer_divider.sp carried its own .temp 27 from the days when
+corners were set by editing a copy, and signoff refused it at the first
+crossing because the deck ran at 27 C instead of -40 C. The line is gone,
+and the crossings run the deck through scripts/records.toml.
+
 5. Layout
 =========
 

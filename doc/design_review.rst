@@ -90,7 +90,12 @@ built yet says so.
      - medium
      - None within the specification. Those crossings are run and their
        misses listed, and the trim must still bracket 960 MHz there.
-     - Not run yet: the crossings stand in signoff/pending.
+     - runs/crossings.md (make crossings, schematic). span_high misses at ff
+       with wcs passives (978.4 MHz), span_low at ss with bcs passives
+       (961.1 MHz) and at ff, 1.08 V, 105 C (930.7 MHz), and code 31 at ff
+       with wcs passives ran below the bench's 833 MHz window. The trim still
+       brackets 960 MHz at 27 C and 1.2 V at every crossing (957.4 to
+       961.5 MHz at codes 7 to 26), and every other row is met there.
    * - R10
      - Seven-transient searches put CI at 60 to 90 minutes on 2 cores.
      - low

@@ -17,6 +17,7 @@ set figures {
     {span           f_code0_mhz   1010  ""    span_high}
     {span           f_code31_mhz  ""    910   span_low}
     {tune           code          ""    ""    "trimmed at 27 C, 1.2 V"}
+    {tune           f_trim_mhz    ""    ""    "at the trimmed code, 27 C, 1.2 V"}
     {tune           low_pct       ""    -3.0  tune_low}
     {tune           high_pct      3.0   ""    tune_high}
     {start          swing_v       0.4   0.9   swing}
@@ -51,7 +52,8 @@ set lines [list \
     "on the schematic netlists. The tune bench trims at 27 C and 1.2 V of the" \
     "crossing's process and passives, then holds that code at the crossing's" \
     "supply and temperature. Every figure stands against the limit named, and" \
-    "a figure that no run printed reads 'not measured'." \
+    "a figure that no run printed reads 'not measured'. The span bench counts 100" \
+    "cycles between 120 and 240 ns, so a tank below 833 MHz gives no figure." \
     "" \
     "The following table gives every figure at each crossing." \
     "" \

@@ -81,7 +81,7 @@ proc records::values {key} {
     if {[file exists build/records/$key.log]} {
         lappend texts [vco::slurp build/records/$key.log]
     }
-    foreach log [glob -nocomplain build/records/$key/spec/*/*/run.log] {
+    foreach log [glob -nocomplain build/records/$key/spec/*/*/run.log build/records/$key/spec/*/*/command.log] {
         lappend texts [vco::slurp $log]
     }
     foreach text $texts {
