@@ -385,8 +385,8 @@ bench's transient stopped with "Transient op failed, timestep too small",
 because it began from an operating point of the cross-coupled pair. Every
 frequency transient (vco::tran_frequency and the span bench) now starts on
 the supply ramp with a 1 mA kick at its end and measures 100 cycles from
-120 ns. On the span bench at ss_cold the 120 ns window read 0.06% above a
-window at 280 ns, which agrees with the 150 ns window to the digit. The
+120 ns. On the span bench at ss_cold a window from 60 ns read 0.06% above
+one from 280 ns, and a window from 150 ns agreed with it to the digit. The
 grid of runs/grid.md (five process corners at both supply and temperature
 extremes, on the four-finger varactor before note 1.4) completed at every
 point.

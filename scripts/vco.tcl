@@ -171,8 +171,8 @@ proc vco::ac_frequencies {folder header netlist vtune} {
 # interpolated zero crossings of LP-LN over 100 cycles from 120 ns. The run
 # never solves an operating point of the cross-coupled pair, which failed at
 # some process, supply and temperature points. A 1 mA kick at the end of the
-# ramp starts the tank near its full swing, and the bank bias has settled by
-# 120 ns (f within 0.06% of a 280 ns window at ss_cold).
+# ramp starts the tank near its full swing. At ss_cold a window from 60 ns
+# read 0.06% above one from 280 ns, and one from 150 ns read the same.
 proc vco::tran_frequency {folder name header netlist code vtune} {
     variable step
     set deck [file join $folder $name.sp]
