@@ -39,11 +39,8 @@ foreach crossing $crossings {
         lappend runs [list cross_${name}_$bench $bench $corner $at]
     }
 }
-if {[lindex $argv 0] ne "report"} {
-    records::run_all $runs
-}
+set commit [records::run_unless_report crossings $runs]
 
-set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# Benches at the crossings of the specification's ranges" \
     "" \

@@ -12,12 +12,8 @@ foreach corner {tt ss_cold ff_hot sf fs} {
         }
     }
 }
-# 'report' rewrites the table from the runs already in build/records
-if {[lindex $argv 0] ne "report"} {
-    records::run_all $runs
-}
+set commit [records::run_unless_report grid $runs]
 
-set commit [exec git rev-parse --short HEAD]
 set lines [list \
     "# Frequency runs over a grid of process, supply and temperature" \
     "" \

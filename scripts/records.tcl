@@ -9,7 +9,6 @@ namespace eval records {
     variable workers 6
     variable running 0
     variable queue {}
-    variable failures {}
 }
 
 # One run: {key bench corner at}, at a list like {vdd=1.32 temp=-40}. Each
@@ -44,16 +43,16 @@ proc records::start_next {} {
 
 proc records::finished {pipe key} {
     variable running
-    variable failures
     append ::records::output($key) [read $pipe]
     if {![eof $pipe]} {
         return
     }
     vco::spit build/records/$key.log $::records::output($key)
     fconfigure $pipe -blocking 1
+    # signoff sim also exits non-zero when a row is missed, so the record
+    # judges each figure itself
     if {[catch {close $pipe} message]} {
-        lappend failures $key
-        puts "failed $key: [string range $message 0 200]"
+        puts "done $key, exit status non-zero: [string range $message 0 200]"
     } else {
         puts "done $key"
     }
@@ -72,6 +71,20 @@ proc records::run_all {runs} {
     if {$running} {
         vwait ::records::all_done
     }
+}
+
+# Runs the list, unless the script was called with 'report', which rewrites
+# the record from the runs already in build/records. Returns the commit that
+# the runs were made at, kept beside them, so that a report names it and not
+# a later one.
+proc records::run_unless_report {name runs} {
+    set stamp build/records/$name.commit
+    if {[lindex $::argv 0] ne "report"} {
+        file mkdir build/records
+        vco::spit $stamp [exec git rev-parse --short HEAD]
+        run_all $runs
+    }
+    return [string trim [vco::slurp $stamp]]
 }
 
 # Every 'name = number' that the run's logs and its console printed.
