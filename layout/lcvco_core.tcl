@@ -315,11 +315,12 @@ lassign [varactor_half] half_width half_height
 # centre column, between the varactor halves
 set column 20.5
 
-# varactor alone, for its own extraction
-proc varactor {gap half_width} {
-    cellname create lcvco_var
+# both halves with their VTUNE join, alone for its own extraction and as
+# the core's copy without labels
+proc varactor {cell gap half_width} {
+    cellname create $cell
     edit
-    load lcvco_var
+    load $cell
     box [expr {-$gap}] 0 [expr {-$gap}] 0
     getcell lcvco_varhalf child 0 0 parent [expr {-$gap}] 0 h
     getcell lcvco_varhalf child 0 0 parent $gap 0
@@ -332,7 +333,7 @@ proc varactor {gap half_width} {
     via m2 m4 $x_outer 0.1
 }
 
-varactor $column $half_width
+varactor lcvco_var $column $half_width
 pin LP    m3 [expr {-$column - 2.0}] [expr {$half_height - 1.0}] [expr {-$column}] $half_height 1
 pin LN    m3 $column [expr {$half_height - 1.0}] [expr {$column + 2.0}] $half_height 2
 pin VTUNE m4 -1.0 -0.2 1.0 0.4 3
@@ -342,18 +343,7 @@ select top cell
 puts "lcvco_var [box values]"
 gds write build/gds/lcvco_var.gds
 
-# the core's own copy, without labels
-cellname create lcvco_vargroup
-edit
-load lcvco_vargroup
-box 0 0 0 0
-getcell lcvco_varhalf child 0 0 parent [expr {-$column}] 0 h
-getcell lcvco_varhalf child 0 0 parent $column 0
-select clear
-set x_outer [expr {$column + $half_width - 1.0}]
-rect m4 [expr {-$x_outer - 1.0}] -0.2 [expr {$x_outer + 1.0}] 0.4
-via m2 m4 [expr {-$x_outer}] 0.1
-via m2 m4 $x_outer 0.1
+varactor lcvco_vargroup $column $half_width
 
 cellname create lcvco_core
 edit
