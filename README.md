@@ -32,7 +32,7 @@ oxide near 1.1 V under the swing.
 ## 1. Results
 
 <!-- results begin -->
-The table below holds the worst figure of each row at each corner, from the CI run of commit 96dc8e4 on a clean clone (bash .ci/run with an empty HOME, 2026-12-23; 36 min wall on 8 cores, shared with the crossings record running beside it).
+The table below holds the worst figure of each row at each corner, from the CI run of commit de5845b on a clean clone (bash .ci/run with an empty HOME, 2026-12-23; 25 min 48 s wall on 8 cores).
 Every figure comes from the schematic netlists with estimated wire loads. The
 core is drawn, but the rows run on its schematic until the layout matches
 the refit cells. The tune rows take the worst of the four supply and
