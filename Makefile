@@ -15,7 +15,7 @@ all: layout
 	$(SIGNOFF) sim signoff/lcvco.toml start --corner tt
 	$(SIGNOFF) sim signoff/lcvco.toml power --corner tt
 
-test: gds unit signoff pending
+test: layout unit signoff pending
 
 # drawn core: GDS, then Magic's netlist and that netlist with its fingers
 # merged, which needs the layout to match cells/

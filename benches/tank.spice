@@ -15,8 +15,6 @@ xcore  lp  ln  vtune  iref  b0 b1 b2 b3 b4  vdd  0  lcvco_core
 xbuf   lp  ln  ck1  vdd  0  sqbuf
 xind   lp  ln  vdd  ind_ct10n
 
-* wire loads as in cells/lcvco.spice; CK1 also carries the first divider's
-* clock input, about 9 fF
-xwlp   lp   0  cparasitic  c=100f
-xwln   ln   0  cparasitic  c=100f
+* CK1's wire load as in cells/lcvco.spice and the first divider's clock
+* input, about 9 fF
 xwc1   ck1  0  cparasitic  c=14f

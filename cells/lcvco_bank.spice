@@ -33,8 +33,8 @@ xrb3     rb2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
 
 * fixed capacitance
 * sized last, so that code 16 lands on 960 MHz at tt
-xcfp     LP     LN                   cap_cmim      w=19.935u l=19.935u          ; 0.599 pF
-xcfn     LN     LP                   cap_cmim      w=19.935u l=19.935u          ; 0.599 pF, mirrored plates
+xcfp     LP     LN                   cap_cmim      w=17.82u  l=17.82u           ; 0.479 pF
+xcfn     LN     LP                   cap_cmim      w=17.82u  l=17.82u           ; 0.479 pF, mirrored plates
 
 * bias complements
 xin0     BIAS0  B0     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u            ; holds BIAS at 0, no DC load

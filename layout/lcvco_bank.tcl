@@ -25,28 +25,25 @@ variable size
 array set size {
     unit_cap_w      6.48
     unit_cap_l      6.48
-    fixed_cap_w     15.77
-    fixed_cap_l     15.77
-    vbtop_cap_w     19.95
-    vbtop_cap_l     19.95
-    vbbot_cap_w     16.27
-    vbbot_cap_l     16.27
-    vx_cap_w        29.8
-    vx_cap_l        29.8
-    vx_cap_count    0
-    vx_room_w       91.8
-    vx_room_h       31.0
+    fixed_cap_w     17.82
+    fixed_cap_l     17.82
+    vbtop_cap_w     28.28
+    vbtop_cap_l     28.28
+    vbbot_cap_w     23.09
+    vbbot_cap_l     23.09
+    vb_cap_count    2
+    cap_row_h       31.0
     switch_w        16
     switch_l        0.13
     switch_nf       4
     bar_w           0.5
     bar_l           20.45
     rra_l           49.3
-    rrc_l           98.7
+    rrc_l           74.0
     rrb_l           131.5
-    rx_l            61.7
-    rpu_l           29.55
-    mr_w            2
+    rx_l            7.7
+    rpu_l           7.4
+    mr_w            0.25
     mr_l            0.5
     mf_w            4
     mf_l            0.5
@@ -99,8 +96,9 @@ array set size {
 #  Only the strap of its own top plate runs over a switch node's plate, and the
 #  column lines keep to the channel between the plates.
 #
-#  The VX room at the middle of the cap row holds up to 4 pF of MIM to VSS
-#  (three 29.8 um squares), the tracks and the generator run under it.
+#  The cap row under the array holds the fixed MIMs at its ends and the VB
+#  generator's four MIMs between them; the tracks and the generator run
+#  under it.
 
 variable map {
     {4 3 4 2 2 4 3 4}
@@ -289,7 +287,7 @@ proc setup {} {
     # vertical stack: cap row, bottom frame and dummies, array, top dummies
     # and frame, headers
     set geo(cap_y0)   1.4
-    set geo(cap_y1)   [expr {$geo(cap_y0) + $size(vx_room_h)}]
+    set geo(cap_y1)   [expr {$geo(cap_y0) + $size(cap_row_h)}]
     set geo(frame_b)  [expr {$geo(cap_y1) + 1.3}]
     set geo(dummy_b)  [expr {$geo(frame_b) + 1.6}]
     set geo(ya)       [expr {$geo(dummy_b) + $geo(dummy_w) + 1.0}]
@@ -554,6 +552,15 @@ proc mos {name type x0 bot w l nf nets} {
     set pitch [expr {$l + 0.38}]
     set yd [expr {$y0 + 0.095}]
     set top [expr {$yd + $wf / 2.0}]
+
+    # A finger narrower than 0.3 um leaves its source and drain Metal1 under
+    # the minimum area, so each stripe is lengthened upwards.
+    if {$wf < 0.3} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$x0 + ($i - $nf / 2.0) * $pitch}]
+            rect m1 [expr {$x - 0.08}] $bot [expr {$x + 0.08}] [expr {$bot + 0.6}]
+        }
+    }
 
     # sources
     for {set i 1} {$i <= $nf} {incr i 2} {
@@ -839,7 +846,7 @@ proc draw {} {
     set xq2 [expr {$geo(lp_port_x) + $geo(port_w) / 2.0}]
     rect m7 $xq1 $geo(lp_hdr_b) $xq2 $H
 
-    # ---- cap row: fixed MIMs at the ends, VB and VX MIMs between -----------
+    # ---- cap row: fixed MIMs at the ends, VB MIMs between ------------------
     draw_caps
 
     # ---- tracks -----------------------------------------------------------
@@ -894,8 +901,8 @@ proc draw {} {
     return [list $W $H]
 }
 
-# Fixed MIMs at the two ends under the outer straps, then the VX room, the
-# VB-to-VSS MIM and the VDD-to-VB MIM, all top-aligned over the tracks.
+# Fixed MIMs at the two ends under the outer straps, then the VB-to-VSS
+# MIMs and the VDD-to-VB MIMs, all top-aligned over the tracks.
 proc draw_caps {} {
     variable geo
     variable size
@@ -950,74 +957,42 @@ proc draw_caps {} {
         rect m7 $b1 [expr {$ytab + 1.5}] $b2 [row_y 3 $u(pb)]
     }
 
-    # VX island, room, xcvb, xcvt with its VB tab, VDD island
-    set xi [expr {max($edge(left) + 0.6 + 0.5, $tm1(left) + 1.64 + 0.85)}]
-    set room0 [expr {$xi + 0.5 + 0.6}]
-    set room1 [expr {$room0 + $size(vx_room_w)}]
+    # xcvb1 and xcvb2, then xcvt1 and xcvt2 with the VB tab between the
+    # pairs, then the VDD island. The two MIMs of a pair stand 0.6 um apart,
+    # so that their Metal5 bottom plates merge, and one TopMetal1 bridge
+    # joins their top plates.
+    set xb0 [expr {max($edge(left) + 0.6, $tm1(left) + 1.64 + 0.85) + 1.1}]
     set pb [plate $size(vbbot_cap_w)]
     set hb [plate $size(vbbot_cap_l)]
     set pt [plate $size(vbtop_cap_w)]
     set ht [plate $size(vbtop_cap_l)]
-    # xcvb shares the VSS bottom plate of the room; its top plate needs the
-    # TopMetal1 spacing from the VX top plates
-    set xb0 [expr {$room1 - 0.6 + 0.64}]
-    set xb1 [expr {$xb0 + $pb}]
+    set stepb [expr {$size(vbbot_cap_w) + 0.6}]
+    set stept [expr {$size(vbtop_cap_w) + 0.6}]
+    set xb1 [expr {$xb0 + $pb + ($size(vb_cap_count) - 1) * $stepb}]
     set t0 [expr {$xb1 + 0.6}]
     set xt0 [expr {$t0 + 2.5}]
-    set xt1 [expr {$xt0 + $pt}]
+    set xt1 [expr {$xt0 + $pt + ($size(vb_cap_count) - 1) * $stept}]
     set xd [expr {$xt1 + 0.6 + 0.5}]
     set limit [expr {min($W - $edge(right) - 0.6, $W - $tm1(right) - 1.64 - 0.85)}]
     if {$xd + 0.5 > $limit} {error "cap row does not fit: [expr {$xd + 0.5}] > $limit"}
-
-    # VX MIMs in rows across the room, bottom plates merged, top plates
-    # bridged along each row and joined at the left, island at the left. Rows
-    # stand 1.24 um apart, so that their bridges keep the TopMetal1 spacing.
-    if {$size(vx_cap_count) > 0} {
-        set vx [device lcvco_bank_vx cap_cmim w $size(vx_cap_w) l $size(vx_cap_l)]
-        set pv [plate $size(vx_cap_w)]
-        set hv [plate $size(vx_cap_l)]
-        set step [expr {$size(vx_cap_w) + 0.6}]
-        set cols [expr {int(($size(vx_room_w) - 0.6 + 0.001) / $step)}]
-        set rows [expr {($size(vx_cap_count) + $cols - 1) / max($cols, 1)}]
-        set cols [expr {min($cols, $size(vx_cap_count))}]
-        set span [expr {$cols * $step + 0.6}]
-        set rise [expr {$hv + 0.64}]
-        if {$cols < 1 || $rows * $rise - 0.64 > $size(vx_room_h) + 0.01} {
-            error "VX MIMs do not fit their room"
-        }
-        for {set i 0} {$i < $size(vx_cap_count)} {incr i} {
-            set top [expr {$y1 - ($i / $cols) * $rise}]
-            place $vx [expr {$room0 + $pv / 2.0 + ($i % $cols) * $step}] [expr {$top - $hv / 2.0}]
-        }
-        set ylow [expr {$y1 - ($rows - 1) * $rise - $hv}]
-        rect m5 $room0 $ylow [expr {$xb0 + 0.1}] $y1
-        for {set row 0} {$row < $rows} {incr row} {
-            set top [expr {$y1 - $row * $rise}]
-            rect m6 [expr {$room0 + 0.8}] [expr {$top - $hv + 0.8}] \
-                [expr {$room0 + $span - 0.8}] [expr {$top - 0.8}]
-        }
-        rect m6 [expr {$room0 + 0.8}] [expr {$ylow + 0.8}] [expr {$room0 + 2.8}] [expr {$y1 - 0.8}]
-        set yi [expr {$y1 - 1.8}]
-        rect m5 [expr {$xi - 0.5}] [track VX] [expr {$xi + 0.5}] [expr {$yi + 0.5}]
-        topvia1 $xi $yi
-        rect m6 $xi [expr {$yi - 0.85}] [expr {$room0 + 2.0}] [expr {$yi + 0.85}]
-        stack 3 5 $xi [track VX]
-        claim m4 VX $xi [track VX] [track VX]
-        set xs [expr {$room0 + 0.3}]
-        stack 3 5 $xs [track VSS]
-        claim m4 VSS $xs [track VSS] [track VSS]
-    }
+    if {max($hb, $ht) > $size(cap_row_h) + 0.01} {error "VB MIMs taller than the cap row"}
 
     # xcvb: VB over VSS
     set cb [device lcvco_bank_vbbot cap_cmim w $size(vbbot_cap_w) l $size(vbbot_cap_l)]
-    place $cb [expr {$xb0 + $pb / 2.0}] [expr {$y1 - $hb / 2.0}]
+    for {set i 0} {$i < $size(vb_cap_count)} {incr i} {
+        place $cb [expr {$xb0 + $pb / 2.0 + $i * $stepb}] [expr {$y1 - $hb / 2.0}]
+    }
+    rect m6 [expr {$xb0 + 0.8}] [expr {$y1 - $hb + 0.8}] [expr {$xb1 - 0.8}] [expr {$y1 - 0.8}]
     set xs [expr {$xb0 + 0.3}]
     stack 3 5 $xs [track VSS]
     claim m4 VSS $xs [track VSS] [track VSS]
 
-    # xcvt: VDD over VB, with a Metal5 tab that takes the top plate of xcvb
+    # xcvt: VDD over VB, with a Metal5 tab that takes the top plates of xcvb
     set ct [device lcvco_bank_vbtop cap_cmim w $size(vbtop_cap_w) l $size(vbtop_cap_l)]
-    place $ct [expr {$xt0 + $pt / 2.0}] [expr {$y1 - $ht / 2.0}]
+    for {set i 0} {$i < $size(vb_cap_count)} {incr i} {
+        place $ct [expr {$xt0 + $pt / 2.0 + $i * $stept}] [expr {$y1 - $ht / 2.0}]
+    }
+    rect m6 [expr {$xt0 + 0.8}] [expr {$y1 - $ht + 0.8}] [expr {$xt1 - 0.8}] [expr {$y1 - 0.8}]
     set yv [expr {$y1 - 2.5}]
     rect m5 $t0 [expr {$yv - 0.6}] [expr {$xt0 + 0.1}] [expr {$yv + 0.6}]
     topvia1 [expr {$t0 + 0.6}] $yv

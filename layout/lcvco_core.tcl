@@ -8,8 +8,8 @@
 
 # varactor, each side: sections of {length, fingers a device, rows}, two
 # devices a row
-set varactor_width      2.5
-set varactor_sections   {{0.13 40 4} {0.16 44 4}}
+set varactor_width      1.0
+set varactor_sections   {{0.13 58 10}}
 
 # cross-coupled pair, fingers a device
 set pair_width          2.0

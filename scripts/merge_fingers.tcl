@@ -37,8 +37,25 @@ set order {}
 array set groups {}
 set body {}
 set devices 0
+
+# Couplings under 0.1 fF between nets other than LP and LN are dropped.
+# There are about 1,600 of them, 43 fF of the core's 2.7 pF, and each
+# capacitor costs ngspice time at every step: a 60 ns transient of the whole
+# circuit took 42 s with them and 27 s without, as long as the schematic.
+set tank {LP LN}
+set smallest 0.1e-15
+set dropped 0
+set dropped_farads 0.0
+
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
+    if {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] == 4
+            && [lindex $words 1] ni $tank && [lindex $words 2] ni $tank
+            && [si [lindex $words 3]] < $smallest} {
+        incr dropped
+        set dropped_farads [expr {$dropped_farads + [si [lindex $words 3]]}]
+        continue
+    }
     if {![regexp -nocase {^x} [lindex $words 0]] || [llength $words] < 6 \
             || ![string match -nocase "sg13_*mos" [lindex $words 5]]} {
         lappend body [list line $line]
@@ -104,4 +121,6 @@ foreach item $body {
 set handle [open $target w]
 puts $handle [join $out \n]
 close $handle
-puts "merge_fingers: $devices one-finger devices into $index instances, $target"
+puts "merge_fingers: $devices one-finger devices into $index instances,\
+    $dropped couplings under 0.1 fF off LP and LN dropped\
+    ([format %.1f [expr {$dropped_farads * 1e15}]] fF), $target"

@@ -8,6 +8,17 @@ set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]
 set vdd     [vco::need SIGNOFF_VDD]
 
+# "schematic": every block from cells/ alone, the drawn core's extraction
+# left out
+if {$argv eq "schematic"} {
+    set netlist [file join $folder schematic.spice]
+    vco::spit $netlist [join [lmap cell {lcvco_core sqbuf tspc_div2} {
+        vco::inlined [file join $vco::root cells $cell.spice]
+    }] \n]
+} elseif {$argv ne ""} {
+    error "start.tcl: unknown argument $argv"
+}
+
 # trim at 27 C and 1.2 V
 lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
 

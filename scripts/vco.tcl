@@ -58,6 +58,21 @@ proc vco::header_at {header vdd temp} {
     return $text
 }
 
+# A netlist file with its .include lines replaced by the files they name,
+# relative to its folder, so that the device stress search reads every
+# subcircuit.
+proc vco::inlined {path} {
+    set lines {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            lappend lines [inlined [file join [file dirname $path] $name]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 # ------------------------------------------------------------------------------
 #  Deck pieces
 # ------------------------------------------------------------------------------
