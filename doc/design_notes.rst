@@ -413,12 +413,11 @@ and the crossings run the deck through scripts/records.toml.
 The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
 generators, with the bank of layout/lcvco_bank.tcl placed under the
 varactor (doc/layout.png, made by scripts/layout_png.py). It measures
-196.14 x 185.17 um and passes the kit's KLayout DRC with no error. It
-matched cells/lcvco_core.spice in LVS as the cells stood before the
-one-finger varactor and the VB loop of note 2.5 (`signoff run
-signoff/lcvco_core.toml` on the layout branch, 2026-12-23), and it does not
-match the current cells (note 5.7). Its extraction against the budgets is
-kept in runs/extraction.md, and the varactor alone in
+196.14 x 179.61 um, passes the kit's KLayout DRC with no error and matches
+cells/lcvco_core.spice in LVS, 309 devices and 11 ports (`signoff run
+signoff/lcvco_core.toml`, 2026-12-23, commit 7ab81fe). Every row of
+signoff/lcvco.toml runs on its extraction. The comparison with the
+extraction budgets is kept in runs/extraction.md, and the varactor alone in
 runs/varactor_extracted.md.
 
 5.1 Finger-by-finger netlist too slow
@@ -430,8 +429,9 @@ the depleted transient (ss, 1.08 V, -40 C, VTUNE 1.0 V, 10 ns) 6 min
 48 s, against about 2 s for each on the same fingers merged by m. The core is
 therefore signed off on Magic's netlist with the identical parallel fingers
 of each section merged (scripts/merge_fingers.tcl, run by make layout),
-which keeps the one-finger parameters and every capacitor. The two agree
-to five figures in C and Q and within 0.014% in the transient's peak.
+which keeps the one-finger parameters. The two agree to five figures in C
+and Q and within 0.014% in the transient's peak. The merge also drops the
+smallest couplings (note 5.10).
 
 5.2 Varactor bars shorted VTUNE to the ring
 -------------------------------------------
@@ -479,7 +479,16 @@ plate takes its TopMetal2 strap through four TopVia2 cuts (0.275 ohm), so
 the LP and LN paths to a unit come to 0.65 to 0.88 ohm against 0.5 ohm.
 Each switch node carries 7.0 to 7.7 fF of wiring against 1 fF. LP carries
 28 fF more than LN to VSS, so the core reads 35 to 37 fF of LP/LN imbalance
-against 11 to 13 fF for the schematic. These stand open with the bank.
+against 11 to 13 fF for the schematic. These stood open with the bank.
+
+After the redraw to the refit cells each plate has nine cuts, but the 6 um
+headers still left the farthest LP unit at 0.513 ohm and six LN units up
+to 0.524 ohm by a resistor mesh of the drawn TopMetal shapes. The headers
+were widened to 10 um and the bank's ports to 16 um, which brought every
+unit to 0.447 ohm or less by the mesh (0.483 ohm by hand, runs/extraction.md)
+at 8 um more height. The switch nodes (7.0 to 7.7 fF) and the non-MIM
+capacitance across LP and LN (0.251 pF) are still over their budgets and
+stand in signoff/pending.
 
 5.6 Bank drawn in the wrong units
 ---------------------------------
@@ -500,9 +509,12 @@ was being drawn. Against these cells LVS reports 45 nmos in the layout and
 schematic does not give them (`signoff run signoff/lcvco_core.toml`,
 2026-12-23). The bank's cap row fits a fixed MIM of about 16.5 um a side
 and the old VB MIMs only, so it must be rearranged before the drawn core
-can match. Until then the rows of signoff/lcvco.toml run on the schematic
-core, and the failing checks of signoff/lcvco_core.toml stand in
-signoff/pending.
+can match. The cap row now holds the fixed MIMs at its ends and the four VB
+MIMs in two pairs between them (each pair on one merged Metal5 plate, one
+TopMetal1 bridge across its top plates), in the room that held the unused
+VX MIMs. The varactor is drawn as ten rows of two 58-finger devices of
+1 um a side, and the VB generator's bars and replica follow the cells, so
+the core matches (309 devices) and passes DRC.
 
 5.8 Generator devices against the kit's rules
 ---------------------------------------------
@@ -519,3 +531,77 @@ substrate tie, so every unit has its own ptap. The first LP and LN bus
 measured 1.19 ohm through single-row TopVia2 arrays, and three rows with
 the via areas filled to their edges brought it to 0.45 to 0.47 ohm by hand
 from the header to a unit plate.
+
+5.9 Fixed MIM sized on the schematic
+------------------------------------
+
+With the core's extraction in the benches in place of the estimated 100 fF
+a tank node, the 2 x 0.599 pF fixed MIM gave 973.1 MHz at code 0 at ff_hot
+against 1010 MHz for span_high, and 987.98 MHz at tt (`signoff sim
+signoff/lcvco.toml span --corner C`, commit 7ab81fe less the change below,
+2026-12-23). The drawn tank holds more than the schematic at code 0 than at
+code 31, because every switch node carries about 7 fF of wiring, so the
+off units hold more. The bank ratio was still wide enough, 1.122 at ff_hot
+against the 1.110 that both span rows need. Taking f as 1/sqrt(C) at each
+corner, a cut of 0.24 pF differential put ff_hot code 0 and ss_cold code 31
+about 1% inside their limits, so each fixed MIM went from 19.935 um to
+17.82 um (0.479 pF). The span bench then gave 1039.5 and 901.1 MHz at tt,
+1056.0 and 904.5 MHz at ss_cold and 1018.1 and 898.5 MHz at ff_hot (same
+command).
+
+5.10 Extracted core twice as slow
+---------------------------------
+
+With the merged netlist in place of the schematic core, the span bench took
+414 s at tt against 189 s on the schematic in the last whole run. The
+device count was the same, so the time went to Magic's 3,237 coupling
+capacitors. On a 60 ns transient of the whole circuit at tt the schematic
+took 26.7 s and the merged netlist 42.0 s. With the 1,481 couplings under
+0.1 fF that touch neither LP nor LN dropped (42.6 fF of the core's
+2.7 pF) it took 27.5 s, and lumping them to VSS instead took 36.0 s.
+scripts/merge_fingers.tcl now drops them, and span at tt moved from
+1038.9 to 1039.5 MHz at code 0 and kept 901.08 MHz at code 31.
+
+5.11 Planted faults after the redraw
+------------------------------------
+
+The wider varactor moved the VTUNE trunk under the Metal2 bridge of the
+lp_wire_load patch, so the faulty copy shorted LP to VTUNE and failed its
+own build. The bridge now runs 3.3 um outside the half, and the fault reads
+64.85 fF of imbalance at tt against 50 fF. The bank fault patched
+cells/lcvco_bank.spice alone, which no longer reaches the benches once the
+core is extracted. It now draws the same unit on the bit-3 lines in the
+bank's map as well, so LVS still matches and make layout rebuilds the
+faulty core.
+
+5.12 Replica pmos under the Metal1 area rule
+--------------------------------------------
+
+The VB replica pmos shrank to 0.25 um, and its source and drain Metal1 fell
+under the 0.09 um2 minimum area. The bank script lengthens the stripes of
+any finger under 0.3 um. A first cut that did this for every finger under
+0.6 um broke the Metal1 spacing of the 0.5 um bias inverters.
+
+5.13 VX track across the bank
+-----------------------------
+
+On the extracted core vb_ringing rose from 7.2% to 17.1% at tt and from
+5.8% to 15.6% at ff_hot (`signoff run signoff/lcvco.toml`, 2026-12-23),
+close to the 20% limit. Every generator net had a Metal3 track across the
+whole bank, which put 64 fF on VX, 30 fF of it to the VB track beside it,
+across the shunt device from gate to drain. The VX, VG and VREF tracks now
+end at the generator's own contacts, which leaves 21 fF on VX, and the
+vbstep bench gave 11.2% at tt and 9.7% at ff_hot (`signoff sim
+signoff/lcvco.toml vbstep --corner C`).
+
+5.14 Trim search walked on the extracted core
+---------------------------------------------
+
+The first whole run on the extracted core took 36 min of spec time on
+8 cores, over the 30 minutes that CI may take. The trim searches of the
+tune and start benches, which run at 27 C and 1.2 V of every corner
+point, confirmed three or four codes by transient where two serve,
+because one AC-to-transient factor of 1.012 predicted one to two codes
+too high at ss and one too low at tt and ff. The ratio follows the process
+(1.0044 at ss, 1.0139 at tt and 1.0180 at ff on the extracted core), so
+scripts/vco.tcl now takes the factor by process.

@@ -140,25 +140,27 @@ vb_ringing. No limit was eased.
      - The varactor and pair are written in cells/ as the extraction
        simulates them (one finger a device, rfmode=1, pre_layout=0), the
        window refit and the fixed MIM raised to 2 x 0.599 pF.
-     - span_high and span_low at every corner, on the schematic so far. On
-       the first extracted core (four-finger cells) span_high was 978.9 MHz
-       at ff_hot (design notes 5.4). The drawn core does not match the refit
-       cells yet, so the rows are not yet judged on extraction
-       (signoff/pending, layout).
+     - span_high and span_low at every corner on the extracted core, with
+       the fixed MIM cut to 2 x 0.479 pF for the drawn wiring (design notes
+       5.9; figures in the README's results table).
    * - L2
      - The extracted varactor is 1,344 NQS devices, far too slow for CI.
      - high
      - Magic's netlist with identical parallel fingers merged by m, each
        keeping its one-finger parameters (scripts/merge_fingers.tcl).
      - runs/varactor_extracted.md (same C and Q to five figures, 2 s against
-       6 min 48 s). The chgtol check on the extracted netlist is not rerun.
+       6 min 48 s); runs/chgtol_check.md on the extracted core (three runs
+       within 0.00003% at 1e-14 and 1e-13 C); every row of
+       signoff/lcvco.toml runs on the merged netlist.
    * - L3
      - The VB shunt loop is an uncompensated two-pole loop, 36% ringing at
        ss_cold start-up.
      - medium
      - VB made the dominant pole (4 pF), 25k at VX, 20 uA feed.
-     - The vbstep bench and the locked row vb_ringing at every corner;
-       start-up and code-change recovery in runs/vb_loop.md.
+     - The vbstep bench and the locked row vb_ringing at every corner, on
+       the extracted core since the generator's tracks were shortened
+       (design notes 5.13); start-up and code-change recovery in
+       runs/vb_loop.md (schematic).
    * - L4
      - A registered fuse path resets to a wrong code or stays unknown.
      - medium
@@ -170,8 +172,10 @@ vb_ringing. No limit was eased.
      - low
      - Bus resistance computed by hand from the drawn widths, squares and
        vias.
-     - runs/extraction.md (0.65 to 0.88 ohm a side, over the 0.5 ohm
-       budget; design notes 5.5).
+     - runs/extraction.md, by hand and by a resistor mesh of the drawn
+       TopMetal shapes: 0.483 and 0.461 ohm by hand, 0.447 and 0.421 ohm by
+       the mesh at the farthest LP and LN units, within the 0.5 ohm budget
+       after the bank's headers were widened (design notes 5.5).
    * - V1
      - A frequency transient away from the three corners stopped on the
        pair's operating point.

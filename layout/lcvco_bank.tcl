@@ -54,7 +54,7 @@ array set size {
     inv_l           0.13
     inv_p_w         {0.5 1 2 4 8}
     dummy_cap_w     2
-    header_h        6.0
+    header_h        10.0
 }
 
 # ------------------------------------------------------------------------------
@@ -305,7 +305,7 @@ proc setup {} {
 
     # ports at the top: the LN port crosses under the LP header just right of
     # the LP strap of column 4
-    set geo(port_w)    12.0
+    set geo(port_w)    16.0
     set lp4 [lindex [strap_x 4 P] 1]
     set geo(ln_port_x) [expr {$lp4 + 1.64 + 0.4 + $geo(port_w) / 2.0}]
     set geo(lp_port_x) [expr {$geo(width) - $geo(ln_port_x)}]
@@ -505,6 +505,7 @@ proc draw_unit {name dummy} {
 # Vertical Metal2 and Metal4 runs and fixed pads, kept to catch two nets on
 # the same track before Magic's DRC does.
 variable runs {}
+variable reach
 
 proc claim {layer net x y1 y2 {half 0.19}} {
     variable runs
@@ -526,6 +527,8 @@ proc track {net} {
 
 # Vertical run on Metal2 or Metal4 from y to a track, with its via.
 proc drop {layer net x y {half 0.15}} {
+    variable reach
+    lappend reach($net) $x
     set yt [track $net]
     claim $layer $net $x $y $yt $half
     rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $yt
@@ -649,8 +652,10 @@ proc draw {} {
     variable size
     variable map
     variable runs
+    variable reach
     variable devices
     set runs {}
+    array unset reach
     array unset devices
     variable markers
     set markers {}
@@ -849,14 +854,22 @@ proc draw {} {
     # ---- cap row: fixed MIMs at the ends, VB MIMs between ------------------
     draw_caps
 
-    # ---- tracks -----------------------------------------------------------
-    foreach net $geo(tracks) {
-        set y [track $net]
-        rect m3 $geo(track_x0) [expr {$y - 0.19}] $geo(track_x1) [expr {$y + 0.19}]
-    }
-
     # ---- VB generator: bars, then transistors -------------------------------
     draw_generator
+
+    # ---- tracks -----------------------------------------------------------
+    # The generator's inner nets keep to the generator, because a track across
+    # the bank put 64 fF on VX, half of it to VB, and slowed the VB loop.
+    foreach net $geo(tracks) {
+        set y [track $net]
+        set x0 $geo(track_x0)
+        set x1 $geo(track_x1)
+        if {$net in {VX VG VREF}} {
+            set x0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
+            set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+        }
+        rect m3 $x0 [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
+    }
 
     # ---- ptap ring, VSS to ring, ports ---------------------------------------
     foreach {layer in} {ptap 0.2 m1 0.25 ptapc 0.3} {

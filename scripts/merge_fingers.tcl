@@ -39,7 +39,7 @@ set body {}
 set devices 0
 
 # Couplings under 0.1 fF between nets other than LP and LN are dropped.
-# There are about 1,600 of them, 43 fF of the core's 2.7 pF, and each
+# There are about 1,500 of them, 43 fF of the core's 2.7 pF, and each
 # capacitor costs ngspice time at every step: a 60 ns transient of the whole
 # circuit took 42 s with them and 27 s without, as long as the schematic.
 set tank {LP LN}

@@ -8,13 +8,19 @@ set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]
 set vdd     [vco::need SIGNOFF_VDD]
 
-# "schematic": every block from cells/ alone, the drawn core's extraction
-# left out
+# "schematic": the bench's netlist with the drawn core's extraction swapped
+# for cells/lcvco_core.spice, so that every block is a schematic
 if {$argv eq "schematic"} {
+    set text "\n[vco::slurp $netlist]"
+    set lower [string tolower $text]
+    set first [string first "\n.subckt lcvco_core " $lower]
+    set last [string first "\n.ends" $lower $first]
+    set last [string first "\n" $lower [expr {$last + 1}]]
+    if {$first < 0 || $last < 0} {
+        error "start.tcl: $netlist holds no lcvco_core subcircuit"
+    }
     set netlist [file join $folder schematic.spice]
-    vco::spit $netlist [join [lmap cell {lcvco_core sqbuf tspc_div2} {
-        vco::inlined [file join $vco::root cells $cell.spice]
-    }] \n]
+    vco::spit $netlist "[vco::inlined [file join $vco::root cells lcvco_core.spice]]\n[string range $text 0 $first][string range $text $last end]"
 } elseif {$argv ne ""} {
     error "start.tcl: unknown argument $argv"
 }

@@ -13,10 +13,23 @@ namespace eval vco {
     variable max_transients 6
 
     # The swing-averaged varactor holds less than its small-signal value, so
-    # the transient runs 0.3% (ss) to 1.7% (ff) above the AC resonance at the
-    # trimmed code. The factor only picks the first pair to confirm; the walk
-    # corrects a wrong guess.
-    variable ac_scale 1.012
+    # the transient runs above the AC resonance at the trimmed code, by an
+    # amount that follows the process. The factor only picks the first pair
+    # to confirm and the walk corrects a wrong guess, but every wrong guess
+    # costs a 240 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
+    # tt 1.0139, ss 1.0044, ff 1.0180 extracted, and 0.1% less on the
+    # schematic (signoff run of lcvco.toml, 2026-12-23).
+    variable ac_scale
+    array set ac_scale {tt 1.0134 ss 1.0039 ff 1.0176 other 1.012}
+}
+
+proc vco::ac_scale {} {
+    variable ac_scale
+    set process [expr {[info exists ::env(SIGNOFF_PROCESS)] ? $::env(SIGNOFF_PROCESS) : ""}]
+    if {[info exists ac_scale($process)]} {
+        return $ac_scale($process)
+    }
+    return $ac_scale(other)
 }
 
 # ------------------------------------------------------------------------------
@@ -228,12 +241,12 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
 proc vco::trim {folder header netlist} {
     variable target
     variable max_transients
-    variable ac_scale
+    set scale [ac_scale]
     set ac [ac_frequencies $folder $header $netlist 0.6]
 
     set code -1
     for {set candidate 0} {$candidate < 32} {incr candidate} {
-        if {$ac_scale * [lindex $ac $candidate] >= $target} {
+        if {$scale * [lindex $ac $candidate] >= $target} {
             set code $candidate
         }
     }

@@ -97,7 +97,7 @@ Two commands serve.
 | Command | Does |
 |---|---|
 | `make` | the main job at typical: the whole circuit from a supply ramp (trimmed code, frequency, swing, divide ratio) and its power |
-| `make test` | draws the core (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | draws and extracts the core (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 More targets keep records outside CI. `make varactor` writes the
 swing-averaged varactor C-V at each process corner into runs/varactor_cv.md,
@@ -105,8 +105,8 @@ swing-averaged varactor C-V at each process corner into runs/varactor_cv.md,
 runs/span_step.md, `make grid` runs the span bench over five process
 corners and the supply and temperature extremes into runs/grid.md, and
 `make results RUN="..."` rewrites the table of section 1 from the last whole
-run in build/signoff/lcvco. `make layout` draws the core and merges the
-fingers of Magic's netlist, which needs the layout to match cells/.
+run in build/signoff/lcvco. `make layout` draws the core, extracts it and
+writes the merged netlist that the benches use.
 scripts/records.toml names the extra corners and benches of these records.
 
 The sign-off command `signoff` is a required tool. It runs the benches at the
@@ -132,8 +132,12 @@ Each block is one SPICE subcircuit in its own file.
 | Inductor model | models/ind_ct10n.spice | LP LN CT |
 
 The core is drawn by layout/lcvco_core.tcl with the bank of
-layout/lcvco_bank.tcl, 196.14 x 185.17 um (doc/layout.png). Its drawn checks
-are in signoff/lcvco_core.toml.
+layout/lcvco_bank.tcl, 196.14 x 187.61 um (doc/layout.png). Its drawn checks
+are in signoff/lcvco_core.toml, and every bench of signoff/lcvco.toml runs on
+its extraction: Magic's netlist with the parallel one-finger devices of each
+section merged by m and the couplings under 0.1 fF that touch neither LP nor
+LN dropped (scripts/merge_fingers.tcl, design notes 5.1 and 5.10). The
+comparison with the extraction budgets is in runs/extraction.md.
 
 ## 4. Benches
 
@@ -166,6 +170,7 @@ tests in tests/.
 
 What is not built or not met is listed in signoff/pending, each with its
 reason. The Verilog-A model, the trim logic and its flow are not built yet,
-so the rows that judge them stand there. The drawn core lags the refit
-varactor, pair and VB loop of the cells, so it fails LVS, and every figure
-above comes from the schematic netlists with estimated wire loads.
+so the rows that judge them stand there. The drawn core misses two of its
+extraction budgets, the wiring on each off unit's switch nodes and the
+non-MIM capacitance across LP and LN, while every row built so far is met on
+its extraction.
