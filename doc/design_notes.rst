@@ -604,4 +604,9 @@ point, confirmed three or four codes by transient where two serve,
 because one AC-to-transient factor of 1.012 predicted one to two codes
 too high at ss and one too low at tt and ff. The ratio follows the process
 (1.0044 at ss, 1.0139 at tt and 1.0180 at ff on the extracted core), so
-scripts/vco.tcl now takes the factor by process.
+scripts/vco.tcl now takes the factor by process. Every search then took
+two transients, and CI on a clean clone took 30 min 31 s (commit ec28f0d),
+still over. The start bench then ran last and longest, its own search
+repeating the one that a tune point had made at the same process, so the
+search result is now kept in the run's spec folder under a key of the trim
+header, the netlist and the bench sources, and start reuses it.

@@ -238,7 +238,37 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
 # One AC sweep predicts that code and transients confirm the bracketing
 # pair, walking a code at a time where the prediction was off.
 # Returns {code frequency}.
+# The trim of one run is kept in the run's spec folder, keyed by the trim
+# header and the netlist less their comments and by the bench's sources, so
+# that the start bench reuses the code that a tune point found at the same
+# process. signoff empties the folder before every run.
 proc vco::trim {folder header netlist} {
+    variable root
+    package require md5
+    set sources {}
+    foreach file {benches/harness.spice benches/sources.spice cells/lcvco.spice
+            models/ind_ct10n.spice scripts/vco.tcl} {
+        append sources [slurp [file join $root $file]]
+    }
+    set text {}
+    foreach part [list $header [slurp $netlist]] {
+        append text [join [lsearch -all -inline -not -glob [split $part \n] {\**}] \n] \n
+    }
+    set key [md5::md5 -hex "$text$sources"]
+    set cache [file join [file dirname [file dirname $folder]] trim_cache]
+    set path [file join $cache $key]
+    if {[file readable $path]} {
+        return [slurp $path]
+    }
+    set result [search $folder $header $netlist]
+    file mkdir $cache
+    set partial $path.[pid]
+    spit $partial $result
+    file rename -force $partial $path
+    return $result
+}
+
+proc vco::search {folder header netlist} {
     variable target
     variable max_transients
     set scale [ac_scale]
