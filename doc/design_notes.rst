@@ -413,9 +413,9 @@ and the crossings run the deck through scripts/records.toml.
 The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
 generators, with the bank of layout/lcvco_bank.tcl placed under the
 varactor (doc/layout.png, made by scripts/layout_png.py). It measures
-196.14 x 179.61 um, passes the kit's KLayout DRC with no error and matches
+196.14 x 187.61 um, passes the kit's KLayout DRC with no error and matches
 cells/lcvco_core.spice in LVS, 309 devices and 11 ports (`signoff run
-signoff/lcvco_core.toml`, 2026-12-23, commit 7ab81fe). Every row of
+signoff/lcvco_core.toml` in the CI run of commit db5089f, 2026-12-23). Every row of
 signoff/lcvco.toml runs on its extraction. The comparison with the
 extraction budgets is kept in runs/extraction.md, and the varactor alone in
 runs/varactor_extracted.md.
@@ -609,4 +609,9 @@ two transients, and CI on a clean clone took 30 min 31 s (commit ec28f0d),
 still over. The start bench then ran last and longest, its own search
 repeating the one that a tune point had made at the same process, so the
 search result is now kept in the run's spec folder under a key of the trim
-header, the netlist and the bench sources, and start reuses it.
+header, the netlist and the bench sources, and start reuses it. The
+clean-clone CI run of db5089f still took 31 min 42 s. Its bench runs added
+up to 12,718 s, 1590 s on 8 cores, and signoff starts them in the order of
+the rows, so the three start_schematic runs (363 to 525 s each, with their
+own searches on the schematic) began after 1240 s and ended the spec check
+at 1844 s. CI time stays in signoff/pending.

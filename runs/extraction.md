@@ -1,28 +1,24 @@
 # Core extraction against its budgets
 
 The drawn core (layout/lcvco_core.tcl with the bank of layout/lcvco_bank.tcl)
-was built with `make layout` from the sources of commit 7ab81fe, which wrote
-build/gds/lcvco_core.gds, Magic's flat netlist through `signoff extract` and
-the merged netlist through scripts/merge_fingers.tcl at 16:22 on 2026-12-23.
-Its outline is 196.14 x 179.61 um (35,229 um2). Extraction is capacitance
-only. The figures below were read from copies of that build on 2026-12-23, at
-commit 7ab81fe with no change to the sources. The GDS was read with KLayout.
-The core AC bench (benches/core_ac.sp) ran at tt only, as
-`signoff sim signoff/lcvco_core.toml core_ac --corner tt`, on the build as it
-stands, on the schematic (`--schematic`) and in a copy of the project whose
-merged netlist had some capacitors taken out. The varactor
-(build/gds/lcvco_var.gds) and the bank (its cell copied out of the core GDS)
-were extracted alone with `signoff extract` in that copy.
+passes the kit's DRC with no error and matches cells/lcvco_core.spice in
+LVS, 309 devices and 11 ports, and measures 196.14 x 187.61 um (36,798 um2),
+from `signoff run signoff/lcvco_core.toml` in the CI run named in the
+README. Extraction is capacitance only.
 
-The last sign-off record of the core in build/ (`signoff run
-signoff/lcvco_core.toml`, build/signoff/lcvco_core/report.json) gives zero DRC
-errors, an LVS match of 309 devices and 11 ports, 35,229 um2 and a
-tank_balance of 34.47 to 36.24 fF over tt, ss_cold and ff_hot. That record
-was written at 15:24, before this build, and its netlist still holds the
-19.94 um fixed MIMs of the drawing before 7ab81fe. DRC and LVS were not run
-again on this build. The netlist of this build holds the same 309 devices
-once dummies are dropped and parallel fingers joined, each of the size given
-in cells/, and core_ac reads 36.03 fF of imbalance on it at tt.
+Sections 1 to 3 were read on 2026-12-23 from a build of commit 7ab81fe
+(`make layout`), which had 6 um LP and LN headers in the bank, a
+196.14 x 179.61 um outline and the VB generator's tracks across the whole
+bank. The later headers (section 4) add 7.2 fF to the hand sum of section 2,
+and the shorter generator tracks (design notes 5.13) take 0.1 fF off it
+(250.9 fF on the final build). The switch nodes were not read again on the
+final build. The GDS was read with KLayout. The core AC bench
+(benches/core_ac.sp) ran at tt only, as `signoff sim
+signoff/lcvco_core.toml core_ac --corner tt`, on that build, on the
+schematic (`--schematic`) and in a copy of the project whose merged netlist
+had some capacitors taken out. The varactor (build/gds/lcvco_var.gds) and
+the bank (its cell copied out of the core GDS) were extracted alone with
+`signoff extract` in that copy.
 
 ## 1. Device counts
 
