@@ -233,15 +233,11 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
 #  Trim search, as the logic does it
 # ------------------------------------------------------------------------------
 
-# The logic keeps the highest code whose frequency is still at or above the
-# target (f falls as the code rises), then the nearer of it and the next.
-# One AC sweep predicts that code and transients confirm the bracketing
-# pair, walking a code at a time where the prediction was off.
-# Returns {code frequency}.
-# The trim of one run is kept in the run's spec folder, keyed by the trim
-# header and the netlist less their comments and by the bench's sources, so
-# that the start bench reuses the code that a tune point found at the same
-# process. signoff empties the folder before every run.
+# Returns {code frequency}. The trim of one run is kept in the run's spec
+# folder, keyed by the trim header and the netlist less their comments and
+# by the bench's sources, so that the start bench reuses the code that a
+# tune point found at the same process. signoff empties the folder before
+# every run.
 proc vco::trim {folder header netlist} {
     variable root
     package require md5
@@ -268,6 +264,10 @@ proc vco::trim {folder header netlist} {
     return $result
 }
 
+# The logic keeps the highest code whose frequency is still at or above the
+# target (f falls as the code rises), then the nearer of it and the next.
+# One AC sweep predicts that code and transients confirm the bracketing
+# pair, walking a code at a time where the prediction was off.
 proc vco::search {folder header netlist} {
     variable target
     variable max_transients
