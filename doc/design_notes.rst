@@ -615,3 +615,17 @@ up to 12,718 s, 1590 s on 8 cores, and signoff starts them in the order of
 the rows, so the three start_schematic runs (363 to 525 s each, with their
 own searches on the schematic) began after 1240 s and ended the spec check
 at 1844 s. CI time stays in signoff/pending.
+
+5.15 Trim searches repeated at every tune point
+-----------------------------------------------
+
+The twelve tune points start together, so each found the trim cache empty
+and ran the same search at 27 C and 1.2 V, four times for each process. A
+point now takes a lock file beside the cache entry before it searches, and
+the points that find the lock wait for the entry (scripts/vco.tcl). If the
+holder fails, the next point searches itself. The two confirming
+transients of a search, and the tune bench's runs at Vtune 0.2 and 1.0 V,
+now run side by side, one ngspice thread each. The tt tune bench on four
+cores (`signoff sim signoff/lcvco.toml tune --corner tt -j 4`) ran one
+search for its four points and took 7 min 53 s of wall time and 26 min of
+CPU time, with code 16 at 959.24 MHz at every point.

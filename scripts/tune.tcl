@@ -11,9 +11,8 @@ set netlist [vco::need SIGNOFF_NETLIST]
 lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
 
 # code held at the point's supply and temperature
-set header [vco::point_header]
-set low  [vco::tran_frequency $folder tune_low  $header $netlist $code 0.2]
-set high [vco::tran_frequency $folder tune_high $header $netlist $code 1.0]
+lassign [vco::tran_frequencies $folder [vco::point_header] $netlist \
+    [list [list tune_low $code 0.2] [list tune_high $code 1.0]]] low high
 
 puts "code = $code"
 puts "f_trim_mhz = [format %.4f [expr {$trimmed / 1e6}]]"

@@ -12,6 +12,9 @@ namespace eval vco {
     # a search confirms at most this many codes by transient
     variable max_transients 6
 
+    # a point waits at most this many seconds for another point's search
+    variable lock_polls 1800
+
     # The swing-averaged varactor holds less than its small-signal value, so
     # the transient runs above the AC resonance at the trimmed code, by an
     # amount that follows the process. The factor only picks the first pair
@@ -130,7 +133,29 @@ proc vco::ngspice {deck} {
             error "vco: ngspice did not run on $deck: $message"
         }
     }
-    set text [slurp $log]
+    return [checked_log $deck]
+}
+
+# Runs decks side by side, one single-thread ngspice each, and returns their
+# logs in the same order.
+proc vco::ngspice_all {decks} {
+    set command {}
+    foreach deck $decks {
+        append command "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 & "
+    }
+    catch {exec sh -c "${command}wait"}
+    set logs {}
+    foreach deck $decks {
+        if {![file exists [file rootname $deck].log]} {
+            error "vco: ngspice did not run on $deck"
+        }
+        lappend logs [checked_log $deck]
+    }
+    return $logs
+}
+
+proc vco::checked_log {deck} {
+    set text [slurp [file rootname $deck].log]
     foreach pattern {
         {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*$}
         {(?m)^.*[Tt]imestep too small.*$}
@@ -195,38 +220,47 @@ proc vco::ac_frequencies {folder header netlist vtune} {
     return $result
 }
 
-# Tank frequency at one code from a transient started on the supply ramp:
-# interpolated zero crossings of LP-LN over 100 cycles from 120 ns. The run
+# Tank frequencies from transients started on the supply ramp, each the
+# interpolated zero crossings of LP-LN over 100 cycles from 120 ns. A run
 # never solves an operating point of the cross-coupled pair, which failed at
 # some process, supply and temperature points. A 1 mA kick at the end of the
 # ramp starts the tank near its full swing. At ss_cold a window from 60 ns
 # read 0.06% above one from 280 ns, and one from 150 ns read the same.
-proc vco::tran_frequency {folder name header netlist code vtune} {
+# runs is a list of {name code vtune}, simulated side by side.
+proc vco::tran_frequencies {folder header netlist runs} {
     variable step
-    set deck [file join $folder $name.sp]
-    set wave [file join $folder $name.txt]
-    spit $deck [join [list \
-        "* lcvco frequency at code $code, VTUNE $vtune" \
-        $header \
-        ".include \"$netlist\"" \
-        [code_params $code] \
-        [harness $vtune 1] \
-        ".param kick=1m" \
-        ".save v(lp) v(ln)" \
-        ".tran 10p 240n 0 $step" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "run" \
-        "wrdata $wave v(lp) v(ln)" \
-        ".endc" \
-        ".end" \
-    ] \n]
-    ngspice $deck
-    set data [measure::read_waveform $wave {time v(lp) v(ln)}]
-    set frequency [measure::differential_frequency $data v(lp) v(ln) 120e-9 240e-9 100]
-    file delete $wave
-    return $frequency
+    set decks {}
+    foreach run $runs {
+        lassign $run name code vtune
+        set deck [file join $folder $name.sp]
+        spit $deck [join [list \
+            "* lcvco frequency at code $code, VTUNE $vtune" \
+            $header \
+            ".include \"$netlist\"" \
+            [code_params $code] \
+            [harness $vtune 1] \
+            ".param kick=1m" \
+            ".save v(lp) v(ln)" \
+            ".tran 10p 240n 0 $step" \
+            ".control" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "run" \
+            "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
+            ".endc" \
+            ".end" \
+        ] \n]
+        lappend decks $deck
+    }
+    ngspice_all $decks
+    set frequencies {}
+    foreach run $runs {
+        set wave [file join $folder [lindex $run 0].txt]
+        set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+        lappend frequencies [measure::differential_frequency $data v(lp) v(ln) 120e-9 240e-9 100]
+        file delete $wave
+    }
+    return $frequencies
 }
 
 # ------------------------------------------------------------------------------
@@ -235,10 +269,37 @@ proc vco::tran_frequency {folder name header netlist code vtune} {
 
 # Returns {code frequency}. The trim of one run is kept in the run's spec
 # folder, keyed by the trim header and the netlist less their comments and
-# by the bench's sources, so that the start bench reuses the code that a
-# tune point found at the same process. signoff empties the folder before
-# every run.
+# by the bench's sources, so that every bench point at the same process
+# reuses the code that the first one found. signoff empties the folder
+# before every run. Points start together, so the first takes a lock file
+# and the others wait for its result; if it fails, the next one searches.
 proc vco::trim {folder header netlist} {
+    variable lock_polls
+    set cache [file join [file dirname [file dirname $folder]] trim_cache]
+    set path [file join $cache [trim_key $header $netlist]]
+    file mkdir $cache
+
+    for {set poll 0} {$poll < $lock_polls} {incr poll} {
+        if {[file readable $path]} {
+            return [slurp $path]
+        }
+        if {![catch {open $path.lock {WRONLY CREAT EXCL}} handle]} {
+            close $handle
+            try {
+                set result [search $folder $header $netlist]
+                spit $path.[pid] $result
+                file rename -force $path.[pid] $path
+            } finally {
+                file delete $path.lock
+            }
+            return $result
+        }
+        after 1000
+    }
+    error "vco: no trim result for $netlist after $lock_polls polls of another point's search"
+}
+
+proc vco::trim_key {header netlist} {
     variable root
     package require md5
     set sources {}
@@ -250,24 +311,14 @@ proc vco::trim {folder header netlist} {
     foreach part [list $header [slurp $netlist]] {
         append text [join [lsearch -all -inline -not -glob [split $part \n] {\**}] \n] \n
     }
-    set key [md5::md5 -hex "$text$sources"]
-    set cache [file join [file dirname [file dirname $folder]] trim_cache]
-    set path [file join $cache $key]
-    if {[file readable $path]} {
-        return [slurp $path]
-    }
-    set result [search $folder $header $netlist]
-    file mkdir $cache
-    set partial $path.[pid]
-    spit $partial $result
-    file rename -force $partial $path
-    return $result
+    return [md5::md5 -hex "$text$sources"]
 }
 
 # The logic keeps the highest code whose frequency is still at or above the
 # target (f falls as the code rises), then the nearer of it and the next.
-# One AC sweep predicts that code and transients confirm the bracketing
-# pair, walking a code at a time where the prediction was off.
+# One AC sweep predicts that code and two transients side by side confirm
+# the bracketing pair, walking a code at a time where the prediction was
+# off.
 proc vco::search {folder header netlist} {
     variable target
     variable max_transients
@@ -283,13 +334,17 @@ proc vco::search {folder header netlist} {
 
     set runs 0
     while 1 {
+        set probes {}
         foreach probe [list $code [expr {$code + 1}]] {
             if {$probe >= 0 && $probe < 32 && ![info exists measured($probe)]} {
                 if {[incr runs] > $max_transients} {
                     error "vco: the trim search needed more than $max_transients transients"
                 }
-                set measured($probe) [tran_frequency $folder trim$probe $header $netlist $probe 0.6]
+                lappend probes [list trim$probe $probe 0.6]
             }
+        }
+        foreach probe $probes frequency [tran_frequencies $folder $header $netlist $probes] {
+            set measured([lindex $probe 1]) $frequency
         }
         if {$code >= 0 && $measured($code) < $target} {
             incr code -1

@@ -61,5 +61,34 @@ test key-2 {another netlist searches again} -body {
     set ::searches
 } -result 1
 
+test lock-1 {a point waits for the search that another point holds} -body {
+    set ::searches 0
+    set header "* tt\n.temp 27\n.param vdd=1.2\n.param lock=1"
+    set path [file join $::run spec trim_cache [vco::trim_key $header $netlist]]
+    file mkdir [file dirname $path]
+    vco::spit $path.lock ""
+    exec sh -c "sleep 2; printf '15 961.0e6' > '$path'; rm '$path.lock'" &
+    list [trim_at {start tt} $header $netlist] $::searches
+} -result {{15 961.0e6} 0}
+
+test lock-2 {a point searches itself when the holder ends with no result} -body {
+    set ::searches 0
+    set header "* tt\n.temp 27\n.param vdd=1.2\n.param lock=2"
+    set path [file join $::run spec trim_cache [vco::trim_key $header $netlist]]
+    file mkdir [file dirname $path]
+    vco::spit $path.lock ""
+    exec sh -c "sleep 2; rm '$path.lock'" &
+    list [trim_at {start tt} $header $netlist] $::searches [file exists $path.lock]
+} -result {{16 960.5e6} 1 0}
+
+test lock-3 {a lock held past the poll count fails the point} -body {
+    set vco::lock_polls 2
+    set header "* tt\n.temp 27\n.param vdd=1.08\n.param lock=3"
+    set path [file join $::run spec trim_cache [vco::trim_key $header $netlist]]
+    file mkdir [file dirname $path]
+    vco::spit $path.lock ""
+    trim_at {start tt} $header $netlist
+} -returnCodes error -match glob -result {*after 2 polls*}
+
 file delete -force $run
 cleanupTests
