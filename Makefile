@@ -7,15 +7,16 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH    ?= tclsh
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout unit signoff varactor span-step grid crossings results pending clean
+.PHONY: all test gds layout model tester plots unit signoff varactor span-step grid crossings results pending clean
 
 # main job: whole circuit at typical
-all: layout
+all: layout model
 	$(SIGNOFF) sim signoff/lcvco.toml start --corner tt
 	$(SIGNOFF) sim signoff/lcvco.toml power --corner tt
 
-test: layout unit signoff pending
+test: layout model unit signoff pending
 
 # drawn core: GDS, then Magic's netlist and that netlist with its fingers
 # merged, which needs the layout to match cells/
@@ -25,6 +26,13 @@ gds:
 layout: gds
 	$(SIGNOFF) extract -D merged= signoff/lcvco_core.toml lcvco_core
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
+
+# behavioural model, compiled from source
+model: build/models/lcvco.osdi
+
+build/models/lcvco.osdi: models/lcvco.va
+	mkdir -p build/models
+	$(OPENVAF) models/lcvco.va -o $@
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -55,6 +63,18 @@ grid:
 # each block's shortest bench at the crossings of the ranges, into runs/
 crossings:
 	$(TCLSH) scripts/crossings.tcl
+
+# the trim logic against the whole transistor circuit for a full search,
+# as a tester runs it, into runs/
+tester: layout
+	$(SIGNOFF) sim scripts/records.toml tester --corner tt --out build/tester
+
+# datasheet plots from the last whole run and one start-up run, into doc/;
+# needs matplotlib in build/venv
+plots: model
+	$(TCLSH) scripts/plot_data.tcl
+	$(SIGNOFF) sim scripts/records.toml startup_wave --corner tt --out build/plots/startup
+	build/venv/bin/python scripts/plots.py
 
 # README results table from the last whole run; RUN names it
 RUN ?= the last whole run

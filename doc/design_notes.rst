@@ -629,3 +629,89 @@ now run side by side, one ngspice thread each. The tt tune bench on four
 cores (`signoff sim signoff/lcvco.toml tune --corner tt -j 4`) ran one
 search for its four points and took 7 min 53 s of wall time and 26 min of
 CPU time, with code 16 at 959.24 MHz at every point.
+
+6. Model and trim logic
+=======================
+
+The model (models/lcvco.va) takes every parameter from block runs of the
+extracted core at the corner where it is used (scripts/model_params.tcl):
+the bank's bit weights and the fixed capacitance from the AC resonance at
+codes 0, 1, 2, 4, 8 and 16, the varactor curve from the resonance at code 0
+over VDD minus VTUNE from -0.3 to 1.5 V, the tank loss from the conductance
+at resonance with the tail off, the growth rate from it with the tail on,
+and the currents from the operating point. One transient at code 8 gives
+the frequency correction fscale, the swing limit and the switching current.
+
+6.1 One tanh step too coarse for the varactor
+---------------------------------------------
+
+A single tanh step left 37 fF of error against the extracted tank
+capacitance at tt (5.8% of the varactor's span), because the curve has a
+slope in depletion, a sharp step near 0.55 V and a slow tail up to 1.5 V.
+The model's varactor is now a depletion slope with a sharp and a broad
+inversion step, whose weights are solved exactly for each pair of step
+shapes on a refined grid. The worst error at 26 bias points fell to
+6.7 fF. The swing average then needed 24 points instead of 12, because the
+sharp step is 76 mV wide against a half swing of 0.37 V. At tt the model
+then agreed with the transistors within 0.05% at codes 0, 15, 16 and 31
+with fscale = 1.0025 (`signoff sim signoff/lcvco.toml model --corner tt`).
+
+6.2 ngspice errors passed the log check
+---------------------------------------
+
+vco::checked_log looked for error lines with the pattern
+``(Error|ERROR|Fatal|FATAL)\b``, and in Tcl's regular expressions ``\b`` is
+a backspace, not a word boundary. A deck that stopped on "Error on line"
+(a model card that ngspice did not load) was therefore not voided, and only
+the missing figure that followed it stopped the bench. The pattern now uses
+``\y``, and tests/test_vco_log.tcl holds an error line, a fatal line, a word
+that only begins with Error and a failed measure.
+
+6.3 Tester's window log in the project's root
+---------------------------------------------
+
+signoff starts a command bench in the project's root, so ngspice and the
+Icarus process under d_cosim run there too. The tester's window log, opened
+by a relative name, was therefore written into the project's root, where a
+clean-up of the tree deleted it while the run went on. The file name is
+now given to iverilog as an absolute path in the run folder, and the first
+run was restarted.
+
+6.4 Counter clear released with the enable
+------------------------------------------
+
+The counter's clear, a clk_ref flop used as an asynchronous clear of the CK4
+domain, fell on the same clk_ref edge on which the window's enable rose, so
+the first synchroniser flop could see its input rise while its clear was
+released. The count follows only the second flop, so no count was lost, but
+the comment beside the clear said otherwise. The clear now releases one
+cycle before the enable rises. The logic bench and the flow still pass
+(`signoff sim signoff/lcvco.toml logic`, `... flow`).
+
+6.5 Frequency window for CI time
+--------------------------------
+
+With the model, trim and flow benches CI would have run over its 30
+minutes, and most of its CPU time goes into frequency transients of the
+whole circuit. At ss_cold on the extracted core the window from 90 to
+200 ns read within 0.004% of the window from 120 to 240 ns at code 0 with
+VTUNE 0.2 V and at code 31 with VTUNE 1.0 V, and 80 to 190 ns within
+0.008%. Every frequency transient now runs to 205 ns and counts 100 cycles
+from 90 ns, which holds down to 870 MHz, 15% less time a run.
+
+6.6 One swing for every code
+----------------------------
+
+With one tank resistance and the swing seen at code 8 for every code, the
+model missed the transistors by 0.405% at ss_cold, code 31 (+0.17% at code
+0, -0.41% at code 31), over the 0.4% limit, while tt agreed within 0.05%.
+The bank's on-resistance and the inductor's loss at lower frequency raise
+the tank conductance from 1.16 mS at code 0 to about 1.6 mS at code 31, so
+the swing falls by about a quarter across the codes. At ss_cold, 1.08 V
+minus 0.6 V puts the varactors 0.11 V below their sharp step, where the
+swing-averaged capacitance grows with the swing, and the fixed swing put
+15 fF too much at code 31. The model now takes the tank's loss conductance
+of each bit from the AC with the tail off (gtank, gbit0 to gbit4) and the
+current-limited swing of each code, scaled once to the swing at code 8
+(kswing). At ss_cold the largest difference fell to 0.039% (`signoff sim
+signoff/lcvco.toml model --corner ss_cold`).

@@ -63,7 +63,9 @@ built yet says so.
        event may kick it, so it never starts.
      - high
      - A continuous s ddt(V(VDD)) term kicks the state on the supply ramp.
-     - Not built yet: the model stands in signoff/pending.
+     - The model bench starts the model from a bare supply ramp at every
+       corner with the corner's parameters and prints start_ns, held to
+       100 ns by the project's row model_start.
    * - R6
      - The inductor's Rp falls to 624 ohm at 891 MHz, and the varactor Q was
        judged on the quasi-static card, so the loss budget did not close.
@@ -76,7 +78,10 @@ built yet says so.
      - medium
      - Counts of c and c+1 kept from the SAR trials, at most 6 windows
        (37 us), runs stopped on done and failed at 45 us.
-     - Not built yet: the trim logic stands in signoff/pending.
+     - The logic bench (tests/logic/lcvco_trim_tb.sv) with the cases c = 0,
+       c = 31, a tie and one count either side of it, no CK4, reset and
+       start mid-search and saturation; the trim bench stops on done and
+       fails if done is low at 45 us.
    * - R8
      - A bias bar of 272 kohm or less is needed for settling at ss_cold,
        381 kohm or more for 3% loss at ff_hot.
@@ -111,8 +116,9 @@ built yet says so.
      - The trim logic gets fuse[4:0] and a trim-mode input. B follows the
        search register in trim mode and the fuses otherwise, also while
        reset is asserted.
-     - Not built yet: the rule is in the trim logic's description
-       (section 2) and the case stands in signoff/pending.
+     - rtl/lcvco_trim.sv; the logic bench's reset-after-fusing case (bank
+       equals the fuses through power-up and reset with no clock) and the
+       row logic_bench.
 
 2. Review of the first circuit and the layout plan
 ==================================================
@@ -166,7 +172,8 @@ vb_ringing. No limit was eased.
      - medium
      - fuse[4:0] unregistered into the multiplexer, select through two
        flops reset to 0.
-     - Not built yet: the trim logic stands in signoff/pending.
+     - The logic bench's reset-after-fusing case and the row logic_reset,
+       which counts every output bit seen unknown during and after reset.
    * - L5
      - Capacitance-only extraction cannot fail the bus-resistance budget.
      - low
@@ -183,11 +190,3 @@ vb_ringing. No limit was eased.
      - Every frequency transient starts on the supply ramp.
      - runs/grid.md, twenty points over five process corners and the supply
        and temperature extremes, every one completed.
-
-3. Rules carried into parts not built yet
-=========================================
-
-The trim logic must drive the bank from the fuse inputs whenever it is not in
-trim mode, including while rst_n is asserted, and from the search register
-only in trim mode. Its logic bench must include a reset after fusing, which
-checks that the bank code equals the fused code before and after the reset.

@@ -9,6 +9,9 @@ namespace eval vco {
     variable target 960e6
     variable step 8p
 
+    # frequency window of a transient, which ends the run
+    variable window {90e-9 205e-9}
+
     # a search confirms at most this many codes by transient
     variable max_transients 6
 
@@ -19,7 +22,7 @@ namespace eval vco {
     # the transient runs above the AC resonance at the trimmed code, by an
     # amount that follows the process. The factor only picks the first pair
     # to confirm and the walk corrects a wrong guess, but every wrong guess
-    # costs a 240 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
+    # costs a 205 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
     # tt 1.0139, ss 1.0044, ff 1.0180 extracted, and 0.1% less on the
     # schematic (signoff run of lcvco.toml, 2026-12-23).
     variable ac_scale
@@ -124,32 +127,34 @@ proc vco::harness {vtune ramp} {
 #  ngspice
 # ------------------------------------------------------------------------------
 
-# Runs a deck and returns its log. Any error line, a failed measure or a
-# missing output voids the run.
+# Runs a deck and returns its log. Any error line, a failed measure, a
+# missing output or a non-zero exit voids the run.
 proc vco::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        if {![file exists $log]} {
-            error "vco: ngspice did not run on $deck: $message"
-        }
-    }
-    return [checked_log $deck]
+    lindex [ngspice_all [list $deck]] 0
 }
 
 # Runs decks side by side, one single-thread ngspice each, and returns their
-# logs in the same order.
+# logs in the same order. Each run's exit status is kept beside its log.
 proc vco::ngspice_all {decks} {
     set command {}
     foreach deck $decks {
-        append command "ngspice -b '$deck' > '[file rootname $deck].log' 2>&1 & "
+        set base [file rootname $deck]
+        file delete $base.log $base.rc
+        append command "(ngspice -b '$deck' > '$base.log' 2>&1; echo \$? > '$base.rc') & "
     }
     catch {exec sh -c "${command}wait"}
     set logs {}
     foreach deck $decks {
-        if {![file exists [file rootname $deck].log]} {
+        set base [file rootname $deck]
+        if {![file exists $base.log] || ![file exists $base.rc]} {
             error "vco: ngspice did not run on $deck"
         }
-        lappend logs [checked_log $deck]
+        set text [checked_log $deck]
+        set status [string trim [slurp $base.rc]]
+        if {$status ne "0"} {
+            error "vco: ngspice exited with status $status on [file tail $deck]"
+        }
+        lappend logs $text
     }
     return $logs
 }
@@ -157,7 +162,7 @@ proc vco::ngspice_all {decks} {
 proc vco::checked_log {deck} {
     set text [slurp [file rootname $deck].log]
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*$}
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
         {(?m)^.*[Tt]imestep too small.*$}
         {(?m)^.*simulation\(s\) aborted.*$}
         {(?m)^.*=\s*failed\s*$}
@@ -221,46 +226,65 @@ proc vco::ac_frequencies {folder header netlist vtune} {
 }
 
 # Tank frequencies from transients started on the supply ramp, each the
-# interpolated zero crossings of LP-LN over 100 cycles from 120 ns. A run
+# interpolated zero crossings of LP-LN over 100 cycles from 90 ns. A run
 # never solves an operating point of the cross-coupled pair, which failed at
 # some process, supply and temperature points. A 1 mA kick at the end of the
 # ramp starts the tank near its full swing. At ss_cold a window from 60 ns
-# read 0.06% above one from 280 ns, and one from 150 ns read the same.
+# read 0.06% above one from 280 ns, and one from 150 ns read the same; on
+# the extracted core, 90 to 200 ns read within 0.004% of 120 to 240 ns at
+# code 0, VTUNE 0.2 V and at code 31, VTUNE 1.0 V. The window is 115 ns
+# long, so that it holds 100 cycles down to 870 MHz.
 # runs is a list of {name code vtune}, simulated side by side.
 proc vco::tran_frequencies {folder header netlist runs} {
-    variable step
     set decks {}
     foreach run $runs {
         lassign $run name code vtune
-        set deck [file join $folder $name.sp]
-        spit $deck [join [list \
-            "* lcvco frequency at code $code, VTUNE $vtune" \
-            $header \
-            ".include \"$netlist\"" \
-            [code_params $code] \
-            [harness $vtune 1] \
-            ".param kick=1m" \
-            ".save v(lp) v(ln)" \
-            ".tran 10p 240n 0 $step" \
-            ".control" \
-            "set wr_singlescale" \
-            "set wr_vecnames" \
-            "run" \
-            "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
-            ".endc" \
-            ".end" \
-        ] \n]
-        lappend decks $deck
+        lappend decks [tran_deck $folder $header $netlist $name $code $vtune]
     }
     ngspice_all $decks
     set frequencies {}
     foreach run $runs {
-        set wave [file join $folder [lindex $run 0].txt]
-        set data [measure::read_waveform $wave {time v(lp) v(ln)}]
-        lappend frequencies [measure::differential_frequency $data v(lp) v(ln) 120e-9 240e-9 100]
-        file delete $wave
+        lappend frequencies [tran_frequency $folder [lindex $run 0]]
     }
     return $frequencies
+}
+
+# A frequency deck; saves extra adds nodes or currents to its waveform.
+proc vco::tran_deck {folder header netlist name code vtune {saves {}}} {
+    variable step
+    variable window
+    set stop [format %.0fn [expr {[lindex $window 1] * 1e9}]]
+    set deck [file join $folder $name.sp]
+    set vectors [list v(lp) v(ln) {*}$saves]
+    spit $deck [join [list \
+        "* lcvco frequency at code $code, VTUNE $vtune" \
+        $header \
+        ".include \"$netlist\"" \
+        [code_params $code] \
+        [harness $vtune 1] \
+        ".param kick=1m" \
+        ".save [join $vectors]" \
+        ".tran 10p $stop 0 $step" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata [file join $folder $name.txt] [join $vectors]" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    return $deck
+}
+
+proc vco::tran_wave {folder name {saves {}}} {
+    measure::read_waveform [file join $folder $name.txt] [list time v(lp) v(ln) {*}$saves]
+}
+
+proc vco::tran_frequency {folder name} {
+    set data [tran_wave $folder $name]
+    file delete [file join $folder $name.txt]
+    variable window
+    measure::differential_frequency $data v(lp) v(ln) {*}$window 100
 }
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,34 @@
+// ==============================================================================
+//  lcvco_trim_cosim.sv   Trim logic wrapped for d_cosim
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+// d_cosim joins its first input and output bits to the most significant bits
+// of the vectors, so the concatenations below are in deck order.
+module lcvco_trim_cosim (
+    input  wire [9:0]  inputs,
+    output wire [11:0] outputs
+);
+
+    wire       clk_ref, rst_n, trim, start, ck4;
+    wire [4:0] fuse, bank, code;
+    wire       done, miss;
+
+    assign {clk_ref, rst_n, trim, start, ck4, fuse} = inputs;
+    assign outputs = {bank, code, done, miss};
+
+    lcvco_trim logic_under_test (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .trim    (trim),
+        .start   (start),
+        .ck4     (ck4),
+        .fuse    (fuse),
+        .bank    (bank),
+        .code    (code),
+        .done    (done),
+        .miss    (miss)
+    );
+
+endmodule

@@ -1,0 +1,125 @@
+// ==============================================================================
+//  lcvco.va   Behavioural model of the oscillator
+// ==============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Gauss-Chebyshev points of the second kind for the swing average
+`define POINTS 24
+
+// LN is spelled ln_ because ln is the natural logarithm in Verilog-A.
+module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
+    inout lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0;
+    electrical lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0;
+    electrical x, y;
+
+    // tank, differential
+    parameter real l      = 10e-9    from (0:inf);
+    parameter real r      = 5.026    from [0:inf);
+    parameter real fscale = 1.0      from (0:inf);
+    parameter real cfix   = 2.02e-12 from [0:inf);
+    parameter real cbit0  = 24.8e-15 from [0:inf);
+    parameter real cbit1  = 49.5e-15 from [0:inf);
+    parameter real cbit2  = 98.7e-15 from [0:inf);
+    parameter real cbit3  = 198e-15  from [0:inf);
+    parameter real cbit4  = 394e-15  from [0:inf);
+
+    // varactor pair, differential: depletion slope (F/V) and a sharp and a
+    // broad step of inversion against VDD - VTUNE
+    parameter real cdep   = 63.8e-15;
+    parameter real cinv1  = 410e-15  from [0:inf);
+    parameter real vinv1  = 0.545;
+    parameter real winv1  = 0.076    from (0:inf);
+    parameter real cinv2  = 164e-15  from [0:inf);
+    parameter real vinv2  = 0.732;
+    parameter real winv2  = 0.186    from (0:inf);
+
+    // swing and currents
+    parameter real gtank  = 1.25e-3  from (0:inf);
+    parameter real gbit0  = 5e-6;
+    parameter real gbit1  = 10e-6;
+    parameter real gbit2  = 20e-6;
+    parameter real gbit3  = 40e-6;
+    parameter real gbit4  = 80e-6;
+    parameter real itail  = 1.59e-3  from [0:inf);
+    parameter real kswing = 1.0      from (0:inf);
+    parameter real alim0  = 1.2      from (0:inf);
+    parameter real alim1  = 1.0;
+    parameter real iref   = 1.0e-4   from [0:inf);
+    parameter real ibuf   = 0.23e-3  from [0:inf);
+    parameter real kdiv   = 0.0;
+
+    // start-up
+    parameter real grow   = 2.9e8    from (0:inf);
+    parameter real kick   = 1.0      from [0:inf);
+
+    // The state equations are written as currents into a 1 pF scale, so the
+    // state nodes swing by 1 V and carry milliamperes, well above abstol
+    // and chgtol.
+    real cstate, asmooth, bitwidth, rout;
+
+    real bit0, bit1, bit2, bit3, bit4;
+    real vvar, gcode, alimit, acurrent, amp;
+    real theta, weight, vhalf, cvar, cavg, ctank, freq;
+    real radius;
+    integer k;
+
+    analog begin
+        cstate   = 1e-12;
+        asmooth  = 0.01;
+        bitwidth = 0.02;
+        rout     = 10;
+
+        // code bits, smooth thresholds at half supply
+        bit0 = 0.5 * (1 + tanh((V(b0, vss) - V(vdd, vss) / 2) / bitwidth));
+        bit1 = 0.5 * (1 + tanh((V(b1, vss) - V(vdd, vss) / 2) / bitwidth));
+        bit2 = 0.5 * (1 + tanh((V(b2, vss) - V(vdd, vss) / 2) / bitwidth));
+        bit3 = 0.5 * (1 + tanh((V(b3, vss) - V(vdd, vss) / 2) / bitwidth));
+        bit4 = 0.5 * (1 + tanh((V(b4, vss) - V(vdd, vss) / 2) / bitwidth));
+
+        // tank loss of the code, and the differential peak swing, current
+        // or supply limited
+        gcode    = gtank + bit0 * gbit0 + bit1 * gbit1 + bit2 * gbit2
+                   + bit3 * gbit3 + bit4 * gbit4;
+        acurrent = kswing * 2 / `M_PI * itail / gcode;
+        alimit   = alim0 + alim1 * (V(vdd, vss) - 1.2);
+        amp      = 0.5 * (acurrent + alimit
+                   - sqrt((acurrent - alimit) * (acurrent - alimit) + asmooth * asmooth));
+
+        // Each varactor half sees half the differential swing. The weights
+        // are the describing-function weight sin^2 at the Chebyshev points
+        // and sum to 1.
+        vvar = V(vdd, vtune);
+        cavg = 0;
+        for (k = 1; k <= `POINTS; k = k + 1) begin
+            theta  = k * `M_PI / (`POINTS + 1);
+            weight = 2.0 / (`POINTS + 1) * sin(theta) * sin(theta);
+            vhalf  = vvar + amp / 2 * cos(theta);
+            cvar   = cdep * vhalf
+                     + cinv1 / 2 * (1 + tanh((vhalf - vinv1) / winv1))
+                     + cinv2 / 2 * (1 + tanh((vhalf - vinv2) / winv2));
+            cavg   = cavg + weight * cvar;
+        end
+
+        // tank capacitance and frequency with the series loss
+        ctank = cfix + bit0 * cbit0 + bit1 * cbit1 + bit2 * cbit2
+                + bit3 * cbit3 + bit4 * cbit4 + cavg;
+        freq  = fscale * sqrt(1 - r * r * ctank / l) / (2 * `M_PI * sqrt(l * ctank));
+
+        // quadrature state, kicked by the supply ramp
+        radius = sqrt(V(x) * V(x) + V(y) * V(y));
+        I(x) <+ cstate * (ddt(V(x)) + 2 * `M_PI * freq * V(y)
+                - grow * (1 - radius * radius) * V(x));
+        I(y) <+ cstate * (ddt(V(y) - kick * V(vdd, vss)) - 2 * `M_PI * freq * V(x)
+                - grow * (1 - radius * radius) * V(y));
+
+        // tank nodes around the centre tap
+        I(lp, vdd) <+ (V(lp, vdd) - amp / 2 * V(x)) / rout;
+        I(ln_, vdd) <+ (V(ln_, vdd) + amp / 2 * V(x)) / rout;
+
+        // supply current
+        I(vdd, vss) <+ itail + iref + ibuf + kdiv * freq;
+    end
+
+endmodule

@@ -1,0 +1,534 @@
+# ==============================================================================
+#  model.tcl   Behavioural model decks, runs and trim loop
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable step 8p
+
+    # Parameters of models/lcvco.va with their defaults, tt values of the
+    # extracted core at 27 C and 1.2 V, in the order of the card.
+    variable defaults {
+        l      10e-9
+        r      5.026
+        fscale 1.0
+        cfix   2.02e-12
+        cbit0  24.8e-15
+        cbit1  49.5e-15
+        cbit2  98.7e-15
+        cbit3  198e-15
+        cbit4  394e-15
+        cdep   63.8e-15
+        cinv1  410e-15
+        vinv1  0.545
+        winv1  0.076
+        cinv2  164e-15
+        vinv2  0.732
+        winv2  0.186
+        gtank  1.25e-3
+        gbit0  5e-6
+        gbit1  10e-6
+        gbit2  20e-6
+        gbit3  40e-6
+        gbit4  80e-6
+        itail  1.59e-3
+        kswing 1.0
+        alim0  1.2
+        alim1  1.0
+        iref   1.0e-4
+        ibuf   0.23e-3
+        kdiv   0.0
+        grow   2.9e8
+        kick   1.0
+    }
+
+    # constants of models/lcvco.va, for the predicted frequency
+    variable points   24
+    variable asmooth  0.01
+
+    # bench supply resistance (ohm)
+    variable rsupply  1.0
+
+    # frequency and swing runs: length and counting window (s)
+    variable run_stop      400e-9
+    variable window_start  200e-9
+
+    # trim loop (s): the reference, its sequence, the time limit on done,
+    # and the run after done
+    variable ref_period    [expr {1.0 / 24e6}]
+    variable reset_release 200e-9
+    variable trim_rise     300e-9
+    variable start_rise    500e-9
+    variable start_fall    600e-9
+    variable done_limit    45e-6
+    variable after_settle  20e-9
+    variable after_window  200e-9
+}
+
+# ------------------------------------------------------------------------------
+#  Parameters
+# ------------------------------------------------------------------------------
+
+# Every parameter of the model: the defaults with the given ones over them.
+proc model::merged {params} {
+    variable defaults
+    if {[catch {dict size $params}]} {
+        error "model: parameters must be a dict, not \"$params\""
+    }
+    set result $defaults
+    dict for {key value} $params {
+        if {![dict exists $defaults $key]} {
+            error "model: unknown parameter $key (known: [join [dict keys $defaults]])"
+        }
+        if {![measure::is_number $value]} {
+            error "model: parameter $key must be a number, not \"$value\""
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc model::card {params} {
+    set words {}
+    dict for {key value} [merged $params] {
+        lappend words "$key=[format %.12g $value]"
+    }
+    set lines [list ".model lcvco_model lcvco"]
+    for {set index 0} {$index < [llength $words]} {incr index 6} {
+        lappend lines "+ [join [lrange $words $index [expr {$index + 5}]]]"
+    }
+    return [join $lines \n]
+}
+
+# Frequency and differential peak swing that the model's equations give in
+# the bench: code bits, Vtune, and a supply vdd behind the bench's 1 ohm,
+# whose drop moves the varactor bias.
+proc model::predicted {params vdd code vtune} {
+    variable points
+    variable asmooth
+    variable rsupply
+    check_code $code
+    set p [merged $params]
+    dict with p {}
+    set pi [expr {acos(-1)}]
+
+    set supply $vdd
+    for {set iteration 0} {$iteration < 4} {incr iteration} {
+        # swing
+        set conductance $gtank
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set conductance [expr {$conductance + [set gbit$bit]}]
+            }
+        }
+        set current_limit [expr {$kswing * 2 / $pi * $itail / $conductance}]
+        set supply_limit [expr {$alim0 + $alim1 * ($supply - 1.2)}]
+        set amplitude [expr {0.5 * ($current_limit + $supply_limit
+            - sqrt(($current_limit - $supply_limit) ** 2 + $asmooth ** 2))}]
+
+        # varactor over the swing
+        set average 0.0
+        for {set k 1} {$k <= $points} {incr k} {
+            set theta [expr {$k * $pi / ($points + 1)}]
+            set weight [expr {2.0 / ($points + 1) * sin($theta) ** 2}]
+            set bias [expr {$supply - $vtune + $amplitude / 2 * cos($theta)}]
+            set average [expr {$average + $weight * ($cdep * $bias
+                + $cinv1 / 2 * (1 + tanh(($bias - $vinv1) / $winv1))
+                + $cinv2 / 2 * (1 + tanh(($bias - $vinv2) / $winv2)))}]
+        }
+
+        # tank
+        set tank [expr {$cfix + $average}]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set tank [expr {$tank + [set cbit$bit]}]
+            }
+        }
+        set frequency [expr {$fscale * sqrt(1 - $r * $r * $tank / $l)
+            / (2 * $pi * sqrt($l * $tank))}]
+        set current [expr {$itail + $iref + $ibuf + $kdiv * $frequency}]
+        set supply [expr {$vdd - $rsupply * $current}]
+    }
+    dict create frequency $frequency swing $amplitude
+}
+
+# ------------------------------------------------------------------------------
+#  Deck pieces
+# ------------------------------------------------------------------------------
+
+proc model::check_file {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "model: $what $path not found"
+    }
+    if {[regexp {[\s"']} $path]} {
+        error "model: $what path $path holds a space or a quote"
+    }
+}
+
+# VDD ramps from 0 in 20 ns through 1 ohm, VTUNE comes through 1 kohm with
+# 10 pF. The bits of a code follow the ramp through 1 kohm; an empty code
+# leaves the bit pins to the deck.
+proc model::sources {vdd vtune code} {
+    variable rsupply
+    foreach {name value} [list vdd $vdd vtune $vtune] {
+        if {![measure::is_number $value]} {
+            error "model: $name must be a number of volts, not \"$value\""
+        }
+    }
+    set lines [list \
+        "vsup   sup    0      pwl(0 0 20n $vdd)" \
+        "rsup   sup    vdd    $rsupply" \
+        "vtn    tn0    0      dc $vtune" \
+        "rtn    tn0    vtune  1k" \
+        "ctn    vtune  0      10p"]
+    if {$code ne ""} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            lappend lines "vb$bit    bs$bit    0      pwl(0 0 20n $level)" \
+                "rb$bit    bs$bit    b$bit     1k"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc model::instance {params} {
+    return "n1  lp ln vdd 0 vtune b4 b3 b2 b1 b0  lcvco_model\n[card $params]"
+}
+
+# First lines of every control section: the model library before the
+# netlist is parsed, and one thread.
+proc model::control {osdi} {
+    return [join [list ".control" "pre_osdi $osdi" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames"] \n]
+}
+
+proc model::seconds {value} {
+    format %.10g $value
+}
+
+proc model::check_code {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "model: code must be an integer from 0 to 31, not \"$code\""
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  ngspice
+# ------------------------------------------------------------------------------
+
+# Runs decks side by side, one single-thread ngspice each, and returns their
+# logs in the same order, with each run's exit status and CPU seconds
+# checked and kept beside its log.
+proc model::ngspice_all {decks} {
+    set command {}
+    foreach deck $decks {
+        set base [file rootname $deck]
+        file delete $base.log $base.rc $base.cpu
+        append command "(OMP_NUM_THREADS=1 ngspice -b '$deck' > '$base.log' 2>&1;\
+            echo \$? > '$base.rc'; times > '$base.cpu') & "
+    }
+    catch {exec sh -c "${command}wait"}
+    set logs {}
+    foreach deck $decks {
+        lappend logs [checked_log $deck]
+    }
+    return $logs
+}
+
+proc model::ngspice {deck} {
+    lindex [ngspice_all [list $deck]] 0
+}
+
+# A pause at a stop condition is the trim deck's own, so its doAnalyses
+# line is no error.
+proc model::checked_log {deck} {
+    set base [file rootname $deck]
+    if {![file exists $base.log] || ![file exists $base.rc]} {
+        error "model: ngspice did not run on $deck"
+    }
+    set text [vco::slurp $base.log]
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
+        {(?m)^.*[Tt]imestep too small.*$}
+        {(?m)^.*simulation\(s\) aborted.*$}
+        {(?m)^.*interrupted due to error.*$}
+        {(?m)^.*=\s*failed\s*$}
+        {(?m)^.*doAnalyses:(?! pause requested).*$}
+        {(?m)^.*(Cannot open|no such command|failed to load).*$}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "model: ngspice failed on [file tail $deck]: [string trim $line]"
+        }
+    }
+    set status [string trim [vco::slurp $base.rc]]
+    if {$status ne "0"} {
+        error "model: ngspice exited with status $status on [file tail $deck]"
+    }
+    return $text
+}
+
+# CPU seconds of a finished run, user and system, from the shell's times.
+proc model::cpu_seconds {deck} {
+    set text [vco::slurp [file rootname $deck].cpu]
+    set lines [split [string trim $text] \n]
+    set total 0.0
+    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
+        if {![regexp {^(?:([0-9]+)m)?([0-9.]+)s$} $field -> minutes seconds]} {
+            error "model: can't read the CPU time \"$field\" of [file tail $deck]"
+        }
+        set total [expr {$total + 60 * ($minutes eq "" ? 0 : $minutes) + $seconds}]
+    }
+    return $total
+}
+
+# ------------------------------------------------------------------------------
+#  Frequency and start-up runs
+# ------------------------------------------------------------------------------
+
+# One deck per run {name code vtune}, each from the supply ramp. Returns a
+# dict of name -> frequency in Hz, from the interpolated zero crossings of
+# LP-LN over the window to the end of the run. A variable named by
+# swing_name gets a dict of name -> swing, the mean cycle peak over the
+# last 100 ns.
+proc model::frequencies {folder osdi params vdd runs {swing_name ""}} {
+    variable step
+    variable run_stop
+    variable window_start
+    check_file $osdi "model library"
+    file mkdir $folder
+
+    set decks {}
+    foreach run $runs {
+        lassign $run name code vtune
+        check_code $code
+        set deck [file join $folder $name.sp]
+        vco::spit $deck [join [list \
+            "* lcvco model at code $code, VTUNE $vtune" \
+            ".options reltol=1e-4" \
+            [sources $vdd $vtune $code] \
+            [instance $params] \
+            [control $osdi] \
+            "save v(lp) v(ln)" \
+            "tran 10p $run_stop 0 $step" \
+            "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
+            ".endc" \
+            ".end" \
+        ] \n]
+        lappend decks $deck
+    }
+    ngspice_all $decks
+
+    set result {}
+    set swings {}
+    foreach run $runs {
+        set wave [file join $folder [lindex $run 0].txt]
+        set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+        set frequency [measure::differential_frequency $data v(lp) v(ln) \
+            $window_start $run_stop 100]
+        set swing [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+        dict set result [lindex $run 0] $frequency
+        dict set swings [lindex $run 0] $swing
+        file delete $wave
+    }
+    if {$swing_name ne ""} {
+        upvar 1 $swing_name swing_dict
+        set swing_dict $swings
+    }
+    return $result
+}
+
+# Bare supply ramp with no kick and no initial conditions. Returns the time
+# in ns of the first cycle peak at 90% of the settled swing or more.
+proc model::start {folder osdi params vdd {code 16} {vtune 0.6}} {
+    variable step
+    variable run_stop
+    check_file $osdi "model library"
+    check_code $code
+    file mkdir $folder
+
+    set deck [file join $folder start.sp]
+    set wave [file join $folder start.txt]
+    vco::spit $deck [join [list \
+        "* lcvco model start-up at code $code" \
+        ".options reltol=1e-4" \
+        [sources $vdd $vtune $code] \
+        [instance $params] \
+        [control $osdi] \
+        "save v(lp) v(ln)" \
+        "tran 10p $run_stop 0 $step" \
+        "wrdata $wave v(lp) v(ln)" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    ngspice $deck
+
+    set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+    file delete $wave
+    set settled [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+    set times [measure::column $data time]
+    foreach peak [measure::cycle_peaks $times [measure::difference $data v(lp) v(ln)]] {
+        lassign $peak time value
+        if {$value >= 0.9 * $settled} {
+            return [expr {$time * 1e9}]
+        }
+    }
+    error "model: the swing never reached 90% of its settled $settled V"
+}
+
+# ------------------------------------------------------------------------------
+#  Trim loop
+# ------------------------------------------------------------------------------
+
+# The trim logic compiled for d_cosim, inside its wrapper.
+proc model::compile_trim {folder rtl} {
+    variable root
+    set wrapper [file join $root benches lcvco_trim_cosim.sv]
+    check_file $rtl "trim logic"
+    check_file $wrapper "trim wrapper"
+    set image [file join $folder lcvco_trim.vvp]
+    file delete $image
+    set command [list iverilog -g2012 -s lcvco_trim_cosim -o $image $wrapper $rtl]
+    if {[catch {exec {*}$command 2>@1} message] || ![file exists $image]} {
+        error "model: iverilog failed on $rtl: $message"
+    }
+    return $image
+}
+
+# The event table of an eprint as a list of {time {value ...}}, values 0, 1
+# or U, from the log's results section.
+proc model::events {text names} {
+    set rows {}
+    set pattern "^\\s*(\\S+)((?:\\s+\[01U\]\[srzu\]){[llength $names]})\\s*\$"
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line -> time values] && [measure::is_number $time]} {
+            lappend rows [list $time [regexp -all -inline {[01U]} $values]]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "model: the log holds no event table of [join $names]"
+    }
+    return $rows
+}
+
+# The model with the trim logic through d_cosim at the given parameters and
+# supply, VTUNE 0.6 V, fuses at 0. The run pauses when DONE rises, then goes
+# on for the frequency window at the chosen code. Returns a dict of code,
+# done, miss, done_time (s), frequency (Hz at the chosen code) and cpu_s.
+proc model::trim {folder osdi params vdd rtl} {
+    variable step
+    variable ref_period
+    variable reset_release
+    variable trim_rise
+    variable start_rise
+    variable start_fall
+    variable done_limit
+    variable after_settle
+    variable after_window
+    check_file $osdi "model library"
+    file mkdir $folder
+    set image [compile_trim $folder $rtl]
+
+    set deck [file join $folder trim.sp]
+    set wave [file join $folder trim.txt]
+    set edge 100e-12
+    set outputs {k4 k3 k2 k1 k0 c4 c3 c2 c1 c0 dn ms}
+    set clock [lmap value [list [expr {$ref_period / 2}] $edge $edge \
+        [expr {$ref_period / 2 - $edge}] $ref_period] {seconds $value}]
+    set rises {}
+    foreach time [list $reset_release $trim_rise $start_rise] {
+        lappend rises "0 0 [seconds $time] 0 [seconds [expr {$time + $edge}]] $vdd"
+    }
+    set stop [seconds [expr {$done_limit + $after_settle + $after_window + 10e-9}]]
+    vco::spit $deck [join [list \
+        "* lcvco model trim loop" \
+        ".options reltol=1e-4" \
+        [sources $vdd 0.6 ""] \
+        [instance $params] \
+        "" \
+        "* reference, reset, trim and start" \
+        "vclk    clk  0  pulse(0 $vdd [join $clock])" \
+        "vrst    rst  0  pwl([lindex $rises 0])" \
+        "vtrim   trm  0  pwl([lindex $rises 1])" \
+        "vstart  stt  0  pwl([lindex $rises 2] [seconds $start_fall] $vdd\
+            [seconds [expr {$start_fall + $edge}]] 0)" \
+        "acontrol  \[clk rst trm stt 0 0 0 0 0\] \[ref rst_n trim start f4 f3 f2 f1 f0\]  logic_in" \
+        ".model logic_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
+            rise_delay=10p fall_delay=10p" \
+        "" \
+        "* CK4: LP sliced at the centre tap, then two toggle stages" \
+        "aslice  \[%vd(lp vdd)\] \[ck1\]  slicer" \
+        ".model slicer adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p" \
+        "adiv1   ck1n ck1 null null ck2 ck1n  toggle" \
+        "adiv2   ck2n ck2 null null ck4 ck2n  toggle" \
+        ".model toggle d_dff clk_delay=10p set_delay=10p reset_delay=10p\
+            rise_delay=10p fall_delay=10p" \
+        "" \
+        "* trim logic in Icarus, bank back to the bit pins" \
+        "atrim   \[ref rst_n trim start ck4 f4 f3 f2 f1 f0\] \[$outputs\]  trim_logic" \
+        ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
+        "abank   \[k4 k3 k2 k1 k0 dn\] \[b4 b3 b2 b1 b0 done\]  bank_out" \
+        ".model bank_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p" \
+        "" \
+        [control $osdi] \
+        "save v(lp) v(ln) v(done)" \
+        "stop when v(done) > [expr {$vdd / 2}]" \
+        "tran 10p $stop 0 $step" \
+        "let last = length(time) - 1" \
+        "let paused = time\[last\]" \
+        "print paused" \
+        "if paused < [seconds $done_limit]" \
+        "  delete all" \
+        "  let from = paused + [seconds $after_settle]" \
+        "  let until = from + [seconds $after_window]" \
+        "  stop when time > \$&until" \
+        "  resume" \
+        "  let last = length(time) - 1" \
+        "  let inside = time ge from" \
+        "  let first = length(time) - mean(inside) * length(time)" \
+        "  set first = \"\$&first\"" \
+        "  set last = \"\$&last\"" \
+        "  setplot new" \
+        "  let time = tran1.time\[\$first,\$last\]" \
+        "  setscale time" \
+        "  let lp = tran1.v(lp)\[\$first,\$last\]" \
+        "  let ln = tran1.v(ln)\[\$first,\$last\]" \
+        "  wrdata $wave lp ln" \
+        "end" \
+        "eprint dn ms c4 c3 c2 c1 c0" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    file delete $wave
+    set text [ngspice $deck]
+    set cpu [cpu_seconds $deck]
+
+    # done, miss and code at the end of the run, and the time of done
+    set rows [events $text {dn ms c4 c3 c2 c1 c0}]
+    set values [lindex $rows end 1]
+    if {"U" in $values} {
+        error "model: the trim logic ended with an unknown output ([join $values])"
+    }
+    set done_time ""
+    foreach row $rows {
+        if {[lindex $row 1 0] eq "1"} {
+            set done_time [lindex $row 0]
+            break
+        }
+    }
+    if {$done_time eq "" || $done_time > $done_limit || [lindex $values 0] ne "1"} {
+        error "model: DONE was still low at [expr {$done_limit * 1e6}] us"
+    }
+    set code [expr "0b[join [lrange $values 2 6] {}]"]
+
+    # frequency at the chosen code, after done
+    set data [measure::read_waveform $wave {time lp ln}]
+    set times [measure::column $data time]
+    set frequency [measure::differential_frequency $data lp ln \
+        [lindex $times 0] [lindex $times end] 100]
+    file delete $wave
+
+    dict create code $code done 1 miss [lindex $values 1] \
+        done_time $done_time frequency $frequency cpu_s $cpu
+}

@@ -1,0 +1,388 @@
+# ==============================================================================
+#  model_params.tcl   Model parameters from transistor block runs
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] vco.tcl]
+
+namespace eval fit {
+    # differential inductance and series loss of models/ind_ct10n.spice
+    variable inductance [expr {2 * 2.941e-9 * (1 + 0.7)}]
+    variable resistance [expr {2 * 2.513}]
+
+    variable codes {0 1 2 4 8 16}
+
+    # VDD - VTUNE across each varactor half, past both ends of the tuning
+    # range by the half swing
+    variable bias_points {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.25 0.3 0.35 0.4 0.45
+        0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
+}
+
+# Differential tank capacitance at a resonance, from Im(Y) = 0 with the
+# inductor's series loss.
+proc fit::capacitance {frequency} {
+    variable inductance
+    variable resistance
+    set omega [expr {2 * acos(-1) * $frequency}]
+    expr {$inductance / ($resistance ** 2 + ($omega * $inductance) ** 2)}
+}
+
+# ------------------------------------------------------------------------------
+#  AC block run
+# ------------------------------------------------------------------------------
+
+# The whole circuit at its operating point with the inductor's centre tap
+# fed through a probe, so that the tail current is read directly.
+proc fit::probed_harness {vtune} {
+    set text [vco::harness $vtune 0]
+    set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n\s*$} $text \
+        "xind   lp  ln  tap  ind_ct10n\nvtap   vdd  tap  dc 0" text]
+    if {$count != 1} {
+        error "fit: benches/harness.spice has no inductor line to probe"
+    }
+    return $text
+}
+
+proc fit::code_alters {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alter vb$bit dc=[expr {($code >> $bit) & 1 ? {$supply} : 0}]"
+    }
+    return $lines
+}
+
+# One deck: currents at the operating point, the resonance and conductance
+# at each code of fit::codes at VTUNE 0.6 V, the resonance at code 0 over
+# fit::bias_points unless codes_only, and the tank conductance with the tail
+# off.
+proc fit::ac_deck {folder header netlist vdd {codes_only 0}} {
+    variable codes
+    variable bias_points
+    set sweep "ac lin 81 650meg 1350meg"
+    set steps [list "op" "let supply = v(sup)" {set supply = "$&supply"} \
+        "let itail = i(vtap)" "let isupply = -i(vsup)" \
+        "print itail" "print isupply"]
+
+    foreach code $codes {
+        lappend steps {*}[code_alters $code] $sweep \
+            "let yim$code = imag(1/(v(lp)-v(ln)))" \
+            "let yre$code = real(1/(v(lp)-v(ln)))" \
+            "meas ac fcode$code when yim$code=0 cross=1" \
+            "meas ac gcode$code find yre$code at=fcode$code"
+    }
+
+    lappend steps {*}[code_alters 0]
+    if {$codes_only} {
+        set bias_points {}
+    }
+    set index 0
+    foreach bias $bias_points {
+        incr index
+        lappend steps "alter vtn dc=[format %.4f [expr {$vdd - $bias}]]" $sweep \
+            "let ybias$index = imag(1/(v(lp)-v(ln)))" \
+            "meas ac fbias$index when ybias$index=0 cross=1"
+    }
+
+    # tail off: the tank's own loss at each code
+    lappend steps "alter vtn dc=0.6" "alter irf dc=0"
+    foreach code $codes {
+        lappend steps {*}[code_alters $code] $sweep \
+            "let yimoff$code = imag(1/(v(lp)-v(ln)))" \
+            "let yreoff$code = real(1/(v(lp)-v(ln)))" \
+            "meas ac foff$code when yimoff$code=0 cross=1" \
+            "meas ac goff$code find yreoff$code at=foff$code"
+    }
+
+    set deck [file join $folder model_ac.sp]
+    vco::spit $deck [join [list \
+        "* lcvco model parameters from AC at the operating point" \
+        $header \
+        ".include \"$netlist\"" \
+        [vco::code_params 0] \
+        [probed_harness 0.6] \
+        "iac  ln  lp  dc 0 ac 1" \
+        ".control" \
+        {*}$steps \
+        ".endc" \
+        ".end" \
+    ] \n]
+    return $deck
+}
+
+proc fit::ac_read {folder {codes_only 0}} {
+    variable codes
+    variable bias_points
+    set text [vco::checked_log [file join $folder model_ac.sp]]
+    if {$codes_only} {
+        set bias_points {}
+    }
+
+    set result [dict create itail [vco::logged $text itail] \
+        isupply [vco::logged $text isupply]]
+    foreach code $codes {
+        dict set result f$code [vco::logged $text fcode$code]
+        dict set result g$code [vco::logged $text gcode$code]
+        dict set result goff$code [vco::logged $text goff$code]
+    }
+    set bias_frequencies {}
+    for {set index 1} {$index <= [llength $bias_points]} {incr index} {
+        lappend bias_frequencies [vco::logged $text fbias$index]
+    }
+    dict set result bias $bias_frequencies
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+#  Varactor curve
+# ------------------------------------------------------------------------------
+
+# Solves the normal equations of a small least-squares problem by Gaussian
+# elimination; returns {} when they are singular.
+proc fit::solve {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set pivot $i
+        for {set row [expr {$i + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $i]) > abs([lindex $matrix $pivot $i])} {
+                set pivot $row
+            }
+        }
+        set swap [lindex $matrix $i]
+        lset matrix $i [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        if {abs([lindex $matrix $i $i]) < 1e-12} {
+            return {}
+        }
+        for {set row [expr {$i + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $i] / double([lindex $matrix $i $i])}]
+            for {set column $i} {$column <= $n} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                    - $factor * [lindex $matrix $i $column]}]
+            }
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i $n]
+        for {set column [expr {$i + 1}]} {$column < $n} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $i $column] * [lindex $result $column]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# The curve's terms at bias v: a constant, the depletion slope, and a sharp
+# and a broad step of inversion.
+proc fit::terms {v shape} {
+    lassign $shape centre1 width1 centre2 width2
+    list 1.0 $v [expr {0.5 * (1 + tanh(($v - $centre1) / $width1))}] \
+        [expr {0.5 * (1 + tanh(($v - $centre2) / $width2))}]
+}
+
+# Linear least squares of the four weights for one shape; returns
+# {weights squared_error worst_error}, in pF.
+proc fit::weights {biases values shape} {
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    set vector [lrepeat 4 0.0]
+    foreach v $biases c $values {
+        set row [terms $v $shape]
+        for {set i 0} {$i < 4} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $c}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    set weights [solve $matrix $vector]
+    if {$weights eq ""} {
+        return {{} Inf Inf}
+    }
+    set squared 0.0
+    set worst 0.0
+    foreach v $biases c $values {
+        set model 0.0
+        foreach weight $weights term [terms $v $shape] {
+            set model [expr {$model + $weight * $term}]
+        }
+        set squared [expr {$squared + ($model - $c) ** 2}]
+        set worst [expr {max($worst, abs($model - $c))}]
+    }
+    list $weights $squared $worst
+}
+
+# Fit of the small-signal tank capacitance against VDD - VTUNE. The step
+# centres and widths are searched on a grid refined around the best point
+# seven times; the weights are solved exactly for each.
+proc fit::varactor {biases capacitances} {
+    set values {}
+    foreach c $capacitances {
+        lappend values [expr {$c * 1e12}]
+    }
+    set shape {0.55 0.08 0.8 0.3}
+    set steps {0.05 0.03 0.15 0.1}
+    for {set round 0} {$round < 7} {incr round} {
+        set best {}
+        foreach i {-3 -2 -1 0 1 2 3} {
+            foreach j {-2 -1 0 1 2} {
+                foreach k {-3 -2 -1 0 1 2 3} {
+                    foreach l {-2 -1 0 1 2} {
+                        set trial {}
+                        foreach value $shape step $steps index [list $i $j $k $l] {
+                            lappend trial [expr {$value + $index * $step}]
+                        }
+                        if {[lindex $trial 1] < 0.01 || [lindex $trial 3] < 0.01} {
+                            continue
+                        }
+                        set result [weights $biases $values $trial]
+                        if {$best eq "" || [lindex $result 1] < [lindex $best 2]} {
+                            set best [list $trial {*}$result]
+                        }
+                    }
+                }
+            }
+        }
+        set shape [lindex $best 0]
+        set halved {}
+        foreach step $steps {
+            lappend halved [expr {$step / 2.0}]
+        }
+        set steps $halved
+    }
+    lassign $best shape weights squared worst
+    lassign $weights base slope sharp broad
+    lassign $shape centre1 width1 centre2 width2
+    dict create base [expr {$base * 1e-12}] cdep [expr {$slope * 1e-12}] \
+        cinv1 [expr {$sharp * 1e-12}] vinv1 $centre1 winv1 $width1 \
+        cinv2 [expr {$broad * 1e-12}] vinv2 $centre2 winv2 $width2 \
+        worst [expr {$worst * 1e-12}]
+}
+
+# ------------------------------------------------------------------------------
+#  Large-signal run at code 8
+# ------------------------------------------------------------------------------
+
+# The whole circuit from the supply ramp at code 8 and VTUNE 0.6 V, as
+# vco::tran_frequencies runs it, with the supply current kept. Read back, it
+# gives the frequency, swing and mean supply current over the same 100
+# cycles, which are 25 whole CK4 cycles.
+proc fit::large_deck {folder header netlist} {
+    vco::tran_deck $folder $header $netlist model_code8 8 0.6 i(vsup)
+}
+
+proc fit::large_read {folder} {
+    vco::checked_log [file join $folder model_code8.sp]
+    set data [vco::tran_wave $folder model_code8 i(vsup)]
+    file delete [file join $folder model_code8.txt]
+    set frequency [measure::differential_frequency $data v(lp) v(ln) {*}$vco::window 100]
+    set swing [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+
+    # mean supply current over the counted cycles
+    set times [measure::column $data time]
+    set currents [measure::column $data i(vsup)]
+    set stop [lindex $times end]
+    set start [expr {$stop - 100 / $frequency}]
+    set charge 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $start} {
+            continue
+        }
+        set t0 [expr {max($t0, $start)}]
+        set charge [expr {$charge - 0.5 * ($t1 - $t0)
+            * ([lindex $currents [expr {$i - 1}]] + [lindex $currents $i])}]
+    }
+    dict create frequency $frequency swing $swing current [expr {$charge / ($stop - $start)}]
+}
+
+# ------------------------------------------------------------------------------
+#  Parameters
+# ------------------------------------------------------------------------------
+
+# Small-signal parameters of the model from the AC block run. The flat
+# extraction holds the varactors' depletion floor together with the fixed
+# capacitance, so cfix carries it.
+proc fit::small_signal {ac vdd} {
+    variable codes
+    variable bias_points
+    variable inductance
+    variable resistance
+
+    set c0 [capacitance [dict get $ac f0]]
+    set params [dict create l $inductance r $resistance]
+    foreach code [lrange $codes 1 end] bit {0 1 2 3 4} {
+        dict set params cbit$bit [expr {[capacitance [dict get $ac f$code]] - $c0}]
+    }
+
+    set worst 0.0
+    if {[llength [dict get $ac bias]]} {
+        set values {}
+        foreach frequency [dict get $ac bias] {
+            lappend values [capacitance $frequency]
+        }
+        set curve [varactor $bias_points $values]
+        dict set params cfix [dict get $curve base]
+        foreach key {cdep cinv1 vinv1 winv1 cinv2 vinv2 winv2} {
+            dict set params $key [dict get $curve $key]
+        }
+        set worst [dict get $curve worst]
+    }
+
+    # tank loss with the tail off at each bit, growth rate with it on at
+    # code 8
+    dict set params gtank [dict get $ac goff0]
+    foreach code [lrange $codes 1 end] bit {0 1 2 3 4} {
+        dict set params gbit$bit [expr {[dict get $ac goff$code] - [dict get $ac goff0]}]
+    }
+    set c8 [capacitance [dict get $ac f8]]
+    dict set params grow [expr {-[dict get $ac g8] / (2 * $c8)}]
+    dict set params itail [dict get $ac itail]
+    dict set params iref 100e-6
+    dict set params ibuf [expr {[dict get $ac isupply] - [dict get $ac itail] - 100e-6}]
+    return [list $params $worst]
+}
+
+# Bank weights in units of the mean LSB, and the largest error among them.
+proc fit::weight_error {params} {
+    set total 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set total [expr {$total + [dict get $params cbit$bit]}]
+    }
+    set unit [expr {$total / 31.0}]
+    set worst 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set error [expr {[dict get $params cbit$bit] / $unit - (1 << $bit)}]
+        if {abs($error) >= abs($worst)} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+proc fit::report {params} {
+    set lines {}
+    foreach key [lsort [dict keys $params]] {
+        lappend lines [format "#   %-7s %.6g" $key [dict get $params $key]]
+    }
+    join $lines \n
+}
+
+# Swing and supply current from the run at code 8. The swing is the
+# current-limited (2/pi) itail rp of each code, scaled by kswing to the
+# swing seen at code 8; the limit alim is the supply, which the swing never
+# reaches in this circuit. The dividers' and the buffer's switching current
+# is taken as proportional to frequency.
+proc fit::large_signal {params large vdd} {
+    set pi [expr {acos(-1)}]
+    set rp8 [expr {1.0 / ([dict get $params gtank] + [dict get $params gbit3])}]
+    dict set params kswing [expr {[dict get $large swing]
+        / (2 / $pi * [dict get $params itail] * $rp8)}]
+    dict set params alim0 1.2
+    dict set params alim1 1.0
+    set static [expr {[dict get $params itail] + [dict get $params iref] + [dict get $params ibuf]}]
+    dict set params kdiv [expr {([dict get $large current] - $static) / [dict get $large frequency]}]
+    return $params
+}
