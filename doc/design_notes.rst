@@ -715,3 +715,15 @@ of each bit from the AC with the tail off (gtank, gbit0 to gbit4) and the
 current-limited swing of each code, scaled once to the swing at code 8
 (kswing). At ss_cold the largest difference fell to 0.039% (`signoff sim
 signoff/lcvco.toml model --corner ss_cold`).
+
+6.7 CI time with the model, trim, logic and flow benches
+--------------------------------------------------------
+
+The clean-clone CI run of commit b0a70bf, with the shared trim search
+(note 5.15), the shorter frequency window (note 6.5) and the model, trim,
+modelfit, logic and flow benches added, took 28 min 5 s on 8 cores and
+ended SIGNOFF PASS for both configurations. The spec check of
+signoff/lcvco.toml took 1587 s and its faults 56 s. Note that the points of
+a process that wait for its trim search hold their job slots idle for
+about four minutes at the start, while the search's two transients run
+side by side.

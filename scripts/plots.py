@@ -164,8 +164,8 @@ def f_code(corners, sweep, transistors, folder):
     axes.set_xticks(range(0, 32, 4))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    axes.set_title("Frequency against code at VTUNE 0.6 V: model with each corner's fitted"
-                   " parameters, extracted core as markers", fontsize=10)
+    axes.set_title("Frequency against code at VTUNE 0.6 V: model with each corner's"
+                   " parameters,\nextracted core as markers", fontsize=10)
     figure.tight_layout()
     save(figure, folder, "f_code.png")
 

@@ -74,6 +74,18 @@ foreach line [lrange [split [string trim [vco::slurp [file join $folder spec val
     lappend values($name,$corner) $value
 }
 
+# rows not simulated on the circuit alone
+set kinds [dict create \
+    trim_model        "model with the RTL" \
+    model_start       "model" \
+    model_agree       "model against extracted" \
+    model_bank_weight "model from extracted" \
+    logic_bench       "RTL" \
+    logic_reset       "RTL" \
+    flow_violations   "routed logic" \
+    flow_slack_slow   "routed logic" \
+    flow_slack_fast   "routed logic"]
+
 # the worst value at a corner: nearest to, or furthest past, a bound
 proc worst {list low high} {
     set best ""
@@ -134,6 +146,8 @@ foreach name $order {
     }
     if {[lsearch -exact -not $cells "-"] < 0} {
         set netlist "-"
+    } elseif {[dict exists $kinds $name]} {
+        set netlist [dict get $kinds $name]
     } elseif {!$drawn || [dict get $row bench] eq "start_schematic"} {
         set netlist "schematic"
     } else {

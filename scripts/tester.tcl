@@ -4,8 +4,9 @@
 # The search on the whole circuit takes 37 us of simulated time, several
 # CPU-hours on one thread, so it is a record and not a sign-off bench. make
 # tester runs it through `signoff sim scripts/records.toml tester --corner
-# tt`; `tclsh scripts/tester.tcl report FOLDER` writes runs/tester.md from
-# the windows that a run has finished, finished or not.
+# tt`; `tclsh scripts/tester.tcl report FOLDER ?CPU? ?MODEL_CPU_FILE?`
+# writes runs/tester.md from the windows that a run has finished, finished
+# or not.
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
@@ -131,7 +132,10 @@ proc tester::windows {folder} {
     return $rows
 }
 
-proc tester::report {folder} {
+# cpu: the run's CPU seconds so far when it has not finished; model: the
+# .cpu file of the model's trim loop at the same process, for the speed
+# comparison.
+proc tester::report {folder {cpu ""} {model ""}} {
     set rows [windows $folder]
     set result {}
     if {[file readable [file join $folder result.txt]]} {
@@ -164,6 +168,16 @@ proc tester::report {folder} {
         lappend lines "The run had not finished when this record was written, so no code" \
             "was chosen on transistors yet." ""
     }
+    if {$cpu ne "" && [llength $rows]} {
+        set simulated [expr {[lindex $rows end 1] / 1e6}]
+        lappend lines [format "When this record was written the run had taken %.0f CPU seconds for\n%.2f us of simulated time, %.0f CPU seconds a microsecond, which puts\nthe whole search (37 us) near %.1f CPU-hours." \
+            $cpu $simulated [expr {$cpu / $simulated}] [expr {37 * $cpu / $simulated / 3600}]] ""
+    }
+    if {$model ne ""} {
+        lappend lines [format "The model with the same logic (trim bench, %s) searched in %.0f CPU\nseconds on one thread." \
+            [file tail [file dirname [file dirname [file dirname [file dirname $model]]]]] \
+            [model::cpu_seconds [file rootname $model].sp]] ""
+    }
     vco::spit [file join $vco::root runs tester.md] [join $lines \n]
 }
 
@@ -172,7 +186,8 @@ proc tester::report {folder} {
 # ------------------------------------------------------------------------------
 
 if {[lindex $argv 0] eq "report"} {
-    tester::report [file normalize [lindex $argv 1]]
+    lassign $argv - folder cpu model
+    tester::report [file normalize $folder] $cpu $model
     exit 0
 }
 
