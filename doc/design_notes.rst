@@ -727,3 +727,16 @@ signoff/lcvco.toml took 1587 s and its faults 56 s. Note that the points of
 a process that wait for its trim search hold their job slots idle for
 about four minutes at the start, while the search's two transients run
 side by side.
+
+6.8 Varactor fit with cancelling steps at fs
+--------------------------------------------
+
+A review run of the model bench at the fs corner (fs, 1.2 V, 27 C, outside
+CI) stopped on a parameter out of bounds: the fit had put the two steps at
+0.43 and 0.45 V with -3.30 pF and +3.81 pF, which cancel each other at the
+sampled points and still fit within a few femtofarads. The search now keeps
+the broad step at or above the sharp one and wider, and rejects any shape
+whose step weights come out negative. Refitting the AC runs kept from the
+CI run of b0a70bf gave the same parameters at tt, ss_cold and ff_hot, and
+fs gave 414 fF and 170 fF steps at 0.52 and 0.70 V with a worst error of
+6.7 fF.

@@ -215,7 +215,10 @@ proc fit::weights {biases values shape} {
 
 # Fit of the small-signal tank capacitance against VDD - VTUNE. The step
 # centres and widths are searched on a grid refined around the best point
-# seven times; the weights are solved exactly for each.
+# seven times; the weights are solved exactly for each. The broad step must
+# be the wider and lie at or above the sharp one, and both steps must add
+# capacitance: two free steps at one centre can cancel each other with
+# picofarads of opposite sign.
 proc fit::varactor {biases capacitances} {
     set values {}
     foreach c $capacitances {
@@ -233,10 +236,15 @@ proc fit::varactor {biases capacitances} {
                         foreach value $shape step $steps index [list $i $j $k $l] {
                             lappend trial [expr {$value + $index * $step}]
                         }
-                        if {[lindex $trial 1] < 0.01 || [lindex $trial 3] < 0.01} {
+                        lassign $trial centre1 width1 centre2 width2
+                        if {$width1 < 0.01 || $width2 < $width1 || $centre2 < $centre1} {
                             continue
                         }
                         set result [weights $biases $values $trial]
+                        if {[llength [lindex $result 0]] == 0
+                                || [lindex $result 0 2] < 0 || [lindex $result 0 3] < 0} {
+                            continue
+                        }
                         if {$best eq "" || [lindex $result 1] < [lindex $best 2]} {
                             set best [list $trial {*}$result]
                         }
