@@ -98,6 +98,9 @@ before the drawn core entered the benches. runs/mismatch_ss_cold.md holds
 the steps under mismatch at ss_cold on the schematic and on the extracted
 bank, runs/chgtol_check.md the step control check on both, and
 runs/extraction.md the drawn core against its extraction budgets.
+runs/model_skew.md holds the model and trim benches at the skewed process
+corners sf and fs, and runs/tester.md the trim logic against the whole
+transistor circuit (make tester).
 
 The pnoise bench gave a tank Q of 11.4, 10.9 and 10.5 at codes 0, 16 and 31,
 and a noise factor of 2.85 at the balanced operating point, in the same run. Its phase noise is
