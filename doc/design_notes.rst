@@ -723,7 +723,9 @@ The clean-clone CI run of commit b0a70bf, with the shared trim search
 (note 5.15), the shorter frequency window (note 6.5) and the model, trim,
 modelfit, logic and flow benches added, took 28 min 5 s on 8 cores and
 ended SIGNOFF PASS for both configurations. The spec check of
-signoff/lcvco.toml took 1587 s and its faults 56 s. Note that the points of
+signoff/lcvco.toml took 1587 s and its faults 56 s. The run of commit
+e2f47c6, after the varactor fit of note 6.8, took 27 min 44 s and gave the
+same figures to the last digit printed. Note that the points of
 a process that wait for its trim search hold their job slots idle for
 about four minutes at the start, while the search's two transients run
 side by side.

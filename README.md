@@ -32,7 +32,7 @@ oxide near 1.1 V under the swing.
 ## 1. Results
 
 <!-- results begin -->
-The table below holds the worst figure of each row at each corner, from the CI run of commit b0a70bf on a clean clone (bash .ci/run with an empty HOME, 2026-12-23; 28 min 5 s wall on 8 cores, SIGNOFF PASS for both configurations).
+The table below holds the worst figure of each row at each corner, from the CI run of commit e2f47c6 on a clean clone (bash .ci/run with an empty HOME, 2026-12-23; 27 min 44 s wall on 8 cores, SIGNOFF PASS for both configurations).
 The netlist column says what each figure was simulated on. An extracted
 figure comes from the drawn core's merged extraction with the buffer and
 dividers as schematics with estimated wire loads, a schematic one from
