@@ -5,8 +5,9 @@
 # CPU-hours on one thread, so it is a record and not a sign-off bench. make
 # tester runs it through `signoff sim scripts/records.toml tester --corner
 # tt`; `tclsh scripts/tester.tcl report FOLDER ?CPU? ?MODEL_CPU_FILE?
-# ?MODEL_RUN?` writes runs/tester.md from the windows that a run has
-# finished, finished or not.
+# ?MODEL_RUN? ?SHORT_CPU SHORT_NS?` writes runs/tester.md from the windows
+# that a run has finished, finished or not, with the CPU time of a shorter
+# run of the same deck when one is given.
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
@@ -135,7 +136,7 @@ proc tester::windows {folder} {
 # cpu: the run's CPU seconds so far when it has not finished; model: the
 # .cpu file of the model's trim loop at the same process, for the speed
 # comparison.
-proc tester::report {folder {cpu ""} {model ""} {model_run ""}} {
+proc tester::report {folder {cpu ""} {model ""} {model_run ""} {short_cpu ""} {short_ns ""}} {
     set rows [windows $folder]
     set result {}
     if {[file readable [file join $folder result.txt]]} {
@@ -176,6 +177,10 @@ proc tester::report {folder {cpu ""} {model ""} {model_run ""}} {
         lappend lines [format "When this record was written the run had taken %.0f CPU seconds for\n%.2f us of simulated time, %.0f CPU seconds a microsecond, which puts\nthe whole search (37 us) near %.1f CPU-hours." \
             $cpu $simulated [expr {$cpu / $simulated}] [expr {37 * $cpu / $simulated / 3600}]] ""
     }
+    if {$short_cpu ne ""} {
+        lappend lines [format "A separate run of the same deck stopped at %.0f ns took %.0f CPU seconds,\n%.2f CPU seconds a nanosecond from the supply ramp, which puts the whole\nsearch near %.0f CPU-hours." \
+            $short_ns $short_cpu [expr {double($short_cpu) / $short_ns}] [expr {37e3 * $short_cpu / $short_ns / 3600}]] ""
+    }
     if {$model ne ""} {
         lappend lines [format "The model with the same logic searched in %.0f CPU seconds on one\nthread (trim bench at tt, %s)." \
             [model::cpu_seconds [file rootname $model].sp] \
@@ -189,8 +194,8 @@ proc tester::report {folder {cpu ""} {model ""} {model_run ""}} {
 # ------------------------------------------------------------------------------
 
 if {[lindex $argv 0] eq "report"} {
-    lassign $argv - folder cpu model model_run
-    tester::report [file normalize $folder] $cpu $model $model_run
+    lassign $argv - folder cpu model model_run short_cpu short_ns
+    tester::report [file normalize $folder] $cpu $model $model_run $short_cpu $short_ns
     exit 0
 }
 
