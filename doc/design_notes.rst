@@ -742,3 +742,12 @@ whose step weights come out negative. Refitting the AC runs kept from the
 CI run of b0a70bf gave the same parameters at tt, ss_cold and ff_hot, and
 fs gave 414 fF and 170 fF steps at 0.52 and 0.70 V with a worst error of
 6.7 fF.
+
+6.9 Frequency window too short at ss, 1.32 V, -40 C
+---------------------------------------------------
+
+A review run of the model bench at ss, 1.32 V and -40 C, inside the
+specification's ranges but at no CI corner, stopped at code 31 with 99
+whole cycles in the window of note 6.5, because the tank ran near 865 MHz
+there and 100 cycles need 115.6 ns. The window now ends at 210 ns, 120 ns
+long, which holds 100 cycles down to 833 MHz.

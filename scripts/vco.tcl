@@ -10,7 +10,7 @@ namespace eval vco {
     variable step 8p
 
     # frequency window of a transient, which ends the run
-    variable window {90e-9 205e-9}
+    variable window {90e-9 210e-9}
 
     # a search confirms at most this many codes by transient
     variable max_transients 6
@@ -22,7 +22,7 @@ namespace eval vco {
     # the transient runs above the AC resonance at the trimmed code, by an
     # amount that follows the process. The factor only picks the first pair
     # to confirm and the walk corrects a wrong guess, but every wrong guess
-    # costs a 205 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
+    # costs a 210 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
     # tt 1.0139, ss 1.0044, ff 1.0180 extracted, and 0.1% less on the
     # schematic (signoff run of lcvco.toml, 2026-12-23).
     variable ac_scale
@@ -232,8 +232,9 @@ proc vco::ac_frequencies {folder header netlist vtune} {
 # ramp starts the tank near its full swing. At ss_cold a window from 60 ns
 # read 0.06% above one from 280 ns, and one from 150 ns read the same; on
 # the extracted core, 90 to 200 ns read within 0.004% of 120 to 240 ns at
-# code 0, VTUNE 0.2 V and at code 31, VTUNE 1.0 V. The window is 115 ns
-# long, so that it holds 100 cycles down to 870 MHz.
+# code 0, VTUNE 0.2 V and at code 31, VTUNE 1.0 V. The window is 120 ns
+# long, so that it holds 100 cycles down to 833 MHz: code 31 at ss, 1.32 V,
+# -40 C runs near 865 MHz.
 # runs is a list of {name code vtune}, simulated side by side.
 proc vco::tran_frequencies {folder header netlist runs} {
     set decks {}
