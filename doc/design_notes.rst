@@ -725,7 +725,8 @@ modelfit, logic and flow benches added, took 28 min 5 s on 8 cores and
 ended SIGNOFF PASS for both configurations. The spec check of
 signoff/lcvco.toml took 1587 s and its faults 56 s. The run of commit
 e2f47c6, after the varactor fit of note 6.8, took 27 min 44 s and gave the
-same figures to the last digit printed. Note that the points of
+same figures to the last digit printed. The run of commit 3f23365, with
+the window of note 6.9, took 25 min 50 s. Note that the points of
 a process that wait for its trim search hold their job slots idle for
 about four minutes at the start, while the search's two transients run
 side by side.
