@@ -11,13 +11,9 @@
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
+# The reference, reset, trim and start sequence and the time limit on done
+# are the model trim loop's (scripts/model.tcl).
 namespace eval tester {
-    variable ref_period    [expr {1.0 / 24e6}]
-    variable reset_release 200e-9
-    variable trim_rise     300e-9
-    variable start_rise    500e-9
-    variable start_fall    600e-9
-    variable done_limit    45e-6
     variable after_done    200e-9
 }
 
@@ -56,13 +52,10 @@ proc tester::harness {} {
 }
 
 proc tester::deck {folder header netlist image} {
-    variable ref_period
-    variable reset_release
-    variable trim_rise
-    variable start_rise
-    variable start_fall
-    variable done_limit
     variable after_done
+    foreach name {ref_period reset_release trim_rise start_rise start_fall done_limit} {
+        set $name [set model::$name]
+    }
     set high [format %.6g [expr {$ref_period / 2 - 100e-12}]]
     set deck [file join $folder tester.sp]
     vco::spit $deck [join [list \
