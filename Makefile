@@ -50,36 +50,36 @@ pending:
 
 # swing-averaged varactor C-V at each process corner, into runs/
 varactor:
-	$(TCLSH) scripts/varactor_cv.tcl
+	$(TCLSH) records/varactor_cv.tcl
 
 # span bench at half its maximum time step, into runs/
 span-step:
-	$(TCLSH) scripts/span_step.tcl
+	$(TCLSH) records/span_step.tcl
 
 # frequency runs over process, supply and temperature, into runs/
 grid:
-	$(TCLSH) scripts/grid.tcl
+	$(TCLSH) records/grid.tcl
 
 # each block's shortest bench at the crossings of the ranges, into runs/
 crossings:
-	$(TCLSH) scripts/crossings.tcl
+	$(TCLSH) records/crossings.tcl
 
 # the trim logic against the whole transistor circuit for a full search,
 # as a tester runs it, into runs/
 tester: layout
-	$(SIGNOFF) sim scripts/records.toml tester --corner tt --out build/tester
+	$(SIGNOFF) sim records/records.toml tester --corner tt --out build/tester
 
 # datasheet plots from the last whole run and one start-up run, into doc/;
 # needs matplotlib in build/venv
 plots: model
-	$(TCLSH) scripts/plot_data.tcl
-	$(SIGNOFF) sim scripts/records.toml startup_wave --corner tt --out build/plots/startup
-	build/venv/bin/python scripts/plots.py
+	$(TCLSH) doc/tools/plot_data.tcl
+	$(SIGNOFF) sim records/records.toml startup_wave --corner tt --out build/plots/startup
+	build/venv/bin/python doc/tools/plots.py
 
 # README results table from the last whole run; RUN names it
 RUN ?= the last whole run
 results:
-	$(TCLSH) scripts/results_table.tcl build/signoff/lcvco "$(RUN)"
+	$(TCLSH) doc/tools/results_table.tcl build/signoff/lcvco "$(RUN)"
 
 clean:
 	rm -rf build

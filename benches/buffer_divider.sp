@@ -7,7 +7,7 @@ lcvco squaring buffer and divider chain bench
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* Run through `signoff sim scripts/records.toml buffer_divider`, which sets
+* Run through `signoff sim records/records.toml buffer_divider`, which sets
 * the models, temperature and supply of the corner; run alone, it is tt at
 * 27 C.
 .param vdd=1.2

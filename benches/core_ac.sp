@@ -5,8 +5,6 @@
 
 .include ../cells/lcvco_core.spice
 
-.param vdd=1.2
-
 * supplies, bias and code 16
 vdd    vdd    0     dc {vdd}
 iref   vdd    iref  dc 100u

@@ -5,6 +5,7 @@
 .include ../cells/lcvco.spice
 .include ../models/ind_ct10n.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include conditions.spice
 .include sources.spice
 
 * circuit, inductor and load

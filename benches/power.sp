@@ -10,7 +10,7 @@
 .include ../cells/tspc_div2.spice
 .include harness.spice
 
-.param vdd=1.2 vtune=0.6 ramp=0
+.param vtune=0.6 ramp=0
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .save v(ck4) v(sup) i(vsup)
 

@@ -1,12 +1,10 @@
 * ----------------------------------------------------------------------------
 * sources.spice  bench supply, reference, tuning and code sources
 * ----------------------------------------------------------------------------
-* Parameters: vdd, vtune, b0..b4 (code bits), ramp (1: supply ramp from 0,
-* 0: DC supply and a start from the operating point), iref (default 100u),
-* kick (default 10u, the start-up kick's current), vstep and tstep (a supply
-* step with a 100 ps edge on the DC supply, default none).
-
-.param iref=100u kick=10u vstep=0 tstep=1
+* The supply vdd comes from the signoff header. iref, kick, vstep and
+* tstep are bench conditions (conditions.spice) that the header may set,
+* and vtune, ramp (1: supply ramp from 0, 0: DC supply and a start from the
+* operating point) and the code bits b0..b4 are set by each bench.
 
 * supply, reference and code
 .if (ramp == 1)

@@ -8,7 +8,7 @@
 .include ../cells/tspc_div2.spice
 .include harness.spice
 
-.param vdd=1.2 vtune=0.6 ramp=1 kick=1m
+.param vtune=0.6 ramp=1 kick=1m
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .save v(lp) v(ln)
 

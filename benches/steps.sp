@@ -12,7 +12,7 @@
 
 .include tank.spice
 
-.param vdd=1.2 vtune=0.6 ramp=0
+.param vtune=0.6 ramp=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 
 * differential drive, or common-mode drive into both nodes

@@ -8,6 +8,7 @@
 .include ../cells/lcvco_core.spice
 .include ../cells/sqbuf.spice
 .include ../models/ind_ct10n.spice
+.include conditions.spice
 .include sources.spice
 
 * core, buffer and inductor

@@ -10,7 +10,7 @@
 
 .include tank.spice
 
-.param vdd=1.2 vtune=0.6 ramp=1
+.param vtune=0.6 ramp=1
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .save v(xcore.x3.vb) v(sup)
 

@@ -15,7 +15,7 @@
 
 .include tank.spice
 
-.param vdd=1.2 vtune=0.6 ramp=0 iref=0 kick=0 vstep=20m tstep=100n
+.param vtune=0.6 ramp=0 iref=0 kick=0 vstep=20m tstep=100n
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .save v(xcore.x3.vb) v(sup)
 

@@ -405,14 +405,14 @@ and it needed five transients, near the limit of six. The factor is now 1.012.
 benches/buffer_divider.sp carried its own .temp 27 from the days when
 corners were set by editing a copy, and signoff refused it at the first
 crossing because the deck ran at 27 C instead of -40 C. The line is gone,
-and the crossings run the deck through scripts/records.toml.
+and the crossings run the deck through records/records.toml.
 
 5. Layout
 =========
 
 The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
 generators, with the bank of layout/lcvco_bank.tcl placed under the
-varactor (doc/layout.png, made by scripts/layout_png.py). It measures
+varactor (doc/layout.png, made by doc/tools/layout_png.py). It measures
 196.14 x 187.61 um, passes the kit's KLayout DRC with no error and matches
 cells/lcvco_core.spice in LVS, 309 devices and 11 ports (`signoff run
 signoff/lcvco_core.toml` in the CI run of commit db5089f, 2026-12-23). Every row of

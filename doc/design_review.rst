@@ -39,7 +39,7 @@ built yet says so.
      - Per-half window on the swing-averaged curve, checked first, and
        sections of different length. Short channels (0.13 and 0.16 um)
        moved the centre down.
-     - make varactor (scripts/varactor_cv.tcl) writes runs/varactor_cv.md at
+     - make varactor (records/varactor_cv.tcl) writes runs/varactor_cv.md at
        tt, ss and ff; the tune_low and tune_high rows.
    * - R3
      - An off unit with its nodes biased at VDD sees 1.64 to 1.74 V

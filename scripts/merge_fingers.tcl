@@ -38,22 +38,32 @@ array set groups {}
 set body {}
 set devices 0
 
-# Couplings under 0.1 fF between nets other than LP and LN are dropped.
-# There are about 1,500 of them, 43 fF of the core's 2.7 pF, and each
-# capacitor costs ngspice time at every step: a 60 ns transient of the whole
-# circuit took 42 s with them and 27 s without, as long as the schematic.
+# Couplings under 0.1 fF between nets other than LP and LN are folded into
+# one capacitor from each of their nodes to VSS, so every node keeps its
+# whole capacitance. There are about 1,500 of them, 43 fF of the core's
+# 2.7 pF, and each capacitor costs ngspice time at every step: a 60 ns
+# transient of the whole circuit took 42 s with them and 27 s without, as
+# long as the schematic. A node that already has a capacitor to VSS takes
+# the folded value into it.
 set tank {LP LN}
+set ground VSS
 set smallest 0.1e-15
-set dropped 0
-set dropped_farads 0.0
+set folded 0
+set folded_farads 0.0
+array set to_ground {}
 
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     if {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] == 4
             && [lindex $words 1] ni $tank && [lindex $words 2] ni $tank
+            && [lindex $words 1] ne $ground && [lindex $words 2] ne $ground
             && [si [lindex $words 3]] < $smallest} {
-        incr dropped
-        set dropped_farads [expr {$dropped_farads + [si [lindex $words 3]]}]
+        incr folded
+        set farads [si [lindex $words 3]]
+        set folded_farads [expr {$folded_farads + $farads}]
+        foreach node [lrange $words 1 2] {
+            set to_ground($node) [expr {([info exists to_ground($node)] ? $to_ground($node) : 0.0) + $farads}]
+        }
         continue
     }
     if {![regexp -nocase {^x} [lindex $words 0]] || [llength $words] < 6 \
@@ -99,12 +109,30 @@ foreach line $lines {
     incr devices
 }
 
-# write, each group in place of its first finger
+# write, each group in place of its first finger and each node's folded
+# capacitance added to its first capacitor to VSS
 set out {}
 set index 0
 foreach item $body {
     lassign $item kind value
     if {$kind eq "line"} {
+        set words [regexp -all -inline {\S+} $value]
+        if {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] == 4
+                && $ground in [lrange $words 1 2]} {
+            set node [lindex [lsearch -all -inline -not -exact [lrange $words 1 2] $ground] 0]
+            if {$node ne "" && [info exists to_ground($node)]} {
+                set value [format "%s %s %s %.6g" {*}[lrange $words 0 2] \
+                    [expr {[si [lindex $words 3]] + $to_ground($node)}]]
+                unset to_ground($node)
+            }
+        } elseif {[regexp -nocase {^\.ends} [lindex $words 0]]} {
+            set extra 0
+            foreach node [lsort [array names to_ground]] {
+                lappend out [format "Cfold%d %s %s %.6g" $extra $node $ground $to_ground($node)]
+                incr extra
+            }
+            array unset to_ground
+        }
         lappend out $value
         continue
     }
@@ -121,6 +149,9 @@ foreach item $body {
 set handle [open $target w]
 puts $handle [join $out \n]
 close $handle
+if {[array size to_ground]} {
+    error "merge_fingers: $source has no .ends for the folded capacitance"
+}
 puts "merge_fingers: $devices one-finger devices into $index instances,\
-    $dropped couplings under 0.1 fF off LP and LN dropped\
-    ([format %.1f [expr {$dropped_farads * 1e15}]] fF), $target"
+    $folded couplings under 0.1 fF off LP and LN folded to $ground\
+    ([format %.1f [expr {$folded_farads * 1e15}]] fF), $target"

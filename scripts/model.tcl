@@ -215,77 +215,32 @@ proc model::check_code {code} {
 }
 
 # ------------------------------------------------------------------------------
-#  ngspice
-# ------------------------------------------------------------------------------
-
-# Runs decks side by side, one single-thread ngspice each, and returns their
-# logs in the same order, with each run's exit status and CPU seconds
-# checked and kept beside its log.
-proc model::ngspice_all {decks} {
-    set command {}
-    foreach deck $decks {
-        set base [file rootname $deck]
-        file delete $base.log $base.rc $base.cpu
-        append command "(OMP_NUM_THREADS=1 ngspice -b '$deck' > '$base.log' 2>&1;\
-            echo \$? > '$base.rc'; times > '$base.cpu') & "
-    }
-    catch {exec sh -c "${command}wait"}
-    set logs {}
-    foreach deck $decks {
-        lappend logs [checked_log $deck]
-    }
-    return $logs
-}
-
-proc model::ngspice {deck} {
-    lindex [ngspice_all [list $deck]] 0
-}
-
-# A pause at a stop condition is the trim deck's own, so its doAnalyses
-# line is no error.
-proc model::checked_log {deck} {
-    set base [file rootname $deck]
-    if {![file exists $base.log] || ![file exists $base.rc]} {
-        error "model: ngspice did not run on $deck"
-    }
-    set text [vco::slurp $base.log]
-    foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
-        {(?m)^.*[Tt]imestep too small.*$}
-        {(?m)^.*simulation\(s\) aborted.*$}
-        {(?m)^.*interrupted due to error.*$}
-        {(?m)^.*=\s*failed\s*$}
-        {(?m)^.*doAnalyses:(?! pause requested).*$}
-        {(?m)^.*(Cannot open|no such command|failed to load).*$}
-    } {
-        if {[regexp $pattern $text line]} {
-            error "model: ngspice failed on [file tail $deck]: [string trim $line]"
-        }
-    }
-    set status [string trim [vco::slurp $base.rc]]
-    if {$status ne "0"} {
-        error "model: ngspice exited with status $status on [file tail $deck]"
-    }
-    return $text
-}
-
-# CPU seconds of a finished run, user and system, from the shell's times.
-proc model::cpu_seconds {deck} {
-    set text [vco::slurp [file rootname $deck].cpu]
-    set lines [split [string trim $text] \n]
-    set total 0.0
-    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
-        if {![regexp {^(?:([0-9]+)m)?([0-9.]+)s$} $field -> minutes seconds]} {
-            error "model: can't read the CPU time \"$field\" of [file tail $deck]"
-        }
-        set total [expr {$total + 60 * ($minutes eq "" ? 0 : $minutes) + $seconds}]
-    }
-    return $total
-}
-
-# ------------------------------------------------------------------------------
 #  Frequency and start-up runs
 # ------------------------------------------------------------------------------
+
+# A run of the model from the supply ramp with no initial conditions, its
+# LP and LN written to NAME.txt in the folder.
+proc model::run_deck {folder name osdi params vdd code vtune} {
+    variable step
+    variable run_stop
+    check_file $osdi "model library"
+    check_code $code
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    vco::spit $deck [join [list \
+        "* lcvco model at code $code, VTUNE $vtune" \
+        ".options reltol=1e-4" \
+        [sources $vdd $vtune $code] \
+        [instance $params] \
+        [control $osdi] \
+        "save v(lp) v(ln)" \
+        "tran 10p $run_stop 0 $step" \
+        "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    return $deck
+}
 
 # One deck per run {name code vtune}, each from the supply ramp. Returns a
 # dict of name -> frequency in Hz, from the interpolated zero crossings of
@@ -293,32 +248,15 @@ proc model::cpu_seconds {deck} {
 # swing_name gets a dict of name -> swing, the mean cycle peak over the
 # last 100 ns.
 proc model::frequencies {folder osdi params vdd runs {swing_name ""}} {
-    variable step
     variable run_stop
     variable window_start
-    check_file $osdi "model library"
-    file mkdir $folder
 
     set decks {}
     foreach run $runs {
         lassign $run name code vtune
-        check_code $code
-        set deck [file join $folder $name.sp]
-        vco::spit $deck [join [list \
-            "* lcvco model at code $code, VTUNE $vtune" \
-            ".options reltol=1e-4" \
-            [sources $vdd $vtune $code] \
-            [instance $params] \
-            [control $osdi] \
-            "save v(lp) v(ln)" \
-            "tran 10p $run_stop 0 $step" \
-            "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
-            ".endc" \
-            ".end" \
-        ] \n]
-        lappend decks $deck
+        lappend decks [run_deck $folder $name $osdi $params $vdd $code $vtune]
     }
-    ngspice_all $decks
+    vco::ngspice_all $decks
 
     set result {}
     set swings {}
@@ -342,27 +280,8 @@ proc model::frequencies {folder osdi params vdd runs {swing_name ""}} {
 # Bare supply ramp with no kick and no initial conditions. Returns the time
 # in ns of the first cycle peak at 90% of the settled swing or more.
 proc model::start {folder osdi params vdd {code 16} {vtune 0.6}} {
-    variable step
-    variable run_stop
-    check_file $osdi "model library"
-    check_code $code
-    file mkdir $folder
-
-    set deck [file join $folder start.sp]
     set wave [file join $folder start.txt]
-    vco::spit $deck [join [list \
-        "* lcvco model start-up at code $code" \
-        ".options reltol=1e-4" \
-        [sources $vdd $vtune $code] \
-        [instance $params] \
-        [control $osdi] \
-        "save v(lp) v(ln)" \
-        "tran 10p $run_stop 0 $step" \
-        "wrdata $wave v(lp) v(ln)" \
-        ".endc" \
-        ".end" \
-    ] \n]
-    ngspice $deck
+    vco::ngspice [run_deck $folder start $osdi $params $vdd $code $vtune]
 
     set data [measure::read_waveform $wave {time v(lp) v(ln)}]
     file delete $wave
@@ -501,8 +420,8 @@ proc model::trim {folder osdi params vdd rtl} {
         ".end" \
     ] \n]
     file delete $wave
-    set text [ngspice $deck]
-    set cpu [cpu_seconds $deck]
+    set text [vco::ngspice $deck]
+    set cpu [vco::cpu_seconds $deck]
 
     # done, miss and code at the end of the run, and the time of done
     set rows [events $text {dn ms c4 c3 c2 c1 c0}]

@@ -32,8 +32,8 @@ proc fit::capacitance {frequency} {
 
 # The whole circuit at its operating point with the inductor's centre tap
 # fed through a probe, so that the tail current is read directly.
-proc fit::probed_harness {vtune} {
-    set text [vco::harness $vtune 0]
+proc fit::probed_harness {header vtune} {
+    set text [vco::harness $header $vtune 0]
     set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n\s*$} $text \
         "xind   lp  ln  tap  ind_ct10n\nvtap   vdd  tap  dc 0" text]
     if {$count != 1} {
@@ -98,7 +98,7 @@ proc fit::ac_deck {folder header netlist vdd {codes_only 0}} {
         $header \
         ".include \"$netlist\"" \
         [vco::code_params 0] \
-        [probed_harness 0.6] \
+        [probed_harness $header 0.6] \
         "iac  ln  lp  dc 0 ac 1" \
         ".control" \
         {*}$steps \

@@ -15,9 +15,6 @@ namespace eval vco {
     # a search confirms at most this many codes by transient
     variable max_transients 6
 
-    # a point waits at most this many seconds for another point's search
-    variable lock_polls 1800
-
     # The swing-averaged varactor holds less than its small-signal value, so
     # the transient runs above the AC resonance at the trimmed code, by an
     # amount that follows the process. The factor only picks the first pair
@@ -105,10 +102,25 @@ proc vco::code_params {code} {
     return [join $lines \n]
 }
 
+# .param lines of a deck text as a dict of name -> value, in file order.
+proc vco::params {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.param\s+(.*)$} [string trim $line] -> body]} {
+            foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $body] {
+                dict set result [string tolower $name] $value
+            }
+        }
+    }
+    return $result
+}
+
 # The bench around the whole circuit, from benches/harness.spice with its
 # paths made whole. ramp: VDD and IREF ramp from 0 in 20 ns, else they are DC
-# and the run starts from the operating point.
-proc vco::harness {vtune ramp} {
+# and the run starts from the operating point. The header's own values of
+# the bench conditions are set again after the harness, so that they reach
+# the circuit, and a header parameter that no bench source reads fails.
+proc vco::harness {header vtune ramp} {
     variable root
     set folder $root/benches
     set lines {}
@@ -120,7 +132,23 @@ proc vco::harness {vtune ramp} {
         }
         lappend lines $line
     }
-    return ".param ramp=$ramp vtune=$vtune\n[join $lines \n]"
+
+    set conditions [params [slurp $folder/conditions.spice]]
+    set overrides {}
+    dict for {name value} [params $header] {
+        if {$name eq "vdd" || [string match signoff_spare* $name]} {
+            continue
+        }
+        if {![dict exists $conditions $name]} {
+            error "vco: the header sets $name, which no source of the bench reads\
+                (bench conditions: [join [dict keys $conditions]])"
+        }
+        lappend overrides ".param $name=$value"
+    }
+    if {![dict exists [params $header] vdd]} {
+        error "vco: the header sets no vdd"
+    }
+    return ".param ramp=$ramp vtune=$vtune\n[join $lines \n]\n[join $overrides \n]"
 }
 
 # ------------------------------------------------------------------------------
@@ -134,45 +162,68 @@ proc vco::ngspice {deck} {
 }
 
 # Runs decks side by side, one single-thread ngspice each, and returns their
-# logs in the same order. Each run's exit status is kept beside its log.
+# logs in the same order. Each run's exit status and CPU time are kept
+# beside its log.
 proc vco::ngspice_all {decks} {
     set command {}
     foreach deck $decks {
         set base [file rootname $deck]
-        file delete $base.log $base.rc
-        append command "(ngspice -b '$deck' > '$base.log' 2>&1; echo \$? > '$base.rc') & "
+        file delete $base.log $base.rc $base.cpu
+        append command "(OMP_NUM_THREADS=1 ngspice -b '$deck' > '$base.log' 2>&1;\
+            echo \$? > '$base.rc'; times > '$base.cpu') & "
     }
     catch {exec sh -c "${command}wait"}
     set logs {}
     foreach deck $decks {
-        set base [file rootname $deck]
-        if {![file exists $base.log] || ![file exists $base.rc]} {
+        if {![file exists [file rootname $deck].rc]} {
             error "vco: ngspice did not run on $deck"
         }
-        set text [checked_log $deck]
-        set status [string trim [slurp $base.rc]]
-        if {$status ne "0"} {
-            error "vco: ngspice exited with status $status on [file tail $deck]"
-        }
-        lappend logs $text
+        lappend logs [checked_log $deck]
     }
     return $logs
 }
 
+# A pause at a stop condition is a deck's own (the trim loops), so its
+# doAnalyses line is no error.
 proc vco::checked_log {deck} {
-    set text [slurp [file rootname $deck].log]
+    set base [file rootname $deck]
+    if {![file exists $base.log]} {
+        error "vco: ngspice did not run on $deck"
+    }
+    set text [slurp $base.log]
     foreach pattern {
         {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
         {(?m)^.*[Tt]imestep too small.*$}
         {(?m)^.*simulation\(s\) aborted.*$}
+        {(?m)^.*interrupted due to error.*$}
         {(?m)^.*=\s*failed\s*$}
-        {(?m)^.*doAnalyses:.*$}
+        {(?m)^.*doAnalyses:(?! pause requested).*$}
+        {(?m)^.*(Cannot open|no such command|failed to load).*$}
     } {
         if {[regexp $pattern $text line]} {
             error "vco: ngspice failed on [file tail $deck]: [string trim $line]"
         }
     }
+    if {[file exists $base.rc]} {
+        set status [string trim [slurp $base.rc]]
+        if {$status ne "0"} {
+            error "vco: ngspice exited with status $status on [file tail $deck]"
+        }
+    }
     return $text
+}
+
+# CPU seconds of a finished run, user and system, from the shell's times.
+proc vco::cpu_seconds {deck} {
+    set lines [split [string trim [slurp [file rootname $deck].cpu]] \n]
+    set total 0.0
+    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
+        if {![regexp {^(?:([0-9]+)m)?([0-9.]+)s$} $field -> minutes seconds]} {
+            error "vco: can't read the CPU time \"$field\" of [file tail $deck]"
+        }
+        set total [expr {$total + 60 * ($minutes eq "" ? 0 : $minutes) + $seconds}]
+    }
+    return $total
 }
 
 # Value of a 'name = number' line in a log.
@@ -210,7 +261,7 @@ proc vco::ac_frequencies {folder header netlist vtune} {
         $header \
         ".include \"$netlist\"" \
         [code_params 0] \
-        [harness $vtune 0] \
+        [harness $header $vtune 0] \
         "iac  ln  lp  dc 0 ac 1" \
         ".control" \
         {*}$loop \
@@ -262,7 +313,7 @@ proc vco::tran_deck {folder header netlist name code vtune {saves {}}} {
         $header \
         ".include \"$netlist\"" \
         [code_params $code] \
-        [harness $vtune 1] \
+        [harness $header $vtune 1] \
         ".param kick=1m" \
         ".save [join $vectors]" \
         ".tran 10p $stop 0 $step" \
@@ -292,59 +343,13 @@ proc vco::tran_frequency {folder name} {
 #  Trim search, as the logic does it
 # ------------------------------------------------------------------------------
 
-# Returns {code frequency}. The trim of one run is kept in the run's spec
-# folder, keyed by the trim header and the netlist less their comments and
-# by the bench's sources, so that every bench point at the same process
-# reuses the code that the first one found. signoff empties the folder
-# before every run. Points start together, so the first takes a lock file
-# and the others wait for its result; if it fails, the next one searches.
-proc vco::trim {folder header netlist} {
-    variable lock_polls
-    set cache [file join [file dirname [file dirname $folder]] trim_cache]
-    set path [file join $cache [trim_key $header $netlist]]
-    file mkdir $cache
-
-    for {set poll 0} {$poll < $lock_polls} {incr poll} {
-        if {[file readable $path]} {
-            return [slurp $path]
-        }
-        if {![catch {open $path.lock {WRONLY CREAT EXCL}} handle]} {
-            close $handle
-            try {
-                set result [search $folder $header $netlist]
-                spit $path.[pid] $result
-                file rename -force $path.[pid] $path
-            } finally {
-                file delete $path.lock
-            }
-            return $result
-        }
-        after 1000
-    }
-    error "vco: no trim result for $netlist after $lock_polls polls of another point's search"
-}
-
-proc vco::trim_key {header netlist} {
-    variable root
-    package require md5
-    set sources {}
-    foreach file {benches/harness.spice benches/sources.spice cells/lcvco.spice
-            models/ind_ct10n.spice scripts/vco.tcl} {
-        append sources [slurp [file join $root $file]]
-    }
-    set text {}
-    foreach part [list $header [slurp $netlist]] {
-        append text [join [lsearch -all -inline -not -glob [split $part \n] {\**}] \n] \n
-    }
-    return [md5::md5 -hex "$text$sources"]
-}
-
 # The logic keeps the highest code whose frequency is still at or above the
 # target (f falls as the code rises), then the nearer of it and the next.
 # One AC sweep predicts that code and two transients side by side confirm
 # the bracketing pair, walking a code at a time where the prediction was
-# off.
-proc vco::search {folder header netlist} {
+# off. Returns {code frequency}. Every bench point runs its own search, so
+# that no point, sample or fault copy reads what another run wrote.
+proc vco::trim {folder header netlist} {
     variable target
     variable max_transients
     set scale [ac_scale]

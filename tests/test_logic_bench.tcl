@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts logic.tcl]
+source [file join $here .. benches logic.tcl]
 
 # ------------------------------------------------------------------------------
 #  Logs

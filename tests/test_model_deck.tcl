@@ -82,11 +82,11 @@ test run-1.3 {a library that ngspice can't load fails the run} -body {
     set fake [file join $work fake.osdi]
     vco::spit $fake "not a shared library\n"
     model::frequencies [file join $work run3] $fake {} 1.2 {{tt 16 0.6}}
-} -returnCodes error -match glob -result {model: ngspice failed on tt.sp: *}
+} -returnCodes error -match glob -result {vco: ngspice failed on tt.sp: *}
 
 test run-1.4 {a parameter out of the model's bounds fails the run} -body {
     model::start [file join $work run4] $osdi {l -1e-9} 1.2
-} -returnCodes error -match glob -result {model: ngspice failed on start.sp: *}
+} -returnCodes error -match glob -result {vco: ngspice failed on start.sp: *}
 
 test run-1.5 {a missing trim logic file is an error} -body {
     model::trim [file join $work run5] $osdi {} 1.2 [file join $work nothing.sv]

@@ -2,8 +2,8 @@
 #  model_agree.tcl   Model parameters and agreement at one corner
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] model_params.tcl]
-source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts model_params.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts model.tcl]
 
 set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]

@@ -1,13 +1,13 @@
 # ==============================================================================
 #  plot_data.tcl   Simulated data for the datasheet plots
 # ==============================================================================
-# usage: tclsh scripts/plot_data.tcl ?RUN? ?CORNER ...?
-#        tclsh scripts/plot_data.tcl startup      (the startup_wave bench)
+# usage: tclsh doc/tools/plot_data.tcl ?RUN? ?CORNER ...?
+#        tclsh doc/tools/plot_data.tcl startup      (the startup_wave bench)
 # Writes corners.txt, f_vtune.txt, f_code.txt, transistors.txt and
 # model_check.txt into build/plots/, or startup.txt and
-# startup_conditions.txt from the bench. scripts/plots.py draws them.
+# startup_conditions.txt from the bench. doc/tools/plots.py draws them.
 
-source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. scripts model.tcl]
 
 namespace eval plot {
     variable output [file join $vco::root build plots]
@@ -257,16 +257,17 @@ proc plot::startup {} {
     set netlist [vco::need SIGNOFF_NETLIST]
     set vdd     [vco::need SIGNOFF_VDD]
 
+    set header [vco::point_header]
     set deck [file join $folder startup.sp]
     set wave [file join $folder startup.txt]
     set vectors {v(lp) v(ln) v(ck4)}
     file delete $wave
     vco::spit $deck [join [list \
         "* lcvco start-up waveform at code $start_code, VTUNE $start_vtune" \
-        [vco::point_header] \
+        $header \
         ".include \"$netlist\"" \
         [vco::code_params $start_code] \
-        [vco::harness $start_vtune 1] \
+        [vco::harness $header $start_vtune 1] \
         ".save [join $vectors]" \
         ".tran 10p [format %.0fn [expr {$start_stop * 1e9}]] 0 $vco::step" \
         ".control" \

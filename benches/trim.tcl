@@ -2,8 +2,8 @@
 #  trim.tcl   Trim logic with the model, then on transistors
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] model_params.tcl]
-source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts model_params.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts model.tcl]
 
 set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]

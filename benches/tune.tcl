@@ -2,7 +2,7 @@
 #  tune.tcl   Coverage of the varactor at the trimmed code
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] vco.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts vco.tcl]
 
 set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]

@@ -2,8 +2,10 @@
 #  flow.tcl   Trim logic through the stock flow, routed checks
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. scripts vco.tcl]
+
 namespace eval flow {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root $vco::root
     variable platform ihp-sg13g2
     variable design lcvco_trim
     variable cores 2
@@ -18,25 +20,9 @@ proc flow::fail {message} {
     exit 1
 }
 
-proc flow::slurp {path} {
-    if {![file readable $path]} {
-        fail "can't read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc flow::spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc flow::tail {path count} {
     if {[file readable $path]} {
-        puts stderr [join [lrange [split [string trimright [slurp $path]] \n] end-[expr {$count - 1}] end] \n]
+        puts stderr [join [lrange [split [string trimright [vco::slurp $path]] \n] end-[expr {$count - 1}] end] \n]
     }
 }
 
@@ -45,12 +31,12 @@ proc flow::tail {path count} {
 proc flow::openroad {folder name body} {
     set script [file join $folder $name.tcl]
     set log [file join $folder $name.log]
-    spit $script "if {\[catch {\n$body\n} message\]} {\n    puts \"flow: error \$message\"\n    exit 1\n}\nputs \"flow: end\"\nexit 0\n"
+    vco::spit $script "if {\[catch {\n$body\n} message\]} {\n    puts \"flow: error \$message\"\n    exit 1\n}\nputs \"flow: end\"\nexit 0\n"
     if {[catch {exec openroad -no_init -no_splash -threads 1 -exit $script >& $log} message]} {
         tail $log 20
         fail "openroad session $name failed: $message"
     }
-    set text [slurp $log]
+    set text [vco::slurp $log]
     if {![regexp -line {^flow: end$} $text]} {
         tail $log 20
         fail "openroad session $name did not finish"
@@ -122,7 +108,7 @@ foreach path [list $odb $sdc $spef] {
 # The router writes its last iteration's markers here, and an empty file when
 # there are none.
 set drc_report [file join $reports 5_route_drc.rpt]
-set drc_text [flow::slurp $drc_report]
+set drc_text [vco::slurp $drc_report]
 set drc [regexp -all -line {^\s*violation type:} $drc_text]
 if {$drc == 0 && [string trim $drc_text] ne ""} {
     flow::fail "$drc_report holds no marker that can be read"
@@ -242,12 +228,12 @@ foreach {corner library} $flow::libraries {
         flow::fail "no timed path at the $corner library (setup $setup, hold $hold)"
     }
     if {![flow::value $text clean]} {
-        foreach line [split [string trim [flow::slurp [file join $folder setup_$corner.rpt]]] \n] {
+        foreach line [split [string trim [vco::slurp [file join $folder setup_$corner.rpt]]] \n] {
             puts "# $corner library, check_setup: [string trim $line]"
         }
     }
     puts "# $corner library: setup [format %.3f $setup] ns, hold [format %.3f $hold] ns"
-    set limits [regexp -all {\(VIOLATED\)} [flow::slurp [file join $folder limits_$corner.rpt]]]
+    set limits [regexp -all {\(VIOLATED\)} [vco::slurp [file join $folder limits_$corner.rpt]]]
     puts "# $corner library: $limits slew, capacitance or fanout violations"
     set slack($corner) [expr {min($setup, $hold)}]
 }

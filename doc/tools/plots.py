@@ -1,8 +1,8 @@
 # ==============================================================================
 #  plots.py   Draws doc/f_vtune.png, doc/f_code.png and doc/startup.png
 # ==============================================================================
-# usage: build/venv/bin/python scripts/plots.py [DATA_FOLDER [PNG_FOLDER]]
-# Reads the data files that scripts/plot_data.tcl writes into build/plots/.
+# usage: build/venv/bin/python doc/tools/plots.py [DATA_FOLDER [PNG_FOLDER]]
+# Reads the data files that doc/tools/plot_data.tcl writes into build/plots/.
 
 import io
 import os
@@ -41,7 +41,7 @@ def read_table(folder, name, columns):
     """Rows of a whitespace table with a header line, as dicts."""
     path = os.path.join(folder, name)
     if not os.path.isfile(path):
-        fail(f"{path} not found; run scripts/plot_data.tcl first")
+        fail(f"{path} not found; run doc/tools/plot_data.tcl first")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:

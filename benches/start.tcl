@@ -2,7 +2,7 @@
 #  start.tcl   Start-up of the whole circuit from a supply ramp
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] vco.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts vco.tcl]
 
 set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]
@@ -30,14 +30,15 @@ lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
 
 # whole circuit from the ramp, no initial conditions
 lassign [vco::stress_lines $netlist] found stress nodes
+set header [vco::point_header]
 set deck [file join $folder start.sp]
 set wave [file join $folder start.txt]
 vco::spit $deck [join [list \
     "* lcvco start-up at code $code" \
-    [vco::point_header] \
+    $header \
     ".include \"$netlist\"" \
     [vco::code_params $code] \
-    [vco::harness 0.6 1] \
+    [vco::harness $header 0.6 1] \
     ".options method=gear reltol=1e-4" \
     ".save v(lp) v(ln) v(ck4) [join [lmap node $nodes {string cat v( $node )}]]" \
     ".tran 10p 400n 0 $vco::step" \

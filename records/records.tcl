@@ -2,10 +2,10 @@
 #  records.tcl   Parallel signoff sim runs for the records in runs/
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] vco.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts vco.tcl]
 
 namespace eval records {
-    variable config scripts/records.toml
+    variable config records/records.toml
     variable workers 6
     variable running 0
     variable queue {}

@@ -108,7 +108,7 @@ if {[info exists ::argv0]
     } elseif {[llength $::argv] == 0} {
         set folder [file join $logic::root build logic]
     } else {
-        puts stderr "usage: tclsh scripts/logic.tcl ?folder?"
+        puts stderr "usage: tclsh benches/logic.tcl ?folder?"
         exit 2
     }
     if {[catch {logic::run $folder} message]} {

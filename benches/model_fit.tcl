@@ -2,7 +2,7 @@
 #  model_fit.tcl   Bank weights of the model at one corner
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] model_params.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts model_params.tcl]
 
 set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]

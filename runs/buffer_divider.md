@@ -34,7 +34,7 @@ CK1 reached both rails (clipped swing 100% of VDD) in every run. The bias error 
 
 ## 4. Device stress
 
-The following table gives the worst divider device at the three 1.32 V corners, at 960 MHz and 0.6 V peak differential. The whole-circuit start bench (scripts/start.tcl) at ff_hot gave 1.421 V, also on the Vds of xm5 in the first divider.
+The following table gives the worst divider device at the three 1.32 V corners, at 960 MHz and 0.6 V peak differential. The whole-circuit start bench (benches/start.tcl) at ff_hot gave 1.421 V, also on the Vds of xm5 in the first divider.
 
 | Corner            | Stress (V) | Device, first divider | CK1 peak (V) | Limit  |
 |-------------------|------------|-----------------------|--------------|--------|

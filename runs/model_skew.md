@@ -2,7 +2,7 @@
 
 The model and trim benches were run once at the kit's skewed process
 corners sf and fs (1.2 V, 27 C), which CI does not visit, through
-`signoff sim scripts/records.toml model --corner C` and `... trim --corner C`
+`signoff sim records/records.toml model --corner C` and `... trim --corner C`
 on the extracted core, on 2026-12-23. The sf model run and both trim runs
 were made at commit 75c0bb9. The first fs model run stopped on a varactor
 fit with two cancelling steps (design notes 6.8); the fs model run below was

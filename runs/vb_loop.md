@@ -3,7 +3,7 @@
 Schematic netlists (cells/ at the commit that adds this file, varactor still
 in its four-finger form), run on 2026-12-23 with
 `signoff sim signoff/lcvco.toml vbstep --corner C` and
-`signoff sim scripts/records.toml vb_settle --corner C`.
+`signoff sim records/records.toml vb_settle --corner C`.
 
 ## 1. Step response (vbstep)
 
