@@ -9,12 +9,11 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout model tester plots unit signoff varactor span-step grid crossings results pending clean
+.PHONY: all test gds layout model tester plots unit signoff varactor span-step grid iref crossings results pending clean
 
-# main job: whole circuit at typical
+# main job: whole circuit at typical, both benches side by side
 all: layout model
-	$(SIGNOFF) sim signoff/lcvco.toml start --corner tt
-	$(SIGNOFF) sim signoff/lcvco.toml power --corner tt
+	$(SIGNOFF) sim signoff/lcvco.toml start power --corner tt
 
 test: layout model unit signoff pending
 
@@ -59,6 +58,10 @@ span-step:
 # frequency runs over process, supply and temperature, into runs/
 grid:
 	$(TCLSH) records/grid.tcl
+
+# start bench at ss_cold and ff_hot with IREF 90, 100 and 110 uA, into runs/
+iref:
+	$(TCLSH) records/iref.tcl
 
 # each block's shortest bench at the crossings of the ranges, into runs/
 crossings:

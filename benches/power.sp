@@ -3,7 +3,8 @@
 * power.sp  supply and reference power over whole cycles
 * ----------------------------------------------------------------------------
 * The reference source hangs on VDD, so the supply current holds it too.
-* The mean is taken over 30 whole CK4 cycles after 150 ns.
+* The run starts from the operating point and settles within about 60 ns,
+* so the mean is taken over 10 whole CK4 cycles after 100 ns.
 
 .include ../cells/lcvco_core.spice
 .include ../cells/sqbuf.spice
@@ -15,9 +16,9 @@
 .save v(ck4) v(sup) i(vsup)
 
 .control
-tran 10p 300n 0 8p
-meas tran cycle_start when v(ck4)=0.6 rise=1 td=150n
-meas tran cycle_end when v(ck4)=0.6 rise=31 td=150n
+tran 10p 150n 0 8p
+meas tran cycle_start when v(ck4)=0.6 rise=1 td=100n
+meas tran cycle_end when v(ck4)=0.6 rise=11 td=100n
 let supply_power = -v(sup)*i(vsup)
 meas tran power_mean avg supply_power from=$&cycle_start to=$&cycle_end
 let p_mw = power_mean * 1000

@@ -28,7 +28,11 @@ if {$argv eq "schematic"} {
 # trim at 27 C and 1.2 V
 lassign [vco::trim $folder [vco::trim_header] $netlist] code trimmed
 
-# whole circuit from the ramp, no initial conditions
+# Whole circuit from the ramp, no initial conditions. The run ends 100 ns
+# past the 200 ns limit, so the swing is averaged from 200 to 300 ns, and
+# the frequencies are counted over the 180 ns before its end.
+set stop 300e-9
+set counted [list 120e-9 $stop]
 lassign [vco::stress_lines $netlist] found stress nodes
 set header [vco::point_header]
 set deck [file join $folder start.sp]
@@ -41,7 +45,7 @@ vco::spit $deck [join [list \
     [vco::harness $header 0.6 1] \
     ".options method=gear reltol=1e-4" \
     ".save v(lp) v(ln) v(ck4) [join [lmap node $nodes {string cat v( $node )}]]" \
-    ".tran 10p 400n 0 $vco::step" \
+    ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $vco::step" \
     ".control" \
     "set wr_singlescale" \
     "set wr_vecnames" \
@@ -57,9 +61,9 @@ file delete $wave
 
 # swing and settling over the last 100 ns
 set swing [measure::swing $data v(lp) v(ln) 100e-9]
-set tank [measure::differential_frequency $data v(lp) v(ln) 200e-9 400e-9 100]
-set divided [measure::clock_frequency $data v(ck4) [expr {$vdd / 2.0}] 200e-9 400e-9 40]
-set levels [measure::output_levels $data v(ck4) $vdd 300e-9 400e-9 20]
+set tank [measure::differential_frequency $data v(lp) v(ln) {*}$counted 100]
+set divided [measure::clock_frequency $data v(ck4) [expr {$vdd / 2.0}] {*}$counted 30]
+set levels [measure::output_levels $data v(ck4) $vdd [expr {$stop - 100e-9}] $stop 20]
 lassign [vco::worst_stress $text $found] stress where
 
 puts "code = $code"

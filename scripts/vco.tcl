@@ -9,8 +9,11 @@ namespace eval vco {
     variable target 960e6
     variable step 8p
 
-    # frequency window of a transient, which ends the run
-    variable window {90e-9 210e-9}
+    # Frequency windows of a transient, which end the run: 100 cycles down
+    # to 833 MHz for the coverage runs, and down to 909 MHz for the trim
+    # search, whose codes bracket 960 MHz at 27 C and 1.2 V.
+    variable window      {90e-9 210e-9}
+    variable trim_window     {90e-9 200e-9}
 
     # a search confirms at most this many codes by transient
     variable max_transients 6
@@ -115,18 +118,25 @@ proc vco::params {text} {
     return $result
 }
 
-# The bench around the whole circuit, from benches/harness.spice with its
-# paths made whole. ramp: VDD and IREF ramp from 0 in 20 ns, else they are DC
-# and the run starts from the operating point. The header's own values of
-# the bench conditions are set again after the harness, so that they reach
-# the circuit, and a header parameter that no bench source reads fails.
-proc vco::harness {header vtune ramp} {
+# The bench around the circuit, from benches/NAME.spice with its paths made
+# whole: harness (the whole circuit) or tank (core, buffer and inductor,
+# with CK1 loaded as by the first divider). ramp: VDD and IREF ramp from 0
+# in 20 ns, else they are DC and the run starts from the operating point.
+# The leaf cells come from the bench's netlist, so the harness keeps only
+# its include of the top, which no netlist holds. The header's own values
+# of the bench conditions are set again after the harness, so that they
+# reach the circuit, and a header parameter that no bench source reads
+# fails.
+proc vco::harness {header vtune ramp {name harness}} {
     variable root
     set folder $root/benches
     set lines {}
-    foreach line [split [slurp $folder/harness.spice] \n] {
+    foreach line [split [slurp $folder/$name.spice] \n] {
         # includes are relative to the harness's own folder
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
+            if {[file tail [file dirname $path]] eq "cells" && [file tail $path] ne "lcvco.spice"} {
+                continue
+            }
             set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
             set line ".include [file normalize [file join $folder $path]]"
         }
@@ -239,41 +249,61 @@ proc vco::logged {text name} {
 #  Frequency runs
 # ------------------------------------------------------------------------------
 
-# Differential resonance of the tank at every code from one AC sweep each,
-# at the operating point: where the imaginary part of the admittance seen
-# between LP and LN crosses zero. The bit sources are altered in place, so
-# the circuit is parsed once. 12.5 MHz between points puts the linear
-# interpolation error near 0.01 MHz.
-proc vco::ac_frequencies {folder header netlist vtune} {
-    variable root
-    set deck [file join $folder ac.sp]
-    set loop [list "op" "let supply = v(sup)" {set supply = "$&supply"}]
-    for {set code 0} {$code < 32} {incr code} {
+# The code that the trim would keep, predicted from AC resonances at the
+# operating point: where the imaginary part of the admittance seen between
+# LP and LN crosses zero, times the AC-to-transient factor. The codes are
+# searched by halves inside one ngspice run (at most six sweeps, not 32),
+# since f falls as the code rises. 12.5 MHz between points puts the linear
+# interpolation error near 0.01 MHz. Returns the highest code whose
+# predicted frequency is at or above the target, -1 if none.
+proc vco::ac_prediction {folder header netlist vtune} {
+    variable target
+    set scale [ac_scale]
+    set steps [list "let low = -1" "let high = 32" "let middle = 0" \
+        "op" "let supply = v(sup)" {set supply = "$&supply"}]
+    for {set sweep 1} {$sweep <= 6} {incr sweep} {
+        lappend steps "if high - low > 1" \
+            "  let middle = floor((low + high) / 2)"
         for {set bit 0} {$bit < 5} {incr bit} {
-            lappend loop "alter vb$bit dc=[expr {($code >> $bit) & 1 ? {$supply} : 0}]"
+            set weight [expr {1 << $bit}]
+            lappend steps \
+                "  let level = \$supply * (floor(middle / $weight) - 2 * floor(middle / [expr {2 * $weight}]))" \
+                {  set level = "$&level"} \
+                "  alter vb$bit dc=\$level"
         }
-        lappend loop "ac lin 41 750meg 1250meg" \
-            "let yim$code = imag(1/(v(lp)-v(ln)))" \
-            "meas ac fac$code when yim$code=0 cross=1"
+        lappend steps "  ac lin 41 750meg 1250meg" \
+            "  let yim = imag(1/(v(lp)-v(ln)))" \
+            "  meas ac fac$sweep when yim=0 cross=1" \
+            "  print middle fac$sweep" \
+            "  if $scale * fac$sweep >= $target" \
+            "    let low = middle" \
+            "  else" \
+            "    let high = middle" \
+            "  end" \
+            "end"
     }
+    set deck [file join $folder ac.sp]
     spit $deck [join [list \
-        "* lcvco AC resonance at every code" \
+        "* lcvco trim code predicted from AC resonances" \
         $header \
         ".include \"$netlist\"" \
         [code_params 0] \
-        [harness $header $vtune 0] \
+        [harness $header $vtune 0 tank] \
         "iac  ln  lp  dc 0 ac 1" \
         ".control" \
-        {*}$loop \
+        {*}$steps \
+        "if high - low > 1" \
+        "  echo Error: the code search did not close" \
+        "end" \
+        "print low" \
         ".endc" \
         ".end" \
     ] \n]
-    set text [ngspice $deck]
-    set result {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend result [logged $text fac$code]
+    set code [logged [ngspice $deck] low]
+    if {$code != round($code) || $code < -1 || $code > 31} {
+        error "vco: the AC prediction gave code $code"
     }
-    return $result
+    return [expr {int(round($code))}]
 }
 
 # Tank frequencies from transients started on the supply ramp, each the
@@ -286,26 +316,35 @@ proc vco::ac_frequencies {folder header netlist vtune} {
 # code 0, VTUNE 0.2 V and at code 31, VTUNE 1.0 V. The window is 120 ns
 # long, so that it holds 100 cycles down to 833 MHz: code 31 at ss, 1.32 V,
 # -40 C runs near 865 MHz.
-# runs is a list of {name code vtune}, simulated side by side.
-proc vco::tran_frequencies {folder header netlist runs} {
+# runs is a list of {name code vtune}, simulated side by side on the core
+# and buffer alone (benches/tank.spice). Without the dividers a 300 ns run
+# took 148 s against 177 s and read 0.0013% lower at tt, code 16.
+proc vco::tran_frequencies {folder header netlist runs {window ""}} {
+    if {$window eq ""} {
+        set window $vco::window
+    }
     set decks {}
     foreach run $runs {
         lassign $run name code vtune
-        lappend decks [tran_deck $folder $header $netlist $name $code $vtune]
+        lappend decks [tran_deck $folder $header $netlist $name $code $vtune {} tank \
+            [lindex $window 1]]
     }
     ngspice_all $decks
     set frequencies {}
     foreach run $runs {
-        lappend frequencies [tran_frequency $folder [lindex $run 0]]
+        lappend frequencies [tran_frequency $folder [lindex $run 0] $window]
     }
     return $frequencies
 }
 
-# A frequency deck; saves extra adds nodes or currents to its waveform.
-proc vco::tran_deck {folder header netlist name code vtune {saves {}}} {
+# A frequency deck on the given harness, run to stop (default: the end of
+# the coverage window); saves adds nodes or currents to its waveform.
+proc vco::tran_deck {folder header netlist name code vtune {saves {}} {harness harness} {stop ""}} {
     variable step
     variable window
-    set stop [format %.0fn [expr {[lindex $window 1] * 1e9}]]
+    if {$stop eq ""} {
+        set stop [lindex $window 1]
+    }
     set deck [file join $folder $name.sp]
     set vectors [list v(lp) v(ln) {*}$saves]
     spit $deck [join [list \
@@ -313,10 +352,10 @@ proc vco::tran_deck {folder header netlist name code vtune {saves {}}} {
         $header \
         ".include \"$netlist\"" \
         [code_params $code] \
-        [harness $header $vtune 1] \
+        [harness $header $vtune 1 $harness] \
         ".param kick=1m" \
         ".save [join $vectors]" \
-        ".tran 10p $stop 0 $step" \
+        ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $step" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -332,10 +371,12 @@ proc vco::tran_wave {folder name {saves {}}} {
     measure::read_waveform [file join $folder $name.txt] [list time v(lp) v(ln) {*}$saves]
 }
 
-proc vco::tran_frequency {folder name} {
+proc vco::tran_frequency {folder name {window ""}} {
+    if {$window eq ""} {
+        set window $vco::window
+    }
     set data [tran_wave $folder $name]
     file delete [file join $folder $name.txt]
-    variable window
     measure::differential_frequency $data v(lp) v(ln) {*}$window 100
 }
 
@@ -352,15 +393,8 @@ proc vco::tran_frequency {folder name} {
 proc vco::trim {folder header netlist} {
     variable target
     variable max_transients
-    set scale [ac_scale]
-    set ac [ac_frequencies $folder $header $netlist 0.6]
-
-    set code -1
-    for {set candidate 0} {$candidate < 32} {incr candidate} {
-        if {$scale * [lindex $ac $candidate] >= $target} {
-            set code $candidate
-        }
-    }
+    variable trim_window
+    set code [ac_prediction $folder $header $netlist 0.6]
 
     set runs 0
     while 1 {
@@ -373,7 +407,7 @@ proc vco::trim {folder header netlist} {
                 lappend probes [list trim$probe $probe 0.6]
             }
         }
-        foreach probe $probes frequency [tran_frequencies $folder $header $netlist $probes] {
+        foreach probe $probes frequency [tran_frequencies $folder $header $netlist $probes $trim_window] {
             set measured([lindex $probe 1]) $frequency
         }
         if {$code >= 0 && $measured($code) < $target} {
