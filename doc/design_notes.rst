@@ -752,3 +752,80 @@ specification's ranges but at no CI corner, stopped at code 31 with 99
 whole cycles in the window of note 6.5, because the tank ran near 865 MHz
 there and 100 cycles need 115.6 ns. The window now ends at 210 ns, 120 ns
 long, which holds 100 cycles down to 833 MHz.
+
+7. Benches without shared results
+=================================
+
+Every bench point, sample and fault copy now runs its own trim search at
+27 C and 1.2 V of its process, and no bench reads what another run wrote.
+The time that the repeated searches cost was won back by cutting each run
+to what its figure needs.
+
+7.1 Trim results shared through a cache
+---------------------------------------
+
+The search of one tune point was kept in the run's spec folder under a key
+of the trim header, the netlist and five source files, and the other tune
+points and the start bench read it (notes 5.14 and 5.15). The key held no
+seed, so a row with samples would have taken the first sample's code for
+every sample, and the points of a run were no longer independent runs. The
+cache, its lock and their tests are removed, and vco::trim searches at
+every call.
+
+7.2 Trim prediction slow on the whole circuit
+---------------------------------------------
+
+The search predicted the code from 32 AC sweeps of the whole circuit, one a
+code, which took 84 CPU s at tt (2.6 s a sweep, each with its own
+operating point). On the core, buffer and inductor alone
+(benches/tank.spice, CK1 loaded as by the first divider) a sweep took
+0.15 s and gave the same resonance to 0.0013% (949.989 against
+950.002 MHz at code 15). The prediction now runs on that deck and halves
+the code range inside one ngspice run, since f falls as the code rises, so
+it takes six sweeps at most and 0.9 CPU s in all. The confirming
+transients and the tune bench's coverage transients run on the same deck:
+a 300 ns run at tt, code 16, took 148 s against 177 s on the whole circuit
+and read 959.026 against 959.038 MHz from 90 ns. The search's transients
+end at 200 ns, which holds 100 cycles down to 909 MHz, since the codes
+that it confirms bracket 960 MHz.
+
+7.3 Merged netlist short of capacitance
+---------------------------------------
+
+scripts/merge_fingers.tcl dropped the 1,480 couplings under 0.1 fF that
+touch neither LP nor LN (43.1 fF in all, up to 7.1 fF at one node), while
+signoff/lcvco.toml said that every capacitor was kept. Each such coupling
+is now folded into a capacitor from each of its two nodes to VSS, so every
+node keeps its whole capacitance. Every node concerned already had a
+capacitor to VSS, which takes the folded value, so the merged netlist
+still holds 1,740 capacitors. The span bench at tt (`signoff sim
+signoff/lcvco.toml span --corner tt`, with each netlist through
+-D merged=) gave 1037.94 and 900.028 MHz with the couplings dropped and
+1037.35 and 900.029 MHz with them folded, in 4 min 50 s of wall time each,
+run side by side.
+
+7.4 Header parameters overridden by the bench sources
+-----------------------------------------------------
+
+benches/sources.spice set `.param iref=100u kick=10u vstep=0 tstep=1`,
+and in the decks that the Tcl benches write it came after the signoff
+header, so `signoff sim ... --at iref=90e-6` changed nothing and the start
+bench printed the same figures at 90 and 110 uA. The nominal conditions
+now stand alone in benches/conditions.spice. scripts/vco.tcl sets the
+header's own values of them again after the harness, as signoff does after
+a plain deck, and fails on a header parameter that no bench source reads.
+The plain decks no longer set vdd. runs/iref.md holds the start bench at
+ss_cold and ff_hot with IREF at 90, 100 and 110 uA (make iref).
+
+7.5 Start and power runs cut to their figures
+---------------------------------------------
+
+The start bench ran to 400 ns and averaged its swing from 300 ns. It now
+ends at 300 ns, 100 ns past the 200 ns limit, and counts the tank and CK4
+frequencies over the last 180 ns. One 400 ns run at tt, code 16, measured
+both ways gave swing 0.6860 V, settle 62.54 ns, ratio 4.00000 and output
+levels 99.796% either way, and a tank frequency of 958.999 against
+958.993 MHz. The power bench started from the operating point and ran to
+300 ns to average 30 CK4 cycles after 150 ns. It now averages 10 cycles
+after 100 ns of a 150 ns run: 2.2855 mW against 2.2854 mW from the same
+run at tt.
