@@ -9,7 +9,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout model tester plots unit signoff varactor span-step grid crossings results pending clean
+.PHONY: all test gds layout model tester tester-transistor tester-rate plots unit signoff varactor span-step grid crossings results pending clean
 
 # main job: whole circuit at typical
 all: layout model
@@ -64,10 +64,23 @@ grid:
 crossings:
 	$(TCLSH) records/crossings.tcl
 
-# the trim logic against the whole transistor circuit for a full search,
-# as a tester runs it, into runs/
-tester: layout
-	$(SIGNOFF) sim records/records.toml tester --corner tt --out build/tester
+# the trim logic against the model as a tester runs it, at the five process
+# corners two at a time, into runs/; the record is written from whatever the
+# corners left, and either failing fails the target
+TESTER_CORNERS := tt,ss_cold,ff_hot,sf,fs
+tester: layout model
+	@status=0; \
+	$(SIGNOFF) sim records/records.toml tester --corner $(TESTER_CORNERS) -j 2 --out build/tester || status=1; \
+	$(TCLSH) records/tester.tcl report build/tester || status=1; \
+	exit $$status
+
+# the same logic against the whole transistor circuit for a full search, and
+# short runs of that deck under other bridge and step settings, into runs/
+tester-transistor: layout
+	$(SIGNOFF) sim records/records.toml tester_transistor --corner tt --out build/tester_transistor
+
+tester-rate: layout
+	$(SIGNOFF) sim records/records.toml tester_rate --corner tt --out build/tester_rate
 
 # datasheet plots from the last whole run and one start-up run, into doc/;
 # needs matplotlib in build/venv

@@ -65,6 +65,14 @@ namespace eval model {
     variable done_limit    45e-6
     variable after_settle  20e-9
     variable after_window  200e-9
+
+    # tester steps after that window (s), from the next 10 ns: fuses set,
+    # rst_n and trim low, the supply down and up again
+    variable fuse_rise     100e-9
+    variable power_down    200e-9
+    variable supply_off    300e-9
+    variable supply_on     800e-9
+    variable supply_edge   20e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -300,19 +308,64 @@ proc model::start {folder osdi params vdd {code 16} {vtune 0.6}} {
 #  Trim loop
 # ------------------------------------------------------------------------------
 
-# The trim logic compiled for d_cosim, inside its wrapper.
-proc model::compile_trim {folder rtl} {
+# The trim logic compiled for d_cosim, inside its wrapper. With a log
+# file, the wrapper is the one that writes each window to that file.
+proc model::compile_trim {folder rtl {log ""}} {
     variable root
     set wrapper [file join $root benches lcvco_trim_cosim.sv]
     check_file $rtl "trim logic"
     check_file $wrapper "trim wrapper"
     set image [file join $folder lcvco_trim.vvp]
     file delete $image
-    set command [list iverilog -g2012 -s lcvco_trim_cosim -o $image $wrapper $rtl]
+    if {$log eq ""} {
+        set command [list iverilog -g2012 -s lcvco_trim_cosim -o $image $wrapper $rtl]
+    } else {
+        set logger [file join $root benches lcvco_trim_tester.sv]
+        check_file $logger "window logger"
+        set command [list iverilog -g2012 -s lcvco_trim_tester -o $image \
+            "-DWINDOWS_FILE=\"$log\"" $logger $wrapper $rtl]
+    }
     if {[catch {exec {*}$command 2>@1} message] || ![file exists $image]} {
         error "model: iverilog failed on $rtl: $message"
     }
     return $image
+}
+
+# The lines of a window log (benches/lcvco_trim_tester.sv) as a list of
+# {window TIME WINDOW TRIAL COUNT} and {done TIME CODE MISS}, times in
+# seconds. Windows must come in order from 0, each at a later time.
+proc model::windows {text} {
+    set rows {}
+    set next 0
+    set last -1.0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^(\d+) window (\d+) trial (\d+) count (\d+)$} $line -> time window trial count]} {
+            if {$window != $next || $trial > 31 || $count > 2047} {
+                error "model: window log line \"$line\" is out of order or out of range"
+            }
+            incr next
+            set row [list window [expr {$time * 1e-12}] $window $trial $count]
+        } elseif {[regexp {^(\d+) done code (\d+) miss ([01])$} $line -> time code miss]} {
+            if {$code > 31} {
+                error "model: window log line \"$line\" is out of range"
+            }
+            set row [list done [expr {$time * 1e-12}] $code $miss]
+        } else {
+            error "model: can't read the window log line \"$line\""
+        }
+
+        # the result is logged on the clock edge that reads the last window
+        if {[lindex $row 1] < $last || ([lindex $row 1] == $last && [lindex $row 0] eq "window")} {
+            error "model: window log line \"$line\" is not later than the one before"
+        }
+        set last [lindex $row 1]
+        lappend rows $row
+    }
+    return $rows
 }
 
 # The event table of an eprint as a list of {time {value ...}}, values 0, 1
@@ -331,11 +384,108 @@ proc model::events {text names} {
     return $rows
 }
 
+# The control lines of the tester's steps after the frequency window, at
+# the pause that ends it: the code read from the code pins and fused, then a
+# power cycle with rst_n asserted and trim low, and a run on to the end of a
+# frequency window after the supply ramp. The times are on a 10 ns grid
+# because the $& substitution keeps six digits.
+proc model::cycle_control {vdd} {
+    variable reset_release
+    variable trim_rise
+    variable window_start
+    variable run_stop
+    variable fuse_rise
+    variable power_down
+    variable supply_off
+    variable supply_on
+    variable supply_edge
+    set edge 100e-12
+    set lines [list \
+        "  let base = ceil(until * 1e8) * 1e-8" \
+        "  let fuse_on = base + [seconds $fuse_rise]" \
+        "  let fuse_top = fuse_on + [seconds $edge]"]
+    foreach bit {4 3 2 1 0} {
+        lappend lines \
+            "  let fuse$bit = $vdd * (v(cr$bit)\[last\] gt [expr {$vdd / 2}])" \
+            "  alter @vfz$bit\[pwl\] = \[ 0 0 \$&fuse_on 0 \$&fuse_top \$&fuse$bit \]"
+    }
+    foreach {name offset} [list pins_low $power_down supply_low $supply_off \
+            supply_high $supply_on] {
+        lappend lines "  let $name = base + [seconds $offset]"
+    }
+    lappend lines \
+        "  let pins_end = pins_low + [seconds $edge]" \
+        "  let supply_lower = supply_low + [seconds $supply_edge]" \
+        "  let supply_upper = supply_high + [seconds $supply_edge]" \
+        "  let release = supply_high + [seconds $reset_release]" \
+        "  let release_end = release + [seconds $edge]" \
+        "  alter @vsup\[pwl\] = \[ 0 0 20n $vdd \$&supply_low $vdd \$&supply_lower 0\
+            \$&supply_high 0 \$&supply_upper $vdd \]" \
+        "  alter @vrst\[pwl\] = \[ 0 0 [seconds $reset_release] 0\
+            [seconds [expr {$reset_release + $edge}]] $vdd \$&pins_low $vdd \$&pins_end 0\
+            \$&release 0 \$&release_end $vdd \]" \
+        "  alter @vtrim\[pwl\] = \[ 0 0 [seconds $trim_rise] 0\
+            [seconds [expr {$trim_rise + $edge}]] $vdd \$&pins_low $vdd \$&pins_end 0 \]" \
+        "  let cycle_from = supply_high + [seconds $window_start]" \
+        "  let cycle_until = supply_high + [seconds $run_stop]"
+    return $lines
+}
+
+# Control lines that write LP and LN from a time on to the end of the run
+# into a file, in a plot of their own.
+proc model::slice_control {from path} {
+    list \
+        "  let last = length(time) - 1" \
+        "  let inside = time ge $from" \
+        "  let first = length(time) - mean(inside) * length(time)" \
+        "  set first = \"\$&first\"" \
+        "  set last = \"\$&last\"" \
+        "  setplot new" \
+        "  let time = tran1.time\[\$first,\$last\]" \
+        "  setscale time" \
+        "  let lp = tran1.v(lp)\[\$first,\$last\]" \
+        "  let ln = tran1.v(ln)\[\$first,\$last\]" \
+        "  wrdata $path lp ln"
+}
+
+# The values of the last row of an event table at or before a time.
+proc model::events_at {rows time} {
+    set values ""
+    foreach row $rows {
+        if {[lindex $row 0] > $time} {
+            break
+        }
+        set values [lindex $row 1]
+    }
+    if {$values eq ""} {
+        error "model: the event table holds no row before $time s"
+    }
+    return $values
+}
+
+# Bank and fuse inputs at the end of the tester's run, from the event table
+# of k4..k0 and f4..f0, as a dict of bank and fuse codes.
+proc model::cycle_result {text} {
+    set values [lindex [events $text {k4 k3 k2 k1 k0 f4 f3 f2 f1 f0}] end 1]
+    if {"U" in $values} {
+        error "model: the bank or the fuses ended unknown ([join $values])"
+    }
+    dict create \
+        bank [expr "0b[join [lrange $values 0 4] {}]"] \
+        fuse [expr "0b[join [lrange $values 5 9] {}]"]
+}
+
 # The model with the trim logic through d_cosim at the given parameters and
 # supply, VTUNE 0.6 V, fuses at 0. The run pauses when DONE rises, then goes
 # on for the frequency window at the chosen code. Returns a dict of code,
 # done, miss, done_time (s), frequency (Hz at the chosen code) and cpu_s.
-proc model::trim {folder osdi params vdd rtl} {
+#
+# With a window log file, the run goes on as a tester's: the code read is
+# fused, the supply is cycled with rst_n asserted, trim stays low, and the
+# dict also holds windows (model::windows), bank and fuse (at the end of the
+# run) and cycled_frequency (Hz). The logic in Icarus sees rst_n but not the
+# supply, so it keeps its state through the cycle.
+proc model::trim {folder osdi params vdd rtl {log ""}} {
     variable step
     variable ref_period
     variable reset_release
@@ -345,12 +495,19 @@ proc model::trim {folder osdi params vdd rtl} {
     variable done_limit
     variable after_settle
     variable after_window
+    variable supply_on
+    variable run_stop
     check_file $osdi "model library"
     file mkdir $folder
-    set image [compile_trim $folder $rtl]
+    set tester [expr {$log ne ""}]
+    if {$tester} {
+        file delete $log
+    }
+    set image [compile_trim $folder $rtl $log]
 
     set deck [file join $folder trim.sp]
     set wave [file join $folder trim.txt]
+    set cycled [file join $folder cycled.txt]
     set edge 100e-12
     set outputs {k4 k3 k2 k1 k0 c4 c3 c2 c1 c0 dn ms}
     set clock [lmap value [list [expr {$ref_period / 2}] $edge $edge \
@@ -359,8 +516,19 @@ proc model::trim {folder osdi params vdd rtl} {
     foreach time [list $reset_release $trim_rise $start_rise] {
         lappend rises "0 0 [seconds $time] 0 [seconds [expr {$time + $edge}]] $vdd"
     }
-    set stop [seconds [expr {$done_limit + $after_settle + $after_window + 10e-9}]]
-    vco::spit $deck [join [list \
+    set last_time [expr {$done_limit + $after_settle + $after_window + 10e-9}]
+    if {$tester} {
+        set last_time [expr {$last_time + 10e-9 + $supply_on + $run_stop}]
+        set fuses {fz4 fz3 fz2 fz1 fz0}
+        set saves "save v(lp) v(ln) v(done) v(cr4) v(cr3) v(cr2) v(cr1) v(cr0)"
+    } else {
+        set fuses {0 0 0 0 0}
+        set saves "save v(lp) v(ln) v(done)"
+    }
+    set stop [seconds $last_time]
+
+    # sources and logic
+    set lines [list \
         "* lcvco model trim loop" \
         ".options reltol=1e-4" \
         [sources $vdd 0.6 ""] \
@@ -371,8 +539,14 @@ proc model::trim {folder osdi params vdd rtl} {
         "vrst    rst  0  pwl([lindex $rises 0])" \
         "vtrim   trm  0  pwl([lindex $rises 1])" \
         "vstart  stt  0  pwl([lindex $rises 2] [seconds $start_fall] $vdd\
-            [seconds [expr {$start_fall + $edge}]] 0)" \
-        "acontrol  \[clk rst trm stt 0 0 0 0 0\] \[ref rst_n trim start f4 f3 f2 f1 f0\]  logic_in" \
+            [seconds [expr {$start_fall + $edge}]] 0)"]
+    if {$tester} {
+        foreach bit {4 3 2 1 0} {
+            lappend lines "vfz$bit   fz$bit  0  pwl(0 0 1 0)"
+        }
+    }
+    lappend lines \
+        "acontrol  \[clk rst trm stt [join $fuses]\] \[ref rst_n trim start f4 f3 f2 f1 f0\]  logic_in" \
         ".model logic_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
             rise_delay=10p fall_delay=10p" \
         "" \
@@ -388,10 +562,16 @@ proc model::trim {folder osdi params vdd rtl} {
         "atrim   \[ref rst_n trim start ck4 f4 f3 f2 f1 f0\] \[$outputs\]  trim_logic" \
         ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
         "abank   \[k4 k3 k2 k1 k0 dn\] \[b4 b3 b2 b1 b0 done\]  bank_out" \
-        ".model bank_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p" \
+        ".model bank_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p"
+    if {$tester} {
+        lappend lines "acode   \[c4 c3 c2 c1 c0\] \[cr4 cr3 cr2 cr1 cr0\]  bank_out"
+    }
+
+    # search, then the frequency window at the chosen code
+    lappend lines \
         "" \
         [control $osdi] \
-        "save v(lp) v(ln) v(done)" \
+        $saves \
         "stop when v(done) > [expr {$vdd / 2}]" \
         "tran 10p $stop 0 $step" \
         "let last = length(time) - 1" \
@@ -402,39 +582,46 @@ proc model::trim {folder osdi params vdd rtl} {
         "  let from = paused + [seconds $after_settle]" \
         "  let until = from + [seconds $after_window]" \
         "  stop when time > \$&until" \
-        "  resume" \
-        "  let last = length(time) - 1" \
-        "  let inside = time ge from" \
-        "  let first = length(time) - mean(inside) * length(time)" \
-        "  set first = \"\$&first\"" \
-        "  set last = \"\$&last\"" \
-        "  setplot new" \
-        "  let time = tran1.time\[\$first,\$last\]" \
-        "  setscale time" \
-        "  let lp = tran1.v(lp)\[\$first,\$last\]" \
-        "  let ln = tran1.v(ln)\[\$first,\$last\]" \
-        "  wrdata $wave lp ln" \
-        "end" \
-        "eprint dn ms c4 c3 c2 c1 c0" \
-        ".endc" \
-        ".end" \
-    ] \n]
-    file delete $wave
+        "  resume"
+    if {$tester} {
+        # code read and fused, power cycle, frequency window after it
+        lappend lines "  let last = length(time) - 1" {*}[cycle_control $vdd] \
+            {*}[slice_control from $wave] \
+            "  setplot tran1" \
+            "  delete all" \
+            "  stop when time > \$&cycle_until" \
+            "  resume" \
+            {*}[slice_control cycle_from $cycled] \
+            "end" \
+            "eprint dn ms c4 c3 c2 c1 c0" \
+            "eprint k4 k3 k2 k1 k0 f4 f3 f2 f1 f0"
+    } else {
+        lappend lines {*}[slice_control from $wave] \
+            "end" \
+            "eprint dn ms c4 c3 c2 c1 c0"
+    }
+    lappend lines ".endc" ".end"
+    vco::spit $deck [join $lines \n]
+    file delete $wave $cycled
     set text [vco::ngspice $deck]
     set cpu [vco::cpu_seconds $deck]
 
-    # done, miss and code at the end of the run, and the time of done
+    # done, miss and code as read after done, and the time of done
     set rows [events $text {dn ms c4 c3 c2 c1 c0}]
-    set values [lindex $rows end 1]
-    if {"U" in $values} {
-        error "model: the trim logic ended with an unknown output ([join $values])"
-    }
     set done_time ""
     foreach row $rows {
         if {[lindex $row 1 0] eq "1"} {
             set done_time [lindex $row 0]
             break
         }
+    }
+    if {$tester && $done_time ne ""} {
+        set values [events_at $rows [expr {$done_time + $after_settle}]]
+    } else {
+        set values [lindex $rows end 1]
+    }
+    if {"U" in $values} {
+        error "model: the trim logic ended with an unknown output ([join $values])"
     }
     if {$done_time eq "" || $done_time > $done_limit || [lindex $values 0] ne "1"} {
         error "model: DONE was still low at [expr {$done_limit * 1e6}] us"
@@ -448,6 +635,19 @@ proc model::trim {folder osdi params vdd rtl} {
         [lindex $times 0] [lindex $times end] 100]
     file delete $wave
 
-    dict create code $code done 1 miss [lindex $values 1] \
-        done_time $done_time frequency $frequency cpu_s $cpu
+    set result [dict create code $code done 1 miss [lindex $values 1] \
+        done_time $done_time frequency $frequency cpu_s $cpu]
+    if {!$tester} {
+        return $result
+    }
+
+    # bank and fuses after the power cycle, and the frequency there
+    dict set result windows [windows [vco::slurp $log]]
+    set result [dict merge $result [cycle_result $text]]
+    set data [measure::read_waveform $cycled {time lp ln}]
+    set times [measure::column $data time]
+    dict set result cycled_frequency [measure::differential_frequency $data lp ln \
+        [lindex $times 0] [lindex $times end] 100]
+    file delete $cycled
+    return $result
 }
