@@ -10,13 +10,14 @@
 # finished or not, with the CPU time of a shorter run of the same deck when
 # one is given. The bench tester_rate (make tester-rate) runs the same deck
 # for a short time under each of several bridge and step settings, one at a
-# time, and prints the CPU seconds a nanosecond of each.
+# time, and writes runs/tester_rate.md; `tclsh records/tester_transistor.tcl
+# rate-report FOLDER` writes it again from the runs in FOLDER.
 
 source [file join [file dirname [file normalize [info script]]] .. scripts model.tcl]
 
 # The reference, reset, trim and start sequence and the time limit on done
 # are the model trim loop's (scripts/model.tcl).
-namespace eval tester {
+namespace eval transistor {
     variable after_done    200e-9
 
     # bridge delays, edges and the maximum step of the deck
@@ -26,6 +27,8 @@ namespace eval tester {
         clock_edge   100e-12
         bank_edge    100e-12
         step         8e-12
+        irreversible 1
+        cosim        1
         logic        1
     }
 
@@ -39,13 +42,15 @@ namespace eval tester {
         clock_1n     {clock_edge 1e-9}
         bank_1n      {bank_edge 1e-9}
         step_16p     {step 16e-12}
+        reversible   {irreversible 0}
+        no_cosim     {cosim 0}
     }
 }
 
 # The harness with benches/sources.spice written in and its bit sources
 # taken out: the logic drives the bits through the same 1 kohm with 100 ps
 # edges.
-proc tester::harness {header} {
+proc transistor::harness {header} {
     set sources [file join $vco::root benches sources.spice]
     set kept {}
     set dropped 0
@@ -76,10 +81,10 @@ proc tester::harness {header} {
     join $lines \n
 }
 
-# changes: settings that differ from tester::settings; stop: the end of a
+# changes: settings that differ from transistor::settings; stop: the end of a
 # short run, which then writes no waveform. With logic 0 the bits keep the
 # harness's own sources at code 0 and there is no digital part.
-proc tester::deck {folder header netlist image {changes {}} {stop ""} {name tester}} {
+proc transistor::deck {folder header netlist image {changes {}} {stop ""} {name tester}} {
     variable after_done
     variable settings
     foreach key [dict keys $changes] {
@@ -116,9 +121,20 @@ proc tester::deck {folder header netlist image {changes {}} {stop ""} {name test
             "acontrol  \[clk rst trm stt ck4 0 0 0 0 0\] \[ref rst_n trim start c4d f4 f3 f2 f1 f0\]  logic_in" \
             ".model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=$adc_delay fall_delay=$adc_delay" \
             "" \
-            "* trim logic in Icarus, bank to the bit inputs through 1 kohm" \
-            "atrim   \[ref rst_n trim start c4d f4 f3 f2 f1 f0\] \[k4 k3 k2 k1 k0 c4 c3 c2 c1 c0 dn ms\]  trim_logic" \
-            ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=$cosim_delay" \
+            "* trim logic in Icarus, bank to the bit inputs through 1 kohm"
+        if {$cosim} {
+            lappend lines \
+                "atrim   \[ref rst_n trim start c4d f4 f3 f2 f1 f0\] \[k4 k3 k2 k1 k0 c4 c3 c2 c1 c0 dn ms\]  trim_logic" \
+                ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=$cosim_delay[expr {$irreversible == 1 ? "" : " irreversible=$irreversible"}]"
+        } else {
+            # buffers from the fuse inputs in place of the logic, for the rate runs
+            foreach bit {4 3 2 1 0} {
+                lappend lines "ak$bit  f$bit  k$bit  fuse_buffer"
+            }
+            lappend lines "adn  f0  dn  fuse_buffer" \
+                ".model fuse_buffer d_buffer rise_delay=$cosim_delay fall_delay=$cosim_delay"
+        }
+        lappend lines \
             "abank   \[k0 k1 k2 k3 k4 dn\] \[bs0 bs1 bs2 bs3 bs4 done\]  bank_out" \
             ".model bank_out dac_bridge out_low=0 out_high=1.2 t_rise=$bank_edge t_fall=$bank_edge" \
             ""
@@ -153,7 +169,7 @@ proc tester::deck {folder header netlist image {changes {}} {stop ""} {name test
 #  Report
 # ------------------------------------------------------------------------------
 
-proc tester::windows {folder} {
+proc transistor::windows {folder} {
     set path [file join $folder tester_windows.txt]
     if {![file readable $path]} {
         return {}
@@ -164,7 +180,7 @@ proc tester::windows {folder} {
 # cpu: the run's CPU seconds so far when it has not finished; model: the
 # .cpu file of the model's trim loop at the same process, for the speed
 # comparison.
-proc tester::report {folder {cpu ""} {model ""} {model_run ""} {short_cpu ""} {short_ns ""}} {
+proc transistor::report {folder {cpu ""} {model ""} {model_run ""} {short_cpu ""} {short_ns ""}} {
     set rows [windows $folder]
     set result {}
     if {[file readable [file join $folder result.txt]]} {
@@ -219,21 +235,41 @@ proc tester::report {folder {cpu ""} {model ""} {model_run ""} {short_cpu ""} {s
     vco::spit [file join $vco::root runs tester_transistor.md] [join $lines \n]
 }
 
-# rows: {name changes cpu rate} of each short run
-proc tester::rate_report {folder rows} {
+# Time points of a finished transient, from its log.
+proc transistor::data_rows {text} {
+    set counts [regexp -all -inline -line {^No\. of Data Rows : (\d+)\s*$} $text]
+    if {[llength $counts] != 2} {
+        error "tester: the log holds [expr {[llength $counts] / 2}] data row counts, not one"
+    }
+    return [lindex $counts 1]
+}
+
+# Every rate run in the folder, in the order of rate_runs, with its CPU
+# time and time points.
+proc transistor::rate_report {folder} {
     variable settings
+    variable rate_runs
     variable rate_stop
     set commit [string trim [exec git -C $vco::root rev-parse --short HEAD]]
     set place [string map [list $vco::root/ ""] $folder]
+    set ns [format %.0f [expr {$rate_stop * 1e9}]]
     set lines [list "# Speed of the transistor tester deck" "" \
         "Generated by records/tester_transistor.tcl rate (make tester-rate) at commit" \
         "$commit from the runs in $place, at tt, 27 C and 1.2 V. Each run is the deck" \
-        "of make tester-transistor stopped at [format %.0f [expr {$rate_stop * 1e9}]] ns, with one setting changed, one run" \
-        "at a time on one ngspice thread. The rate is the run's CPU seconds over its" \
-        "simulated nanoseconds, parsing and the supply ramp included." "" \
-        "| Run | Setting | CPU (s) | CPU s/ns |" "|---|---|---|---|"]
-    foreach row $rows {
-        lassign $row name changes cpu rate
+        "of make tester-transistor stopped at $ns ns with one setting changed, one run at" \
+        "a time on one ngspice thread. The rate is the run's CPU seconds over its" \
+        "simulated nanoseconds, parsing and the supply ramp included. The logic is" \
+        "held in reset for the whole run. CPU times on a shared machine vary from" \
+        "run to run, so the time points show best what a setting changes." "" \
+        "| Run | Setting | Time points | CPU (s) | CPU s/ns |" "|---|---|---|---|---|"]
+    set found 0
+    dict for {name changes} $rate_runs {
+        set deck [file join $folder rate_$name.sp]
+        if {![file exists [file rootname $deck].cpu]} {
+            continue
+        }
+        set text [vco::checked_log $deck]
+        set cpu [vco::cpu_seconds $deck]
         set words {}
         dict for {key value} $changes {
             lappend words "$key = $value"
@@ -241,7 +277,12 @@ proc tester::rate_report {folder rows} {
         if {$words eq ""} {
             set words [list "the deck's own"]
         }
-        lappend lines [format "| %s | %s | %.0f | %.3f |" $name [join $words ", "] $cpu $rate]
+        lappend lines [format "| %s | %s | %d | %.0f | %.3f |" $name [join $words ", "] \
+            [data_rows $text] $cpu [expr {$cpu / ($rate_stop * 1e9)}]]
+        incr found
+    }
+    if {$found == 0} {
+        error "tester: $folder holds no finished rate run"
     }
     lappend lines "" "The deck's own settings are [join [lmap {key value} $settings {string cat "$key = $value"}] {, }]." ""
     vco::spit [file join $vco::root runs tester_rate.md] [join $lines \n]
@@ -251,9 +292,15 @@ proc tester::rate_report {folder rows} {
 #  Run
 # ------------------------------------------------------------------------------
 
+if {[info exists tester_library]} {
+    return
+}
 if {[lindex $argv 0] eq "report"} {
     lassign $argv - folder cpu model model_run short_cpu short_ns
-    tester::report [file normalize $folder] $cpu $model $model_run $short_cpu $short_ns
+    transistor::report [file normalize $folder] $cpu $model $model_run $short_cpu $short_ns
+    exit 0
+} elseif {[lindex $argv 0] eq "rate-report"} {
+    transistor::rate_report [file normalize [lindex $argv 1]]
     exit 0
 }
 
@@ -274,28 +321,25 @@ if {[catch {exec iverilog -g2012 -s lcvco_trim_tester -o $image \
 if {[lindex $argv 0] eq "rate"} {
     set names [lrange $argv 1 end]
     if {$names eq ""} {
-        set names [dict keys $tester::rate_runs]
+        set names [dict keys $transistor::rate_runs]
     }
-    set rows {}
     foreach name $names {
-        if {![dict exists $tester::rate_runs $name]} {
-            error "tester: no rate run $name (known: [join [dict keys $tester::rate_runs]])"
+        if {![dict exists $transistor::rate_runs $name]} {
+            error "tester: no rate run $name (known: [join [dict keys $transistor::rate_runs]])"
         }
-        set deck [tester::deck $folder $header $netlist $image \
-            [dict get $tester::rate_runs $name] $tester::rate_stop rate_$name]
+        set deck [transistor::deck $folder $header $netlist $image \
+            [dict get $transistor::rate_runs $name] $transistor::rate_stop rate_$name]
         vco::ngspice $deck
         set cpu [vco::cpu_seconds $deck]
-        set rate [expr {$cpu / ($tester::rate_stop * 1e9)}]
-        puts "rate_$name = [format %.4f $rate]"
-        lappend rows [list $name [dict get $tester::rate_runs $name] $cpu $rate]
+        puts "rate_$name = [format %.4f [expr {$cpu / ($transistor::rate_stop * 1e9)}]]"
     }
-    tester::rate_report $folder $rows
+    transistor::rate_report $folder
     exit 0
 } elseif {$argv ne ""} {
     error "tester: unknown argument $argv"
 }
 
-set deck [tester::deck $folder $header $netlist $image]
+set deck [transistor::deck $folder $header $netlist $image]
 set start [clock seconds]
 set text [vco::ngspice $deck]
 set cpu [vco::cpu_seconds $deck]
@@ -315,7 +359,7 @@ set error [expr {(4 * $ck4 / $vco::target - 1) * 100}]
 set summary [format "The search chose code %d (miss %s). After done, CK4 times 4 read %.3f MHz,\n%+.3f%% from 960 MHz. The run took %.0f CPU seconds." \
     $code [lindex $values 1] [expr {4 * $ck4 / 1e6}] $error $cpu]
 vco::spit [file join $folder result.txt] $summary
-tester::report $folder
+transistor::report $folder
 puts "code = $code"
 puts "tester_err_pct = [format %.4f $error]"
 puts "cpu_s = [format %.0f $cpu]"

@@ -148,5 +148,37 @@ test faults-1.3 {a miss, fuses off the code and a bank off the fuses each fail} 
         [tester::faults [dict replace $good bank 0]]
 } -result {{{miss is high}} {{fuses 12 differ from code 13}} {{bank 0 differs from fuses 13 after the power cycle}}}
 
+# ------------------------------------------------------------------------------
+#  Transistor deck logs
+# ------------------------------------------------------------------------------
+
+source [file join $here .. records tester_transistor.tcl]
+
+test rows-1.1 {the time points of a run are read from its log} -body {
+    transistor::data_rows "Doing analysis at TEMP = 27\n\nNo. of Data Rows : 63821\n\nNote: done\n"
+} -result 63821
+
+test rows-1.2 {a log without the count fails} -body {
+    transistor::data_rows "Doing analysis at TEMP = 27\nNo. of Data Rows: 63821\n"
+} -returnCodes error -match glob -result {tester: the log holds 0 data row counts, not one}
+
+test rows-1.3 {a log with two counts fails} -body {
+    transistor::data_rows "No. of Data Rows : 63821\nNo. of Data Rows : 30329\n"
+} -returnCodes error -match glob -result {tester: the log holds 2 data row counts, not one}
+
+test rows-1.4 {a folder with no finished rate run fails} -body {
+    transistor::rate_report $work
+} -returnCodes error -match glob -result {tester: * holds no finished rate run}
+
+test transistor-1.1 {the transistor run's window log is read in seconds, and a garbled one fails} -body {
+    set folder [file join $work transistor]
+    file mkdir $folder
+    vco::spit [file join $folder tester_windows.txt] "6771000 window 0 trial 16 count 1279\n"
+    set first [transistor::windows $folder]
+    vco::spit [file join $folder tester_windows.txt] "6771000 window 0 trial 16 count\n"
+    list [format %.3f [expr {[lindex $first 0 1] * 1e6}]] [lrange [lindex $first 0] 2 end] \
+        [catch {transistor::windows $folder}]
+} -result {6.771 {0 16 1279} 1}
+
 file delete -force $work
 cleanupTests
