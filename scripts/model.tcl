@@ -154,6 +154,42 @@ proc model::predicted {params vdd code vtune} {
     dict create frequency $frequency swing $amplitude
 }
 
+# Mean of a sampled signal from start to stop by the trapezoidal rule, with
+# the samples at both ends interpolated.
+proc model::mean {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "model: mean needs two or more samples with one value each"
+    }
+    foreach time $times value $values {
+        if {![measure::is_number $time] || ![measure::is_number $value]} {
+            error "model: mean over a sample that is not a number ($time, $value)"
+        }
+    }
+    if {!($start < $stop) || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "model: mean from $start to $stop lies outside the samples"
+    }
+    set area 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $t0} {
+            error "model: mean over times that do not rise ($t0, $t1)"
+        }
+        if {$t1 <= $start || $t0 >= $stop} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set from [expr {max($t0, $start)}]
+        set to [expr {min($t1, $stop)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {$v0 + $slope * ($from - $t0)}]
+        set b [expr {$v0 + $slope * ($to - $t0)}]
+        set area [expr {$area + 0.5 * ($to - $from) * ($a + $b)}]
+    }
+    expr {$area / ($stop - $start)}
+}
+
 # ------------------------------------------------------------------------------
 #  Deck pieces
 # ------------------------------------------------------------------------------
@@ -233,9 +269,9 @@ proc model::run_deck {folder name osdi params vdd code vtune} {
         [sources $vdd $vtune $code] \
         [instance $params] \
         [control $osdi] \
-        "save v(lp) v(ln)" \
+        "save v(lp) v(ln) i(vsup)" \
         "tran 10p $run_stop 0 $step" \
-        "wrdata [file join $folder $name.txt] v(lp) v(ln)" \
+        "wrdata [file join $folder $name.txt] v(lp) v(ln) i(vsup)" \
         ".endc" \
         ".end" \
     ] \n]
@@ -246,8 +282,9 @@ proc model::run_deck {folder name osdi params vdd code vtune} {
 # dict of name -> frequency in Hz, from the interpolated zero crossings of
 # LP-LN over the window to the end of the run. A variable named by
 # swing_name gets a dict of name -> swing, the mean cycle peak over the
-# last 100 ns.
-proc model::frequencies {folder osdi params vdd runs {swing_name ""}} {
+# last 100 ns, and one named by current_name a dict of name -> mean supply
+# current over the window.
+proc model::frequencies {folder osdi params vdd runs {swing_name ""} {current_name ""}} {
     variable run_stop
     variable window_start
 
@@ -260,19 +297,28 @@ proc model::frequencies {folder osdi params vdd runs {swing_name ""}} {
 
     set result {}
     set swings {}
+    set currents {}
     foreach run $runs {
         set wave [file join $folder [lindex $run 0].txt]
-        set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+        set data [measure::read_waveform $wave {time v(lp) v(ln) i(vsup)}]
         set frequency [measure::differential_frequency $data v(lp) v(ln) \
             $window_start $run_stop 100]
         set swing [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+        set times [measure::column $data time]
+        set current [expr {-[mean $times [measure::column $data i(vsup)] \
+            $window_start [lindex $times end]]}]
         dict set result [lindex $run 0] $frequency
         dict set swings [lindex $run 0] $swing
+        dict set currents [lindex $run 0] $current
         file delete $wave
     }
     if {$swing_name ne ""} {
         upvar 1 $swing_name swing_dict
         set swing_dict $swings
+    }
+    if {$current_name ne ""} {
+        upvar 1 $current_name current_dict
+        set current_dict $currents
     }
     return $result
 }

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] vco.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval fit {
     # differential inductance and series loss of models/ind_ct10n.spice
@@ -30,16 +31,19 @@ proc fit::capacitance {frequency} {
 #  AC block run
 # ------------------------------------------------------------------------------
 
-# The whole circuit at its operating point with the inductor's centre tap
-# fed through a probe, so that the tail current is read directly.
-proc fit::probed_harness {header vtune} {
-    set text [vco::harness $header $vtune 0]
+# The inductor's centre tap fed through a probe (vtap), so that the tail
+# current is read directly.
+proc fit::probe_tap {text} {
     set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n\s*$} $text \
         "xind   lp  ln  tap  ind_ct10n\nvtap   vdd  tap  dc 0" text]
     if {$count != 1} {
-        error "fit: benches/harness.spice has no inductor line to probe"
+        error "fit: the deck has no inductor line to probe"
     }
     return $text
+}
+
+proc fit::probed_harness {header vtune} {
+    probe_tap [vco::harness $header $vtune 0]
 }
 
 proc fit::code_alters {code} {
@@ -50,17 +54,14 @@ proc fit::code_alters {code} {
     return $lines
 }
 
-# One deck: currents at the operating point, the resonance and conductance
-# at each code of fit::codes at VTUNE 0.6 V, the resonance at code 0 over
-# fit::bias_points unless codes_only, and the tank conductance with the tail
-# off.
-proc fit::ac_deck {folder header netlist vdd {codes_only 0}} {
+# One deck: the resonance and conductance at each code of fit::codes at
+# VTUNE 0.6 V, the resonance at code 0 over fit::bias_points, and the tank
+# conductance with the tail off.
+proc fit::ac_deck {folder header netlist vdd} {
     variable codes
     variable bias_points
     set sweep "ac lin 81 650meg 1350meg"
-    set steps [list "op" "let supply = v(sup)" {set supply = "$&supply"} \
-        "let itail = i(vtap)" "let isupply = -i(vsup)" \
-        "print itail" "print isupply"]
+    set steps [list "op" "let supply = v(sup)" {set supply = "$&supply"}]
 
     foreach code $codes {
         lappend steps {*}[code_alters $code] $sweep \
@@ -71,9 +72,6 @@ proc fit::ac_deck {folder header netlist vdd {codes_only 0}} {
     }
 
     lappend steps {*}[code_alters 0]
-    if {$codes_only} {
-        set bias_points {}
-    }
     set index 0
     foreach bias $bias_points {
         incr index
@@ -108,16 +106,12 @@ proc fit::ac_deck {folder header netlist vdd {codes_only 0}} {
     return $deck
 }
 
-proc fit::ac_read {folder {codes_only 0}} {
+proc fit::ac_read {folder} {
     variable codes
     variable bias_points
     set text [vco::checked_log [file join $folder model_ac.sp]]
-    if {$codes_only} {
-        set bias_points {}
-    }
 
-    set result [dict create itail [vco::logged $text itail] \
-        isupply [vco::logged $text isupply]]
+    set result {}
     foreach code $codes {
         dict set result f$code [vco::logged $text fcode$code]
         dict set result g$code [vco::logged $text gcode$code]
@@ -269,41 +263,41 @@ proc fit::varactor {biases capacitances} {
 }
 
 # ------------------------------------------------------------------------------
-#  Large-signal run at code 8
+#  Oscillating runs
 # ------------------------------------------------------------------------------
 
-# The whole circuit from the supply ramp at code 8 and VTUNE 0.6 V, as
-# vco::tran_frequencies runs it, with the supply current kept. Read back, it
-# gives the frequency, swing and mean supply current over the same 100
-# cycles, which are 25 whole CK4 cycles.
-proc fit::large_deck {folder header netlist} {
-    vco::tran_deck $folder $header $netlist model_code8 8 0.6 i(vsup)
+# A frequency deck of vco::tran_deck with the centre tap probed and the
+# supply and tap currents kept.
+proc fit::tran_deck {folder header netlist name code vtune} {
+    set deck [vco::tran_deck $folder $header $netlist $name $code $vtune {i(vsup) i(vtap)}]
+    vco::spit $deck [probe_tap [vco::slurp $deck]]
+    return $deck
 }
 
-proc fit::large_read {folder} {
-    vco::checked_log [file join $folder model_code8.sp]
-    set data [vco::tran_wave $folder model_code8 i(vsup)]
-    file delete [file join $folder model_code8.txt]
+# Frequency, swing, and the mean supply and tap currents over the last 100
+# counted cycles, which are 25 whole CK4 cycles.
+proc fit::tran_read {folder name} {
+    vco::checked_log [file join $folder $name.sp]
+    set data [vco::tran_wave $folder $name {i(vsup) i(vtap)}]
+    file delete [file join $folder $name.txt]
     set frequency [measure::differential_frequency $data v(lp) v(ln) {*}$vco::window 100]
     set swing [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
 
-    # mean supply current over the counted cycles
     set times [measure::column $data time]
-    set currents [measure::column $data i(vsup)]
     set stop [lindex $times end]
     set start [expr {$stop - 100 / $frequency}]
-    set charge 0.0
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set t0 [lindex $times [expr {$i - 1}]]
-        set t1 [lindex $times $i]
-        if {$t1 <= $start} {
-            continue
-        }
-        set t0 [expr {max($t0, $start)}]
-        set charge [expr {$charge - 0.5 * ($t1 - $t0)
-            * ([lindex $currents [expr {$i - 1}]] + [lindex $currents $i])}]
-    }
-    dict create frequency $frequency swing $swing current [expr {$charge / ($stop - $start)}]
+    set supply [expr {-[model::mean $times [measure::column $data i(vsup)] $start $stop]}]
+    set tap [model::mean $times [measure::column $data i(vtap)] $start $stop]
+    dict create frequency $frequency swing $swing supply $supply tap $tap
+}
+
+# The large-signal run at code 8 and VTUNE 0.6 V.
+proc fit::large_deck {folder header netlist} {
+    tran_deck $folder $header $netlist model_code8 8 0.6
+}
+
+proc fit::large_read {folder} {
+    tran_read $folder model_code8
 }
 
 # ------------------------------------------------------------------------------
@@ -347,9 +341,6 @@ proc fit::small_signal {ac vdd} {
     }
     set c8 [capacitance [dict get $ac f8]]
     dict set params grow [expr {-[dict get $ac g8] / (2 * $c8)}]
-    dict set params itail [dict get $ac itail]
-    dict set params iref 100e-6
-    dict set params ibuf [expr {[dict get $ac isupply] - [dict get $ac itail] - 100e-6}]
     return [list $params $worst]
 }
 
@@ -378,19 +369,59 @@ proc fit::report {params} {
     join $lines \n
 }
 
-# Swing and supply current from the run at code 8. The swing is the
-# current-limited (2/pi) itail rp of each code, scaled by kswing to the
-# swing seen at code 8; the limit alim is the supply, which the swing never
-# reaches in this circuit. The dividers' and the buffer's switching current
-# is taken as proportional to frequency.
-proc fit::large_signal {params large vdd} {
+# The buffer's, dividers' and bias current (all but the tap and IREF) as
+# ibuf + kdiv f through two oscillating runs at frequencies far apart. A
+# switching current never falls with frequency, so a fall is taken as a
+# constant current at the mean of the two.
+proc fit::buffer_current {runs iref} {
+    if {[llength $runs] != 2} {
+        error "fit: the buffer current needs exactly two runs, not [llength $runs]"
+    }
+    set points {}
+    foreach run $runs {
+        foreach key {frequency supply tap} {
+            if {![dict exists $run $key] || ![measure::is_number [dict get $run $key]]} {
+                error "fit: a run for the buffer current has no number for $key"
+            }
+        }
+        lappend points [dict get $run frequency] \
+            [expr {[dict get $run supply] - [dict get $run tap] - $iref}]
+    }
+    lassign $points f1 i1 f2 i2
+    if {abs($f2 - $f1) < 0.01 * max(abs($f1), abs($f2))} {
+        error "fit: the runs for the buffer current lie at one frequency ($f1, $f2 Hz)"
+    }
+    set kdiv [expr {max(0.0, ($i2 - $i1) / ($f2 - $f1))}]
+    set ibuf [expr {0.5 * ($i1 + $i2 - $kdiv * ($f1 + $f2))}]
+    if {$ibuf < 0} {
+        error "fit: the buffer current runs below zero at DC ($ibuf A)"
+    }
+    dict create ibuf $ibuf kdiv $kdiv
+}
+
+# Swing and currents from the oscillating runs. itail is the mean tap
+# current of the current runs, and ibuf and kdiv come from two of them (see
+# fit::buffer_current); with none, the run at code 8 alone gives itail and
+# ibuf, and kdiv is 0. The swing is the current-limited (2/pi) itail rp of
+# each code, scaled by kswing to the swing of the run at code 8; the limit
+# alim is the supply, which the swing never reaches in this circuit.
+proc fit::large_signal {params large {currents {}}} {
     set pi [expr {acos(-1)}]
+    dict set params iref 100e-6
+    if {[llength $currents] == 0} {
+        dict set params itail [dict get $large tap]
+        dict set params ibuf [expr {[dict get $large supply] - [dict get $large tap] - 100e-6}]
+        dict set params kdiv 0.0
+    } else {
+        set taps [lmap run $currents {dict get $run tap}]
+        dict set params itail [expr {[tcl::mathop::+ {*}$taps] / [llength $taps]}]
+        set params [dict merge $params [buffer_current $currents [dict get $params iref]]]
+    }
+
     set rp8 [expr {1.0 / ([dict get $params gtank] + [dict get $params gbit3])}]
     dict set params kswing [expr {[dict get $large swing]
         / (2 / $pi * [dict get $params itail] * $rp8)}]
     dict set params alim0 1.2
     dict set params alim1 1.0
-    set static [expr {[dict get $params itail] + [dict get $params iref] + [dict get $params ibuf]}]
-    dict set params kdiv [expr {([dict get $large current] - $static) / [dict get $large frequency]}]
     return $params
 }

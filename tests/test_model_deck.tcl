@@ -73,6 +73,14 @@ test run-1.1 {the model runs at the frequency and swing of its equations} -body 
         [expr {abs([dict get $swings low] / [dict get $low swing] - 1) < 3e-3}]
 } -result {1 1 1}
 
+test run-1.3 {the model draws itail + iref + ibuf + kdiv f from its supply} -body {
+    set params {itail 1.6e-3 iref 100e-6 ibuf 300e-6 kdiv 2e-13}
+    set result [model::frequencies [file join $work run4] $osdi $params 1.2 \
+        {{mid 16 0.6}} {} currents]
+    set expected [expr {2.0e-3 + 2e-13 * [dict get $result mid]}]
+    expr {abs([dict get $currents mid] / $expected - 1) < 1e-4}
+} -result 1
+
 test run-1.2 {a missing model library is an error} -body {
     model::frequencies [file join $work run2] [file join $work nothing.osdi] {} 1.2 \
         {{tt 16 0.6}}

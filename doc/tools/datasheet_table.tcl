@@ -71,6 +71,8 @@ set table {
     {"Common-mode resonance over 2f" "codes 0 and 31, VTUNE 0.2 and 1.0 V" cm_ratio "" extracted}
     {"Phase noise at 1 MHz" "tt, Leeson estimate from .noise" phase_noise dBc/Hz extracted}
     {"Model against transistors" "codes 0, 15, 16, 31, VTUNE 0.6 V, every corner" model_agree % "model, extracted"}
+    {"Model against transistors, VTUNE ends" "code 16, VTUNE 0.2 and 1.0 V, every corner" model_vtune % "model, extracted"}
+    {"Model supply current against transistors" "codes 8, 15, 16 and the VTUNE ends, every corner" model_current % "model, extracted"}
 }
 
 set lines [list \

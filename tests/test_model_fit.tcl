@@ -1,0 +1,182 @@
+# ==============================================================================
+#  test_model_fit.tcl   Tests of the model's parameter fits
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model_params.tcl]
+
+# ------------------------------------------------------------------------------
+#  Mean
+# ------------------------------------------------------------------------------
+
+# 2 mA with a 1 mA ripple at 960 MHz, sampled every 10 ps
+proc ripple {stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i * 10e-12 <= $stop} {incr i} {
+        set time [expr {$i * 10e-12}]
+        lappend times $time
+        lappend values [expr {2e-3 + 1e-3 * sin(2 * acos(-1) * 960e6 * $time)}]
+    }
+    list $times $values
+}
+
+test mean-1.1 {the mean over whole cycles is the level under the ripple} -body {
+    lassign [ripple 130e-9] times values
+    set start 20e-9
+    set stop [expr {$start + 100 / 960e6}]
+    expr {abs([model::mean $times $values $start $stop] / 2e-3 - 1) < 1e-4}
+} -result 1
+
+test mean-1.2 {a ramp gives its value at the middle, with ends between samples} -body {
+    set mean [model::mean {0 1 2 3 4} {0 2 4 6 8} 0.5 3.5]
+    expr {abs($mean - 4.0) < 1e-12}
+} -result 1
+
+test mean-1.3 {a window past the samples is an error} -body {
+    model::mean {0 1 2} {1 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {model: mean from * lies outside the samples}
+
+test mean-1.4 {an empty or reversed window is an error} -body {
+    model::mean {0 1 2} {1 1 1} 1.5 0.5
+} -returnCodes error -match glob -result {model: mean from * lies outside the samples}
+
+test mean-1.5 {a value that is not a number is an error} -body {
+    model::mean {0 1 2} {1 nan 1} 0 2
+} -returnCodes error -match glob -result {model: mean over a sample that is not a number*}
+
+test mean-1.6 {lists of unequal length are an error} -body {
+    model::mean {0 1 2} {1 1} 0 2
+} -returnCodes error -match glob -result {model: mean needs two or more samples*}
+
+test mean-1.7 {times that fall are an error} -body {
+    model::mean {0 2 1 3} {1 1 1 1} 0 3
+} -returnCodes error -match glob -result {model: mean over times that do not rise*}
+
+# ------------------------------------------------------------------------------
+#  Buffer current
+# ------------------------------------------------------------------------------
+
+# supply = tap + iref + 300 uA + 1e-13 A/Hz f
+proc current_run {frequency {tap 1.6e-3}} {
+    dict create frequency $frequency tap $tap \
+        supply [expr {$tap + 100e-6 + 300e-6 + 1e-13 * $frequency}]
+}
+
+test buffer-1.1 {a line through two runs gives its offset and slope} -body {
+    set fit [fit::buffer_current [list [current_run 900e6] [current_run 1040e6]] 100e-6]
+    list [expr {abs([dict get $fit ibuf] / 300e-6 - 1) < 1e-9}] \
+        [expr {abs([dict get $fit kdiv] / 1e-13 - 1) < 1e-9}]
+} -result {1 1}
+
+test buffer-1.2 {the runs in the other order give the same fit} -body {
+    set fit [fit::buffer_current [list [current_run 1040e6] [current_run 900e6]] 100e-6]
+    list [expr {abs([dict get $fit ibuf] / 300e-6 - 1) < 1e-9}] \
+        [expr {abs([dict get $fit kdiv] / 1e-13 - 1) < 1e-9}]
+} -result {1 1}
+
+test buffer-1.3 {the tap current is taken off, not added} -body {
+    set fit [fit::buffer_current [list [current_run 900e6 2.0e-3] \
+        [current_run 1040e6 2.0e-3]] 100e-6]
+    expr {abs([dict get $fit ibuf] / 300e-6 - 1) < 1e-9}
+} -result 1
+
+test buffer-1.4 {a current that falls with frequency gives kdiv 0 at the mean} -body {
+    set low [dict create frequency 900e6 tap 1.6e-3 supply 2.1e-3]
+    set high [dict create frequency 1040e6 tap 1.6e-3 supply 2.0e-3]
+    set fit [fit::buffer_current [list $low $high] 100e-6]
+    list [dict get $fit kdiv] [expr {abs([dict get $fit ibuf] - 350e-6) < 1e-12}]
+} -result {0.0 1}
+
+test buffer-1.5 {two runs at one frequency are an error} -body {
+    fit::buffer_current [list [current_run 960e6] [current_run 961e6]] 100e-6
+} -returnCodes error -match glob -result {fit: the runs for the buffer current lie at one frequency*}
+
+test buffer-1.6 {a run with no tap current is an error} -body {
+    fit::buffer_current [list [dict create frequency 900e6 supply 2e-3] \
+        [current_run 1040e6]] 100e-6
+} -returnCodes error -match glob -result {fit: a run for the buffer current has no number for tap}
+
+test buffer-1.7 {one run is an error} -body {
+    fit::buffer_current [list [current_run 900e6]] 100e-6
+} -returnCodes error -match glob -result {fit: the buffer current needs exactly two runs*}
+
+test buffer-1.8 {a slope that puts the current below zero at DC is an error} -body {
+    set low [dict create frequency 900e6 tap 1.6e-3 supply 1.8e-3]
+    set high [dict create frequency 1000e6 tap 1.6e-3 supply 2.1e-3]
+    fit::buffer_current [list $low $high] 100e-6
+} -returnCodes error -match glob -result {fit: the buffer current runs below zero at DC*}
+
+# ------------------------------------------------------------------------------
+#  Large-signal parameters
+# ------------------------------------------------------------------------------
+
+set small {gtank 1.2e-3 gbit3 40e-6}
+
+test large-1.1 {two current runs set itail, ibuf and kdiv} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set params [fit::large_signal $small $large \
+        [list [current_run 900e6 1.5e-3] [current_run 1040e6 1.7e-3]]]
+    list [format %.4g [dict get $params itail]] [format %.4g [dict get $params kdiv]] \
+        [format %.4g [dict get $params iref]]
+} -result {0.0016 1e-13 0.0001}
+
+test large-1.2 {kswing scales (2/pi) itail rp to the swing at code 8} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set params [fit::large_signal $small $large]
+    set swing [expr {[dict get $params kswing] * 2 / acos(-1) * 1.6e-3 / 1.24e-3}]
+    expr {abs($swing / 0.7 - 1) < 1e-9}
+} -result 1
+
+test large-1.3 {with no current runs, code 8 alone gives a constant current} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set params [fit::large_signal $small $large]
+    list [format %.4g [dict get $params itail]] [format %.4g [dict get $params ibuf]] \
+        [dict get $params kdiv]
+} -result {0.0016 0.0006 0.0}
+
+# ------------------------------------------------------------------------------
+#  Bank weights and the tap probe
+# ------------------------------------------------------------------------------
+
+proc bank {scale3} {
+    set params {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set params cbit$bit [expr {25e-15 * (1 << $bit) * ($bit == 3 ? $scale3 : 1)}]
+    }
+    return $params
+}
+
+test weight-1.1 {an exact binary bank has no weight error} -body {
+    expr {abs([fit::weight_error [bank 1.0]]) < 1e-9}
+} -result 1
+
+test weight-1.2 {bit 3 at 85% reads about 1.1 LSB low} -body {
+    # unit = (31 - 1.2) / 31 of 25 fF, bit 3 = 6.8 units of 25 fF
+    set error [fit::weight_error [bank 0.85]]
+    expr {abs($error - (6.8 * 31 / 29.8 - 8)) < 1e-9}
+} -result 1
+
+test weight-1.3 {bit 3 too large gives a positive error} -body {
+    set error [fit::weight_error [bank 1.15]]
+    expr {abs($error - (9.2 * 31 / 32.2 - 8)) < 1e-9}
+} -result 1
+
+test weight-1.4 {a missing bit is an error} -body {
+    fit::weight_error {cbit0 25e-15 cbit1 50e-15}
+} -returnCodes error -match glob -result {*cbit2*}
+
+test probe-1.1 {the inductor's centre tap is fed through vtap} -body {
+    set text [fit::probe_tap "* deck\nxind   lp  ln  vdd  ind_ct10n\nr1 a b 1"]
+    list [regexp -line {^xind\s+lp\s+ln\s+tap\s+ind_ct10n$} $text] \
+        [regexp -line {^vtap\s+vdd\s+tap\s+dc 0$} $text]
+} -result {1 1}
+
+test probe-1.2 {a deck with no inductor line is an error} -body {
+    fit::probe_tap "* deck\nr1 a b 1"
+} -returnCodes error -result {fit: the deck has no inductor line to probe}
+
+cleanupTests
