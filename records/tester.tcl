@@ -202,7 +202,7 @@ foreach deck $decks {
 }
 lassign [fit::small_signal [fit::ac_read $folder] 1.2] params curve_error
 set large [fit::large_read $folder]
-set params [fit::large_signal $params $large 1.2]
+set params [fit::large_signal $params $large]
 set frequency8 [dict get [model::frequencies $folder $osdi $params 1.2 \
     [list [list model8 8 0.6]]] model8]
 dict set params fscale [expr {[dict get $large frequency] / $frequency8}]

@@ -42,8 +42,11 @@ proc fit::probe_tap {text} {
     return $text
 }
 
+# The AC runs take the core, buffer and inductor alone: each sweep's
+# operating point of the whole circuit cost about 17 times as much, and
+# the dividers load only CK1.
 proc fit::probed_harness {header vtune} {
-    probe_tap [vco::harness $header $vtune 0]
+    probe_tap [vco::harness $header $vtune 0 tank]
 }
 
 proc fit::code_alters {code} {
