@@ -3,23 +3,22 @@
 * span.sp  bank span at the two extreme codes
 * ----------------------------------------------------------------------------
 
-.include ../cells/lcvco_core.spice
-.include ../cells/sqbuf.spice
-.include ../cells/tspc_div2.spice
-.include harness.spice
+.include tank.spice
 
 .param vtune=0.6 ramp=1 kick=1m
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .save v(lp) v(ln)
 
-* 100 cycles after 120 ns, 8 ps maximum step. Each run starts on the supply
-* ramp, so no operating point of the pair is solved, and the 1 mA kick at
-* its end starts the tank near its full swing.
+* 100 cycles after 90 ns, 8 ps maximum step, on the core and buffer with
+* CK1 loaded as by the dividers. Each run starts on the supply ramp, so no
+* operating point of the pair is solved, and the 1 mA kick at its end
+* starts the tank near its full swing. The 120 ns window holds 100 cycles
+* down to 833 MHz.
 .control
-tran 10p 240n 0 8p
+tran 10p 210n 0 8p
 let vd0 = v(lp)-v(ln)
-meas tran first0 when vd0=0 rise=1 td=120n
-meas tran last0 when vd0=0 rise=101 td=120n
+meas tran first0 when vd0=0 rise=1 td=90n
+meas tran last0 when vd0=0 rise=101 td=90n
 let f_code0_mhz = 100/(last0-first0)/1e6
 print f_code0_mhz
 
@@ -29,10 +28,10 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
-tran 10p 240n 0 8p
+tran 10p 210n 0 8p
 let vd31 = v(lp)-v(ln)
-meas tran first31 when vd31=0 rise=1 td=120n
-meas tran last31 when vd31=0 rise=101 td=120n
+meas tran first31 when vd31=0 rise=1 td=90n
+meas tran last31 when vd31=0 rise=101 td=90n
 let f_code31_mhz = 100/(last31-first31)/1e6
 print f_code31_mhz
 .endc

@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
 * tank.spice  core, buffer and inductor with bench sources, no dividers
 * ----------------------------------------------------------------------------
-* For AC and noise runs at the operating point. The dividers load only CK1,
-* and their dynamic nodes, which have no DC path while the clock rests, made
-* the operating point fall back to a transient one in some mismatch samples.
+* For AC and noise runs at the operating point, and for frequency
+* transients. The dividers load only CK1, and their dynamic nodes, which
+* have no DC path while the clock rests, made the operating point fall back
+* to a transient one in some mismatch samples and made every AC sweep of
+* the whole circuit about 17 times as slow.
 
 .include ../cells/lcvco_core.spice
 .include ../cells/sqbuf.spice

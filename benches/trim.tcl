@@ -35,6 +35,7 @@ puts "# search done at [format %.3f [expr {[dict get $result done_time] * 1e6}]]
 puts "code = $code"
 puts "f_model_mhz = [format %.4f [expr {$modelled / 1e6}]]"
 puts "model_err_pct = [format %.4f [expr {($modelled / $vco::target - 1) * 100}]]"
+puts "weight_err_lsb = [format %.4f [expr {abs([fit::weight_error $params])}]]"
 
 # The transistors are held to the logic's code at the typical corner only,
 # where the divider output is counted as the logic counts it.

@@ -81,6 +81,7 @@ set kinds [dict create \
     model_start       "model" \
     model_agree       "model against extracted" \
     model_bank_weight "model from extracted" \
+    trim_bank_weight  "model from extracted" \
     model_vtune       "model against extracted" \
     model_current     "model against extracted" \
     logic_bench       "RTL" \
