@@ -2,6 +2,9 @@
 * ----------------------------------------------------------------------------
 * pushing.sp  frequency against VDD with VTUNE held to VSS or to VDD
 * ----------------------------------------------------------------------------
+* The VTUNE pin's mean current over the first window of each run is printed
+* as well (vtune_ua, into the pin): the varactors draw it only while the
+* tank swings, and a charge pump must supply it.
 * The header's vdd is set again after this deck, so the supply is vdd - dv
 * and then vdd + dv within each run, with a 2 ns step at tswitch.
 * held = 0 returns the VTUNE source and its 10 pF to VSS, held = 1 to VDD,
@@ -13,20 +16,19 @@
 
 .include ../cells/lcvco_core.spice
 .include ../cells/sqbuf.spice
-.include ../cells/tspc_div2.spice
-.include ../cells/lcvco.spice
 .include ../models/ind_ct10n.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include conditions.spice
 
 .param vtune=0.6 dv=0.06 held=0 tswitch=200n kick=1m
 .param b0=0 b1=0 b2=0 b3=0 b4=0
-.save v(lp) v(ln) v(vdd)
+.save v(lp) v(ln) v(vdd) v(vtune) v(tn0)
 
-* circuit, inductor and load
-xdut   vdd  0     iref  vtune b0 b1 b2 b3 b4 lp ln ck4  lcvco
+* core, buffer and inductor, CK1 loaded as by the first divider; the
+* dividers load only CK1, and without them a run takes about a sixth less
+xcore  lp   ln    vtune iref  b0 b1 b2 b3 b4  vdd  0  lcvco_core
+xbuf   lp   ln    ck1   vdd   0  sqbuf
 xind   lp   ln    vdd   ind_ct10n
-xload  ckl  ck4   vdd   0  sg13g2_inv_1
+xwc1   ck1  0     cparasitic  c=14f
 
 * supply, reference and code
 vsup   sup  0     pwl(0 0 20n {vdd-dv} {tswitch} {vdd-dv} {tswitch+2n} {vdd+dv})
@@ -67,6 +69,10 @@ meas tran high_start_vss0 when vd=0 rise=1 td=240n
 meas tran high_end_vss0 when vd=0 rise=101 td=240n
 meas tran low_vdd_vss0 avg v(vdd) from=$&low_start_vss0 to=$&low_end_vss0
 meas tran high_vdd_vss0 avg v(vdd) from=$&high_start_vss0 to=$&high_end_vss0
+let vtune_drop_vss0 = v(tn0)-v(vtune)
+meas tran vtune_v_vss0 avg vtune_drop_vss0 from=$&low_start_vss0 to=$&low_end_vss0
+let vtune_ua_vss0 = vtune_v_vss0*1e3
+print vtune_ua_vss0
 let f_low_vss_code0_mhz = 100/(low_end_vss0-low_start_vss0)/1e6
 let f_high_vss_code0_mhz = 100/(high_end_vss0-high_start_vss0)/1e6
 let vss_held_code0_mhz_per_v = (f_high_vss_code0_mhz-f_low_vss_code0_mhz)/(high_vdd_vss0-low_vdd_vss0)
@@ -83,6 +89,10 @@ meas tran high_start_vdd0 when vd=0 rise=1 td=240n
 meas tran high_end_vdd0 when vd=0 rise=101 td=240n
 meas tran low_vdd_vdd0 avg v(vdd) from=$&low_start_vdd0 to=$&low_end_vdd0
 meas tran high_vdd_vdd0 avg v(vdd) from=$&high_start_vdd0 to=$&high_end_vdd0
+let vtune_drop_vdd0 = v(tn0)-v(vtune)
+meas tran vtune_v_vdd0 avg vtune_drop_vdd0 from=$&low_start_vdd0 to=$&low_end_vdd0
+let vtune_ua_vdd0 = vtune_v_vdd0*1e3
+print vtune_ua_vdd0
 let f_low_vdd_code0_mhz = 100/(low_end_vdd0-low_start_vdd0)/1e6
 let f_high_vdd_code0_mhz = 100/(high_end_vdd0-high_start_vdd0)/1e6
 let vdd_held_code0_mhz_per_v = (f_high_vdd_code0_mhz-f_low_vdd_code0_mhz)/(high_vdd_vdd0-low_vdd_vdd0)
@@ -105,6 +115,10 @@ meas tran high_start_vdd31 when vd=0 rise=1 td=254n
 meas tran high_end_vdd31 when vd=0 rise=101 td=254n
 meas tran low_vdd_vdd31 avg v(vdd) from=$&low_start_vdd31 to=$&low_end_vdd31
 meas tran high_vdd_vdd31 avg v(vdd) from=$&high_start_vdd31 to=$&high_end_vdd31
+let vtune_drop_vdd31 = v(tn0)-v(vtune)
+meas tran vtune_v_vdd31 avg vtune_drop_vdd31 from=$&low_start_vdd31 to=$&low_end_vdd31
+let vtune_ua_vdd31 = vtune_v_vdd31*1e3
+print vtune_ua_vdd31
 let f_low_vdd_code31_mhz = 100/(low_end_vdd31-low_start_vdd31)/1e6
 let f_high_vdd_code31_mhz = 100/(high_end_vdd31-high_start_vdd31)/1e6
 let vdd_held_code31_mhz_per_v = (f_high_vdd_code31_mhz-f_low_vdd_code31_mhz)/(high_vdd_vdd31-low_vdd_vdd31)
@@ -122,6 +136,10 @@ meas tran high_start_vss31 when vd=0 rise=1 td=254n
 meas tran high_end_vss31 when vd=0 rise=101 td=254n
 meas tran low_vdd_vss31 avg v(vdd) from=$&low_start_vss31 to=$&low_end_vss31
 meas tran high_vdd_vss31 avg v(vdd) from=$&high_start_vss31 to=$&high_end_vss31
+let vtune_drop_vss31 = v(tn0)-v(vtune)
+meas tran vtune_v_vss31 avg vtune_drop_vss31 from=$&low_start_vss31 to=$&low_end_vss31
+let vtune_ua_vss31 = vtune_v_vss31*1e3
+print vtune_ua_vss31
 let f_low_vss_code31_mhz = 100/(low_end_vss31-low_start_vss31)/1e6
 let f_high_vss_code31_mhz = 100/(high_end_vss31-high_start_vss31)/1e6
 let vss_held_code31_mhz_per_v = (f_high_vss_code31_mhz-f_low_vss_code31_mhz)/(high_vdd_vss31-low_vdd_vss31)

@@ -190,3 +190,94 @@ vb_ringing. No limit was eased.
      - Every frequency transient starts on the supply ramp.
      - runs/grid.md, twenty points over five process corners and the supply
        and temperature extremes, every one completed.
+
+3. Review of the built macro
+============================
+
+A third review read the landing of commit 85caf6e as a designer reads it
+(netlists, bench decks, the merged extraction, the sign-off report) and ran
+it beyond the signed-off corners. The findings below concern the benches,
+the model and the figures that a PLL designer needs. The findings on
+power-down, the drawn buffer and dividers, amplitude control and
+temperature tracking (T7 to T10, T12 to T17) belong to parts that are not
+built yet. No limit was eased.
+
+.. list-table:: Faults found in the built macro
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One tune point's trim search was kept in the run's folder and read
+       by the other points and the start bench, under a key without the
+       seed, so a row with samples would take the first sample's code.
+     - medium
+     - The cache, its lock and their tests are removed. Every bench point
+       searches at 27 C and 1.2 V of its process.
+     - scripts/vco.tcl (vco::trim) holds no cache. Design notes 7.1.
+   * - T2
+     - The merged netlist dropped 1,480 couplings under 0.1 fF (43.1 fF)
+       while its configuration said that every capacitor was kept.
+     - low
+     - Each such coupling is folded into a capacitor from each of its
+       nodes to VSS, so every node keeps its whole capacitance.
+     - tests/test_merge_fingers.tcl; the span bench at tt before and after
+       (1037.94 and 1037.35 MHz at code 0, 900.028 and 900.029 MHz at
+       code 31, 4 min 50 s each, design notes 7.3).
+   * - T3
+     - benches/sources.spice set iref and kick after the header, so an
+       IREF sweep through signoff sim --at changed nothing.
+     - medium
+     - The nominal conditions stand alone in benches/conditions.spice, the
+       Tcl benches set the header's values again after the harness, and a
+       header parameter that no source reads fails.
+     - tests/test_vco_harness.tcl; runs/iref.md, the start bench at
+       ss_cold and ff_hot with IREF at 90, 100 and 110 uA (swing 0.6247,
+       0.6943 and 0.7626 V at ss_cold).
+   * - T4
+     - The tester run on the whole transistor circuit needs about
+       13 CPU-hours and never finished.
+     - medium
+     - make tester runs the trim logic through d_cosim against the model
+       at the five process corners, with the tester's fuse and power
+       cycle. The transistor search stays a second target.
+     - runs/tester.md, every process passed (largest error +0.196% at sf);
+       runs/tester_transistor.md and runs/tester_rate.md for the
+       transistor deck.
+   * - T5
+     - The model's fitted divider current was negative and its buffer
+       current ran from 24 to 820 uA, and nothing compared its supply
+       current with the transistors'.
+     - low
+     - Buffer and divider current from the oscillating circuit at codes 0
+       and 31, with kdiv at 0 or more.
+     - The project's row model_current (5%), at codes 8, 15 and 16 and at
+       the VTUNE ends, which the fit does not use.
+   * - T6
+     - No Kvco or supply pushing for the PLL designer, so a loop filter
+       returned to VSS takes 10 mV of supply ripple as 2 MHz.
+     - medium
+     - The pushing bench, Kvco against VTUNE from the model with the
+       transistor points, and the application note that returns the loop
+       filter to VDD.
+     - The project's row pushing_vdd_held (40 MHz/V at tt); datasheet
+       section 9.
+   * - T11
+     - Repeating the search at every point adds 50 to 60 CPU-minutes and
+       takes CI past 30 minutes on 8 cores.
+     - high
+     - The prediction runs by halves on the core and buffer, the
+       confirming and coverage transients run without the dividers, the
+       start and power runs are cut to their figures, and the model and
+       modelfit benches are one.
+     - Design notes 7.2, 7.5 and 7.12; CI time in the README.
+   * - T18
+     - The model is held at VTUNE 0.6 V only, and at ss_cold code 13 it
+       read 0.62% high at VTUNE 0.2 V.
+     - medium
+     - The model bench compares it at code 16, VTUNE 0.2 and 1.0 V.
+     - The project's row model_vtune (0.4%); design notes 7.8.

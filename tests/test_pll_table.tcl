@@ -76,7 +76,9 @@ proc run_folder {name {model_extra ""} {push {-200 -162 22 17}} {drop ""}} {
     lassign $push vss0 vss31 vdd0 vdd31
     write_file [file join $folder spec pushing tt run.log] [join [list \
         "vss_held_code0_mhz_per_v = $vss0" "vss_held_code31_mhz_per_v = $vss31" \
-        "vdd_held_code0_mhz_per_v = $vdd0" "vdd_held_code31_mhz_per_v = $vdd31"] \n]
+        "vdd_held_code0_mhz_per_v = $vdd0" "vdd_held_code31_mhz_per_v = $vdd31" \
+        "vtune_ua_vss0 = -0.12" "vtune_ua_vss31 = -0.11" \
+        "vtune_ua_vdd0 = -0.25" "vtune_ua_vdd31 = -0.22"] \n]
     return $folder
 }
 
@@ -119,7 +121,14 @@ test logs-1.6 {a missing trim log fails} -body {
 
 test logs-1.7 {pushing figures by reference and code} -body {
     pll::pushing [run_folder good]
-} -result {vss {0 -200 31 -162} vdd {0 22 31 17}}
+} -result {vss {0 -200 31 -162} vdd {0 22 31 17} vss_ua {0 -0.12 31 -0.11} vdd_ua {0 -0.25 31 -0.22}}
+
+test logs-1.9 {a missing VTUNE current fails} -body {
+    set folder [run_folder no_current]
+    set path [file join $folder spec pushing tt run.log]
+    write_file $path [string map {"vtune_ua_vdd31 = -0.22" ""} [vco::slurp $path]]
+    pll::pushing $folder
+} -returnCodes error -result {pll_table: the pushing bench at tt prints no vtune_ua_vdd31}
 
 test logs-1.8 {a missing pushing figure fails} -body {
     set folder [run_folder no_push]

@@ -118,7 +118,8 @@ proc pll::corner_data {folder corner} {
         code $code transistors [transistors $text $where]
 }
 
-# Both pushing figures at codes 0 and 31 (MHz/V), at tt.
+# Both pushing figures at codes 0 and 31 (MHz/V), at tt, and the VTUNE
+# pin's current into the pin (uA) in each run.
 proc pll::pushing {folder} {
     set text [log_text $folder pushing tt run.log]
     set where "the pushing bench at tt"
@@ -126,6 +127,11 @@ proc pll::pushing {folder} {
     foreach held {vss vdd} {
         foreach code {0 31} {
             dict set result $held $code [figure $text ${held}_held_code${code}_mhz_per_v $where]
+        }
+    }
+    foreach held {vss vdd} {
+        foreach code {0 31} {
+            dict set result ${held}_ua $code [figure $text vtune_ua_${held}$code $where]
         }
     }
     return $result
@@ -243,10 +249,11 @@ proc pll::body {folder run_name {corners ""}} {
     # pushing
     set rows {}
     foreach code {0 31} {
-        lappend rows [list $code [number [dict get $push vss $code]] [number [dict get $push vdd $code]]]
+        lappend rows [list $code [number [dict get $push vss $code]] [number [dict get $push vdd $code]] \
+            [format %.2f [dict get $push vss_ua $code]] [format %.2f [dict get $push vdd_ua $code]]]
     }
-    set push_table [table_lines "Supply pushing (MHz/V) at tt, VTUNE 0.6 V, VDD 1.14 to 1.26 V" \
-        {Code "VTUNE held to VSS" "VDD - VTUNE held"} $rows]
+    set push_table [table_lines "Supply pushing (MHz/V) and VTUNE current (uA) at tt, VTUNE 0.6 V, VDD 1.14 to 1.26 V" \
+        {Code "VTUNE held to VSS" "VDD - VTUNE held" "VTUNE current, held to VSS" "VTUNE current, VDD - VTUNE held"} $rows]
 
     # worked example
     set to_vss 0.0
@@ -268,7 +275,10 @@ proc pll::body {folder run_name {corners ""}} {
         "" {*}$check_table "" \
         "The pushing bench ran the whole circuit at tt at 1.14 and 1.26 V, once with" \
         "VTUNE held to VSS and once with VDD - VTUNE held at 0.6 V. Its figures are" \
-        "listed below." \
+        "listed below, with the VTUNE pin's mean current into the pin over the" \
+        "first window of each run. The varactors draw no current at the operating" \
+        "point, and the small current seen while the tank swings is what a charge" \
+        "pump must supply at lock." \
         "" {*}$push_table "" \
         "A supply ripple of $millivolts mV therefore moves the frequency by up to" \
         "[format %.2f [expr {$to_vss * $ripple}]] MHz with the loop filter returned to VSS, and by up to" \

@@ -112,26 +112,33 @@ Two commands serve.
 
 | Command | Does |
 |---|---|
-| `make` | the main job at typical: the whole circuit from a supply ramp (trimmed code, frequency, swing, divide ratio) and its power |
+| `make` | the main job at typical: the whole circuit from a supply ramp (trimmed code, frequency, swing, divide ratio) and its power, both benches in one `signoff sim` call |
 | `make test` | draws and extracts the core (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make model` compiles the behavioural model models/lcvco.va with OpenVAF
-into build/models/, and `make test` does it too.
+into build/models/, and `make test` does it too. `make layout` draws the
+core, extracts it and writes the merged netlist that the benches use.
 
-More targets keep records outside CI. `make varactor` writes the
-swing-averaged varactor C-V at each process corner into runs/varactor_cv.md,
-`make span-step` reruns the span bench at half its time step into
-runs/span_step.md, `make grid` runs the span bench over five process
-corners and the supply and temperature extremes into runs/grid.md, and
-`make results RUN="..."` rewrites the table of section 1 from the last whole
-run in build/signoff/lcvco. `make layout` draws the core, extracts it and
-writes the merged netlist that the benches use. `make tester` runs the trim
-logic against the whole transistor circuit for a full search, as a tester
-would, and writes runs/tester.md. `make plots` redraws the datasheet's
-curves from the last whole run and one start-up run; it needs matplotlib in
-build/venv (`python3 -m venv build/venv && build/venv/bin/pip install
-matplotlib`).
-records/records.toml names the extra corners and benches of these records.
+More targets keep records outside CI, each written into runs/ by a script
+in records/, whose corners and benches are named in records/records.toml.
+
+| Target | Record |
+|---|---|
+| `make tester` | the trim logic against the model as a tester runs it (power-up, search, fuse, power cycle) at the five process corners, runs/tester.md |
+| `make tester-transistor` | the same search against the whole transistor circuit, about 12 CPU-hours, runs/tester_transistor.md |
+| `make tester-rate` | short runs of that deck under other bridge, edge and step settings, runs/tester_rate.md |
+| `make iref` | the start bench at ss_cold and ff_hot with IREF at 90, 100 and 110 uA, runs/iref.md |
+| `make varactor` | the swing-averaged varactor C-V at each process corner, runs/varactor_cv.md |
+| `make span-step` | the span bench at half its time step, runs/span_step.md |
+| `make grid` | the span bench over five process corners and the supply and temperature extremes, runs/grid.md |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
+
+`make results RUN="..."` rewrites the table of section 1 from the last
+whole run in build/signoff/lcvco, and `tclsh doc/tools/datasheet_table.tcl`
+and `tclsh doc/tools/pll_table.tcl` do the same for the datasheet's tables.
+`make plots` redraws the datasheet's curves from the last whole run and one
+start-up run; it needs matplotlib in build/venv (`python3 -m venv build/venv
+&& build/venv/bin/pip install matplotlib`).
 
 The sign-off command `signoff` is a required tool. It runs the benches at the
 corners of the specification and holds each figure to its limit. Only a run
@@ -139,8 +146,24 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the open list, signoff/pending, which `make test`
 prints. ngspice 45 with its XSPICE code models and d_cosim, Magic, OpenVAF,
 Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts
-in FLOW_HOME, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT are needed as
-well. `.ci/run` installs the Debian packages it uses and calls `make test`.
+in FLOW_HOME, Tcl 8.6 with tcllib and the IHP SG13G2 kit under PDK_ROOT are
+needed as well. `.ci/run` installs the Debian packages it uses and calls
+`make test`.
+
+The tree is laid out by role.
+
+| Folder | Holds |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top |
+| models/ | the inductor model and the behavioural model |
+| rtl/, flow/ | the trim logic and its stock-flow settings |
+| layout/ | the Magic scripts that draw the core |
+| benches/ | plain ngspice decks and the Tcl command benches that signoff runs |
+| scripts/ | the Tcl library that the benches share (deck writing, ngspice runs, waveform measures, model parameters) and the finger merge of the extraction |
+| records/ | the scripts behind the records in runs/ |
+| doc/, doc/tools/ | the datasheet, design notes and review, and the scripts that write their tables and curves |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| tests/ | unit tests, test inputs (tests/cases/), planted faults (tests/faults/) and the logic's testbench |
 
 ## 3. Blocks
 
@@ -161,23 +184,32 @@ Each block is one SPICE subcircuit in its own file.
 
 The datasheet, doc/datasheet.rst, describes the macro for its users: pins,
 operating conditions, electrical characteristics, the trim procedure and
-fuse interface, the model and the area.
+fuse interface, the model, use in a PLL (Kvco, supply pushing and the loop
+filter's return) and the area.
 
 The core is drawn by layout/lcvco_core.tcl with the bank of
 layout/lcvco_bank.tcl, 196.14 x 187.61 um (doc/layout.png). Its drawn checks
 are in signoff/lcvco_core.toml, and every bench of signoff/lcvco.toml runs on
 its extraction: Magic's netlist with the parallel one-finger devices of each
-section merged by m and the couplings under 0.1 fF that touch neither LP nor
-LN dropped (scripts/merge_fingers.tcl, design notes 5.1 and 5.10). The
-comparison with the extraction budgets is in runs/extraction.md.
+section merged by m, and the couplings under 0.1 fF that touch neither LP
+nor LN folded into each node's capacitor to VSS, so that every node keeps
+its whole capacitance (scripts/merge_fingers.tcl, design notes 5.1, 5.10
+and 7.3). The comparison with the extraction budgets is in
+runs/extraction.md.
 
 ## 4. Benches
 
 The benches are plain ngspice decks where one run serves, and Tcl command
-benches where a trim search is needed. All share benches/harness.spice, which
-ramps or holds the supply through 1 ohm, feeds IREF, VTUNE (1 kohm with
-10 pF) and the code bits (1 kohm), loads CK4 with an sg13g2_inv_1 and gives
-the 10 uA, 1 ns start-up kick through 1 kohm.
+benches where a trim search or a model fit is needed. The whole circuit is
+simulated through benches/harness.spice, which loads CK4 with an
+sg13g2_inv_1, and the frequency runs and AC runs use benches/tank.spice,
+the core, buffer and inductor with CK1 loaded as by the first divider.
+Both take benches/sources.spice, which ramps or holds the supply through
+1 ohm, feeds IREF, VTUNE (1 kohm with 10 pF) and the code bits (1 kohm),
+and gives the 10 uA, 1 ns start-up kick through 1 kohm. The nominal IREF,
+kick and supply step are in benches/conditions.spice, and a value that the
+signoff header sets (`signoff sim ... --at iref=90e-6`) takes precedence in
+every deck, while a header parameter that no bench source reads fails.
 
 | Bench | File | Prints |
 |---|---|---|
@@ -188,30 +220,33 @@ the 10 uA, 1 ns start-up kick through 1 kohm.
 | power | benches/power.sp | p_mw |
 | pnoise | benches/pnoise.sp | q_tank0, q_tank16, q_tank31, pn_1mhz_dbc (an estimate) |
 | vbstep | benches/vbstep.sp | ringing_pct |
+| pushing | benches/pushing.sp | both supply pushing figures at codes 0 and 31, vdd_held_mhz_per_v, vtune_ua |
 | core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
-| model | benches/model_agree.tcl | agree_pct, start_ns |
-| modelfit | benches/model_fit.tcl | weight_err_lsb |
-| trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct |
+| model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns |
+| trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
 | logic | benches/logic.tcl | failures, reset_unknowns |
 | flow | benches/flow.tcl | violations, slack_slow_ns, slack_fast_ns |
 
-The model, modelfit and trim benches take the model's parameters from block
-runs of the extracted core at their corner (scripts/model_params.tcl). The
-trim bench runs the model with the trim logic in Icarus through ngspice's
-d_cosim at 27 C and 1.2 V of each process, and at tt the whole transistor
-circuit at the code that the logic chose. The logic bench is a
-self-checking Icarus testbench around a behavioural oscillator
-(tests/logic/), and the flow bench takes the logic through the kit's stock
-OpenROAD flow (flow/) and times the routed result at the slow and the fast
-library with a 5% derate.
+The model and trim benches take the model's parameters from block runs of
+the extracted core at their corner (scripts/model_params.tcl). The model
+bench compares the model with the transistors at codes 0, 15, 16 and 31,
+at VTUNE 0.2 and 1.0 V and in supply current. The trim bench runs the
+model with the trim logic in Icarus through ngspice's d_cosim at 27 C and
+1.2 V of each process, and at tt the whole transistor circuit at the code
+that the logic chose. The logic bench is a self-checking Icarus testbench
+around a behavioural oscillator (tests/logic/), and the flow bench takes
+the logic through the kit's stock OpenROAD flow (flow/) and times the
+routed result at the slow and the fast library with a 5% derate.
 
 The trimmed code is found as the trim logic finds it, at 27 C and 1.2 V of
-the corner's process: one AC resonance sweep over all 32 codes predicts it,
-and transients confirm the bracketing pair, keeping the nearer. Frequency is
-taken from interpolated zero crossings of LP-LN over 100 cycles from 90 ns
-with an 8 ps maximum step, each transient starting on the supply ramp so
-that no operating point of the cross-coupled pair is solved. The waveform measures are in scripts/measure.tcl, with their
-tests in tests/.
+the corner's process, and every bench point runs its own search, so that
+no point, sample or fault copy reads what another run wrote. AC resonance
+sweeps, searched by halves over the codes, predict the code, and transients
+confirm the bracketing pair, keeping the nearer. Frequency is taken from
+interpolated zero crossings of LP-LN over 100 cycles from 90 ns with an
+8 ps maximum step, each transient starting on the supply ramp so that no
+operating point of the cross-coupled pair is solved. The waveform measures
+are in scripts/measure.tcl, with their tests in tests/.
 
 Four slips that a designer could make are planted as [[fault]] entries,
 each a patch under tests/faults/ that signoff applies to a copy, and each
@@ -221,14 +256,15 @@ must fail the row named below.
 |---|---|---|
 | bank_unit_on_wrong_bit | one bank unit's switch gate on the wrong bit line (layout) | step_max |
 | lp_wire_load | a Metal1 plate joined to LP alone, which LVS cannot see (layout) | tank_balance (signoff/lcvco_core.toml) |
-| bank_bit3_small_mim | bit 3's units with 5.48 um MIMs in place of 6.48 um (circuit and layout) | model_bank_weight |
+| bank_bit3_small_mim | bit 3's units with 5.48 um MIMs in place of 6.48 um (circuit and layout) | trim_bank_weight, the bank weights of the model that the trim logic searches |
 | nearer_code_inverted | the trim logic keeps the farther of the two bracketing codes | logic_bench |
 
 ## 5. Open items
 
 What is not built or not met is listed in signoff/pending, each with its
-reason. The tester-style search on the whole transistor circuit takes
-several CPU-hours and has not been run to its end. The drawn core misses two
-of its extraction budgets, the wiring on each off unit's switch nodes and
-the non-MIM capacitance across LP and LN, while every row is met on its
+reason. The tester's search on the whole transistor circuit takes about
+12 CPU-hours and has not been run to its end, while the same logic against
+the model passes at the five process corners. The drawn core misses two of
+its extraction budgets, the wiring on each off unit's switch nodes and the
+non-MIM capacitance across LP and LN, while every row is met on its
 extraction.
