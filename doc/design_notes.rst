@@ -829,3 +829,66 @@ levels 99.796% either way, and a tank frequency of 958.999 against
 300 ns to average 30 CK4 cycles after 150 ns. It now averages 10 cycles
 after 100 ns of a 150 ns run: 2.2855 mW against 2.2854 mW from the same
 run at tt.
+
+7.6 Tester run on the model
+---------------------------
+
+The tester's search on the whole transistor circuit runs at about
+1.5 CPU seconds a nanosecond, about 12 CPU-hours for its 37 us, and never
+finished. make tester now runs the trim logic through d_cosim against the
+model, with parameters from block runs of the extracted core at 27 C and
+1.2 V, at the five process corners of the kit, and goes on after done as
+a tester does: the code and miss are read, the fuse inputs take the code,
+rst_n and trim fall, and the supply is cycled with rst_n asserted. Reset
+clears code, done and miss, so they are read from the event row 20 ns
+after done and not at the end of the run. Every process passed
+(runs/tester.md). On the transistor deck, 150 ns runs with other
+adc_bridge and d_cosim delays, reference and bank edges of 1 ns, a 16 ps
+maximum step, a reversible d_cosim or buffers in place of the logic all
+kept the same number of time points (63,821), about twice that of the
+deck with no digital part (runs/tester_rate.md), so none of them cuts the
+transistor search.
+
+7.7 Model supply current fitted at the operating point
+------------------------------------------------------
+
+The model's buffer current was taken from the operating point, where the
+buffer's self-biased inverters sit at their trip points, and the divider
+term from one transient, so kdiv came out negative (-5.7e-15 A/Hz at tt)
+and ibuf ran from 24 to 820 uA over the corners. itail is now the mean
+center-tap current of the transients at codes 0 and 31, and ibuf + kdiv f
+is their supply current less the tap current and IREF, with kdiv held at 0
+or more. At tt, for example, kdiv became 1.41e-13 A/Hz and ibuf 50 uA, and
+the model's supply current was within 0.38% of the whole transistor
+circuit at the runs that the fit does not use (`signoff sim
+signoff/lcvco.toml model --corner tt`).
+
+7.9 Pushing deck lost its figures
+---------------------------------
+
+The first run of the pushing deck ended with `RHS
+"abs(vdd_held_code0_mhz_per_v)" invalid`, because every tran opens a new
+plot and the vectors of the earlier runs cannot be seen at the end. Each
+run now prints its figures at once, and the two VDD-referenced figures are
+carried to the final maximum as control variables. The supply ramp pushes
+VTUNE up through the varactors and it settles through 1 kohm and 10 pF,
+so at code 0 and tt the frequency took about 130 ns to settle within
+0.01 MHz; a first window at 60 ns would have put about 8 MHz/V of error on
+a 21 MHz/V figure. The windows therefore start at 100 ns and 40 ns after
+the supply step. On the core and buffer alone the bench read -199.43 and
++20.51 MHz/V at code 0, as on the whole circuit (-199.41 and +20.51), in
+926 CPU s against about 1,100 s.
+
+7.10 Planted bank fault on the longest bench
+--------------------------------------------
+
+With the model and modelfit benches merged, the planted bit-3 slip reran
+the whole model bench, seven transients of the whole circuit, at the three
+corners: about 2,700 CPU s where the three modelfit AC runs took about
+200 s, some 5 minutes of CI on 8 cores. The trim bench fits the same bank
+weights from its own AC run at 27 C and 1.2 V for the model that the
+logic searches, and now prints them, held by the project's row
+trim_bank_weight. The fault fails that row (1.1268 LSB at tt in a patched
+copy, `signoff sim signoff/lcvco.toml trim --corner tt`, with the search
+still ending at code 16), and model_bank_weight keeps the figure at each
+corner's own supply and temperature.
