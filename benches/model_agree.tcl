@@ -43,7 +43,8 @@ foreach run [lrange $runs 1 end] {
 }
 
 # parameters at this corner
-lassign [fit::small_signal [fit::ac_read $folder] $vdd] params curve_error
+set ac [fit::ac_read $folder]
+lassign [fit::small_signal $ac $vdd] params curve_error
 set params [fit::large_signal $params [dict get $transistor 8] \
     [lmap name $current_fit {dict get $transistor $name}]]
 set frequency8 [dict get [model::frequencies $folder $osdi $params $vdd \
@@ -103,6 +104,16 @@ foreach name [dict keys $modelled] {
 set start [model::start $folder $osdi $params $vdd]
 
 puts "# parameters\n[fit::report $params]"
+foreach bias $fit::bias_points frequency [dict get $ac bias] \
+        conductance [dict get $ac bias_conductance] {
+    puts [format "# bias %5.2f V  %.4f MHz  %.4f pF  %.3f uS" $bias [expr {$frequency / 1e6}] \
+        [expr {[fit::capacitance $frequency] * 1e12}] [expr {$conductance * 1e6}]]
+}
+foreach code $fit::codes {
+    puts [format "# ac code %2d  %.4f MHz  on %.3f uS  off %.3f uS" $code \
+        [expr {[dict get $ac f$code] / 1e6}] [expr {[dict get $ac g$code] * 1e6}] \
+        [expr {[dict get $ac goff$code] * 1e6}]]
+}
 puts "# varactor curve fit, worst error [format %.2f [expr {$curve_error * 1e15}]] fF"
 for {set bit 0} {$bit < 5} {incr bit} {
     puts [format "# cbit%d  %.3f fF" $bit [expr {[dict get $params cbit$bit] * 1e15}]]

@@ -42,6 +42,8 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
     parameter real gbit2  = 20e-6;
     parameter real gbit3  = 40e-6;
     parameter real gbit4  = 80e-6;
+    parameter real kloss  = 0.0      from [0:inf);
+    parameter real vloss  = 0.6;
     parameter real itail  = 1.59e-3  from [0:inf);
     parameter real kswing = 1.0      from (0:inf);
     parameter real alim0  = 1.2      from (0:inf);
@@ -60,7 +62,7 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
     real cstate, asmooth, bitwidth, rout;
 
     real bit0, bit1, bit2, bit3, bit4;
-    real vvar, gcode, alimit, acurrent, amp;
+    real vvar, cbias, closs, gcode, alimit, acurrent, amp;
     real theta, weight, vhalf, cvar, cavg, ctank, freq;
     real radius;
     integer k;
@@ -78,10 +80,22 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - V(vdd, vss) / 2) / bitwidth));
         bit4 = 0.5 * (1 + tanh((V(b4, vss) - V(vdd, vss) / 2) / bitwidth));
 
+        // The inductor's series loss seen across the tank grows with the
+        // tank capacitance (r C / l at resonance), so the loss follows the
+        // varactor's small-signal capacitance at its bias. gtank and gbit
+        // hold the loss at the bias vloss.
+        vvar  = V(vdd, vtune);
+        cbias = cdep * vvar
+                + cinv1 / 2 * (1 + tanh((vvar - vinv1) / winv1))
+                + cinv2 / 2 * (1 + tanh((vvar - vinv2) / winv2));
+        closs = cdep * vloss
+                + cinv1 / 2 * (1 + tanh((vloss - vinv1) / winv1))
+                + cinv2 / 2 * (1 + tanh((vloss - vinv2) / winv2));
+
         // tank loss of the code, and the differential peak swing, current
         // or supply limited
         gcode    = gtank + bit0 * gbit0 + bit1 * gbit1 + bit2 * gbit2
-                   + bit3 * gbit3 + bit4 * gbit4;
+                   + bit3 * gbit3 + bit4 * gbit4 + kloss * (cbias - closs);
         acurrent = kswing * 2 / `M_PI * itail / gcode;
         alimit   = alim0 + alim1 * (V(vdd, vss) - 1.2);
         amp      = 0.5 * (acurrent + alimit
@@ -90,7 +104,6 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
         // Each varactor half sees half the differential swing. The weights
         // are the describing-function weight sin^2 at the Chebyshev points
         // and sum to 1.
-        vvar = V(vdd, vtune);
         cavg = 0;
         for (k = 1; k <= `POINTS; k = k + 1) begin
             theta  = k * `M_PI / (`POINTS + 1);

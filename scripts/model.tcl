@@ -33,6 +33,8 @@ namespace eval model {
         gbit2  20e-6
         gbit3  40e-6
         gbit4  80e-6
+        kloss  0.0
+        vloss  0.6
         itail  1.59e-3
         kswing 1.0
         alim0  1.2
@@ -110,6 +112,14 @@ proc model::card {params} {
     return [join $lines \n]
 }
 
+# Small-signal capacitance of the varactor pair at a bias VDD - VTUNE,
+# above cfix.
+proc model::varactor {params bias} {
+    dict with params {}
+    expr {$cdep * $bias + $cinv1 / 2 * (1 + tanh(($bias - $vinv1) / $winv1))
+        + $cinv2 / 2 * (1 + tanh(($bias - $vinv2) / $winv2))}
+}
+
 # Frequency and differential peak swing that the model's equations give in
 # the bench: code bits, Vtune, and a supply vdd behind the bench's 1 ohm,
 # whose drop moves the varactor bias.
@@ -131,6 +141,8 @@ proc model::predicted {params vdd code vtune} {
                 set conductance [expr {$conductance + [set gbit$bit]}]
             }
         }
+        set conductance [expr {$conductance + $kloss
+            * ([varactor $p [expr {$supply - $vtune}]] - [varactor $p $vloss])}]
         set current_limit [expr {$kswing * 2 / $pi * $itail / $conductance}]
         set supply_limit [expr {$alim0 + $alim1 * ($supply - 1.2)}]
         set amplitude [expr {0.5 * ($current_limit + $supply_limit
@@ -142,9 +154,7 @@ proc model::predicted {params vdd code vtune} {
             set theta [expr {$k * $pi / ($points + 1)}]
             set weight [expr {2.0 / ($points + 1) * sin($theta) ** 2}]
             set bias [expr {$supply - $vtune + $amplitude / 2 * cos($theta)}]
-            set average [expr {$average + $weight * ($cdep * $bias
-                + $cinv1 / 2 * (1 + tanh(($bias - $vinv1) / $winv1))
-                + $cinv2 / 2 * (1 + tanh(($bias - $vinv2) / $winv2)))}]
+            set average [expr {$average + $weight * [varactor $p $bias]}]
         }
 
         # tank

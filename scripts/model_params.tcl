@@ -58,7 +58,7 @@ proc fit::code_alters {code} {
 }
 
 # One deck: the resonance and conductance at each code of fit::codes at
-# VTUNE 0.6 V, the resonance at code 0 over fit::bias_points, and the tank
+# VTUNE 0.6 V, the same at code 0 over fit::bias_points, and the tank
 # conductance with the tail off.
 proc fit::ac_deck {folder header netlist vdd} {
     variable codes
@@ -80,7 +80,9 @@ proc fit::ac_deck {folder header netlist vdd} {
         incr index
         lappend steps "alter vtn dc=[format %.4f [expr {$vdd - $bias}]]" $sweep \
             "let ybias$index = imag(1/(v(lp)-v(ln)))" \
-            "meas ac fbias$index when ybias$index=0 cross=1"
+            "let gbias$index = real(1/(v(lp)-v(ln)))" \
+            "meas ac fbias$index when ybias$index=0 cross=1" \
+            "meas ac rbias$index find gbias$index at=fbias$index"
     }
 
     # tail off: the tank's own loss at each code
@@ -121,10 +123,13 @@ proc fit::ac_read {folder} {
         dict set result goff$code [vco::logged $text goff$code]
     }
     set bias_frequencies {}
+    set bias_conductances {}
     for {set index 1} {$index <= [llength $bias_points]} {incr index} {
         lappend bias_frequencies [vco::logged $text fbias$index]
+        lappend bias_conductances [vco::logged $text rbias$index]
     }
     dict set result bias $bias_frequencies
+    dict set result bias_conductance $bias_conductances
     return $result
 }
 
@@ -265,6 +270,37 @@ proc fit::varactor {biases capacitances} {
         worst [expr {$worst * 1e-12}]
 }
 
+# Slope of the tank's loss conductance against its capacitance by least
+# squares, over the resonances of the bias sweep (S/F). The inductor's
+# series loss alone gives r / l.
+proc fit::loss_slope {capacitances conductances} {
+    if {[llength $capacitances] != [llength $conductances] || [llength $capacitances] < 2} {
+        error "fit: the loss slope needs two or more resonances with one conductance each"
+    }
+    foreach c $capacitances g $conductances {
+        if {![measure::is_number $c] || ![measure::is_number $g]} {
+            error "fit: a resonance for the loss slope is not a number ($c, $g)"
+        }
+    }
+    set count [llength $capacitances]
+    set mean_c [expr {[tcl::mathop::+ {*}$capacitances] / double($count)}]
+    set mean_g [expr {[tcl::mathop::+ {*}$conductances] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach c $capacitances g $conductances {
+        set sxx [expr {$sxx + ($c - $mean_c) ** 2}]
+        set sxy [expr {$sxy + ($c - $mean_c) * ($g - $mean_g)}]
+    }
+    if {$sxx <= 0} {
+        error "fit: the resonances for the loss slope lie at one capacitance"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope < 0} {
+        error "fit: the tank loss falls as its capacitance rises ($slope S/F)"
+    }
+    return $slope
+}
+
 # ------------------------------------------------------------------------------
 #  Oscillating runs
 # ------------------------------------------------------------------------------
@@ -334,6 +370,11 @@ proc fit::small_signal {ac vdd} {
             dict set params $key [dict get $curve $key]
         }
         set worst [dict get $curve worst]
+
+        # the loss against the capacitance over the same sweep, tail on,
+        # referred to the bias of the tail-off runs
+        dict set params kloss [loss_slope $values [dict get $ac bias_conductance]]
+        dict set params vloss [expr {$vdd - 0.6}]
     }
 
     # tank loss with the tail off at each bit, growth rate with it on at

@@ -36,7 +36,7 @@ test card-1.1 {an empty dict gives every default} -body {
     list [string match {.model lcvco_model lcvco*} $card] \
         [card_value $card l] [card_value $card cfix] [card_value $card kick] \
         [llength [regexp -all -inline {\m[a-z0-9]+=} $card]]
-} -result {1 1e-08 2.02e-12 1 31}
+} -result {1 1e-08 2.02e-12 1 33}
 
 test card-1.2 {a given key replaces its default and the others are kept} -body {
     set card [model::card {cfix 1.5e-12 grow 2e8}]
@@ -55,6 +55,36 @@ test card-1.4 {a value that is not a number is an error} -body {
 test card-1.5 {a list of odd length is an error} -body {
     model::card {cfix}
 } -returnCodes error -match glob -result {model: parameters must be a dict*}
+
+# ------------------------------------------------------------------------------
+#  Equations
+# ------------------------------------------------------------------------------
+
+# Supply behind 1 ohm with the default currents and kdiv 0
+set supply [expr {1.2 - (1.59e-3 + 1.0e-4 + 0.23e-3)}]
+
+test equations-1.1 {the tank loss follows the varactor capacitance at its bias} -body {
+    set params [dict create kloss 5e8 vloss 0.6]
+    set merged [model::merged $params]
+    set swings {}
+    set expected {}
+    foreach vtune {0.2 1.0} {
+        lappend swings [dict get [model::predicted $params 1.2 16 $vtune] swing]
+        set conductance [expr {1.25e-3 + 80e-6 + 5e8 * ([model::varactor $merged \
+            [expr {$supply - $vtune}]] - [model::varactor $merged 0.6])}]
+        lappend expected [expr {2 / acos(-1) * 1.59e-3 / $conductance}]
+    }
+    list [expr {abs([lindex $swings 0] / [lindex $expected 0] - 1) < 1e-3}] \
+        [expr {abs([lindex $swings 1] / [lindex $expected 1] - 1) < 1e-3}] \
+        [expr {[lindex $swings 0] < 0.9 * [lindex $swings 1]}]
+} -result {1 1 1}
+
+test equations-1.2 {at the loss bias kloss leaves the swing alone} -body {
+    set vtune [expr {$supply - 0.6}]
+    set plain [dict get [model::predicted {} 1.2 16 $vtune] swing]
+    set lossy [dict get [model::predicted {kloss 5e8 vloss 0.6} 1.2 16 $vtune] swing]
+    expr {abs($lossy / $plain - 1) < 1e-9}
+} -result 1
 
 # ------------------------------------------------------------------------------
 #  Runs

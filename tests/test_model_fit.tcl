@@ -111,6 +111,34 @@ test buffer-1.8 {a slope that puts the current below zero at DC is an error} -bo
 } -returnCodes error -match glob -result {fit: the buffer current runs below zero at DC*}
 
 # ------------------------------------------------------------------------------
+#  Loss slope
+# ------------------------------------------------------------------------------
+
+# tail on: -1.9 mS of the pair under 5e8 S/F of series loss
+set loss_c {2.1e-12 2.3e-12 2.5e-12 2.7e-12}
+set loss_g [lmap c $loss_c {expr {-1.9e-3 + 5e8 * $c}}]
+
+test loss-1.1 {a line of conductance against capacitance gives its slope} -body {
+    expr {abs([fit::loss_slope $loss_c $loss_g] / 5e8 - 1) < 1e-9}
+} -result 1
+
+test loss-1.2 {a loss that falls as the capacitance rises is an error} -body {
+    fit::loss_slope $loss_c [lreverse $loss_g]
+} -returnCodes error -match glob -result {fit: the tank loss falls as its capacitance rises*}
+
+test loss-1.3 {a conductance that is not a number is an error} -body {
+    fit::loss_slope $loss_c [lreplace $loss_g 2 2 nan]
+} -returnCodes error -match glob -result {fit: a resonance for the loss slope is not a number*}
+
+test loss-1.4 {lists of unequal length are an error} -body {
+    fit::loss_slope $loss_c [lrange $loss_g 0 2]
+} -returnCodes error -match glob -result {fit: the loss slope needs two or more resonances*}
+
+test loss-1.5 {resonances at one capacitance are an error} -body {
+    fit::loss_slope {2.5e-12 2.5e-12} {-1.6e-3 -1.5e-3}
+} -returnCodes error -match glob -result {fit: the resonances for the loss slope lie at one capacitance}
+
+# ------------------------------------------------------------------------------
 #  Large-signal parameters
 # ------------------------------------------------------------------------------
 
