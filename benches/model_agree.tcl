@@ -49,7 +49,8 @@ set params [fit::large_signal $params [dict get $transistor 8] \
     [lmap name $current_fit {dict get $transistor $name}]]
 set frequency8 [dict get [model::frequencies $folder $osdi $params $vdd \
     [list [list scale8 8 0.6]]] scale8]
-dict set params fscale [expr {[dict get $transistor 8 frequency] / $frequency8}]
+dict set params clarge [fit::large_correction $params $vdd \
+    [expr {[dict get $transistor 8 frequency] / $frequency8}]]
 
 # model runs
 set modelled {}
@@ -119,7 +120,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     puts [format "# cbit%d  %.3f fF" $bit [expr {[dict get $params cbit$bit] * 1e15}]]
 }
 puts "f_code8_mhz = [format %.4f [expr {[dict get $transistor 8 frequency] / 1e6}]]"
-puts "fscale = [format %.5f [dict get $params fscale]]"
+puts "clarge_ff = [format %.3f [expr {[dict get $params clarge] * 1e15}]]"
 puts "vtune_code = $vtune_code"
 foreach vtune $vtune_ends {
     set name _vtune[string map {. p} [format %.1f $vtune]]

@@ -19,7 +19,8 @@ set large [fit::large_read $folder]
 set params [fit::large_signal $params $large]
 set frequency8 [dict get [model::frequencies $folder $osdi $params 1.2 \
     [list [list model8 8 0.6]]] model8]
-dict set params fscale [expr {[dict get $large frequency] / $frequency8}]
+dict set params clarge [fit::large_correction $params 1.2 \
+    [expr {[dict get $large frequency] / $frequency8}]]
 
 # the logic's search on the model
 set result [model::trim $folder $osdi $params 1.2 $rtl]

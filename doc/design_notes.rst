@@ -640,7 +640,8 @@ codes 0, 1, 2, 4, 8 and 16, the varactor curve from the resonance at code 0
 over VDD minus VTUNE from -0.3 to 1.5 V, the tank loss from the conductance
 at resonance with the tail off, the growth rate from it with the tail on,
 and the currents from the operating point. One transient at code 8 gives
-the frequency correction fscale, the swing limit and the switching current.
+the frequency correction fscale (since replaced by clarge, note 7.8), the
+swing limit and the switching current.
 
 6.1 One tanh step too coarse for the varactor
 ---------------------------------------------
@@ -862,6 +863,61 @@ or more. At tt, for example, kdiv became 1.41e-13 A/Hz and ibuf 50 uA, and
 the model's supply current was within 0.38% of the whole transistor
 circuit at the runs that the fit does not use (`signoff sim
 signoff/lcvco.toml model --corner tt`).
+
+7.8 Model at the ends of the tuning range
+-----------------------------------------
+
+The model bench now compares the model with the transistors at VTUNE 0.2
+and 1.0 V at code 16 (row model_vtune, 0.4% at most). Before, the model
+met it at tt (0.0761%) and ff_hot (0.1817%) but not at ss_cold, where it
+read 0.6165% at VTUNE 0.2 V. The cause was in two terms. The large-signal
+correction fscale scaled the whole frequency by the ratio found at code 8
+and VTUNE 0.6 V, so it scaled the varactor's part of the tuning curve too,
+and the tank's loss, and so the swing over which the varactor is
+averaged, did not follow VTUNE at all.
+
+Attempt 1 let the loss follow VTUNE: the AC run reads the conductance at
+each resonance of its bias sweep, and its slope against the tank
+capacitance gives kloss, close to r / l, the inductor's series loss seen
+across the tank. Alone it did not bring ss_cold under the limit; its run
+folder was lost with a restart of the machine, and its figures are not
+kept.
+
+Attempt 2 replaced fscale by a capacitance clarge added to the tank and
+found by the secant method so that the model meets the code 8 transient,
+and solves the swing and the varactor's average over it together in four
+passes, with kloss applied to the averaged capacitance. The model bench
+(`signoff sim signoff/lcvco.toml model --corner C`) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vtune_agree_pct
+     - VTUNE 0.2 V, transistors / model (MHz)
+     - VTUNE 1.0 V, transistors / model (MHz)
+     - clarge (fF)
+   * - tt
+     - 0.1248
+     - 912.29 / 912.26
+     - 1018.3 / 1017.1
+     - -11.941
+   * - ss_cold
+     - 0.3055
+     - 899.51 / 902.25
+     - 995.59 / 997.58
+     - -25.089
+   * - ff_hot
+     - 0.3643
+     - 926.57 / 924.78
+     - 1022.8 / 1019.1
+     - -0.335
+
+At tt and ff_hot the figure grew against fscale but stays under the
+limit; the worst code error at VTUNE 0.6 V stayed under 0.15% (0.0619%
+at tt, 0.143% at ss_cold, 0.0902% at ff_hot) and the supply current within
+0.67%. These runs still carried fscale as a parameter held at 1; it was
+then removed from the model, the trim bench and the tester.
 
 7.9 Pushing deck lost its figures
 ---------------------------------

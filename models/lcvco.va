@@ -5,8 +5,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Gauss-Chebyshev points of the second kind for the swing average
+// Gauss-Chebyshev points of the second kind for the swing average, and
+// passes of the swing and the average solved together
 `define POINTS 24
+`define PASSES 4
 
 // LN is spelled ln_ because ln is the natural logarithm in Verilog-A.
 module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
@@ -17,7 +19,7 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
     // tank, differential
     parameter real l      = 10e-9    from (0:inf);
     parameter real r      = 5.026    from [0:inf);
-    parameter real fscale = 1.0      from (0:inf);
+    parameter real clarge = 0.0;
     parameter real cfix   = 2.02e-12 from [0:inf);
     parameter real cbit0  = 24.8e-15 from [0:inf);
     parameter real cbit1  = 49.5e-15 from [0:inf);
@@ -62,10 +64,10 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
     real cstate, asmooth, bitwidth, rout;
 
     real bit0, bit1, bit2, bit3, bit4;
-    real vvar, cbias, closs, gcode, alimit, acurrent, amp;
+    real vvar, closs, gbank, gcode, alimit, acurrent, amp;
     real theta, weight, vhalf, cvar, cavg, ctank, freq;
     real radius;
-    integer k;
+    integer k, pass;
 
     analog begin
         cstate   = 1e-12;
@@ -80,45 +82,46 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - V(vdd, vss) / 2) / bitwidth));
         bit4 = 0.5 * (1 + tanh((V(b4, vss) - V(vdd, vss) / 2) / bitwidth));
 
-        // The inductor's series loss seen across the tank grows with the
-        // tank capacitance (r C / l at resonance), so the loss follows the
-        // varactor's small-signal capacitance at its bias. gtank and gbit
-        // hold the loss at the bias vloss.
+        // The inductor's series loss seen across the tank is r C / l at
+        // resonance, so the loss follows the varactor's capacitance over
+        // the swing, and the swing follows the loss. gtank and gbit hold
+        // the loss at the small-signal capacitance of the bias vloss.
         vvar  = V(vdd, vtune);
-        cbias = cdep * vvar
-                + cinv1 / 2 * (1 + tanh((vvar - vinv1) / winv1))
-                + cinv2 / 2 * (1 + tanh((vvar - vinv2) / winv2));
         closs = cdep * vloss
                 + cinv1 / 2 * (1 + tanh((vloss - vinv1) / winv1))
                 + cinv2 / 2 * (1 + tanh((vloss - vinv2) / winv2));
-
-        // tank loss of the code, and the differential peak swing, current
-        // or supply limited
-        gcode    = gtank + bit0 * gbit0 + bit1 * gbit1 + bit2 * gbit2
-                   + bit3 * gbit3 + bit4 * gbit4 + kloss * (cbias - closs);
-        acurrent = kswing * 2 / `M_PI * itail / gcode;
-        alimit   = alim0 + alim1 * (V(vdd, vss) - 1.2);
-        amp      = 0.5 * (acurrent + alimit
-                   - sqrt((acurrent - alimit) * (acurrent - alimit) + asmooth * asmooth));
+        gbank = gtank + bit0 * gbit0 + bit1 * gbit1 + bit2 * gbit2
+                + bit3 * gbit3 + bit4 * gbit4;
+        alimit = alim0 + alim1 * (V(vdd, vss) - 1.2);
 
         // Each varactor half sees half the differential swing. The weights
         // are the describing-function weight sin^2 at the Chebyshev points
         // and sum to 1.
-        cavg = 0;
-        for (k = 1; k <= `POINTS; k = k + 1) begin
-            theta  = k * `M_PI / (`POINTS + 1);
-            weight = 2.0 / (`POINTS + 1) * sin(theta) * sin(theta);
-            vhalf  = vvar + amp / 2 * cos(theta);
-            cvar   = cdep * vhalf
-                     + cinv1 / 2 * (1 + tanh((vhalf - vinv1) / winv1))
-                     + cinv2 / 2 * (1 + tanh((vhalf - vinv2) / winv2));
-            cavg   = cavg + weight * cvar;
+        cavg = closs;
+        amp  = 0;
+        for (pass = 1; pass <= `PASSES; pass = pass + 1) begin
+            // peak differential swing, current or supply limited
+            gcode    = gbank + kloss * (cavg - closs);
+            acurrent = kswing * 2 / `M_PI * itail / gcode;
+            amp      = 0.5 * (acurrent + alimit
+                       - sqrt((acurrent - alimit) * (acurrent - alimit) + asmooth * asmooth));
+
+            cavg = 0;
+            for (k = 1; k <= `POINTS; k = k + 1) begin
+                theta  = k * `M_PI / (`POINTS + 1);
+                weight = 2.0 / (`POINTS + 1) * sin(theta) * sin(theta);
+                vhalf  = vvar + amp / 2 * cos(theta);
+                cvar   = cdep * vhalf
+                         + cinv1 / 2 * (1 + tanh((vhalf - vinv1) / winv1))
+                         + cinv2 / 2 * (1 + tanh((vhalf - vinv2) / winv2));
+                cavg   = cavg + weight * cvar;
+            end
         end
 
         // tank capacitance and frequency with the series loss
         ctank = cfix + bit0 * cbit0 + bit1 * cbit1 + bit2 * cbit2
-                + bit3 * cbit3 + bit4 * cbit4 + cavg;
-        freq  = fscale * sqrt(1 - r * r * ctank / l) / (2 * `M_PI * sqrt(l * ctank));
+                + bit3 * cbit3 + bit4 * cbit4 + cavg + clarge;
+        freq  = sqrt(1 - r * r * ctank / l) / (2 * `M_PI * sqrt(l * ctank));
 
         // quadrature state, kicked by the supply ramp
         radius = sqrt(V(x) * V(x) + V(y) * V(y));

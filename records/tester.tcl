@@ -205,7 +205,8 @@ set large [fit::large_read $folder]
 set params [fit::large_signal $params $large]
 set frequency8 [dict get [model::frequencies $folder $osdi $params 1.2 \
     [list [list model8 8 0.6]]] model8]
-dict set params fscale [expr {[dict get $large frequency] / $frequency8}]
+dict set params clarge [fit::large_correction $params 1.2 \
+    [expr {[dict get $large frequency] / $frequency8}]]
 set fit_cpu 0.0
 foreach deck [list {*}$decks [file join $folder model8.sp]] {
     set fit_cpu [expr {$fit_cpu + [vco::cpu_seconds $deck]}]

@@ -13,7 +13,7 @@ namespace eval model {
     variable defaults {
         l      10e-9
         r      5.026
-        fscale 1.0
+        clarge 0.0
         cfix   2.02e-12
         cbit0  24.8e-15
         cbit1  49.5e-15
@@ -48,6 +48,7 @@ namespace eval model {
 
     # constants of models/lcvco.va, for the predicted frequency
     variable points   24
+    variable passes   4
     variable asmooth  0.01
 
     # bench supply resistance (ohm)
@@ -124,8 +125,6 @@ proc model::varactor {params bias} {
 # the bench: code bits, Vtune, and a supply vdd behind the bench's 1 ohm,
 # whose drop moves the varactor bias.
 proc model::predicted {params vdd code vtune} {
-    variable points
-    variable asmooth
     variable rsupply
     check_code $code
     set p [merged $params]
@@ -134,42 +133,62 @@ proc model::predicted {params vdd code vtune} {
 
     set supply $vdd
     for {set iteration 0} {$iteration < 4} {incr iteration} {
-        # swing
+        # bank
         set conductance $gtank
+        set tank [expr {$cfix + $clarge}]
         for {set bit 0} {$bit < 5} {incr bit} {
             if {($code >> $bit) & 1} {
                 set conductance [expr {$conductance + [set gbit$bit]}]
-            }
-        }
-        set conductance [expr {$conductance + $kloss
-            * ([varactor $p [expr {$supply - $vtune}]] - [varactor $p $vloss])}]
-        set current_limit [expr {$kswing * 2 / $pi * $itail / $conductance}]
-        set supply_limit [expr {$alim0 + $alim1 * ($supply - 1.2)}]
-        set amplitude [expr {0.5 * ($current_limit + $supply_limit
-            - sqrt(($current_limit - $supply_limit) ** 2 + $asmooth ** 2))}]
-
-        # varactor over the swing
-        set average 0.0
-        for {set k 1} {$k <= $points} {incr k} {
-            set theta [expr {$k * $pi / ($points + 1)}]
-            set weight [expr {2.0 / ($points + 1) * sin($theta) ** 2}]
-            set bias [expr {$supply - $vtune + $amplitude / 2 * cos($theta)}]
-            set average [expr {$average + $weight * [varactor $p $bias]}]
-        }
-
-        # tank
-        set tank [expr {$cfix + $average}]
-        for {set bit 0} {$bit < 5} {incr bit} {
-            if {($code >> $bit) & 1} {
                 set tank [expr {$tank + [set cbit$bit]}]
             }
         }
-        set frequency [expr {$fscale * sqrt(1 - $r * $r * $tank / $l)
+
+        # swing and varactor over the swing
+        lassign [swing_average $p $conductance $supply $vtune] amplitude average
+
+        # tank
+        set tank [expr {$tank + $average}]
+        set frequency [expr {sqrt(1 - $r * $r * $tank / $l)
             / (2 * $pi * sqrt($l * $tank))}]
         set current [expr {$itail + $iref + $ibuf + $kdiv * $frequency}]
         set supply [expr {$vdd - $rsupply * $current}]
     }
     dict create frequency $frequency swing $amplitude
+}
+
+# Swing at a bank conductance and the varactor capacitance averaged over
+# it, solved together as models/lcvco.va does. Returns {swing capacitance}.
+proc model::swing_average {params conductance supply vtune} {
+    variable passes
+    variable asmooth
+    dict with params {}
+    set pi [expr {acos(-1)}]
+    set reference [varactor $params $vloss]
+    set supply_limit [expr {$alim0 + $alim1 * ($supply - 1.2)}]
+    set average $reference
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set loss [expr {$conductance + $kloss * ($average - $reference)}]
+        set current_limit [expr {$kswing * 2 / $pi * $itail / $loss}]
+        set amplitude [expr {0.5 * ($current_limit + $supply_limit
+            - sqrt(($current_limit - $supply_limit) ** 2 + $asmooth ** 2))}]
+        set average [varactor_average $params [expr {$supply - $vtune}] $amplitude]
+    }
+    list $amplitude $average
+}
+
+# The varactor's capacitance at a bias VDD - VTUNE averaged over a
+# differential swing, with the describing-function weight.
+proc model::varactor_average {params bias swing} {
+    variable points
+    set pi [expr {acos(-1)}]
+    set average 0.0
+    for {set k 1} {$k <= $points} {incr k} {
+        set theta [expr {$k * $pi / ($points + 1)}]
+        set weight [expr {2.0 / ($points + 1) * sin($theta) ** 2}]
+        set average [expr {$average + $weight
+            * [varactor $params [expr {$bias + $swing / 2 * cos($theta)}]]}]
+    }
+    return $average
 }
 
 # Mean of a sampled signal from start to stop by the trapezoidal rule, with

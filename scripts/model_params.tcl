@@ -446,7 +446,7 @@ proc fit::buffer_current {runs iref} {
 # Swing and currents from the oscillating runs. itail is the mean tap
 # current of the current runs, and ibuf and kdiv come from two of them (see
 # fit::buffer_current); with none, the run at code 8 alone gives itail and
-# ibuf, and kdiv is 0. The swing is the current-limited (2/pi) itail rp of
+# ibuf, and kdiv is 0. The swing is the current-limited (2/pi) itail / G of
 # each code, scaled by kswing to the swing of the run at code 8; the limit
 # alim is the supply, which the swing never reaches in this circuit.
 proc fit::large_signal {params large {currents {}}} {
@@ -462,10 +462,51 @@ proc fit::large_signal {params large {currents {}}} {
         set params [dict merge $params [buffer_current $currents [dict get $params iref]]]
     }
 
-    set rp8 [expr {1.0 / ([dict get $params gtank] + [dict get $params gbit3])}]
+    # loss at code 8 with the varactor averaged over the run's own swing
+    set conductance [expr {[dict get $params gtank] + [dict get $params gbit3]}]
+    if {[dict exists $params kloss]} {
+        set full [model::merged $params]
+        set vloss [dict get $full vloss]
+        set conductance [expr {$conductance + [dict get $full kloss]
+            * ([model::varactor_average $full $vloss [dict get $large swing]]
+            - [model::varactor $full $vloss])}]
+    }
     dict set params kswing [expr {[dict get $large swing]
-        / (2 / $pi * [dict get $params itail] * $rp8)}]
+        / (2 / $pi * [dict get $params itail] / $conductance)}]
     dict set params alim0 1.2
     dict set params alim1 1.0
     return $params
+}
+
+# The large-signal correction from the run at code 8: a capacitance clarge
+# added to the tank, so that the model's frequency there moves by the ratio
+# of the transistors' to the model's own. The pair's devices swing between
+# cut-off and triode, so the core's capacitance under oscillation is not
+# the small-signal one of the operating point. Solved by the secant method
+# on the model's equations.
+proc fit::large_correction {params vdd ratio} {
+    if {![measure::is_number $ratio] || !($ratio > 0.9 && $ratio < 1.1)} {
+        error "fit: the frequency ratio at code 8 must lie within 10% of 1, not \"$ratio\""
+    }
+    set params [dict merge $params {clarge 0.0}]
+    set base [dict get [model::predicted $params $vdd 8 0.6] frequency]
+    set target [expr {$base * $ratio}]
+    set x0 0.0
+    set e0 [expr {$base - $target}]
+    set x1 -10e-15
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        dict set params clarge $x1
+        set e1 [expr {[dict get [model::predicted $params $vdd 8 0.6] frequency] - $target}]
+        if {abs($e1) < 1e-8 * $target} {
+            return $x1
+        }
+        if {$e1 == $e0} {
+            break
+        }
+        set next [expr {$x1 - $e1 * ($x1 - $x0) / ($e1 - $e0)}]
+        set x0 $x1
+        set e0 $e1
+        set x1 $next
+    }
+    error "fit: the capacitance correction at code 8 did not converge"
 }

@@ -63,28 +63,35 @@ test card-1.5 {a list of odd length is an error} -body {
 # Supply behind 1 ohm with the default currents and kdiv 0
 set supply [expr {1.2 - (1.59e-3 + 1.0e-4 + 0.23e-3)}]
 
-test equations-1.1 {the tank loss follows the varactor capacitance at its bias} -body {
+test equations-1.1 {the swing is (2/pi) itail over the loss at its own varactor average} -body {
     set params [dict create kloss 5e8 vloss 0.6]
     set merged [model::merged $params]
     set swings {}
-    set expected {}
+    set errors {}
     foreach vtune {0.2 1.0} {
-        lappend swings [dict get [model::predicted $params 1.2 16 $vtune] swing]
-        set conductance [expr {1.25e-3 + 80e-6 + 5e8 * ([model::varactor $merged \
-            [expr {$supply - $vtune}]] - [model::varactor $merged 0.6])}]
-        lappend expected [expr {2 / acos(-1) * 1.59e-3 / $conductance}]
+        set swing [dict get [model::predicted $params 1.2 16 $vtune] swing]
+        set average [model::varactor_average $merged [expr {$supply - $vtune}] $swing]
+        set conductance [expr {1.25e-3 + 80e-6
+            + 5e8 * ($average - [model::varactor $merged 0.6])}]
+        lappend swings $swing
+        lappend errors [expr {abs($swing / (2 / acos(-1) * 1.59e-3 / $conductance) - 1) < 1e-3}]
     }
-    list [expr {abs([lindex $swings 0] / [lindex $expected 0] - 1) < 1e-3}] \
-        [expr {abs([lindex $swings 1] / [lindex $expected 1] - 1) < 1e-3}] \
-        [expr {[lindex $swings 0] < 0.9 * [lindex $swings 1]}]
+    list {*}$errors [expr {[lindex $swings 0] < 0.9 * [lindex $swings 1]}]
 } -result {1 1 1}
 
-test equations-1.2 {at the loss bias kloss leaves the swing alone} -body {
-    set vtune [expr {$supply - 0.6}]
-    set plain [dict get [model::predicted {} 1.2 16 $vtune] swing]
-    set lossy [dict get [model::predicted {kloss 5e8 vloss 0.6} 1.2 16 $vtune] swing]
-    expr {abs($lossy / $plain - 1) < 1e-9}
-} -result 1
+test equations-1.2 {with no loss slope the swing ignores VTUNE} -body {
+    set low [dict get [model::predicted {} 1.2 16 0.2] swing]
+    set high [dict get [model::predicted {} 1.2 16 1.0] swing]
+    set expected [expr {2 / acos(-1) * 1.59e-3 / (1.25e-3 + 80e-6)}]
+    list [expr {$low == $high}] [expr {abs($low / $expected - 1) < 1e-3}]
+} -result {1 1}
+
+test equations-1.3 {clarge adds to the tank as cfix does} -body {
+    set added [dict get [model::predicted {clarge -20e-15} 1.2 8 0.6] frequency]
+    set fixed [dict get [model::predicted {cfix 2.0e-12} 1.2 8 0.6] frequency]
+    set plain [dict get [model::predicted {} 1.2 8 0.6] frequency]
+    list [expr {abs($added / $fixed - 1) < 1e-12}] [expr {$added > 1.003 * $plain}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 #  Runs

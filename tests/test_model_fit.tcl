@@ -166,6 +166,42 @@ test large-1.3 {with no current runs, code 8 alone gives a constant current} -bo
         [dict get $params kdiv]
 } -result {0.0016 0.0006 0.0}
 
+test large-1.4 {with a loss slope the model swings as the run at code 8} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set vloss [expr {1.2 - 2.3e-3 - 0.6}]
+    set params [fit::large_signal [dict create gtank 1.2e-3 gbit3 40e-6 \
+        kloss 5e8 vloss $vloss] $large]
+    set swing [dict get [model::predicted $params 1.2 8 0.6] swing]
+    set plain [fit::large_signal $small $large]
+    list [expr {abs($swing / 0.7 - 1) < 1e-4}] \
+        [expr {abs([dict get $params kswing] / [dict get $plain kswing] - 1) > 1e-3}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+#  Large-signal correction
+# ------------------------------------------------------------------------------
+
+test correction-1.1 {the correction gives back a known capacitance} -body {
+    set params {kloss 5e8 vloss 0.6}
+    set plain [dict get [model::predicted $params 1.2 8 0.6] frequency]
+    set moved [dict get [model::predicted [dict merge $params {clarge -24e-15}] 1.2 8 0.6] frequency]
+    set clarge [fit::large_correction $params 1.2 [expr {$moved / $plain}]]
+    expr {abs($clarge + 24e-15) < 0.01e-15}
+} -result 1
+
+test correction-1.2 {a higher transistor frequency takes capacitance off} -body {
+    list [expr {[fit::large_correction {} 1.2 1.005] < -10e-15}] \
+        [expr {[fit::large_correction {} 1.2 0.995] > 10e-15}]
+} -result {1 1}
+
+test correction-1.3 {a ratio that is not a number is an error} -body {
+    fit::large_correction {} 1.2 nan
+} -returnCodes error -match glob -result {fit: the frequency ratio at code 8 must lie within 10% of 1*}
+
+test correction-1.4 {a ratio far from 1 is an error} -body {
+    fit::large_correction {} 1.2 2.0
+} -returnCodes error -match glob -result {fit: the frequency ratio at code 8 must lie within 10% of 1*}
+
 # ------------------------------------------------------------------------------
 #  Bank weights and the tap probe
 # ------------------------------------------------------------------------------

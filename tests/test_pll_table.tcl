@@ -19,7 +19,7 @@ file mkdir $work
 # A varactor linear in VDD - VTUNE and no series loss, so that
 # f = 1 / (2 pi sqrt(l C)) and Kvco = f cdep / (2 C).
 set linear [dict merge [dict remove $model::defaults kick] {
-    r 0 fscale 1 cfix 2e-12 cdep 0.5e-12 cinv1 0 cinv2 0
+    r 0 clarge 0 cfix 2e-12 cdep 0.5e-12 cinv1 0 cinv2 0
     cbit0 0 cbit1 0 cbit2 0 cbit3 0 cbit4 0.4e-12
     itail 1e-3 iref 1e-4 ibuf 1e-4 kdiv 0
 }]
