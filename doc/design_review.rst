@@ -245,7 +245,7 @@ built yet. No limit was eased.
      - make tester runs the trim logic through d_cosim against the model
        at the five process corners, with the tester's fuse and power
        cycle. The transistor search stays a second target.
-     - runs/tester.md, every process passed (largest error +0.196% at sf);
+     - runs/tester.md, every process passed (largest error -0.175% at ff);
        runs/tester_transistor.md and runs/tester_rate.md for the
        transistor deck.
    * - T5
@@ -274,10 +274,16 @@ built yet. No limit was eased.
        confirming and coverage transients run without the dividers, the
        start and power runs are cut to their figures, and the model and
        modelfit benches are one.
-     - Design notes 7.2, 7.5 and 7.12; CI time in the README.
+     - Design notes 7.2, 7.5 and 7.11; CI time in the README.
    * - T18
      - The model is held at VTUNE 0.6 V only, and at ss_cold code 13 it
        read 0.62% high at VTUNE 0.2 V.
      - medium
-     - The model bench compares it at code 16, VTUNE 0.2 and 1.0 V.
-     - The project's row model_vtune (0.4%); design notes 7.8.
+     - The large-signal correction is a capacitance added to the tank in
+       place of a frequency scale, the tank loss follows the varactor's
+       capacitance, and the swing and the varactor's average over it are
+       solved together. The model bench compares the model at code 16,
+       VTUNE 0.2 and 1.0 V.
+     - The project's row model_vtune (0.4%), 0.1248, 0.3055 and 0.3643% at
+       tt, ss_cold and ff_hot (model bench at each corner, design notes
+       7.8).

@@ -1,32 +1,69 @@
 # Model and trim away from the CI corners
 
-The model and trim benches were run once at the kit's skewed process
-corners sf and fs (1.2 V, 27 C), which CI does not visit, through
-`signoff sim records/records.toml model --corner C` and `... trim --corner C`
-on the extracted core, on 2026-12-23. The sf model run and both trim runs
-were made at commit 75c0bb9. The first fs model run stopped on a varactor
-fit with two cancelling steps (design notes 6.8); the fs model run below was
-made after that fix, with the fit as committed after 75c0bb9.
+Written by hand from the run folders named below.
 
-The model bench compared the model with the transistors at VTUNE 0.6 V as
+## Model at the skewed process corners
+
+The model bench was run once at the kit's skewed process corners sf and fs
+(1.2 V, 27 C), which CI does not visit, through `signoff sim
+records/records.toml model --corner C` on the extracted core, at commit
+7fc45c9 on 2026-12-24 (the model with the large-signal capacitance clarge
+and the swing solved together with the varactor's average, design notes
+7.8). It compared the model with the transistors at VTUNE 0.6 V as
 follows.
 
 | Corner | Code | Transistors (MHz) | Model (MHz) | Difference |
 |---|---|---|---|---|
-| sf | 0 | 1046.139 | 1045.860 | -0.027% |
-| sf | 15 | 970.623 | 970.603 | -0.002% |
-| sf | 16 | 966.222 | 966.527 | +0.032% |
-| sf | 31 | 906.189 | 906.033 | -0.017% |
-| fs | 0 | 1028.938 | 1028.696 | -0.024% |
-| fs | 15 | 955.868 | 955.835 | -0.004% |
-| fs | 16 | 951.600 | 951.888 | +0.030% |
-| fs | 31 | 893.303 | 893.159 | -0.016% |
+| sf | 0 | 1045.551 | 1045.524 | -0.0026% |
+| sf | 15 | 970.391 | 970.195 | -0.0202% |
+| sf | 16 | 965.977 | 966.088 | +0.0114% |
+| sf | 31 | 906.189 | 905.557 | -0.0697% |
+| fs | 0 | 1028.351 | 1028.281 | -0.0068% |
+| fs | 15 | 955.639 | 955.486 | -0.0160% |
+| fs | 16 | 951.357 | 951.512 | +0.0163% |
+| fs | 31 | 893.302 | 892.835 | -0.0523% |
 
-The model started from a bare supply ramp in 18.6 ns at sf and 19.8 ns at
-fs, with fscale 1.0029 and 1.0018.
+At the ends of the tuning range, code 16:
 
-The trim bench ran the model with the trim logic through d_cosim at 27 C and
-1.2 V. Both searches ended at 31.44 us with done high and miss low.
+| Corner | VTUNE (V) | Transistors (MHz) | Model (MHz) | Difference |
+|---|---|---|---|---|
+| sf | 0.2 | 915.835 | 916.157 | +0.0351% |
+| sf | 1.0 | 1021.855 | 1021.190 | -0.0651% |
+| fs | 0.2 | 908.375 | 907.974 | -0.0442% |
+| fs | 1.0 | 1014.419 | 1012.479 | -0.1912% |
+
+The model's supply current was within 0.373% (sf) and 0.387% (fs) of the
+whole transistor circuit at the runs that the current fit does not use,
+the largest bank weight error was 0.0395 and 0.039 LSB, clarge was -14.24
+and -9.054 fF, and the model started from a bare supply ramp in 17.58 ns
+at sf and 19.77 ns at fs.
+
+## Supply crossings
+
+The model bench was also run at the same commit through `signoff sim
+signoff/lcvco.toml model --corner C --at vdd=V` at two points that CI does
+not visit: ss at 1.32 V and -40 C, and ff at 1.08 V and 105 C, each with
+the parameters fitted at its own point.
+
+| Point | Code 0 | Code 15 | Code 16 | Code 31 | VTUNE 0.2 V | VTUNE 1.0 V | Supply current | Start (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C | -0.0392% | +0.0057% | +0.0405% | +0.0052% | -0.0420% | -0.2423% | 0.506% | 18.16 |
+| ff, 1.08 V, 105 C | +0.0180% | -0.0379% | -0.0068% | -0.1174% | +0.0132% | -0.0610% | 0.140% | 21.13 |
+
+The transistors ran at 1008.386, 931.015, 926.503 and 865.870 MHz (codes
+0, 15, 16, 31) and 892.053 and 989.401 MHz (VTUNE 0.2 and 1.0 V) at the ss
+point, and 1063.166, 993.566, 989.441, 933.054, 933.793 and 1048.245 MHz
+at the ff point.
+
+## Trim at the skewed corners, earlier model
+
+The trim bench (`signoff sim records/records.toml trim --corner C`) ran
+the model with the trim logic through d_cosim at 27 C and 1.2 V at sf and
+fs at commit 75c0bb9 on 2026-12-23, with the earlier model whose
+large-signal correction was a frequency scale (fscale 1.0029 and 1.0018).
+Both searches ended at 31.44 us with done high and miss low. These runs
+were not repeated with the current model; runs/tester.md holds the trim
+logic against the current model at all five process corners.
 
 | Corner | Code | Model f at the code (MHz) | Error |
 |---|---|---|---|
@@ -34,23 +71,3 @@ The trim bench ran the model with the trim logic through d_cosim at 27 C and
 | fs | 14 | 960.23 | +0.024% |
 
 The transistors were not run at the logic's code at these corners.
-
-## Interior point and supply crossings
-
-The model bench was also run through `signoff sim signoff/lcvco.toml model
---corner C --at ...` at three points that CI does not visit: tt at 1.14 V
-and 70 C (at commit bbceed4), ss at 1.32 V and -40 C, and ff at 1.08 V and
-105 C. The first ss run stopped at code 31, whose tank near 865 MHz left 99
-whole cycles in the frequency window (design notes 6.9); the ss figures
-below come from the rerun with the longer window, and the ff figures from
-the run before that change, whose window held all four codes.
-
-| Point | Code 0 | Code 15 | Code 16 | Code 31 | Start (ns) |
-|---|---|---|---|---|---|
-| tt, 1.14 V, 70 C | -0.015% | -0.011% | +0.022% | -0.041% | 20.7 |
-| ss, 1.32 V, -40 C | -0.064% | +0.024% | +0.061% | +0.057% | 19.2 |
-| ff, 1.08 V, 105 C | +0.005% | -0.028% | +0.004% | -0.089% | 21.1 |
-
-The transistors ran at 1048.4, 972.9, 968.5 and 908.4 MHz at the tt point,
-1009.0, 931.2, 926.7 and 865.9 MHz at the ss point and 1063.8, 993.8, 989.7
-and 933.1 MHz at the ff point.
