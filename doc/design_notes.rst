@@ -948,3 +948,31 @@ trim_bank_weight. The fault fails that row (1.1268 LSB at tt in a patched
 copy, `signoff sim signoff/lcvco.toml trim --corner tt`, with the search
 still ending at code 16), and model_bank_weight keeps the figure at each
 corner's own supply and temperature.
+
+7.11 CI over 30 minutes
+-----------------------
+
+The CI run of commit 4c428c2 on a clean clone (bash .ci/run with an empty
+HOME, 2026-12-24) ended SIGNOFF PASS for both configurations after 47 min
+50 s of wall time on 8 cores, against 25 min 50 s for commit 3f23365 before
+every bench point ran its own search, the model bench gained its VTUNE ends
+and supply current runs, and the pushing bench and the trim bench's bank
+weights were added. The spec stage took 2257 s and the planted faults 571 s.
+
+Read from the run folder, the Tcl benches used about 212 CPU-minutes: tune
+97 (twelve points, each with its own search at 27 C and 1.2 V and its
+two coverage transients), model 51, start 18, trim 16, the bank-weight
+fault's trim bench 16 and start_schematic 14. The plain decks (span,
+steps with 30 samples, power, pnoise, vbstep, pushing), one ngspice thread
+each, took about 41 minutes of wall time between them, so at most that of
+CPU, and the flow bench about 5. At some 255 CPU-minutes even a perfect
+packing on 8 cores takes about 32 minutes. The packing is not perfect: the pushing deck, eight
+transients in one ngspice run (762 s), started last, at 1495 s, and ran
+alone for its last 10 minutes, and the faults run only after the spec
+stage, the bank-weight fault's three trim benches taking 391 s at tt.
+
+The figure stands in signoff/pending as ci_time. Still to try: the
+pushing deck as separate runs or earlier in the order, shorter counting
+windows in the search's confirming transients (each counts 100 cycles
+from 90 ns, checked against its old figure at one corner as before), and
+the tune bench's two coverage transients on a shorter run.
