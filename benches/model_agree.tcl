@@ -47,10 +47,8 @@ set ac [fit::ac_read $folder]
 lassign [fit::small_signal $ac $vdd] params curve_error
 set params [fit::large_signal $params [dict get $transistor 8] \
     [lmap name $current_fit {dict get $transistor $name}]]
-set frequency8 [dict get [model::frequencies $folder $osdi $params $vdd \
-    [list [list scale8 8 0.6]]] scale8]
-dict set params clarge [fit::large_correction $params $vdd \
-    [expr {[dict get $transistor 8 frequency] / $frequency8}]]
+dict set params clarge [fit::code8_correction $folder $osdi $params $vdd scale8 \
+    [dict get $transistor 8 frequency]]
 
 # model runs
 set modelled {}

@@ -14,13 +14,7 @@ set rtl     [file join $vco::root rtl lcvco_trim.sv]
 # parameters at 27 C and 1.2 V
 vco::ngspice_all [list [fit::ac_deck $folder $header $netlist 1.2] \
     [fit::large_deck $folder $header $netlist]]
-lassign [fit::small_signal [fit::ac_read $folder] 1.2] params curve_error
-set large [fit::large_read $folder]
-set params [fit::large_signal $params $large]
-set frequency8 [dict get [model::frequencies $folder $osdi $params 1.2 \
-    [list [list model8 8 0.6]]] model8]
-dict set params clarge [fit::large_correction $params 1.2 \
-    [expr {[dict get $large frequency] / $frequency8}]]
+set params [fit::trim_parameters $folder $osdi]
 
 # the logic's search on the model
 set result [model::trim $folder $osdi $params 1.2 $rtl]

@@ -32,17 +32,7 @@ set lines [list \
 foreach run $runs {
     lassign $run key bench corner at
     lassign [string map {vdd= "" temp= ""} $at] vdd temp
-    set values [records::values $key]
-    set row {}
-    foreach name {f_code0_mhz f_code31_mhz} {
-        lappend row [expr {[dict exists $values $name] ? [format %.2f [dict get $values $name]] : "-"}]
-    }
-    set status [expr {"-" in $row ? "failed" : "completed"}]
-    lappend lines "| $corner | $vdd | $temp | [join $row { | }] | $status |"
+    set row [records::cells [records::values $key] {f_code0_mhz %.2f f_code31_mhz %.2f}]
+    lappend lines "| $corner | $vdd | $temp | [join $row { | }] |"
 }
-file mkdir runs
-vco::spit runs/grid.md "[join $lines \n]\n"
-puts [join $lines \n]
-if {[string first "| failed |" [join $lines \n]] >= 0} {
-    exit 1
-}
+records::write_table runs/grid.md $lines

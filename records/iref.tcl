@@ -35,17 +35,7 @@ set lines [list \
 foreach run $runs {
     lassign $run key bench corner at
     set iref [format %.0f [expr {[string map {iref= ""} $at] * 1e6}]]
-    set values [records::values $key]
-    set row {}
-    foreach {name format} {code %d swing_v %.4f settle_ns %.2f stress_v %.4f} {
-        lappend row [expr {[dict exists $values $name] ? [format $format [dict get $values $name]] : "-"}]
-    }
-    set status [expr {"-" in $row ? "failed" : "completed"}]
-    lappend lines "| $corner | $iref | [join $row { | }] | $status |"
+    set row [records::cells [records::values $key] {code %d swing_v %.4f settle_ns %.2f stress_v %.4f}]
+    lappend lines "| $corner | $iref | [join $row { | }] |"
 }
-file mkdir runs
-vco::spit runs/iref.md "[join $lines \n]\n"
-puts [join $lines \n]
-if {[string first "| failed |" [join $lines \n]] >= 0} {
-    exit 1
-}
+records::write_table runs/iref.md $lines

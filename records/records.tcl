@@ -107,6 +107,29 @@ proc records::values {key} {
     return $values
 }
 
+# A table row's figures: each NAME of the list {NAME FORMAT ...} formatted
+# from VALUES, "-" for one that the run did not print, then the row's status,
+# failed when any is missing.
+proc records::cells {values formats} {
+    set row {}
+    foreach {name format} $formats {
+        lappend row [expr {[dict exists $values $name] ? [format $format [dict get $values $name]] : "-"}]
+    }
+    lappend row [expr {"-" in $row ? "failed" : "completed"}]
+    return $row
+}
+
+# Writes the record's LINES to PATH and prints them; exits 1 when a row
+# failed.
+proc records::write_table {path lines} {
+    file mkdir [file dirname $path]
+    vco::spit $path "[join $lines \n]\n"
+    puts [join $lines \n]
+    if {[string first "| failed |" [join $lines \n]] >= 0} {
+        exit 1
+    }
+}
+
 # Figure against a limit: {min max}, either may be empty.
 proc records::judge {value min max} {
     if {$value eq ""} {

@@ -200,13 +200,7 @@ set decks [list [fit::ac_deck $folder $header $netlist 1.2] \
 foreach deck $decks {
     vco::ngspice $deck
 }
-lassign [fit::small_signal [fit::ac_read $folder] 1.2] params curve_error
-set large [fit::large_read $folder]
-set params [fit::large_signal $params $large]
-set frequency8 [dict get [model::frequencies $folder $osdi $params 1.2 \
-    [list [list model8 8 0.6]]] model8]
-dict set params clarge [fit::large_correction $params 1.2 \
-    [expr {[dict get $large frequency] / $frequency8}]]
+set params [fit::trim_parameters $folder $osdi]
 set fit_cpu 0.0
 foreach deck [list {*}$decks [file join $folder model8.sp]] {
     set fit_cpu [expr {$fit_cpu + [vco::cpu_seconds $deck]}]

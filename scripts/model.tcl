@@ -101,6 +101,33 @@ proc model::merged {params} {
     return $result
 }
 
+# The parameters that a model bench log lists after "# parameters" (see
+# fit::report), every one the model takes but kick, which the bench leaves
+# at its default. WHERE names the log in the errors.
+proc model::logged_parameters {text where} {
+    variable defaults
+    set params {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^#\s+parameters\s*$} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^#\s+(\w+)\s+(\S+)\s*$} $line -> key value]} {
+            if {![measure::is_number $value]} {
+                error "$where gives parameter $key as \"$value\", not a number"
+            }
+            dict set params $key $value
+        } else {
+            set inside 0
+        }
+    }
+    foreach key [dict keys $defaults] {
+        if {$key ne "kick" && ![dict exists $params $key]} {
+            error "$where gives no parameter $key"
+        }
+    }
+    return $params
+}
+
 proc model::card {params} {
     set words {}
     dict for {key value} [merged $params] {
@@ -131,23 +158,23 @@ proc model::predicted {params vdd code vtune} {
     dict with p {}
     set pi [expr {acos(-1)}]
 
+    # bank, which the supply does not move
+    set conductance $gtank
+    set fixed [expr {$cfix + $clarge}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set conductance [expr {$conductance + [set gbit$bit]}]
+            set fixed [expr {$fixed + [set cbit$bit]}]
+        }
+    }
+
     set supply $vdd
     for {set iteration 0} {$iteration < 4} {incr iteration} {
-        # bank
-        set conductance $gtank
-        set tank [expr {$cfix + $clarge}]
-        for {set bit 0} {$bit < 5} {incr bit} {
-            if {($code >> $bit) & 1} {
-                set conductance [expr {$conductance + [set gbit$bit]}]
-                set tank [expr {$tank + [set cbit$bit]}]
-            }
-        }
-
         # swing and varactor over the swing
         lassign [swing_average $p $conductance $supply $vtune] amplitude average
 
         # tank
-        set tank [expr {$tank + $average}]
+        set tank [expr {$fixed + $average}]
         set frequency [expr {sqrt(1 - $r * $r * $tank / $l)
             / (2 * $pi * sqrt($l * $tank))}]
         set current [expr {$itail + $iref + $ibuf + $kdiv * $frequency}]

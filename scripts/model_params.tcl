@@ -510,3 +510,24 @@ proc fit::large_correction {params vdd ratio} {
     }
     error "fit: the capacitance correction at code 8 did not converge"
 }
+
+# clarge from the transistors' frequency MEASURED at code 8 and VTUNE
+# 0.6 V: the model is run there once as deck NAME in FOLDER, and the
+# equations are moved by the ratio of the two (fit::large_correction).
+proc fit::code8_correction {folder osdi params vdd name measured} {
+    set modelled [dict get [model::frequencies $folder $osdi $params $vdd \
+        [list [list $name 8 0.6]]] $name]
+    return [large_correction $params $vdd [expr {$measured / $modelled}]]
+}
+
+# The model's parameters at 27 C and 1.2 V from the runs of fit::ac_deck
+# and fit::large_deck in FOLDER, which the caller has run; the model's own
+# run at code 8 is model8 there.
+proc fit::trim_parameters {folder osdi} {
+    set params [lindex [small_signal [ac_read $folder] 1.2] 0]
+    set large [large_read $folder]
+    set params [large_signal $params $large]
+    dict set params clarge [code8_correction $folder $osdi $params 1.2 model8 \
+        [dict get $large frequency]]
+    return $params
+}

@@ -53,27 +53,10 @@ proc pll::figure {text name where} {
     return $value
 }
 
-# Parameters after "# parameters", every one the model takes but kick,
-# which the bench leaves at its default.
+# The model bench's parameters (model::logged_parameters).
 proc pll::parameters {text where} {
-    set params {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp {^#\s+parameters\s*$} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp {^#\s+(\w+)\s+(\S+)\s*$} $line -> key value]} {
-            if {![measure::is_number $value]} {
-                fail "$where gives parameter $key as \"$value\", not a number"
-            }
-            dict set params $key $value
-        } else {
-            set inside 0
-        }
-    }
-    foreach key [dict keys $model::defaults] {
-        if {$key ne "kick" && ![dict exists $params $key]} {
-            fail "$where gives no parameter $key"
-        }
+    if {[catch {model::logged_parameters $text $where} params]} {
+        fail $params
     }
     return $params
 }

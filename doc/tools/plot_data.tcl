@@ -74,27 +74,10 @@ proc plot::read_log {run corner} {
         error "plot_data: $path holds no agree_pct; the model bench did not finish"
     }
 
-    # parameters, the lines after "# parameters"
-    set params {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp {^#\s+parameters\s*$} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp {^#\s+(\w+)\s+(\S+)\s*$} $line -> key value]} {
-            if {![measure::is_number $value]} {
-                error "plot_data: parameter $key in $path is not a number: $value"
-            }
-            dict set params $key $value
-        } else {
-            set inside 0
-        }
-    }
-
-    # kick is not fitted, so the bench leaves it at the model's default
-    foreach key [dict keys $model::defaults] {
-        if {$key ne "kick" && ![dict exists $params $key]} {
-            error "plot_data: $path gives no parameter $key"
-        }
+    # parameters, the lines after "# parameters"; kick is not fitted, so
+    # the bench leaves it at the model's default
+    if {[catch {model::logged_parameters $text $path} params]} {
+        error "plot_data: $params"
     }
 
     set pattern {^#\s+code\s+(\d+)\s+transistors\s+(\S+)\s+MHz\s+model\s+(\S+)\s+MHz}
