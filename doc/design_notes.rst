@@ -971,7 +971,11 @@ transients in one ngspice run (762 s), started last, at 1495 s, and ran
 alone for its last 10 minutes, and the faults run only after the spec
 stage, the bank-weight fault's three trim benches taking 391 s at tt.
 
-The figure stands in signoff/pending as ci_time. Still to try: the
+The CI run of commit 7b80a72, which shares more code between the benches
+but runs the same decks and printed the same figures, took 52 min 18 s
+(spec stage 2325 s, faults 764 s, the pushing deck 835 s from 1490 s), so
+the wall time moves by some 10% from run to run on this machine. The
+figure stands in signoff/pending as ci_time. Still to try: the
 pushing deck as separate runs or earlier in the order, shorter counting
 windows in the search's confirming transients (each counts 100 cycles
 from 90 ns, checked against its old figure at one corner as before), and

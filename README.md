@@ -32,7 +32,7 @@ oxide near 1.1 V under the swing.
 ## 1. Results
 
 <!-- results begin -->
-The table below holds the worst figure of each row at each corner, from the CI run of commit 4c428c2 on a clean clone (bash .ci/run with an empty HOME, 2026-12-24; 47 min 50 s wall on 8 cores, SIGNOFF PASS for both configurations).
+The table below holds the worst figure of each row at each corner, from the CI run of commit 7b80a72 on a clean clone (bash .ci/run with an empty HOME, 2026-12-24; 52 min 18 s wall on 8 cores, SIGNOFF PASS for both configurations).
 The netlist column says what each figure was simulated on. An extracted
 figure comes from the drawn core's merged extraction with the buffer and
 dividers as schematics with estimated wire loads, a schematic one from
@@ -97,7 +97,8 @@ difference from the extracted transistors at codes 0, 15, 16 and 31 was
 0.2 and 1.0 V it was 0.125%, 0.306% and 0.364%, and in supply current
 0.387%, 0.669% and 0.048%.
 
-CI took 47 min 50 s of wall time on 8 cores, over the 30 minutes that it
+CI took 52 min 18 s of wall time on 8 cores in that run (47 min 50 s for
+commit 4c428c2, which ran the same benches), over the 30 minutes that it
 should take; signoff/pending holds the figure as ci_time, and design notes
 7.11 say where the time goes.
 
