@@ -9,6 +9,6 @@
 .include sources.spice
 
 * circuit, inductor and load
-xdut   vdd 0 iref vtune b0 b1 b2 b3 b4 lp ln ck4  lcvco
+xdut   vdd 0 iref vtune b0 b1 b2 b3 b4 en lp ln ck4  lcvco
 xind   lp  ln  vdd  ind_ct10n
 xload  ckl ck4 vdd 0  sg13g2_inv_1

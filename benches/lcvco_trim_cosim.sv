@@ -18,9 +18,13 @@ module lcvco_trim_cosim (
     assign {clk_ref, rst_n, trim, start, ck4, fuse} = inputs;
     assign outputs = {bank, code, done, miss};
 
+    // The model's own EN pin is tied high in the trim loop's decks, and the
+    // logic bench drives this input.
+
     lcvco_trim logic_under_test (
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
+        .en      (1'b1),
         .trim    (trim),
         .start   (start),
         .ck4     (ck4),

@@ -99,8 +99,9 @@ foreach name [dict keys $modelled] {
     set worst_current [expr {max($worst_current, abs($error))}]
 }
 
-# start from a bare supply ramp
+# start from a bare supply ramp, and from EN after a long sleep
 set start [model::start $folder $osdi $params $vdd]
+set start_en [model::start_en $folder $osdi $params $vdd]
 
 puts "# parameters\n[fit::report $params]"
 foreach bias $fit::bias_points frequency [dict get $ac bias] \
@@ -130,3 +131,6 @@ puts "vtune_agree_pct = [format %.4f $worst_vtune]"
 puts "current_err_pct = [format %.3f $worst_current]"
 puts "weight_err_lsb = [format %.4f [expr {abs([fit::weight_error $params])}]]"
 puts "start_ns = [format %.2f $start]"
+puts "start_en_ns = [format %.2f [dict get $start_en start_ns]]"
+puts "sleep_swing_mv = [format %.4f [dict get $start_en sleep_mv]]"
+puts "sleep_current_ua = [format %.4f [dict get $start_en sleep_ua]]"

@@ -25,8 +25,8 @@
 
 * core, buffer and inductor, CK1 loaded as by the first divider; the
 * dividers load only CK1, and without them a run takes about a sixth less
-xcore  lp   ln    vtune iref  b0 b1 b2 b3 b4  vdd  0  lcvco_core
-xbuf   lp   ln    ck1   vdd   0  sqbuf
+xcore  lp   ln    vtune iref  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xbuf   lp   ln    ck1   en    vdd   0  sqbuf
 xind   lp   ln    vdd   ind_ct10n
 xwc1   ck1  0     cparasitic  c=14f
 
@@ -44,6 +44,7 @@ rb1    bs1  b1    1k
 rb2    bs2  b2    1k
 rb3    bs3  b3    1k
 rb4    bs4  b4    1k
+ren    vdd  en    1k
 
 * tuning input
 .if (held == 1)

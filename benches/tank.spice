@@ -14,8 +14,8 @@
 .include sources.spice
 
 * core, buffer and inductor
-xcore  lp  ln  vtune  iref  b0 b1 b2 b3 b4  vdd  0  lcvco_core
-xbuf   lp  ln  ck1  vdd  0  sqbuf
+xcore  lp  ln  vtune  iref  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xbuf   lp  ln  ck1  en  vdd  0  sqbuf
 xind   lp  ln  vdd  ind_ct10n
 
 * CK1's wire load as in cells/lcvco.spice and the first divider's clock

@@ -42,6 +42,11 @@ set_output_delay -clock clk_ref -min 0.0                         $ref_outputs
 set_input_delay -clock clk_ref 0.0 [get_ports {fuse[*]}]
 set_false_path -from [get_ports {fuse[*]}]
 
+# EN comes from the power controller with no relation to clk_ref. It clears
+# the awake flop asynchronously, and a two-flop synchroniser follows it.
+set_input_delay -clock clk_ref 0.0 [get_ports en]
+set_false_path -from [get_ports en]
+
 # ------------------------------------------------------------------------------
 #  Derates
 # ------------------------------------------------------------------------------

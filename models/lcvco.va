@@ -11,9 +11,9 @@
 `define PASSES 4
 
 // LN is spelled ln_ because ln is the natural logarithm in Verilog-A.
-module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
-    inout lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0;
-    electrical lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0;
+module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
+    inout lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en;
+    electrical lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en;
     electrical x, y;
 
     // tank, differential
@@ -53,17 +53,19 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
     parameter real iref   = 1.0e-4   from [0:inf);
     parameter real ibuf   = 0.23e-3  from [0:inf);
     parameter real kdiv   = 0.0;
+    parameter real ioff   = 0.0      from [0:inf);
 
-    // start-up
+    // start-up, and the state's floor in sleep
     parameter real grow   = 2.9e8    from (0:inf);
     parameter real kick   = 1.0      from [0:inf);
+    parameter real rfloor = 1e-6     from (0:1);
 
     // The state equations are written as currents into a 1 pF scale, so the
     // state nodes swing by 1 V and carry milliamperes, well above abstol
     // and chgtol.
     real cstate, asmooth, bitwidth, rout;
 
-    real bit0, bit1, bit2, bit3, bit4;
+    real bit0, bit1, bit2, bit3, bit4, enable, growth;
     real vvar, closs, gbank, gcode, alimit, acurrent, amp;
     real theta, weight, vhalf, cvar, cavg, ctank, freq;
     real radius;
@@ -81,6 +83,7 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
         bit2 = 0.5 * (1 + tanh((V(b2, vss) - V(vdd, vss) / 2) / bitwidth));
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - V(vdd, vss) / 2) / bitwidth));
         bit4 = 0.5 * (1 + tanh((V(b4, vss) - V(vdd, vss) / 2) / bitwidth));
+        enable = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / bitwidth));
 
         // The inductor's series loss seen across the tank is r C / l at
         // resonance, so the loss follows the varactor's capacitance over
@@ -123,19 +126,22 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0);
                 + bit3 * cbit3 + bit4 * cbit4 + cavg + clarge;
         freq  = sqrt(1 - r * r * ctank / l) / (2 * `M_PI * sqrt(l * ctank));
 
-        // quadrature state, kicked by the supply ramp
+        // Quadrature state, kicked as EN rises (EN tied to VDD rises with
+        // the supply ramp). Asleep it decays at the growth rate down to the
+        // floor, so that a long sleep cannot leave it at exactly zero.
         radius = sqrt(V(x) * V(x) + V(y) * V(y));
-        I(x) <+ cstate * (ddt(V(x)) + 2 * `M_PI * freq * V(y)
-                - grow * (1 - radius * radius) * V(x));
-        I(y) <+ cstate * (ddt(V(y) - kick * V(vdd, vss)) - 2 * `M_PI * freq * V(x)
-                - grow * (1 - radius * radius) * V(y));
+        growth = grow * (enable * (1 - radius * radius)
+                 - (1 - enable) * (1 - rfloor * rfloor / (radius * radius + 1e-30)));
+        I(x) <+ cstate * (ddt(V(x)) + 2 * `M_PI * freq * V(y) - growth * V(x));
+        I(y) <+ cstate * (ddt(V(y) - kick * V(en, vss)) - 2 * `M_PI * freq * V(x)
+                - growth * V(y));
 
         // tank nodes around the centre tap
         I(lp, vdd) <+ (V(lp, vdd) - amp / 2 * V(x)) / rout;
         I(ln_, vdd) <+ (V(ln_, vdd) + amp / 2 * V(x)) / rout;
 
-        // supply current
-        I(vdd, vss) <+ itail + iref + ibuf + kdiv * freq;
+        // supply current; asleep, the reference is gated off outside
+        I(vdd, vss) <+ enable * (itail + iref + ibuf + kdiv * freq) + (1 - enable) * ioff;
     end
 
 endmodule

@@ -7,6 +7,7 @@
 module lcvco_trim (
     input  logic       clk_ref,
     input  logic       rst_n,
+    input  logic       en,
     input  logic       trim,
     input  logic       start,
     input  logic       ck4,
@@ -33,6 +34,9 @@ module lcvco_trim (
     logic [2:0]  start_pipe;
     logic        trim_q;
     logic        start_edge;
+    logic        awake;
+    logic [1:0]  awake_pipe;
+    logic        awake_q;
 
     logic        running;
     logic [2:0]  window;
@@ -69,6 +73,18 @@ module lcvco_trim (
     // begins one search only.
     assign trim_q     = trim_pipe[1];
     assign start_edge = start_pipe[1] & ~start_pipe[2];
+
+    // EN low clears awake at once, so a sleep shorter than a reference
+    // cycle still reaches the search through the synchroniser.
+    always_ff @(posedge clk_ref or negedge en)
+        if (!en) awake <= 1'b0;
+        else     awake <= 1'b1;
+
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n) awake_pipe <= 2'b00;
+        else          awake_pipe <= {awake_pipe[0], awake};
+
+    assign awake_q = awake_pipe[1];
 
     // ------------------------------------------------------------------------
     //  Bank source
@@ -145,6 +161,11 @@ module lcvco_trim (
                 done_next    = 1'b0;
                 miss_next    = 1'b0;
             end
+        end else if (!awake_q) begin
+            // CK4 stops within nanoseconds of EN falling, so a window in
+            // which the macro slept is begun again, not resumed, and its
+            // first 16 cycles give the oscillator time to restart.
+            cycle_next = 8'd0;
         end else if (cycle != READ_CYCLE) begin
             cycle_next = cycle + 8'd1;
         end else begin

@@ -328,6 +328,25 @@ proc measure::swing {wave positive negative {window 100e-9}} {
         cycles [llength $settled]
 }
 
+# Swing and settle time of a restart at time from (EN rising): the same as
+# swing on the samples after from, with the settle time counted from it, so
+# that the cycles before a sleep count for nothing.
+proc measure::restart {wave positive negative from {window 100e-9}} {
+    check_number from $from
+    set times [column $wave time]
+    if {!($from > [lindex $times 0]) || !($from < [lindex $times end])} {
+        fail WINDOW "restart at [ns $from] ns lies outside the data"
+    }
+    set first [lsearch -bisect -real $times $from]
+    set after {}
+    foreach name [dict keys $wave] {
+        dict set after $name [lrange [dict get $wave $name] [expr {$first + 1}] end]
+    }
+    set result [swing $after $positive $negative $window]
+    dict set result settle_ns [expr {[dict get $result settle_ns] - $from * 1e9}]
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 #  Clock output levels
 # ------------------------------------------------------------------------------

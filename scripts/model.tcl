@@ -293,8 +293,9 @@ proc model::sources {vdd vtune code} {
     return [join $lines \n]
 }
 
-proc model::instance {params} {
-    return "n1  lp ln vdd 0 vtune b4 b3 b2 b1 b0  lcvco_model\n[card $params]"
+# EN is tied to VDD unless a deck drives a node of its own.
+proc model::instance {params {en vdd}} {
+    return "n1  lp ln vdd 0 vtune b4 b3 b2 b1 b0 $en  lcvco_model\n[card $params]"
 }
 
 # First lines of every control section: the model library before the
@@ -404,6 +405,64 @@ proc model::start {folder osdi params vdd {code 16} {vtune 0.6}} {
         }
     }
     error "model: the swing never reached 90% of its settled $settled V"
+}
+
+# Start from EN: the model runs from the supply ramp, EN falls at 200 ns
+# and rises after a sleep of 5 us, longer than the 3 us in which an
+# unfloored state underflows. Returns a dict: start_ns from EN rising to
+# the first cycle peak at 90% of the settled swing, sleep_mv the largest
+# swing over the last microsecond of the sleep, and sleep_ua the mean
+# supply current over it.
+proc model::start_en {folder osdi params vdd {code 16} {vtune 0.6}} {
+    variable step
+    check_file $osdi "model library"
+    check_code $code
+    set fall 200e-9
+    set rise [expr {$fall + 5e-6}]
+    set stop [expr {$rise + 300e-9}]
+    set edge 1e-9
+    file mkdir $folder
+    set deck [file join $folder start_en.sp]
+    set wave [file join $folder start_en.txt]
+    vco::spit $deck [join [list \
+        "* lcvco model started from EN at code $code, VTUNE $vtune" \
+        ".options reltol=1e-4" \
+        [sources $vdd $vtune $code] \
+        "ven    en     0      pwl(0 0 20n $vdd [seconds $fall] $vdd\
+            [seconds [expr {$fall + $edge}]] 0 [seconds $rise] 0\
+            [seconds [expr {$rise + $edge}]] $vdd)" \
+        [instance $params en] \
+        [control $osdi] \
+        "save v(lp) v(ln) i(vsup)" \
+        "tran 10p [seconds $stop] 0 $step" \
+        "wrdata $wave v(lp) v(ln) i(vsup)" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    vco::ngspice $deck
+
+    set data [measure::read_waveform $wave {time v(lp) v(ln) i(vsup)}]
+    file delete $wave
+    set times [measure::column $data time]
+    set difference [measure::difference $data v(lp) v(ln)]
+    set asleep [expr {$rise - 1e-6}]
+    set largest 0.0
+    foreach time $times value $difference {
+        if {$time >= $asleep && $time <= $rise} {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    set current [expr {-[mean $times [measure::column $data i(vsup)] $asleep $rise]}]
+
+    set settled [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+    foreach peak [measure::cycle_peaks $times $difference] {
+        lassign $peak time value
+        if {$time > $rise && $value >= 0.9 * $settled} {
+            return [dict create start_ns [expr {($time - $rise) * 1e9}] \
+                sleep_mv [expr {$largest * 1e3}] sleep_ua [expr {$current * 1e6}]]
+        }
+    }
+    error "model: after EN rose the swing never reached 90% of its settled $settled V"
 }
 
 # ------------------------------------------------------------------------------

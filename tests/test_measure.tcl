@@ -219,6 +219,41 @@ test swing-4.5 {growth settles at the last peak below 2 %} -body {
         [expr {abs([dict get $result settle_ns] - $expected) < 0.02}]
 } -result {1 1}
 
+# A full swing with an overshoot, a sleep with no swing from 30 to 60 ns,
+# and a restart that grows as ramp_envelope does from 60 ns.
+proc sleep_envelope {time} {
+    if {$time < 30e-9} {
+        return [expr {0.8 + 0.3 * exp(-$time / 5e-9)}]
+    } elseif {$time < 60e-9} {
+        return 0.0
+    }
+    ramp_envelope [expr {$time - 60e-9}]
+}
+
+test swing-4.10 {a restart settles as the same growth from time zero} -body {
+    set result [measure::restart [tank $frequency 160e-9 sleep_envelope] v(lp) v(ln) 60e-9 50e-9]
+
+    # The envelope reaches 98 % 27.9 ns after the restart, at 87.9 ns, after
+    # the peak at 84.25 periods (87.760 ns).
+    set expected [expr {84.25 * $period * 1e9 - 60.0}]
+    list [within [dict get $result swing_v] 0.55 0.5] \
+        [expr {abs([dict get $result settle_ns] - $expected) < 0.02}]
+} -result {1 1}
+
+test swing-4.11 {the cycles before the sleep do not count} -body {
+    set result [measure::restart [tank $frequency 160e-9 sleep_envelope] v(lp) v(ln) 60e-9 50e-9]
+    expr {[dict get $result settle_ns] < 40.0}
+} -result 1
+
+test swing-4.12 {a restart outside the data is an error} -body {
+    measure::restart $sine v(lp) v(ln) 1e-6
+} -returnCodes error -match glob -result {restart at 1000*ns lies outside the data*}
+
+test swing-4.13 {no swing after the restart is no oscillation} -body {
+    measure::restart [tank $frequency 160e-9 {apply {{time} {expr {$time < 30e-9 ? 0.8 : 0.0}}}}] \
+        v(lp) v(ln) 60e-9 50e-9
+} -returnCodes error -match glob -result {no oscillation of v(lp)-v(ln)*}
+
 test swing-4.6 {a steady sine settles at its first peak} -body {
     set settle [dict get [measure::swing $sine v(lp) v(ln)] settle_ns]
     expr {abs($settle - 1.25 * $period * 1e9) < 0.02}

@@ -24,6 +24,7 @@ module lcvco_trim_tb;
 
     logic       clk_ref = 1'b0;
     logic       rst_n   = 1'b1;
+    logic       en      = 1'b1;
     logic       trim    = 1'b0;
     logic       start   = 1'b0;
     logic       ck4     = 1'b0;
@@ -36,6 +37,7 @@ module lcvco_trim_tb;
     lcvco_trim dut (
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
+        .en      (en),
         .trim    (trim),
         .start   (start),
         .ck4     (ck4),
@@ -192,6 +194,19 @@ module lcvco_trim_tb;
         -> retune;
     endtask
 
+    // EN low for a while with CK4 stopped at once, and CK4 back 200 ns
+    // after EN rises, as the oscillator restarts
+    task automatic sleep(input real length, input real scale);
+        en         = 1'b0;
+        model_mode = STOPPED;
+        -> retune;
+        #(length) en = 1'b1;
+        #200.0;
+        model_mode  = FREQUENCY;
+        model_scale = scale;
+        -> retune;
+    endtask
+
     // ------------------------------------------------------------------------
     //  Checks
     // ------------------------------------------------------------------------
@@ -234,6 +249,7 @@ module lcvco_trim_tb;
     logic       missed;
     real        elapsed;
     real        started;
+    real        done_limit = DONE_LIMIT;
 
     task automatic begin_search;
         @(negedge clk_ref);
@@ -247,16 +263,16 @@ module lcvco_trim_tb;
     task automatic finish_search(input string name);
         while (done === 1'b1 && $realtime - started < 20.0 * REF_PERIOD)
             @(negedge clk_ref);
-        while (done !== 1'b1 && $realtime - started < RUN_LIMIT)
+        while (done !== 1'b1 && $realtime - started < done_limit + RUN_LIMIT - DONE_LIMIT)
             @(negedge clk_ref);
         found   = code;
         missed  = miss;
         elapsed = $realtime - started;
         if (done !== 1'b1)
             fail($sformatf("%s: done still low %0.3f us after start", name, elapsed / 1000.0));
-        else if (elapsed > DONE_LIMIT)
+        else if (elapsed > done_limit)
             fail($sformatf("%s: done %0.3f us after start, limit %0.3f us", name,
-                           elapsed / 1000.0, DONE_LIMIT / 1000.0));
+                           elapsed / 1000.0, done_limit / 1000.0));
         else if (bank !== code)
             fail($sformatf("%s: bank %b differs from code %b after done", name, bank, code));
         $display("case %-22s code %2d  miss %b  done after %6.3f us", name, found, missed,
@@ -486,6 +502,66 @@ module lcvco_trim_tb;
         finish_search("start mid-search");
         expect_nearest("start mid-search");
         expect_windows("start mid-search", 5);
+
+        // EN low while a window counts: the window begins again, one
+        // window later than an undisturbed search
+        done_limit = DONE_LIMIT + 148.0 * REF_PERIOD + 2000.0;
+        model_frequency(scale_at(13.2));
+        begin_search();
+        #((2.0 * 148.0 + 80.0) * REF_PERIOD - ($realtime - started));
+        sleep(1500.0, scale_at(13.2));
+        finish_search("EN low in a window");
+        expect_nearest("EN low in a window");
+
+        // a sleep shorter than a reference cycle
+        model_frequency(scale_at(25.8));
+        begin_search();
+        #((148.0 + 100.0) * REF_PERIOD + 7.0 - ($realtime - started));
+        sleep(10.0, scale_at(25.8));
+        finish_search("EN pulse of 10 ns");
+        expect_nearest("EN pulse of 10 ns");
+
+        // EN low after the count closed and before its read
+        model_frequency(scale_at(4.8));
+        begin_search();
+        #((3.0 * 148.0 + 145.0) * REF_PERIOD - ($realtime - started));
+        sleep(100.0, scale_at(4.8));
+        finish_search("EN low before a read");
+        expect_nearest("EN low before a read");
+
+        // EN low for the whole of a search and beyond the done limit
+        model_frequency(scale_at(17.2));
+        begin_search();
+        #(100.0 * REF_PERIOD);
+        en         = 1'b0;
+        model_mode = STOPPED;
+        -> retune;
+        #(DONE_LIMIT);
+        if (done !== 1'b0)
+            fail("EN low through a search: done rose while asleep");
+        en = 1'b1;
+        #200.0;
+        model_frequency(scale_at(17.2));
+        done_limit = 2.0 * DONE_LIMIT + 1000.0;
+        finish_search("EN low through a search");
+        expect_nearest("EN low through a search");
+        done_limit = DONE_LIMIT;
+
+        // EN low with no search running leaves every output alone
+        @(negedge clk_ref);
+        begin : idle_sleep
+            logic [4:0] held_bank;
+            logic [4:0] held_code;
+            held_bank = bank;
+            held_code = code;
+            en = 1'b0;
+            repeat (20) @(negedge clk_ref);
+            en = 1'b1;
+            repeat (5) @(negedge clk_ref);
+            expect_bank("EN low while idle", held_bank);
+            if (code !== held_code || done !== 1'b1)
+                fail("EN low while idle: the result changed");
+        end
 
         // fused part, trim low, reset with the clock stopped
         trim = 1'b0;
