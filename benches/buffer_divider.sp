@@ -46,9 +46,10 @@ RSRCN   SRCN     LN       {rsrc}
 * ----------------------------------------------------------------------------
 * Block under test
 * ----------------------------------------------------------------------------
-XBUF    LP     LN   CK1  VDD_BUF  0  sqbuf
-XDIV1   CK1    CK2       VDD_DIV  0  tspc_div2
-XDIV2   CK2    CK4       VDD_DIV  0  tspc_div2
+* EN high, taken ahead of the current sensors
+XBUF    LP     LN   CK1  VDD  VDD_BUF  0  sqbuf
+XDIV1   CK1    CK2       VDD  VDD_DIV  0  tspc_div2
+XDIV2   CK2    CK4       VDD  VDD_DIV  0  tspc_div2
 * the kit cell lists Y before A
 XLOAD   CK4_N  CK4  VDD  0           sg13g2_inv_1
 

@@ -2,7 +2,7 @@
 * sqbuf.spice  tank swing to CMOS clock squaring buffer
 * ----------------------------------------------------------------------------
 
-.subckt sqbuf LP LN CK1 VDD VSS
+.subckt sqbuf LP LN CK1 EN VDD VSS
 
 * ----------------------------------------------------------------------------
 * AC coupling
@@ -15,12 +15,36 @@ xccn   INN  LN   cap_cmim      w=8u    l=8u                $ as xccp
 * ----------------------------------------------------------------------------
 * Self-biased input stages
 * ----------------------------------------------------------------------------
-xrfp   P1   INP  VSS  rhigh    w=0.5u  l=34u               $ 100 kohm, Rf Cc about 10 ns
+xrfp   FBP  INP  VSS  rhigh    w=0.5u  l=34u               $ 100 kohm, Rf Cc about 10 ns
 xmp1p  P1   INP  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 2:1 puts the trip near VDD/2
 xmn1p  P1   INP  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ about 20 uA at the trip point
-xrfn   N1   INN  VSS  rhigh    w=0.5u  l=34u               $ as xrfp
+xrfn   FBN  INN  VSS  rhigh    w=0.5u  l=34u               $ as xrfp
 xmp1n  N1   INN  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ as xmp1p
 xmn1n  N1   INN  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ as xmn1p
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+xmpen  ENB  EN   VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ clamps on within 70 ps at ss_cold
+xmnen  ENB  EN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* The feedback switches sit at the stage 1 output, which is near a rail for
+* most of the cycle. At INP they would stay near mid-rail, where a switch at
+* ss_cold is megohms and nonlinear, and there they moved the duty by 0.5%.
+xmsnp  FBP  EN   P1   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ 1:1.5 holds the duty within 0.1%, adds 6 uA
+xmspp  FBP  ENB  P1   VDD  sg13_lv_pmos  w=0.75u l=0.13u  ng=1
+xmsnn  FBN  EN   N1   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ as xmsnp
+xmspn  FBN  ENB  N1   VDD  sg13_lv_pmos  w=0.75u l=0.13u  ng=1
+
+* Sleep holds INP low and INN high, the state the weak latch already holds.
+* Both inputs at one rail would make the latch fight stage 2. The clamps close
+* while the tank still rings down, and they stay under 300 ohm at ss, 1.08 V,
+* -40 C to keep the dying swing within 50 mV of the rails.
+xmcp   INP  ENB  VSS  VSS  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ 250 ohm at ss_cold
+xmcn   INN  EN   VDD  VDD  sg13_lv_pmos  w=9u    l=0.13u  ng=2  $ 280 ohm at ss_cold
+* off dummies, so that INP and INN carry the same junction load
+xmdp   INP  VDD  VDD  VDD  sg13_lv_pmos  w=9u    l=0.13u  ng=2  $ matches xmcn
+xmdn   INN  VSS  VSS  VSS  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ matches xmcp
 
 * ----------------------------------------------------------------------------
 * Gain stages

@@ -2,7 +2,7 @@
 * tspc_div2.spice  TSPC divide-by-2 without reset
 * ----------------------------------------------------------------------------
 
-.subckt tspc_div2 CK Q VDD VSS
+.subckt tspc_div2 CK Q EN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Precharge stage, transparent with CK low
@@ -31,6 +31,13 @@ xm9    S3   B    VSS  VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
 * ----------------------------------------------------------------------------
 xm10   Q    D    VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ next divider or sg13g2_inv_1
 xm11   Q    D    VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* ----------------------------------------------------------------------------
+* Sleep pull-up
+* ----------------------------------------------------------------------------
+* With CK parked low D is held by nothing. Pulling it high parks Q low and
+* leaves every node of the stage static.
+xm12   D    EN   VDD  VDD  sg13_lv_pmos  w=0.15u l=0.13u  ng=1  $ minimum, beats leakage only, light on D
 
 * ----------------------------------------------------------------------------
 * Node capacitors
