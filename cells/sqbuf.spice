@@ -31,7 +31,7 @@ xmnen  ENB  EN   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 * The feedback switches sit at the stage 1 output, which is near a rail for
 * most of the cycle. At INP they would stay near mid-rail, where a switch at
 * ss_cold is megohms and nonlinear, and there they moved the duty by 0.5%.
-xmsnp  FBP  EN   P1   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ 1:1.5 holds the duty within 0.1%, adds 6 uA
+xmsnp  FBP  EN   P1   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ 1:1.5 keeps the duty within 0.1% for 6 uA more buffer current
 xmspp  FBP  ENB  P1   VDD  sg13_lv_pmos  w=0.75u l=0.13u  ng=1
 xmsnn  FBN  EN   N1   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ as xmsnp
 xmspn  FBN  ENB  N1   VDD  sg13_lv_pmos  w=0.75u l=0.13u  ng=1
