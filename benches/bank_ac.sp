@@ -34,7 +34,8 @@ vb2    b2   0    dc 0
 vb3    b3   0    dc 0
 vb4    b4   0    dc 0
 
-xbank  lp ln b0 b1 b2 b3 b4 vdd 0 lcvco_bank
+* enabled: EN on the supply, ENB at VSS
+xbank  lp ln b0 b1 b2 b3 b4 vdd 0 vdd 0 lcvco_bank
 
 * lone unit
 vlpu   lpu  vdd  dc 0 ac 0.5

@@ -5,7 +5,7 @@
 
 .include ../cells/lcvco_core.spice
 
-* supplies, bias and code 16
+* supplies, bias and code 16, enabled
 vdd    vdd    0     dc {vdd}
 iref   vdd    iref  dc 100u
 vtune  vtune  0     dc 0.6
@@ -19,7 +19,7 @@ vb4    b4     0     dc {vdd}
 vlp    lp     vdd   dc 0 ac 1
 vln    ln     vdd   dc 0 ac 0
 
-xcore  lp ln vtune iref b0 b1 b2 b3 b4 vdd 0 lcvco_core
+xcore  lp ln vtune iref b0 b1 b2 b3 b4 vdd vdd 0 lcvco_core
 
 .control
 ac lin 1 960meg 960meg

@@ -90,12 +90,15 @@ foreach {name scale} $runs deck $decks text $logs {
     }
 
     # supply current asleep, the reference counted, in two halves to show
-    # that the nodes have settled
+    # how far the nodes have settled
     set times [measure::column $wave time]
     lassign $measured from to
     set middle [expr {($from + $to) / 2}]
     set supply [lmap value [measure::column $wave i(vsup)] {expr {-$value}}]
-    set enable [lmap value [measure::column $wave i(ven)] {expr {abs($value)}}]
+    # EN's driver counts only where it delivers current. The restart
+    # helper's delay capacitor discharges into EN for some 100 ns after it
+    # falls, which the driver sinks to VSS and no supply provides.
+    set enable [lmap value [measure::column $wave i(ven)] {expr {max(0.0, -$value)}}]
     set halves {}
     foreach {start end} [list $from $middle $middle $to] {
         lappend halves [expr {[model::mean $times $supply $start $end] \

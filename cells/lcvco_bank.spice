@@ -29,7 +29,7 @@ xrb3     rb2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
 * ----------------------------------------------------------------------
 * Bank
 * ----------------------------------------------------------------------
-.subckt lcvco_bank LP LN B0 B1 B2 B3 B4 VDD VSS
+.subckt lcvco_bank LP LN B0 B1 B2 B3 B4 EN ENB VDD VSS
 
 * fixed capacitance
 * sized last, so that code 16 lands on 960 MHz at tt
@@ -47,6 +47,16 @@ xin3     BIAS3  B3     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
 xip3     BIAS3  B3     VB     VB     sg13_lv_pmos  w=4u      l=0.13u
 xin4     BIAS4  B4     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
 xip4     BIAS4  B4     VB     VB     sg13_lv_pmos  w=8u      l=0.13u
+
+* sleep pull-downs
+* With VB at VSS an off bit's PMOS complement stops at |Vtp|, and its units'
+* switch nodes then leak down for microseconds through their MIMs from the
+* tank, about 1.5 uA at tt. These hold every BIAS at VSS in sleep.
+xis0     BIAS0  ENB    VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u            ; 600k of bars dominate, minimum is enough
+xis1     BIAS1  ENB    VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xis2     BIAS2  ENB    VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xis3     BIAS3  ENB    VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
+xis4     BIAS4  ENB    VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u
 
 * bit 4
 xb4u0    LP     LN     B4     BIAS4  VSS    lcvco_bank_unit
@@ -98,16 +108,33 @@ xb0u0    LP     LN     B0     BIAS0  VSS    lcvco_bank_unit
 * above, so VB settles without ringing after a step. The 20 uA feed restores
 * the charge that the units of a bit draw from VB when it turns off, because
 * the loop itself can only sink.
-xrra     VDD    VREF   VSS           rhigh         w=0.5u    l=49.3u            ; 160k
+xrra     DIVTOP VREF   VSS           rhigh         w=0.5u    l=49.3u            ; 160k
 xrrc     VREF   VSS    VSS           rhigh         w=0.5u    l=74.0u            ; 240k, 0.6 VDD less the replica share
 xmr      VG     VG     VREF   VREF   sg13_lv_pmos  w=0.25u   l=0.5u             ; a sixteenth of xmf at a sixteenth of its current
 xrrb     VG     VSS    VSS           rhigh         w=0.5u    l=131.5u           ; 426k, about 0.75 uA
 xmf      VX     VG     VB     VB     sg13_lv_pmos  w=4u      l=0.5u             ; follower
 xrx      VX     VSS    VSS           rhigh         w=0.5u    l=7.7u             ; 25k, about 12 uA
 xmsh     VB     VX     VSS    VSS    sg13_lv_nmos  w=20u     l=0.13u   ng=4     ; sinks over 100 uA on the ramp
-xrpu     VDD    VB     VSS           rhigh         w=0.5u    l=7.4u             ; 24k feed, 20 uA, restores VB after a code change
+xrpu     FEEDTOP VB    VSS           rhigh         w=0.5u    l=7.4u             ; 24k feed, 20 uA, restores VB after a code change
 xcvt1    VDD    VB                   cap_cmim      w=28.28u  l=28.28u           ; 2 x 1.2 pF, with xcvb keeps VB at 0.6 VDD on the ramp
 xcvt2    VDD    VB                   cap_cmim      w=28.28u  l=28.28u
 xcvb1    VB     VSS                  cap_cmim      w=23.09u  l=23.09u           ; 2 x 0.8 pF
 xcvb2    VB     VSS                  cap_cmim      w=23.09u  l=23.09u
+
+* sleep
+* The divider's switch also starves the replica, whose only supply is VREF,
+* and the follower and shunt carry nothing once VB is held at VSS.
+xmdivon  DIVTOP ENB    VDD    VDD    sg13_lv_pmos  w=4u      l=0.13u            ; 0.5k in series with 400k, VB 0.15% low
+xmfeedon FEEDTOP ENB   VDD    VDD    sg13_lv_pmos  w=4u      l=0.13u            ; 0.5k in series with the 24k feed
+xmvbclamp VB    ENB    VSS    VSS    sg13_lv_nmos  w=1u      l=0.13u            ; empties 4 pF within 50 ns, leaks pA in run
+
+* restart helper
+* The loop only sinks, so after a sleep VB is brought up by two PMOS in
+* series beside the feed, on while EN is high and the delayed EN still low.
+* The upper gate follows the RC node, so the helper fades out over about
+* 20 ns instead of stopping, and the shunt takes over without a dip.
+xrdelay  EN     ENDELAY VSS          rhigh         w=0.5u    l=61.6u            ; 200k
+xcdelay  ENDELAY VSS                 cap_cmim      w=14.5u   l=14.5u            ; 0.32 pF
+xmhelpa  HELPMID ENDELAY VDD  VDD    sg13_lv_pmos  w=4u      l=0.13u            ; with xmhelpb about 2.5k, 21 ns on 8.3 pF
+xmhelpb  VB     ENB    HELPMID VDD   sg13_lv_pmos  w=4u      l=0.13u            ; holds HELPMID at VDD in sleep
 .ends lcvco_bank

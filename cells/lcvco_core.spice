@@ -6,8 +6,12 @@
 .include lcvco_var.spice
 .include lcvco_bank.spice
 
-.subckt lcvco_core LP LN VTUNE IREF B0 B1 B2 B3 B4 VDD VSS
-x1  LP  LN  IREF   VSS  lcvco_pair
+.subckt lcvco_core LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS
+x1  LP  LN  IREF   ENB  VSS  lcvco_pair
 x2  LP  LN  VTUNE  VSS  lcvco_var
-x3  LP  LN  B0  B1  B2  B3  B4  VDD  VSS  lcvco_bank
+x3  LP  LN  B0  B1  B2  B3  B4  EN  ENB  VDD  VSS  lcvco_bank
+
+* enable inverter
+xmenn  ENB  EN  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
+xmenp  ENB  EN  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u
 .ends lcvco_core

@@ -2,7 +2,7 @@
 * lcvco_pair.spice  NMOS cross-coupled pair and mirror tail
 * ----------------------------------------------------------------------------
 
-.subckt lcvco_pair LP LN IREF VSS
+.subckt lcvco_pair LP LN IREF ENB VSS
 
 * cross-coupled pair
 * 20 um / 0.13 um: gm about 10 mS each at 0.8 mA, three times the 3.5 mS
@@ -17,5 +17,10 @@ xmn  LN  LP  TAIL  VSS  sg13_lv_nmos  w=2u  l=0.13u  ng=1  m=10  rfmode=1  pre_l
 * reference is 2 units and the tail 32, so 100 uA gives 1.6 mA
 xmref  IREF  IREF  VSS  VSS  sg13_lv_nmos  w=8u    l=1u  ng=2
 xmtail TAIL  IREF  VSS  VSS  sg13_lv_nmos  w=128u  l=1u  ng=32
+
+* sleep clamp on the mirror's gate line
+* It must also sink a reference left on in sleep: 4 um holds 120 uA at
+* 25 mV at ss_cold, where the tail carries a few nanoamperes.
+xmclamp IREF  ENB   VSS  VSS  sg13_lv_nmos  w=4u    l=0.13u
 
 .ends lcvco_pair

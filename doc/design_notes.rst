@@ -980,3 +980,44 @@ pushing deck as separate runs or earlier in the order, shorter counting
 windows in the search's confirming transients (each counts 100 cycles
 from 90 ns, checked against its old figure at one corner as before), and
 the tune bench's two coverage transients on a shorter run.
+
+8. Power-down
+=============
+
+EN low cuts every branch of the macro (datasheet section 10). The notes
+below are the failures met while it was built.
+
+8.1 Buffer feedback switch at the input
+---------------------------------------
+
+The first feedback switches were small and sat at INP and INN, which stay
+near mid-rail. There a switch is about 1.8 Mohm at ss_cold and strongly
+nonlinear, and the CK1 duty cycle moved by +0.5% (block bench
+buffer_divider at tt). The switches now sit at the stage-1 outputs P1 and
+N1, which are near a rail for most of the cycle, and the duty stays within
+0.1% of its old value (49.93 and 49.87% at tt before and after). A run with
+the clamps and dummies alone left the duty unchanged, so the switch alone
+had moved it.
+
+8.2 Bank bias lines left at the PMOS threshold
+----------------------------------------------
+
+With VB held at VSS, an off bit's PMOS complement has its source at VSS
+and cannot pull its BIAS line below |Vtp|. The switch nodes of the off
+units stayed near 0.3 V and leaked down through their MIMs from the tank,
+so the first power-down run (tt, schematic core) read 1.51 uA, 1.86 and
+1.16 uA in the two halves of the window, against a settled operating point
+of 52 nA. An NMOS per bit on ENB now holds each BIAS line at VSS in sleep,
+and the switch nodes are at VSS within the window (0.5 uA in the next run
+at tt on the extracted core, most of it in EN, see 8.3).
+
+8.3 EN's current counted both ways
+----------------------------------
+
+The bench first counted the magnitude of EN's current. The restart
+helper's delay capacitor (0.22 pF through 200 kohm) discharges into EN for
+some 100 ns after it falls, 0.64 uA at the start of the window, which the
+EN driver sinks to VSS and no supply provides. The bench now counts EN's
+current only where it flows out of the driver. With that the supply's own
+current over the window was 0.19 falling to 0.06 uA at tt on the extracted
+core, still settling, and it is printed in two halves.

@@ -197,10 +197,10 @@ vb_ringing. No limit was eased.
 A third review read the landing of commit 85caf6e as a designer reads it
 (netlists, bench decks, the merged extraction, the sign-off report) and ran
 it beyond the signed-off corners. The findings below concern the benches,
-the model and the figures that a PLL designer needs. The findings on
-power-down, the drawn buffer and dividers, amplitude control and
-temperature tracking (T7 to T10, T12 to T17) belong to parts that are not
-built yet. No limit was eased.
+the model and the figures that a PLL designer needs. The power-down
+findings (T12 to T17) are built and listed below. The findings on the
+drawn buffer and dividers, amplitude control and temperature tracking (T7
+to T10) belong to parts that are not built yet. No limit was eased.
 
 .. list-table:: Faults found in the built macro
    :header-rows: 1
@@ -275,6 +275,64 @@ built yet. No limit was eased.
        start and power runs are cut to their figures, and the model and
        modelfit benches are one.
      - Design notes 7.2, 7.5 and 7.11; CI time in the README.
+   * - T12
+     - With IREF at 0 and the tank still, the whole circuit drew 124 uA at
+       tt and 416 uA at ff_hot, mostly the buffer's self-biased inverters
+       and the VB generator's branches.
+     - high
+     - An input EN on the core, the buffer, the dividers and the top, with
+       every branch static in sleep (datasheet section 10).
+     - The project's rows shutdown_current (1 uA at tt) and
+       shutdown_current_corners (printed at every corner), from the
+       power-down bench.
+   * - T13
+     - Both buffer inputs clamped to one rail make the weak latch fight
+       stage 2 (about 0.3 mA), and a clamp applied while the tank rings
+       can push an input past a rail.
+     - high
+     - The feedback is opened at the stage-1 outputs, INP is clamped to VSS
+       and INN to VDD (the latch's own state) at once through clamps under
+       300 ohm at ss_cold, with matching off dummies on each input.
+     - The shutdown rows and the project's row powerdown_stress (1.5 V)
+       through both edges of EN; the planted fault
+       buffer_feedback_closed_asleep, caught by shutdown_current.
+   * - T14
+     - The IREF pin is the tail's gate line, so a pull-down there sinks the
+       whole reference.
+     - high
+     - The integrator gates the reference, off in sleep and back 50 ns
+       before EN rises. The pin's clamp holds 120 uA under 40 mV if the
+       reference is left on.
+     - The shutdown rows count the IREF pin's current (the bench's
+       reference source draws from VDD); datasheet sections 2 and 10.
+   * - T15
+     - VB floats down in sleep and the bare 24 kohm feed takes about 200 ns
+       to restore it at code 0.
+     - high
+     - VB and every bank bias line are held at VSS in sleep, and a PMOS of
+       about 2.5 kohm helps the feed for about 40 ns after EN rises, timed
+       by an RC from EN.
+     - The project's row start_from_en (200 ns), from a sleep with VB at
+       VSS at code 0, whose off units load VB most.
+   * - T16
+     - With CK1 parked low the first divider's D floats and leaves CK2 and
+       CK4 undefined.
+     - medium
+     - A minimum PMOS per divider on EN pulls D to VDD, so CK2 and CK4
+       park low.
+     - The project's row ck4_asleep (0.05 V), and the shutdown figure
+       taken from the settled sleep.
+   * - T17
+     - Nothing starts the oscillator when EN rises, the model's state
+       underflows in a long sleep, and a trim window that resumes after a
+       sleep loses counts.
+     - medium
+     - The bench's kick fires on EN's rising edge, the model has a kick
+       from EN and a floor on its state, and the trim logic begins a slept
+       window again.
+     - The project's rows start_from_en_small_kick (the kick 100 times
+       smaller at tt) and model_start_en (after a 5 us sleep); the logic
+       bench's four EN cases.
    * - T18
      - The model is held at VTUNE 0.6 V only, and at ss_cold code 13 it
        read 0.62% high at VTUNE 0.2 V.

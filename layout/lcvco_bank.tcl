@@ -11,6 +11,9 @@
 #  VDD        Metal2, bottom edge, 0.3 um wide at x 12.5
 #  VSS        Metal2, bottom edge, x 13.5 to 13.9, from the ptap ring (Metal1,
 #             0.2 to 1.0 um inside the outline on all four sides)
+#  EN         Metal2, bottom edge, 0.3 um wide at x 14.6
+#  IREF       Metal3, right edge, on the IREF track; its clamp lies in the
+#             generator, and the level above joins the edge to its pin
 #
 #  lcvco_bank::draw creates and saves lcvco_bank and its subcells in the
 #  current directory; lcvco_bank::ports lists the port edges.
@@ -53,6 +56,15 @@ array set size {
     inv_n_w         0.5
     inv_l           0.13
     inv_p_w         {0.5 1 2 4 8}
+    switch_p_w      4
+    help_w          4
+    vbclamp_w       1
+    iref_clamp_w    4
+    iref_clamp_nf   1
+    en_n_w          0.5
+    en_p_w          1
+    delay_l         61.6
+    delay_cap_w     14.5
     dummy_cap_w     2
     header_h        10.0
 }
@@ -310,17 +322,28 @@ proc setup {} {
     set geo(ln_port_x) [expr {$lp4 + 1.64 + 0.4 + $geo(port_w) / 2.0}]
     set geo(lp_port_x) [expr {$geo(width) - $geo(ln_port_x)}]
 
-    # tracks under the cap row, top to bottom
-    set geo(tracks) {B4 BIAS4 B3 BIAS3 B2 BIAS2 B1 BIAS1 B0 BIAS0 VB VX VG VREF VDD VSS}
+    # tracks under the cap row, top to bottom; nets in braces share one
+    # track, each over its own reach
+    set geo(tracks) {B4 BIAS4 B3 BIAS3 B2 BIAS2 B1 BIAS1 B0 BIAS0 VB VX VG VREF VDD VSS
+        EN ENB {DIVTOP FEEDTOP ENDELAY} {HELPMID IREF}}
+    set geo(local) {VX VG VREF EN ENB DIVTOP FEEDTOP ENDELAY HELPMID IREF}
     set geo(track_pitch) 0.7
     set geo(track_top) [expr {$geo(cap_y1) - 1.2}]
     set index 0
-    foreach net $geo(tracks) {
-        set geo(track,$net) [snap [expr {$geo(track_top) - $index * $geo(track_pitch)}]]
+    foreach group $geo(tracks) {
+        foreach net $group {
+            set geo(track,$net) [snap [expr {$geo(track_top) - $index * $geo(track_pitch)}]]
+        }
+        set geo(track_bottom) $geo(track,$net)
         incr index
     }
     set geo(track_x0) 1.4
     set geo(track_x1) [expr {$geo(width) - 1.4}]
+
+    # port columns on Metal2 at the bottom edge: B0 to B4 and VDD, VSS, EN
+    set geo(port_x0) 9.0
+    set geo(vss_port_x) [expr {$geo(port_x0) + 6 * 0.7 + 0.5}]
+    set geo(en_port_x) [expr {$geo(vss_port_x) + 0.9}]
 }
 
 # x range of the TopMetal1 plate of a unit's P or N MIM in column c; odd
@@ -666,7 +689,8 @@ proc draw {} {
     set hy [expr {(5 * $geo(bar_pitch) + 0.86) / 2.0}]
     marker lcvco_bank_barrow $hx $hy
     foreach {name length} [list lcvco_bank_rrb $size(rrb_l) lcvco_bank_rrc $size(rrc_l) \
-            lcvco_bank_rra $size(rra_l) lcvco_bank_rpu $size(rpu_l) lcvco_bank_rx $size(rx_l)] {
+            lcvco_bank_rra $size(rra_l) lcvco_bank_rpu $size(rpu_l) lcvco_bank_rx $size(rx_l) \
+            lcvco_bank_rdelay $size(delay_l)] {
         marker $name [expr {$length / 2.0 + 0.61}] 0.43
     }
     set file [file join [pwd] lcvco_bank_markers.gds]
@@ -860,13 +884,15 @@ proc draw {} {
     # ---- tracks -----------------------------------------------------------
     # The generator's inner nets keep to the generator, because a track across
     # the bank put 64 fF on VX, half of it to VB, and slowed the VB loop.
-    foreach net $geo(tracks) {
+    lappend reach(IREF) $W
+    lappend reach(EN) $geo(en_port_x)
+    foreach net [concat {*}$geo(tracks)] {
         set y [track $net]
         set x0 $geo(track_x0)
         set x1 $geo(track_x1)
-        if {$net in {VX VG VREF}} {
-            set x0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
-            set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+        if {$net in $geo(local)} {
+            set x0 [expr {max(0, [tcl::mathfunc::min {*}$reach($net)] - 0.5)}]
+            set x1 [expr {min($W, [tcl::mathfunc::max {*}$reach($net)] + 0.5)}]
         }
         rect m3 $x0 [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
     }
@@ -903,6 +929,12 @@ proc draw {} {
     via 1 $xv 0.5
     rect m2 [expr {$xv - 0.2}] 0 [expr {$xv + 0.2}] 0.69
     port_label VSS m2 [expr {$xv - 0.2}] 0 [expr {$xv + 0.2}] 0.5 $index ground
+    incr index
+    set xe $geo(en_port_x)
+    claim m2 EN $xe 0 [track EN]
+    rect m2 [expr {$xe - 0.15}] 0 [expr {$xe + 0.15}] [track EN]
+    via 2 $xe [track EN]
+    port_label EN m2 [expr {$xe - 0.15}] 0 [expr {$xe + 0.15}] 0.5 $index
 
     # outline
     set units [units]
@@ -1018,18 +1050,41 @@ proc draw_caps {} {
     rect m6 [expr {$xt1 - 2.0}] [expr {$yv - 0.85}] $xd [expr {$yv + 0.85}]
     stack 3 5 $xd [track VDD]
     claim m4 VDD $xd [track VDD] [track VDD]
+
+    # xcdelay: the restart helper's delay, ENDELAY over VSS, with its top
+    # plate taken to a Metal5 island on its right as xcvt's is; its TopMetal1
+    # keeps the TopMetal1 spacing from the VDD island's via pad
+    variable reach
+    set pe [plate $size(delay_cap_w)]
+    set xe0 [expr {$xd + 0.85 + 1.64 - 0.8}]
+    set xe1 [expr {$xe0 + $pe}]
+    set xi [expr {$xe1 + 0.6 + 0.5}]
+    if {$xi + 0.85 > $limit} {error "delay MIM does not fit: [expr {$xi + 0.85}] > $limit"}
+    set ce [device lcvco_bank_delaycap cap_cmim w $size(delay_cap_w) l $size(delay_cap_w)]
+    place $ce [expr {$xe0 + $pe / 2.0}] [expr {$y1 - $pe / 2.0}]
+    rect m6 [expr {$xe0 + 0.8}] [expr {$y1 - $pe + 0.8}] [expr {$xe1 - 0.8}] [expr {$y1 - 0.8}]
+    set xs [expr {$xe0 + 0.3}]
+    stack 3 5 $xs [track VSS]
+    claim m4 VSS $xs [track VSS] [track VSS]
+    rect m5 [expr {$xi - 0.5}] [track ENDELAY] [expr {$xi + 0.5}] [expr {$yv + 0.5}]
+    topvia1 $xi $yv
+    rect m6 [expr {$xe1 - 2.0}] [expr {$yv - 0.85}] $xi [expr {$yv + 0.85}]
+    stack 3 5 $xi [track ENDELAY]
+    claim m4 ENDELAY $xi [track ENDELAY] [track ENDELAY]
+    lappend reach(ENDELAY) $xi
 }
 
 # Bias bars in three rows under the tracks, the transistors below them.
 proc draw_generator {} {
     variable geo
     variable size
-    set yb [expr {[track VSS] - 1.2}]
+    set yb [expr {$geo(track_bottom) - 1.2}]
     set pitch 1.3
     hbar lcvco_bank_rrb 30.0 $yb $size(rrb_l) {VG VSS}
-    hbar lcvco_bank_rrc 31.0 [expr {$yb - $pitch}] $size(rrc_l) {VREF VSS}
-    set x [hbar lcvco_bank_rra 32.0 [expr {$yb - 2 * $pitch}] $size(rra_l) {VDD VREF}]
-    set x [hbar lcvco_bank_rpu [expr {$x + 1.2}] [expr {$yb - 2 * $pitch}] $size(rpu_l) {VDD VB}]
+    set x [hbar lcvco_bank_rrc 31.0 [expr {$yb - $pitch}] $size(rrc_l) {VREF VSS}]
+    hbar lcvco_bank_rdelay [expr {$x + 1.2}] [expr {$yb - $pitch}] $size(delay_l) {EN ENDELAY}
+    set x [hbar lcvco_bank_rra 32.0 [expr {$yb - 2 * $pitch}] $size(rra_l) {DIVTOP VREF}]
+    set x [hbar lcvco_bank_rpu [expr {$x + 1.2}] [expr {$yb - 2 * $pitch}] $size(rpu_l) {FEEDTOP VB}]
     hbar lcvco_bank_rx [expr {$x + 1.2}] [expr {$yb - 2 * $pitch}] $size(rx_l) {VX VSS}
 
     # replica pmos in its own well (bulk VREF), the follower and the
@@ -1056,6 +1111,39 @@ proc draw_generator {} {
         set x [expr {$x + 2.0}]
         mos lcvco_bank_in$k n $x $bot $size(inv_n_w) $size(inv_l) 1 [list BIAS$k B$k VSS]
     }
+
+    # sleep switches, enable inverter and restart helper in one well on VDD.
+    # FEEDTOP ends at the feed bar's left end, so the helper, whose gate is
+    # on the same track as ENDELAY, stands to the right of it.
+    set x1 [expr {$x + 2.0}]
+    set x [expr {$x1 + 2.2}]
+    set top [mos lcvco_bank_divon p $x $bot $size(switch_p_w) $size(inv_l) 1 {DIVTOP ENB VDD}]
+    set x [expr {$x + 2.0}]
+    mos lcvco_bank_feedon p $x $bot $size(switch_p_w) $size(inv_l) 1 {FEEDTOP ENB VDD}
+    set x [expr {$x + 2.0}]
+    mos lcvco_bank_enp p $x $bot $size(en_p_w) $size(inv_l) 1 {ENB EN VDD}
+    set x [expr {$x + 10.0}]
+    mos lcvco_bank_helpa p $x $bot $size(help_w) $size(inv_l) 1 {HELPMID ENDELAY VDD}
+    set x [expr {$x + 2.0}]
+    mos lcvco_bank_helpb p $x $bot $size(help_w) $size(inv_l) 1 {VB ENB HELPMID}
+    set x [expr {$x + 1.2}]
+    well $x1 $x $bot $top VDD
+
+    # enable inverter nmos, VB clamp and IREF clamp
+    set x [expr {$x + 6.3}]
+    mos lcvco_bank_enn n $x $bot $size(en_n_w) $size(inv_l) 1 {ENB EN VSS}
+    set x [expr {$x + 2.0}]
+    mos lcvco_bank_vbclamp n $x $bot $size(vbclamp_w) $size(inv_l) 1 {VB ENB VSS}
+    set x [expr {$x + 12.5}]
+    mos lcvco_bank_irefclamp n $x $bot $size(iref_clamp_w) $size(inv_l) $size(iref_clamp_nf) {IREF ENB VSS}
+
+    # sleep pull-downs of BIAS, at the row's end where ENB and every BIAS
+    # track reach
+    set x [expr {$x + 3.0}]
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$x + 2.0}]
+        mos lcvco_bank_is$k n $x $bot $size(inv_n_w) $size(inv_l) 1 [list BIAS$k ENB VSS]
+    }
 }
 
 # Port rectangles in um, for the level above.
@@ -1072,6 +1160,9 @@ proc ports {} {
         set x [expr {$x + 0.7}]
     }
     lappend list VSS m2 [expr {$x + 0.3}] 0 [expr {$x + 0.7}] 0
+    lappend list EN m2 [expr {$geo(en_port_x) - 0.15}] 0 [expr {$geo(en_port_x) + 0.15}] 0
+    set y [track IREF]
+    lappend list IREF m3 $geo(width) [expr {$y - 0.19}] $geo(width) [expr {$y + 0.19}]
     return $list
 }
 

@@ -42,8 +42,9 @@ set reference_fingers   2
 # identical rows, each a dummy, half the tail, the reference finger, the
 # other half and a dummy, so the reference sits on the tail's centroid.
 # Dummies have every terminal on VSS, so LVS drops them.
-# The bank cell lies under all of this. LP and LN leave on TopMetal2 at the
-# top, every other port on Metal2 at the bottom.
+# The bank cell lies under all of this, with the enable inverter, the
+# sleep switches and clamps in its generator. LP and LN leave on TopMetal2
+# at the top, every other port on Metal2 at the bottom.
 
 set track_pitch 0.8
 set track_width 0.4
@@ -525,9 +526,14 @@ rect m3 [expr {$x_out - 0.2}] $y_pin [expr {$x_out + 0.2}] -2.8
 via m2 m3 $x_out [expr {$y_pin + 0.5}]
 pin IREF  m2 [expr {$x_out - 0.3}] $y_pin [expr {$x_out + 0.3}] [expr {$y_pin + 0.7}] 4
 
-# code bits and supplies straight down from the bank; VSS joins the ring
+# The IREF clamp lies in the bank's generator, so the bank's IREF track
+# leaves its right edge and joins the IREF rail here.
+lassign $bank_port(IREF) x1 y1 x2 y2
+rect m3 $x1 $y1 [expr {$x_out + 0.2}] $y2
+
+# code bits, enable and supplies straight down from the bank; VSS joins the ring
 set index 5
-foreach name {B0 B1 B2 B3 B4 VDD VSS} {
+foreach name {B0 B1 B2 B3 B4 EN VDD VSS} {
     lassign $bank_port($name) x1 y1 x2 y2
     rect m2 $x1 $y_pin $x2 [expr {$y1 + 0.5}]
     pin $name m2 $x1 $y_pin $x2 [expr {$y_pin + 0.7}] $index

@@ -165,12 +165,42 @@ foreach key [dict keys $parameters(tt)] {
 set model $lines
 
 # ------------------------------------------------------------------------------
+#  Power-down
+# ------------------------------------------------------------------------------
+
+set lines [list \
+    "The power-down bench of the same run started the whole circuit at code 0" \
+    "from the supply ramp, let EN fall with IREF at 120 ns, took the shutdown" \
+    "current over the last 100 ns before IREF returned, 50 ns ahead of EN, and" \
+    "started the oscillator again from EN after a sleep of 280 ns. With the" \
+    "kick 100 times smaller the start at tt settled in\
+        [number [at start_from_en_small_kick tt]] ns." \
+    "" \
+    ".. list-table:: Sleep and start from EN" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - Corner" \
+    "     - Shutdown current (uA)" \
+    "     - Start from EN (ns)" \
+    "     - Peak device voltage (V)" \
+    "     - CK4 asleep (V)" \
+    "     - Model start from EN (ns)"]
+foreach corner $corners {
+    lappend lines "   * - $corner"
+    foreach row {shutdown_current_corners start_from_en powerdown_stress ck4_asleep model_start_en} {
+        lappend lines "     - [number [at $row $corner]]"
+    }
+}
+set powerdown $lines
+
+# ------------------------------------------------------------------------------
 #  Datasheet between the markers
 # ------------------------------------------------------------------------------
 
 set path [file join $vco::root doc datasheet.rst]
 set text [vco::slurp $path]
-foreach {marker body} [list characteristics $characteristics trim $trim model $model] {
+foreach {marker body} [list characteristics $characteristics trim $trim model $model \
+        powerdown $powerdown] {
     set text [marked::replace $text ".. $marker begin" ".. $marker end" "\n\n[join $body \n]\n\n"]
 }
 vco::spit $path $text

@@ -183,21 +183,21 @@ Each block is one SPICE subcircuit in its own file.
 
 | Block | File | Ports |
 |---|---|---|
-| Pair and tail | cells/lcvco_pair.spice | LP LN IREF VSS |
+| Pair and tail | cells/lcvco_pair.spice | LP LN IREF ENB VSS |
 | Varactors | cells/lcvco_var.spice | LP LN VTUNE VSS |
-| Bank | cells/lcvco_bank.spice | LP LN B0 B1 B2 B3 B4 VDD VSS |
-| Core | cells/lcvco_core.spice | LP LN VTUNE IREF B0 B1 B2 B3 B4 VDD VSS |
-| Squaring buffer | cells/sqbuf.spice | LP LN CK1 VDD VSS |
-| Divider | cells/tspc_div2.spice | CK Q VDD VSS |
-| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 LP LN CK4 |
+| Bank | cells/lcvco_bank.spice | LP LN B0 B1 B2 B3 B4 EN ENB VDD VSS |
+| Core | cells/lcvco_core.spice | LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS |
+| Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
+| Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
+| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4 |
 | Inductor model | models/ind_ct10n.spice | LP LN CT |
-| Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n trim start ck4 fuse[4:0] bank[4:0] code[4:0] done miss |
-| Behavioural model | models/lcvco.va | LP LN VDD VSS VTUNE B4 B3 B2 B1 B0 |
+| Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n en trim start ck4 fuse[4:0] bank[4:0] code[4:0] done miss |
+| Behavioural model | models/lcvco.va | LP LN VDD VSS VTUNE B4 B3 B2 B1 B0 EN |
 
 The datasheet, doc/datasheet.rst, describes the macro for its users: pins,
 operating conditions, electrical characteristics, the trim procedure and
 fuse interface, the model, use in a PLL (Kvco, supply pushing and the loop
-filter's return) and the area.
+filter's return), the area and the power-down mode.
 
 The core is drawn by layout/lcvco_core.tcl with the bank of
 layout/lcvco_bank.tcl, 196.14 x 187.61 um (doc/layout.png). Its drawn checks
@@ -218,8 +218,10 @@ sg13g2_inv_1, and the frequency runs and AC runs use benches/tank.spice,
 the core, buffer and inductor with CK1 loaded as by the first divider.
 Both take benches/sources.spice, which ramps or holds the supply through
 1 ohm, feeds IREF, VTUNE (1 kohm with 10 pF) and the code bits (1 kohm),
-and gives the 10 uA, 1 ns start-up kick through 1 kohm. The nominal IREF,
-kick and supply step are in benches/conditions.spice, and a value that the
+and gives the 10 uA, 1 ns start-up kick through 1 kohm. EN follows the
+supply through 1 kohm unless a bench sleeps the circuit, when EN falls with
+IREF and rises 50 ns after it, and the kick fires again as EN rises. The
+nominal IREF, kick, supply step and sleep are in benches/conditions.spice, and a value that the
 signoff header sets (`signoff sim ... --at iref=90e-6`) takes precedence in
 every deck, while a header parameter that no bench source reads fails.
 
@@ -230,11 +232,12 @@ every deck, while a header parameter that no bench source reads fails.
 | steps | benches/steps.sp | step_max_pct, step_min_pct, cm_ratio |
 | start, start_schematic | benches/start.tcl | swing_v, settle_ns, ratio, out_swing_pct, stress_v |
 | power | benches/power.sp | p_mw |
+| powerdown | benches/powerdown.tcl | shutdown_ua, ck4_asleep_v, start_en_ns, stress_v, small_kick_start_en_ns (at tt) |
 | pnoise | benches/pnoise.sp | q_tank0, q_tank16, q_tank31, pn_1mhz_dbc (an estimate) |
 | vbstep | benches/vbstep.sp | ringing_pct |
 | pushing | benches/pushing.sp | both supply pushing figures at codes 0 and 31, vdd_held_mhz_per_v, vtune_ua |
 | core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
-| model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns |
+| model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
 | logic | benches/logic.tcl | failures, reset_unknowns |
 | flow | benches/flow.tcl | violations, slack_slow_ns, slack_fast_ns |
@@ -260,7 +263,7 @@ interpolated zero crossings of LP-LN over 100 cycles from 90 ns with an
 operating point of the cross-coupled pair is solved. The waveform measures
 are in scripts/measure.tcl, with their tests in tests/.
 
-Four slips that a designer could make are planted as [[fault]] entries,
+Five slips that a designer could make are planted as [[fault]] entries,
 each a patch under tests/faults/ that signoff applies to a copy, and each
 must fail the row named below.
 
@@ -270,6 +273,7 @@ must fail the row named below.
 | lp_wire_load | a Metal1 plate joined to LP alone, which LVS cannot see (layout) | tank_balance (signoff/lcvco_core.toml) |
 | bank_bit3_small_mim | bit 3's units with 5.48 um MIMs in place of 6.48 um (circuit and layout) | trim_bank_weight, the bank weights of the model that the trim logic searches |
 | nearer_code_inverted | the trim logic keeps the farther of the two bracketing codes | logic_bench |
+| buffer_feedback_closed_asleep | the buffer's feedback switches gated by the rails, so its feedback stays closed in sleep | shutdown_current |
 
 ## 5. Open items
 
