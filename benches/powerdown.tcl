@@ -20,9 +20,9 @@ set code 0
 # settles to is the mean over its last 100 ns.
 set sleep_from 120e-9
 set sleep_to   400e-9
-set lead       50e-9
+set ahead      50e-9
 set stop       [expr {$sleep_to + 300e-9}]
-set measured   [list [expr {$sleep_to - $lead - 100e-9}] [expr {$sleep_to - $lead}]]
+set measured   [list [expr {$sleep_to - $ahead - 100e-9}] [expr {$sleep_to - $ahead}]]
 
 lassign [vco::stress_lines $netlist] found stress nodes
 set header [vco::point_header]
@@ -55,7 +55,7 @@ foreach {name scale} $runs {
         [vco::code_params $code] \
         [vco::harness $header 0.6 1] \
         ".param sleep_from=[model::seconds $sleep_from] sleep_to=[model::seconds $sleep_to]\
-            lead=[model::seconds $lead]" \
+            ahead=[model::seconds $ahead]" \
         ".param kick=[format %.6g [expr {$scale * $kick}]]" \
         ".options method=gear reltol=1e-4" \
         ".save v(lp) v(ln) v(ck4) v(en) i(vsup) i(ven) [join [lmap node $nodes {string cat v( $node )}]]" \

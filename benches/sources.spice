@@ -11,7 +11,7 @@
 .if (ramp == 1)
 vsup   sup  0     pwl(0 0 20n {vdd})
 irf    vdd  iref  pwl(0 0 20n {iref} {sleep_from} {iref} {sleep_from+100p} 0
-+                     {sleep_to-lead} 0 {sleep_to-lead+100p} {iref})
++                     {sleep_to-ahead} 0 {sleep_to-ahead+100p} {iref})
 ven    ens  0     pwl(0 0 20n {vdd} {sleep_from} {vdd} {sleep_from+100p} 0
 +                     {sleep_to} 0 {sleep_to+100p} {vdd})
 vb0    bs0  0     pwl(0 0 20n {vdd*b0})

@@ -126,15 +126,17 @@ xcvb2    VB     VSS                  cap_cmim      w=23.09u  l=23.09u
 * and the follower and shunt carry nothing once VB is held at VSS.
 xmdivon  DIVTOP ENB    VDD    VDD    sg13_lv_pmos  w=4u      l=0.13u            ; 0.5k in series with 400k, VB 0.15% low
 xmfeedon FEEDTOP ENB   VDD    VDD    sg13_lv_pmos  w=4u      l=0.13u            ; 0.5k in series with the 24k feed
-xmvbclamp VB    ENB    VSS    VSS    sg13_lv_nmos  w=1u      l=0.13u            ; empties 4 pF within 50 ns, leaks pA in run
+xmvbclamp VB    ENB    VSS    VSS    sg13_lv_nmos  w=1u      l=0.13u            ; empties VB's 8 pF within 50 ns
 
 * restart helper
 * The loop only sinks, so after a sleep VB is brought up by two PMOS in
 * series beside the feed, on while EN is high and the delayed EN still low.
-* The upper gate follows the RC node, so the helper fades out over about
-* 20 ns instead of stopping, and the shunt takes over without a dip.
+* The upper gate follows the RC node, so the helper fades out instead of
+* stopping. VB then comes down to its run value from above, which the shunt
+* corrects within nanoseconds, while the off units' nodes fill; a VB left
+* below it would wait on the feed alone, about 200 ns.
 xrdelay  EN     ENDELAY VSS          rhigh         w=0.5u    l=61.6u            ; 200k
-xcdelay  ENDELAY VSS                 cap_cmim      w=14.5u   l=14.5u            ; 0.32 pF
-xmhelpa  HELPMID ENDELAY VDD  VDD    sg13_lv_pmos  w=4u      l=0.13u            ; with xmhelpb about 2.5k, 21 ns on 8.3 pF
-xmhelpb  VB     ENB    HELPMID VDD   sg13_lv_pmos  w=4u      l=0.13u            ; holds HELPMID at VDD in sleep
+xcdelay  ENDELAY VSS                 cap_cmim      w=14.5u   l=14.5u            ; 0.32 pF, 64 ns with xrdelay, scales with the bias bars
+xmhelpa  HELPMID ENDELAY VDD  VDD    sg13_lv_pmos  w=4u      l=0.13u            ; with xmhelpb about 1k fully on, VB up within 10 ns at tt
+xmhelpb  VB     ENB    HELPMID VDD   sg13_lv_pmos  w=4u      l=0.13u            ; as xmhelpa, below it so that HELPMID sits at VDD in sleep
 .ends lcvco_bank

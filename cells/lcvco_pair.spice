@@ -19,8 +19,8 @@ xmref  IREF  IREF  VSS  VSS  sg13_lv_nmos  w=8u    l=1u  ng=2
 xmtail TAIL  IREF  VSS  VSS  sg13_lv_nmos  w=128u  l=1u  ng=32
 
 * sleep clamp on the mirror's gate line
-* It must also sink a reference left on in sleep: 4 um holds 120 uA at
-* 25 mV at ss_cold, where the tail carries a few nanoamperes.
+* It must also sink a reference left on in sleep: 4 um holds 120 uA under
+* 25 mV at ss_cold, and the tail then carries about 30 nA at tt.
 xmclamp IREF  ENB   VSS  VSS  sg13_lv_nmos  w=4u    l=0.13u
 
 .ends lcvco_pair

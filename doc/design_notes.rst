@@ -981,6 +981,11 @@ windows in the search's confirming transients (each counts 100 cycles
 from 90 ns, checked against its old figure at one corner as before), and
 the tune bench's two coverage transients on a shorter run.
 
+The CI run of commit 8dbfdc4 added the power-down bench (one 700 ns run of
+the whole circuit at each corner and a second at tt) and the model's start
+from EN, and took 52 min 50 s (spec stage 2528 s, faults 604 s with the
+buffer feedback fault's power-down bench at tt).
+
 8. Power-down
 =============
 
@@ -1015,9 +1020,25 @@ at tt on the extracted core, most of it in EN, see 8.3).
 ----------------------------------
 
 The bench first counted the magnitude of EN's current. The restart
-helper's delay capacitor (0.22 pF through 200 kohm) discharges into EN for
+helper's delay capacitor (0.32 pF through 200 kohm) discharges into EN for
 some 100 ns after it falls, 0.64 uA at the start of the window, which the
 EN driver sinks to VSS and no supply provides. The bench now counts EN's
 current only where it flows out of the driver. With that the supply's own
 current over the window was 0.19 falling to 0.06 uA at tt on the extracted
 core, still settling, and it is printed in two halves.
+
+8.4 Restart helper stopping sharply
+-----------------------------------
+
+The first restart helper was a PMOS of about 2.5 kohm switched off by a
+sharp one-shot after about 40 ns. VB overshot its run value and then
+dipped below it when the helper stopped, and from below only the feed
+restores VB, because at the run value the feed exceeds the follower's own
+current by about 1.5 uA at ss_cold. VB took 75 ns at tt and 107 ns at
+ss_cold to come back within 1% (code 0, scratch decks on the extracted
+core). The helper is now two PMOS in series, the upper gate on EN delayed
+by 200 kohm and 0.32 pF, so it fades out and VB comes down to its run value
+from above, where the shunt corrects it. VB is back within 1% in 72.5 ns
+at tt, 77.0 ns at ss_cold and 62.8 ns at ff_hot, and in the power-down
+bench the swing settled within 32 to 43 ns of EN rising (CI run of commit
+8dbfdc4). The margin to the 100 ns that VB was given is 23 to 37 ns.

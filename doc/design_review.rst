@@ -301,17 +301,17 @@ to T10) belong to parts that are not built yet. No limit was eased.
        whole reference.
      - high
      - The integrator gates the reference, off in sleep and back 50 ns
-       before EN rises. The pin's clamp holds 120 uA under 40 mV if the
-       reference is left on.
+       before EN rises. The pin's clamp holds 120 uA under 25 mV at
+       ss_cold if the reference is left on.
      - The shutdown rows count the IREF pin's current (the bench's
        reference source draws from VDD); datasheet sections 2 and 10.
    * - T15
      - VB floats down in sleep and the bare 24 kohm feed takes about 200 ns
        to restore it at code 0.
      - high
-     - VB and every bank bias line are held at VSS in sleep, and a PMOS of
-       about 2.5 kohm helps the feed for about 40 ns after EN rises, timed
-       by an RC from EN.
+     - VB and every bank bias line are held at VSS in sleep, and two PMOS
+       in series (about 1 kohm fully on) help the feed after EN rises,
+       fading out with an RC of about 64 ns from EN (design notes 8.4).
      - The project's row start_from_en (200 ns), from a sleep with VB at
        VSS at code 0, whose off units load VB most.
    * - T16

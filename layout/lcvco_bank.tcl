@@ -915,7 +915,7 @@ proc draw {} {
     incr index
     port_label LN m7 $xp1 [expr {$H - 1.0}] $xp2 $H $index
     incr index
-    set xport 9.0
+    set xport $geo(port_x0)
     foreach net {B0 B1 B2 B3 B4 VDD} {
         claim m2 $net $xport 0 [track $net]
         rect m2 [expr {$xport - 0.15}] 0 [expr {$xport + 0.15}] [track $net]
@@ -1154,7 +1154,7 @@ proc ports {} {
     set list {}
     lappend list LP m7 [expr {$geo(lp_port_x) - $geo(port_w) / 2.0}] $H [expr {$geo(lp_port_x) + $geo(port_w) / 2.0}] $H
     lappend list LN m7 [expr {$geo(ln_port_x) - $geo(port_w) / 2.0}] $H [expr {$geo(ln_port_x) + $geo(port_w) / 2.0}] $H
-    set x 9.0
+    set x $geo(port_x0)
     foreach net {B0 B1 B2 B3 B4 VDD} {
         lappend list $net m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0
         set x [expr {$x + 0.7}]

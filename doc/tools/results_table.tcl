@@ -79,6 +79,7 @@ foreach line [lrange [split [string trim [vco::slurp [file join $folder spec val
 set kinds [dict create \
     trim_model        "model with the RTL" \
     model_start       "model" \
+    model_start_en    "model" \
     model_agree       "model against extracted" \
     model_bank_weight "model from extracted" \
     trim_bank_weight  "model from extracted" \
