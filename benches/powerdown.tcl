@@ -28,16 +28,8 @@ lassign [vco::stress_lines $netlist] found stress nodes
 set header [vco::point_header]
 
 # The bench's kick, the header's value over the conditions' one, in amperes.
-proc amperes {value} {
-    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $value -> number suffix]
-            || ![measure::is_number $number]} {
-        error "powerdown: can't read the kick \"$value\""
-    }
-    expr {$number * $scale([string tolower $suffix])}
-}
 set conditions [vco::params "[vco::slurp [file join $vco::root benches conditions.spice]]\n$header"]
-set kick [amperes [dict get $conditions kick]]
+set kick [measure::si [dict get $conditions kick]]
 
 # one deck with the bench's kick, and at tt one with a kick 100 times smaller
 set runs [list main 1.0]
@@ -107,13 +99,7 @@ foreach {name scale} $runs deck $decks text $logs {
     set shutdown [expr {([lindex $halves 0] + [lindex $halves 1]) / 2}]
 
     # clock output asleep
-    set ck4 [measure::column $wave v(ck4)]
-    set parked 0.0
-    foreach time $times value $ck4 {
-        if {$time >= $from && $time <= $to} {
-            set parked [expr {max($parked, abs($value))}]
-        }
-    }
+    set parked [measure::largest_within $times [measure::column $wave v(ck4)] $from $to]
 
     lassign [vco::worst_stress $text $found] worst where
     puts "code = $code"

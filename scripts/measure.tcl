@@ -43,6 +43,16 @@ proc measure::ns {seconds} {
     format %.4g [expr {$seconds * 1e9}]
 }
 
+# A SPICE number with an optional scale suffix (10u, 0.1f, 2meg) as a double.
+proc measure::si {value} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $value - number suffix]} {
+        if {$suffix eq ""} { return [expr {double($number)}] }
+        return [expr {$number * $scale([string tolower $suffix])}]
+    }
+    fail ARGUMENT "cannot read the number $value"
+}
+
 # ------------------------------------------------------------------------------
 #  Reading wrdata files
 # ------------------------------------------------------------------------------
@@ -326,6 +336,18 @@ proc measure::swing {wave positive negative {window 100e-9}} {
 
     dict create swing_v $swing settle_ns [expr {$settle * 1e9}] \
         cycles [llength $settled]
+}
+
+# Largest magnitude of a sampled signal at the samples from start to stop,
+# both included.
+proc measure::largest_within {times values start stop} {
+    set largest 0.0
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    return $largest
 }
 
 # Swing and settle time of a restart at time from (EN rising): the same as

@@ -3,6 +3,8 @@
 # ==============================================================================
 # usage: tclsh scripts/merge_fingers.tcl IN OUT
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 lassign $argv source target
 if {$source eq "" || $target eq ""} {
     puts stderr "usage: tclsh scripts/merge_fingers.tcl IN OUT"
@@ -22,12 +24,10 @@ foreach line [split [read $handle] \n] {
 close $handle
 
 proc si {value} {
-    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $value - number suffix]} {
-        if {$suffix eq ""} { return [expr {double($number)}] }
-        return [expr {$number * $scale([string tolower $suffix])}]
+    if {[catch {measure::si $value} number]} {
+        error "merge_fingers: $number"
     }
-    error "merge_fingers: cannot read the number $value"
+    return $number
 }
 
 # group MOS instances by nodes, model and every parameter but the junction

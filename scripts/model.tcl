@@ -446,12 +446,7 @@ proc model::start_en {folder osdi params vdd {code 16} {vtune 0.6}} {
     set times [measure::column $data time]
     set difference [measure::difference $data v(lp) v(ln)]
     set asleep [expr {$rise - 1e-6}]
-    set largest 0.0
-    foreach time $times value $difference {
-        if {$time >= $asleep && $time <= $rise} {
-            set largest [expr {max($largest, abs($value))}]
-        }
-    }
+    set largest [measure::largest_within $times $difference $asleep $rise]
     set current [expr {-[mean $times [measure::column $data i(vsup)] $asleep $rise]}]
 
     set settled [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]

@@ -219,6 +219,24 @@ test swing-4.5 {growth settles at the last peak below 2 %} -body {
         [expr {abs([dict get $result settle_ns] - $expected) < 0.02}]
 } -result {1 1}
 
+test si-1.1 {SPICE numbers with and without a scale suffix} -body {
+    lmap {text expected} {10u 1e-5 0.1F 1e-16 2meg 2e6 1.5e-3 1.5e-3 -3 -3.0} {
+        within [measure::si $text] $expected 1e-9
+    }
+} -result {1 1 1 1 1}
+
+test si-1.2 {a number with an unknown suffix is an error} -body {
+    measure::si 10x
+} -returnCodes error -result {cannot read the number 10x}
+
+test largest-1.1 {largest magnitude within a window, both ends included} -body {
+    measure::largest_within {0 1 2 3 4} {5 -0.2 0.1 -0.3 9} 1 3
+} -result 0.3
+
+test largest-1.2 {a window holding no sample gives zero} -body {
+    measure::largest_within {0 1 2} {1 2 3} 1.2 1.8
+} -result 0.0
+
 # A full swing with an overshoot, a sleep with no swing from 30 to 60 ns,
 # and a restart that grows as ramp_envelope does from 60 ns.
 proc sleep_envelope {time} {
