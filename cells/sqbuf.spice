@@ -49,13 +49,16 @@ xmdn   INN  VSS  VSS  VSS  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ matches xmcp
 * ----------------------------------------------------------------------------
 * Gain stages
 * ----------------------------------------------------------------------------
-xmp2p  P2   P1   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ same ratio, same trip as stage 1
-xmn2p  P2   P1   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xmp2n  N2   N1   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xmn2n  N2   N1   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+* At ss_cold and 1010 MHz P1 swings only about 0.5 V. With the drawn wiring
+* on P2 and N2, a 2 um / 1 um stage 2 no longer flipped the latch there
+* (CK1 duty 20% from a 0.4 V input), so it is 1.5 times wider.
+xmp2p  P2   P1   VDD  VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  $ same ratio, same trip as stage 1
+xmn2p  P2   P1   VSS  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
+xmp2n  N2   N1   VDD  VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1
+xmn2n  N2   N1   VSS  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
 
 * weak latch between the two paths
-xmpla  N2   P2   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  $ 0.3 of stage 2, so the input stages win
+xmpla  N2   P2   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  $ 0.2 of stage 2, so the input stages win
 xmnla  N2   P2   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 xmplb  P2   N2   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 xmnlb  P2   N2   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
