@@ -46,9 +46,10 @@ xm12   D    EN   VDD  VDD  sg13_lv_pmos  w=0.15u l=0.13u  ng=1  $ minimum, beats
 * and the neighbouring gates kick it up to 0.2 V past a rail. At 1.32 V that
 * put 1.52 V across xm2, xm3 and xm5, so these nodes carry a MIM cap to VSS.
 * The CK cap damps the 90 mV preshoot of the clock driver at ss and 1.32 V.
-xcs1   S1   VSS  cap_cmim  w=1.5u  l=1.5u  $ 3.6 fF, S1 rides up with D and CK
+* Every cap is 2 x 2 um, the smallest that the kit's generator draws.
+xcs1   S1   VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF, S1 rides up with D and CK
 xca    A    VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF, A lifts with CK while it holds high
-xcs2   S2   VSS  cap_cmim  w=1.5u  l=1.5u  $ 3.6 fF, charge from xm6 turning off
+xcs2   S2   VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF, charge from xm6 turning off
 xcb    B    VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF, CK feedthrough of xm4 and A through xm5
 xcd    D    VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF, B through xm7 and CK through xm8
 xcck   CK   VSS  cap_cmim  w=2u    l=2u    $ 6.3 fF
