@@ -9,7 +9,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout model tester tester-transistor tester-rate plots unit signoff varactor span-step grid iref crossings results pending clean
+.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate plots unit signoff varactor span-step grid iref crossings results pending clean
 
 # main job: whole circuit at typical, both benches side by side
 all: layout model
@@ -17,14 +17,33 @@ all: layout model
 
 test: layout model unit signoff pending
 
-# drawn core: GDS, then Magic's netlist and that netlist with its fingers
-# merged, which needs the layout to match cells/
+# Drawn blocks and the macro: GDS and LEF, then Magic's netlist of each.
+# The core's and the macro's netlists are also written with their fingers
+# merged, which needs the layout to match cells/.
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
+
 gds:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lcvco_core.tcl </dev/null
+	$(MAGIC_RUN) layout/lcvco_core.tcl </dev/null
+	$(MAGIC_RUN) layout/sqbuf.tcl </dev/null
+	$(MAGIC_RUN) layout/tspc_div2.tcl </dev/null
+	$(MAGIC_RUN) layout/lcvco.tcl </dev/null
 
 layout: gds
 	$(SIGNOFF) extract -D merged= signoff/lcvco_core.toml lcvco_core
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
+	$(SIGNOFF) extract signoff/sqbuf.toml sqbuf
+	$(SIGNOFF) extract signoff/tspc_div2.toml tspc_div2
+	$(SIGNOFF) extract -D merged= signoff/lcvco_macro.toml lcvco
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco.spice build/extracted/lcvco_merged.spice
+
+# the macro's LEF as users take it, refreshed from the build
+views: gds
+	mkdir -p lef
+	cp build/lef/lcvco.lef lef/lcvco.lef
+
+# the macro's top nets against its leaves, into runs/
+macro-extraction: layout
+	$(TCLSH) records/macro_extraction.tcl
 
 # behavioural model, compiled from source
 model: build/models/lcvco.osdi

@@ -2,13 +2,12 @@
 * harness.spice  bench sources and loads around the lcvco top
 * ----------------------------------------------------------------------------
 
-.include ../cells/lcvco.spice
+.include loaded.spice
 .include ../models/ind_ct10n.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include conditions.spice
 .include sources.spice
 
 * circuit, inductor and load
-xdut   vdd 0 iref vtune b0 b1 b2 b3 b4 en lp ln ck4  lcvco
+xdut   vdd 0 iref vtune b0 b1 b2 b3 b4 en lp ln ck4  lcvco_loaded
 xind   lp  ln  vdd  ind_ct10n
 xload  ckl ck4 vdd 0  sg13g2_inv_1

@@ -8,19 +8,21 @@ set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]
 set vdd     [vco::need SIGNOFF_VDD]
 
-# "schematic": the bench's netlist with the drawn core's extraction swapped
-# for cells/lcvco_core.spice, so that every block is a schematic
+# "schematic": the bench's netlist with every drawn block's extraction
+# swapped for its schematic in cells/, and the inverter load for the kit's
+# own netlist, so that every block is a schematic
 if {$argv eq "schematic"} {
-    set text "\n[vco::slurp $netlist]"
-    set lower [string tolower $text]
-    set first [string first "\n.subckt lcvco_core " $lower]
-    set last [string first "\n.ends" $lower $first]
-    set last [string first "\n" $lower [expr {$last + 1}]]
-    if {$first < 0 || $last < 0} {
-        error "start.tcl: $netlist holds no lcvco_core subcircuit"
+    set text [vco::slurp $netlist]
+    set schematics {}
+    foreach cell {lcvco_core sqbuf tspc_div2} {
+        set text [vco::without_subckt $text $cell]
+        lappend schematics [vco::inlined [file join $vco::root cells $cell.spice]]
     }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set text [vco::without_subckt $text sg13g2_inv_1]
+    lappend schematics [vco::subckt_text [vco::slurp $kit] sg13g2_inv_1]
     set netlist [file join $folder schematic.spice]
-    vco::spit $netlist "[vco::inlined [file join $vco::root cells lcvco_core.spice]]\n[string range $text 0 $first][string range $text $last end]"
+    vco::spit $netlist "[join $schematics \n]\n$text"
 } elseif {$argv ne ""} {
     error "start.tcl: unknown argument $argv"
 }

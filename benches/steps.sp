@@ -13,6 +13,11 @@
 .include tank.spice
 
 .param vtune=0.6 ramp=0
+
+* The datasheet's largest inductance from the inductor's center tap to the
+* macro's VDD pins: it adds twice its value to each node's common-mode
+* inductance.
+.param lct=100p
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 
 * differential drive, or common-mode drive into both nodes

@@ -16,8 +16,10 @@
 * core, buffer and inductor
 xcore  lp  ln  vtune  iref  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
 xbuf   lp  ln  ck1  en  vdd  0  sqbuf
-xind   lp  ln  vdd  ind_ct10n
+xind   lp  ln  ct  ind_ct10n
+lct    ct  vdd  {lct}
 
-* CK1's wire load as in cells/lcvco.spice and the first divider's clock
-* input, about 9 fF
-xwc1   ck1  0  cparasitic  c=14f
+* CK1's top track (1.9 fF, runs/macro_extraction.md) and the first
+* divider's clock input, about 16 fF in its extraction (5.9 fF of wiring,
+* its 2 x 2 um MIM and four gates)
+xwc1   ck1  0  cparasitic  c=18f

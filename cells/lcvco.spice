@@ -1,9 +1,13 @@
 * ----------------------------------------------------------------------------
 * lcvco.spice  lcvco top: core, squaring buffer, dividers
 * ----------------------------------------------------------------------------
-* The leaf blocks come from their own files, which benches include beside
-* this one. The buffer and dividers are not drawn, so their wire loads are
-* estimates.
+* The leaf blocks come from their own files. The macro's LVS compares its
+* layout with this file, so it holds no wire loads: the benches' own top
+* (benches/loaded.spice) adds those of the top's tracks.
+
+.include lcvco_core.spice
+.include sqbuf.spice
+.include tspc_div2.spice
 
 .subckt lcvco VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4
 xcore  LP  LN  VTUNE  IREF  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
@@ -11,9 +15,7 @@ xbuf   LP  LN  CK1  EN  VDD  VSS  sqbuf
 xdiv1  CK1  CK2  EN  VDD  VSS  tspc_div2
 xdiv2  CK2  CK4  EN  VDD  VSS  tspc_div2
 
-* estimated wire loads of the clock path; the core's own come from its
-* extraction
-xwc1  CK1  VSS  cparasitic  c=5f
-xwc2  CK2  VSS  cparasitic  c=5f
-xwc4  CK4  VSS  cparasitic  c=10f
+* supply decoupling at the inductor edge, for the center tap's return
+xdecap  VDD  VSS  cap_cmim  w=18u  l=18u  m=12      $ 12 x 0.49 pF
+
 .ends lcvco

@@ -1042,3 +1042,87 @@ from above, where the shunt corrects it. VB is back within 1% in 72.5 ns
 at tt, 77.0 ns at ss_cold and 62.8 ns at ff_hot, and in the power-down
 bench the swing settled within 32 to 43 ns of EN rising (CI run of commit
 8dbfdc4). The margin to the 100 ns that VB was given is 23 to 37 ns.
+
+9. Whole macro drawn
+====================
+
+The buffer, the dividers and the macro were drawn after the core, and each
+block now enters every bench of signoff/lcvco.toml as its extraction. The
+failures met on the way are listed below.
+
+9.1 Buffer latch stuck at ss_cold
+---------------------------------
+
+With the drawn wiring and the schematic's sizes, CK1 stopped toggling at
+ss_cold. Stage 1 swings only about 0.5 V there, and stage 2 (2 um / 1 um)
+could no longer overturn the weak latch once its nodes carried their
+wiring. The P2 and N2 gate tracks also ran side by side and coupled
+1.7 fF, which counts twice because the nodes swing in antiphase. The tracks
+were parted by EN and ENB (0.6 fF), which brought CK1 back at a 20% duty,
+and stage 2 was widened to 3 um / 1.5 um, which restored the duty (49.66 to
+49.94% over the corners, signoff/sqbuf.toml) for about 5% more buffer
+current.
+
+9.2 CK1 preshoot on the extracted buffer
+----------------------------------------
+
+The schematic's CK1 went about 93 mV past each rail at ss, 1.32 V, -40 C,
+where the driver's Cgd passes the fast P3 edge straight to CK1. On the
+extraction, the 7 fF of wiring on CK1 and 6 fF on P3 slow that edge, and
+the same bench gives 36.2 mV (82.6 mV on the schematic), within the 50 mV
+row ck1_overshoot, with no change to the driver. The first divider's worst
+stress fell from 1.435 to 1.418 V (the divider block bench with the
+extracted buffer, by hand).
+
+9.3 Buffer's resistor markers lost
+----------------------------------
+
+The buffer script deleted its file of rhigh markers (EXTBlock and nSD)
+before writing the GDS, and Magic copies a read-only cell from its file
+only when it writes, so the bars lost their markers. The markers now stay
+in build/sqbuf/markers.gds.
+
+9.4 Divider capacitors and speed
+--------------------------------
+
+The kit's MIM generator draws nothing smaller than 2 x 2 um, so the
+1.5 um capacitors on S1 and S2 could not match in LVS. Both are 2 x 2 um
+(6.3 fF) in the schematic now. The extracted divider toggles up to
+1400 MHz at ss_cold against 2000 MHz for its schematic, because the
+TopMetal1 arms of its node capacitors and its tracks add 4.3 to 6.6 fF to
+A, B and D. It holds the row div_max_toggle (1270 MHz) with 10% margin,
+and 33% over the 1055 MHz of code 0. The n-tap under its VDD rail first
+stood 0.05 um from the NWell edge (NW.e wants 0.24 um).
+
+9.5 Device cells read twice into the macro
+------------------------------------------
+
+The generators name a device cell by a code of its parameters, so the
+buffer's and the divider's GDS both hold cells such as
+sg13_lv_nmos_TASPJJ. With gds unique, Magic renamed the second copy, lost
+its place in the read-only file and wrote a GDS that KLayout could not
+read. The two copies are the same device, and the macro now reads such a
+cell once (gds noduplicates).
+
+9.6 Core left behind when the macro moved
+-----------------------------------------
+
+The macro is drawn in the core's frame and moved to a lower-left corner at
+0,0 before it is written. The first move left the core's instance where it
+was, because the selection held the insides of the expanded core rather
+than the instance. The blocks are unexpanded before the selection now.
+
+9.7 Inverter load missing from the command benches
+--------------------------------------------------
+
+The bench load sg13g2_inv_1 is now the kit's layout, extracted, and the
+harness no longer includes the kit's standard-cell netlist. The command
+benches list their blocks, and the start bench failed on an unknown
+sg13g2_inv_1 until the inverter joined each list.
+
+9.8 CK4 beside EN
+-----------------
+
+CK4 and EN first ran down the channel right of the core 1.4 um apart,
+and the macro's extraction showed 7.6 fF between them. The VDD strap now
+runs between the two, and the coupling is 2.2 fF.

@@ -198,9 +198,10 @@ A third review read the landing of commit 85caf6e as a designer reads it
 (netlists, bench decks, the merged extraction, the sign-off report) and ran
 it beyond the signed-off corners. The findings below concern the benches,
 the model and the figures that a PLL designer needs. The power-down
-findings (T12 to T17) are built and listed below. The findings on the
-drawn buffer and dividers, amplitude control and temperature tracking (T7
-to T10) belong to parts that are not built yet. No limit was eased.
+findings (T12 to T17) and those on the drawn macro (T7 and T10) are built
+and listed below. The findings on amplitude control and temperature
+tracking (T8 and T9) belong to parts that are not built yet. No limit was
+eased.
 
 .. list-table:: Faults found in the built macro
    :header-rows: 1
@@ -266,6 +267,31 @@ to T10) belong to parts that are not built yet. No limit was eased.
        filter to VDD.
      - The project's row pushing_vdd_held (40 MHz/V at tt); datasheet
        section 9.
+   * - T7
+     - An LVS of the macro fails while cells/lcvco.spice holds wire loads,
+       and a row on Magic's flat macro netlist (2,320 one-finger varactor
+       devices) would take about an hour a 100 ns transient.
+     - high
+     - cells/lcvco.spice holds the four blocks and the drawn decoupling
+       only. The benches' own top (benches/loaded.spice) adds the top
+       tracks from the macro's extraction (runs/macro_extraction.md). The
+       macro's configuration simulates its merged extraction in an AC
+       bench.
+     - signoff/lcvco_macro.toml: DRC, LVS, the LEF check, the committed
+       LEF held equal to the built one, and the project's row
+       macro_tank_shift (1 MHz), the AC resonance at codes 0 and 31 of
+       the assembled macro against the leaves with the top tracks.
+   * - T10
+     - With VDD and VSS only at the bottom edge, the center tap's
+       common-mode current returns through 0.2 to 0.3 nH of loop, and
+       0.175 nH takes cm_ratio at ff_hot from 1.77 to 1.5.
+     - medium
+     - VDD and VSS also leave on TopMetal2 at the top edge beside LP and
+       LN, over 5.8 pF of MIM decoupling at the core's top edge. The
+       datasheet allows at most 0.1 nH from the center tap to those pins.
+     - The steps bench puts 0.1 nH in series with the center tap, and the
+       project's row cm_ratio (1.5) holds with it (1.602 at ff_hot on the
+       first run).
    * - T11
      - Repeating the search at every point adds 50 to 60 CPU-minutes and
        takes CI past 30 minutes on 8 cores.

@@ -92,6 +92,36 @@ proc vco::inlined {path} {
     return [join $lines \n]
 }
 
+# Start and end of subcircuit NAME in a netlist text, as string indices of
+# its .subckt line and of the end of its .ends line; an error if it is not
+# there.
+proc vco::subckt_range {text name} {
+    set lower "\n[string tolower $text]"
+    set first [string first "\n.subckt [string tolower $name] " $lower]
+    if {$first < 0} {
+        error "vco: the netlist holds no $name subcircuit"
+    }
+    set last [string first "\n.ends" $lower [expr {$first + 1}]]
+    if {$last < 0} {
+        error "vco: the $name subcircuit has no .ends"
+    }
+    set end [string first "\n" $lower [expr {$last + 1}]]
+    if {$end < 0} {
+        set end [string length $lower]
+    }
+    list $first [expr {$end - 1}]
+}
+
+proc vco::subckt_text {text name} {
+    lassign [subckt_range $text $name] first last
+    string range $text $first $last
+}
+
+proc vco::without_subckt {text name} {
+    lassign [subckt_range $text $name] first last
+    string cat [string range $text 0 [expr {$first - 1}]] [string range $text [expr {$last + 1}] end]
+}
+
 # ------------------------------------------------------------------------------
 #  Deck pieces
 # ------------------------------------------------------------------------------
@@ -122,8 +152,8 @@ proc vco::params {text} {
 # whole: harness (the whole circuit) or tank (core, buffer and inductor,
 # with CK1 loaded as by the first divider). ramp: VDD and IREF ramp from 0
 # in 20 ns, else they are DC and the run starts from the operating point.
-# The leaf cells come from the bench's netlist, so the harness keeps only
-# its include of the top, which no netlist holds. The header's own values
+# The leaf cells come from the bench's netlist, so the harness keeps no
+# include of cells/, only the benches' own top, which no netlist holds. The header's own values
 # of the bench conditions are set again after the harness, so that they
 # reach the circuit, and a header parameter that no bench source reads
 # fails.
@@ -134,7 +164,7 @@ proc vco::harness {header vtune ramp {name harness}} {
     foreach line [split [slurp $folder/$name.spice] \n] {
         # includes are relative to the harness's own folder
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
-            if {[file tail [file dirname $path]] eq "cells" && [file tail $path] ne "lcvco.spice"} {
+            if {[file tail [file dirname $path]] eq "cells"} {
                 continue
             }
             set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
@@ -527,9 +557,9 @@ proc vco::probe {node} {
 # voltage of each device as stress<k>, and the list of devices in that order.
 proc vco::stress_lines {netlist} {
     variable root
-    set table [subcircuits [list [slurp $netlist] [slurp $root/cells/lcvco.spice]]]
+    set table [subcircuits [list [slurp $netlist] [slurp $root/benches/loaded.spice]]]
     set top {vdd 0 iref vtune b0 b1 b2 b3 b4 en lp ln ck4}
-    set found [devices $table lcvco xdut $top]
+    set found [devices $table lcvco_loaded xdut $top]
     if {[llength $found] == 0} {
         error "vco: no sg13_lv device found under the top cell"
     }

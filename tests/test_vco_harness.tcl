@@ -52,11 +52,12 @@ test harness-1.5 {the deck's own ramp and VTUNE come first} -body {
 #  Harness files
 # ------------------------------------------------------------------------------
 
-test harness-2.1 {the whole-circuit harness keeps the top and no leaf cell} -body {
+test harness-2.1 {the whole-circuit harness keeps the benches' top and no cell of cells/} -body {
     set includes [lines_of [vco::harness $header 0.6 1] {^\.include}]
-    list [llength [lsearch -all $includes *cells/lcvco.spice]] \
-        [llength [lsearch -all -regexp $includes {cells/(lcvco_core|sqbuf|tspc_div2)\.spice}]]
-} -result {1 0}
+    list [llength [lsearch -all $includes *benches/loaded.spice]] \
+        [llength [lsearch -all -regexp $includes {cells/}]] \
+        [llength [lsearch -all -regexp $includes {sg13g2_stdcell}]]
+} -result {1 0 0}
 
 test harness-2.2 {the tank harness holds no divider and no cell include} -body {
     set text [vco::harness $header 0.6 1 tank]
@@ -68,5 +69,23 @@ test harness-2.3 {includes are made whole} -body {
     set includes [lines_of [vco::harness $header 0.6 1] {^\.include}]
     llength [lsearch -all -inline -not -regexp $includes {^\.include /}]
 } -result 0
+
+# ------------------------------------------------------------------------------
+#  Subcircuits of a netlist
+# ------------------------------------------------------------------------------
+
+set netlist "* top\n.SUBCKT inv a y\nm1 y a 0 0 n\n.ends\n.subckt buf a y\nx1 a b inv\nx2 b y inv\n.ends buf\n"
+
+test harness-3.1 {a subcircuit's text runs from its .subckt line to its .ends line} -body {
+    vco::subckt_text $netlist buf
+} -result ".subckt buf a y\nx1 a b inv\nx2 b y inv\n.ends buf\n"
+
+test harness-3.2 {a subcircuit is taken out whatever its case} -body {
+    vco::without_subckt $netlist INV
+} -result "* top\n.subckt buf a y\nx1 a b inv\nx2 b y inv\n.ends buf\n"
+
+test harness-3.3 {a missing subcircuit fails} -body {
+    vco::without_subckt $netlist sg13g2_inv_1
+} -returnCodes error -result {vco: the netlist holds no sg13g2_inv_1 subcircuit}
 
 cleanupTests

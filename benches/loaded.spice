@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------------
+* loaded.spice  lcvco top with the macro's own wiring loads
+* ----------------------------------------------------------------------------
+* The four blocks of cells/lcvco.spice with the capacitance of the nets that
+* the macro layout adds between them. The leaves bring their own extracted
+* wiring, so only the top's tracks are added here.
+
+.subckt lcvco_loaded VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4
+xcore  LP  LN  VTUNE  IREF  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
+xbuf   LP  LN  CK1  EN  VDD  VSS  sqbuf
+xdiv1  CK1  CK2  EN  VDD  VSS  tspc_div2
+xdiv2  CK2  CK4  EN  VDD  VSS  tspc_div2
+xdecap  VDD  VSS  cap_cmim  w=18u  l=18u  m=12
+
+* Top tracks, from Magic's netlist of the macro less those of its leaves
+* (runs/macro_extraction.md, made by records/macro_extraction.tcl on the
+* layout of the commit that set these values). Each net's couplings are
+* taken to VSS; CK4's largest is 2.2 fF to EN.
+xwlp  LP   VSS  cparasitic  c=10.27f
+xwln  LN   VSS  cparasitic  c=9.76f
+xwc1  CK1  VSS  cparasitic  c=1.86f
+xwc4  CK4  VSS  cparasitic  c=25.63f
+.ends lcvco_loaded
