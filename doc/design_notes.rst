@@ -1126,3 +1126,17 @@ sg13g2_inv_1 until the inverter joined each list.
 CK4 and EN first ran down the channel right of the core 1.4 um apart,
 and the macro's extraction showed 7.6 fF between them. The VDD strap now
 runs between the two, and the coupling is 2.2 fF.
+
+9.9 Buffer fault after the buffer was drawn
+-------------------------------------------
+
+The planted fault buffer_feedback_closed_asleep first put the gates of the
+buffer's feedback switches on the rails in cells/sqbuf.spice alone. Once
+the benches simulate the buffer's extraction, a slip in the schematic no
+longer reaches them, and the layout script draws gates only onto its gate
+tracks, so a gate on a rail cannot be drawn without new routing. The
+fault now plants a slip that the layout can make, in the schematic and the
+layout together: the NMOS feedback switches take their gates from the ENB
+track instead of EN. The feedback is then closed in sleep, as before, and
+open while the buffer runs. Swapping both switches' enables shorted EN to
+ENB, because their gate stubs share one x.

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  primitives.tcl   Magic drawing primitives of the core and macro
+#  primitives.tcl   Magic drawing primitives of the drawn blocks
 # ==============================================================================
 
 proc rect {layer x1 y1 x2 y2} {

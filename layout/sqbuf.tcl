@@ -91,41 +91,13 @@ set island_y     25.0
 #  Drawing primitives
 # ------------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# contact squares on a metal ladder, centred on x y
-array set via_size {via1 0.24 via2 0.24 via3 0.24 via4 0.24}
-array set via_pad  {via1 0.12 via2 0.16 via3 0.16 via4 0.16}
-set ladder {m1 via1 m2 via2 m3 via3 m4 via4 m5}
-
-proc via {from to x y} {
-    global via_size via_pad ladder
-    set i [lsearch $ladder $from]
-    set j [lsearch $ladder $to]
-    for {set k [expr {$i + 1}]} {$k < $j} {incr k 2} {
-        set cut [lindex $ladder $k]
-        set h [expr {($via_size($cut) + $via_pad($cut)) / 2.0}]
-        rect [lindex $ladder [expr {$k - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect [lindex $ladder [expr {$k + 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        set h [expr {$via_size($cut) / 2.0}]
-        rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
+source layout/primitives.tcl
 
 # TopVia1 from a Metal5 island to TopMetal1
 proc topvia1 {x y} {
     rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect m6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make $index
 }
 
 proc hline {layer x1 x2 y half} {

@@ -75,10 +75,7 @@ set island_gap    2.4
 #  Drawing primitives
 # ------------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/primitives.tcl
 
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
@@ -104,12 +101,6 @@ proc stack {from to x y} {
             square via$level $x $y 0.24
         }
     }
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make $index
 }
 
 proc tag {name layer x y} {

@@ -285,7 +285,7 @@ must fail the row named below.
 | lp_wire_load | a Metal1 plate joined to LP alone, which LVS cannot see (layout) | tank_balance (signoff/lcvco_core.toml) |
 | bank_bit3_small_mim | bit 3's units with 5.48 um MIMs in place of 6.48 um (circuit and layout) | trim_bank_weight, the bank weights of the model that the trim logic searches |
 | nearer_code_inverted | the trim logic keeps the farther of the two bracketing codes | logic_bench |
-| buffer_feedback_closed_asleep | the buffer's feedback switches gated by the rails, so its feedback stays closed in sleep | shutdown_current |
+| buffer_feedback_closed_asleep | the buffer's NMOS feedback switches gated from the ENB track in place of EN, so its feedback is closed in sleep (circuit and layout) | shutdown_current |
 
 ## 5. Open items
 
