@@ -412,7 +412,7 @@ and the crossings run the deck through records/records.toml.
 
 The core is drawn by layout/lcvco_core.tcl from the kit's Magic device
 generators, with the bank of layout/lcvco_bank.tcl placed under the
-varactor (doc/layout.png, made by doc/tools/layout_png.py). It measures
+varactor (the lower part of doc/layout.png, made by doc/tools/layout_png.py). It measures
 196.14 x 187.61 um, passes the kit's KLayout DRC with no error and matches
 cells/lcvco_core.spice in LVS, 309 devices and 11 ports (`signoff run
 signoff/lcvco_core.toml` in the CI run of commit db5089f, 2026-12-23). Every row of

@@ -1,7 +1,7 @@
 # ==============================================================================
 #  layout_png.py   Makes the layout figure doc/layout.png
 # ==============================================================================
-# usage: $PYTHON_EXE doc/tools/layout_png.py build/gds/lcvco_core.gds doc/layout.png
+# usage: $PYTHON_EXE doc/tools/layout_png.py build/gds/lcvco.gds doc/layout.png
 
 import os
 import sys

@@ -137,11 +137,14 @@ Two commands serve.
 | Command | Does |
 |---|---|
 | `make` | the main job at typical: the whole circuit from a supply ramp (trimmed code, frequency, swing, divide ratio) and its power, both benches in one `signoff sim` call |
-| `make test` | draws and extracts the core (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | draws and extracts every block and the macro (Magic), runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make model` compiles the behavioural model models/lcvco.va with OpenVAF
 into build/models/, and `make test` does it too. `make layout` draws the
-core, extracts it and writes the merged netlist that the benches use.
+core, the buffer, the divider and the macro, writes the macro's GDS and LEF,
+extracts each and writes the merged netlists of the core and the macro.
+`make views` copies the built LEF to lef/lcvco.lef, the abstract view that
+users take, which the macro's configuration holds equal to the build's.
 
 More targets keep records outside CI, each written into runs/ by a script
 in records/, whose corners and benches are named in records/records.toml.
@@ -156,6 +159,7 @@ in records/, whose corners and benches are named in records/records.toml.
 | `make span-step` | the span bench at half its time step, runs/span_step.md |
 | `make grid` | the span bench over five process corners and the supply and temperature extremes, runs/grid.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
+| `make macro-extraction` | the capacitance of the macro's top nets against its leaves, runs/macro_extraction.md |
 
 `make results RUN="..."` rewrites the table of section 1 from the last
 whole run in build/signoff/lcvco, and `tclsh doc/tools/datasheet_table.tcl`
@@ -181,7 +185,8 @@ The tree is laid out by role.
 | cells/ | one SPICE subcircuit a block, and the top |
 | models/ | the inductor model and the behavioural model |
 | rtl/, flow/ | the trim logic and its stock-flow settings |
-| layout/ | the Magic scripts that draw the core |
+| layout/ | the Magic scripts that draw each block and assemble the macro |
+| lef/ | the macro's LEF |
 | benches/ | plain ngspice decks and the Tcl command benches that signoff runs |
 | scripts/ | the Tcl library that the benches share (deck writing, ngspice runs, waveform measures, model parameters) and the finger merge of the extraction |
 | records/ | the scripts behind the records in runs/ |
@@ -202,6 +207,8 @@ Each block is one SPICE subcircuit in its own file.
 | Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
 | Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4 |
+| Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
+| Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
 | Inductor model | models/ind_ct10n.spice | LP LN CT |
 | Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n en trim start ck4 fuse[4:0] bank[4:0] code[4:0] done miss |
 | Behavioural model | models/lcvco.va | LP LN VDD VSS VTUNE B4 B3 B2 B1 B0 EN |
@@ -211,23 +218,34 @@ operating conditions, electrical characteristics, the trim procedure and
 fuse interface, the model, use in a PLL (Kvco, supply pushing and the loop
 filter's return), the area and the power-down mode.
 
-The core is drawn by layout/lcvco_core.tcl with the bank of
-layout/lcvco_bank.tcl, 196.14 x 187.61 um (doc/layout.png). Its drawn checks
-are in signoff/lcvco_core.toml, and every bench of signoff/lcvco.toml runs on
-its extraction: Magic's netlist with the parallel one-finger devices of each
-section merged by m, and the couplings under 0.1 fF that touch neither LP
-nor LN folded into each node's capacitor to VSS, so that every node keeps
-its whole capacitance (scripts/merge_fingers.tcl, design notes 5.1, 5.10
-and 7.3). The comparison with the extraction budgets is in
-runs/extraction.md.
+The macro is drawn: layout/lcvco.tcl assembles the core (layout/lcvco_core.tcl
+with the bank of layout/lcvco_bank.tcl), the squaring buffer
+(layout/sqbuf.tcl) and the two dividers (layout/tspc_div2.tcl) in a
+204.44 x 246.29 um outline (doc/layout.png, datasheet section 7), and Magic
+writes its LEF, lef/lcvco.lef. Each block has its own configuration with
+DRC, LVS, its area and one row on that block alone (signoff/lcvco_core.toml,
+signoff/sqbuf.toml, signoff/tspc_div2.toml), and signoff/lcvco_macro.toml
+holds the macro's DRC, LVS against cells/lcvco.spice, the LEF check and an
+AC row on its merged extraction. Every bench of signoff/lcvco.toml runs on
+the blocks' extractions. The core's is Magic's netlist with the parallel
+one-finger devices of each section merged by m, and the couplings under
+0.1 fF that touch neither LP nor LN folded into each node's capacitor to
+VSS, so that every node keeps its whole capacitance (scripts/merge_fingers.tcl,
+design notes 5.1, 5.10 and 7.3). The tracks that the macro adds between the
+blocks are in the benches' own top, benches/loaded.spice, from the macro's
+extraction (runs/macro_extraction.md), and the bench load sg13g2_inv_1 is
+the kit's layout, extracted. The comparison of the core with its extraction
+budgets is in runs/extraction.md.
 
 ## 4. Benches
 
 The benches are plain ngspice decks where one run serves, and Tcl command
 benches where a trim search or a model fit is needed. The whole circuit is
-simulated through benches/harness.spice, which loads CK4 with an
-sg13g2_inv_1, and the frequency runs and AC runs use benches/tank.spice,
-the core, buffer and inductor with CK1 loaded as by the first divider.
+simulated through benches/harness.spice, the benches' own top with CK4
+loaded by an sg13g2_inv_1, and the frequency runs and AC runs use
+benches/tank.spice, the core, buffer and inductor with CK1 loaded as by the
+first divider and the top track, and with 0.1 nH in series with the
+inductor's center tap in the steps bench.
 Both take benches/sources.spice, which ramps or holds the supply through
 1 ohm, feeds IREF, VTUNE (1 kohm with 10 pF) and the code bits (1 kohm),
 and gives the 10 uA, 1 ns start-up kick through 1 kohm. EN follows the
@@ -249,6 +267,9 @@ every deck, while a header parameter that no bench source reads fails.
 | vbstep | benches/vbstep.sp | ringing_pct |
 | pushing | benches/pushing.sp | both supply pushing figures at codes 0 and 31, vdd_held_mhz_per_v, vtune_ua |
 | core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
+| sqbuf_duty | benches/sqbuf_duty.sp | duty_pct, ck1_overshoot_mv (signoff/sqbuf.toml) |
+| div_toggle | benches/div_toggle.sp | max_toggle_mhz (signoff/tspc_div2.toml) |
+| macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
 | logic | benches/logic.tcl | failures, reset_unknowns |
