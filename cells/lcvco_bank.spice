@@ -32,9 +32,10 @@ xrb3     rb2    BIAS   VSS           rhigh         w=0.5u    l=20.45u
 .subckt lcvco_bank LP LN B0 B1 B2 B3 B4 EN ENB VDD VSS
 
 * fixed capacitance
-* sized last, so that code 16 lands on 960 MHz at tt
-xcfp     LP     LN                   cap_cmim      w=17.82u  l=17.82u           ; 0.479 pF
-xcfn     LN     LP                   cap_cmim      w=17.82u  l=17.82u           ; 0.479 pF, mirrored plates
+* sized last, so that code 16 lands on 960 MHz at tt. It grew from 17.82 um
+* when 33 fF of wiring across LP and LN came out of the drawn core.
+xcfp     LP     LN                   cap_cmim      w=18.14u  l=18.14u           ; 0.496 pF
+xcfn     LN     LP                   cap_cmim      w=18.14u  l=18.14u           ; 0.496 pF, mirrored plates
 
 * bias complements
 xin0     BIAS0  B0     VSS    VSS    sg13_lv_nmos  w=0.5u    l=0.13u            ; holds BIAS at 0, no DC load

@@ -28,8 +28,8 @@ variable size
 array set size {
     unit_cap_w      6.48
     unit_cap_l      6.48
-    fixed_cap_w     17.82
-    fixed_cap_l     17.82
+    fixed_cap_w     18.14
+    fixed_cap_l     18.14
     vbtop_cap_w     28.28
     vbtop_cap_l     28.28
     vbbot_cap_w     23.09
@@ -103,7 +103,9 @@ array set size {
 #  LN port crosses under the LP header on TopMetal1. The ports mirror each
 #  other about the centre line. From the top edge to any unit, a side must
 #  stay at or below 0.5 ohm: every TopMetal1 crossing gets three rows of
-#  TopVia2, and every plate a 3 x 3 array.
+#  TopVia2, and every plate a 3 x 3 array. Between its via arrays each
+#  crossing narrows to a neck (6 um for LP, 8 um for LN), which takes about
+#  5 fF off the LP to LN coupling for 0.015 to 0.025 ohm.
 #
 #  Only the strap of its own top plate runs over a switch node's plate, and the
 #  column lines keep to the channel between the plates.
@@ -318,6 +320,8 @@ proc setup {} {
     # ports at the top: the LN port crosses under the LP header just right of
     # the LP strap of column 4
     set geo(port_w)    16.0
+    set geo(lp_neck)   6.0
+    set geo(ln_neck)   8.0
     set lp4 [lindex [strap_x 4 P] 1]
     set geo(ln_port_x) [expr {$lp4 + 1.64 + 0.4 + $geo(port_w) / 2.0}]
     set geo(lp_port_x) [expr {$geo(width) - $geo(ln_port_x)}]
@@ -848,8 +852,12 @@ proc draw {} {
             rect m7 $x1 $ybot $x2 $geo(lp_hdr_t)
             continue
         }
-        rect m7 $x1 $ybot $x2 [expr {$geo(lp_via_b) + $geo(lp_via_h)}]
-        rect m6 $x1 $geo(lp_via_b) $x2 $geo(lp_hdr_t)
+        set yv [expr {$geo(lp_via_b) + $geo(lp_via_h)}]
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect m7 $x1 $ybot $x2 $yv
+        rect m6 $x1 $geo(lp_via_b) $x2 $yv
+        rect m6 [expr {$xm - $geo(lp_neck) / 2.0}] $yv [expr {$xm + $geo(lp_neck) / 2.0}] $geo(lp_hdr_b)
+        rect m6 $x1 $geo(lp_hdr_b) $x2 $geo(lp_hdr_t)
         topvia2 $x1 $geo(lp_via_b) $x2 [expr {$geo(lp_via_b) + $geo(lp_via_h)}]
         topvia2 $x1 $geo(lp_hdr_b) $x2 $geo(lp_hdr_t)
     }
@@ -867,7 +875,11 @@ proc draw {} {
     # LN port crosses under the LP header on TopMetal1
     set xp1 [expr {$geo(ln_port_x) - $geo(port_w) / 2.0}]
     set xp2 [expr {$geo(ln_port_x) + $geo(port_w) / 2.0}]
-    rect m6 $xp1 $geo(ln_hdr_b) $xp2 [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]
+    set xn1 [expr {$geo(ln_port_x) - $geo(ln_neck) / 2.0}]
+    set xn2 [expr {$geo(ln_port_x) + $geo(ln_neck) / 2.0}]
+    rect m6 $xp1 $geo(ln_hdr_b) $xp2 $geo(ln_hdr_t)
+    rect m6 $xn1 $geo(ln_hdr_t) $xn2 $geo(ln_stub_b)
+    rect m6 $xp1 $geo(ln_stub_b) $xp2 [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]
     topvia2 $xp1 $geo(ln_hdr_b) $xp2 $geo(ln_hdr_t)
     topvia2 $xp1 $geo(ln_stub_b) $xp2 [expr {$geo(ln_stub_b) + $geo(lp_via_h)}]
     rect m7 $xp1 $geo(ln_stub_b) $xp2 $H

@@ -111,6 +111,32 @@ proc device_cell {w l nf} {
     return $device_cell($key)
 }
 
+# The generator's top row of source and drain contacts ends 0.21 um below
+# the gate pads, which on the varactor put about 48 fF from each tank node
+# to VTUNE. That row is taken out and the stripes cut back to the two rows
+# left, 0.16 um wide with a 0.05 um end cap, which still meets the contact
+# enclosure rule. The offsets follow the generator's contact grid on a 1 um
+# finger, so a new finger width needs a DRC run.
+proc trim_contacts {w l nf} {
+    load [device_cell $w $l $nf]
+    set y1 [expr {-0.095 - $w / 2.0}]
+    set y2 [expr {$y1 + $w}]
+    set ycut [expr {$y2 - 0.405}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {($i - $nf / 2.0) * ($l + 0.38)}]
+        box values [expr {$x - 0.13}] $ycut [expr {$x + 0.13}] $y2
+        erase ndiffc
+        erase m1
+        paint ndiff
+        foreach dx {-0.13 0.08} {
+            box values [expr {$x + $dx}] $y1 [expr {$x + $dx + 0.05}] $y2
+            erase m1
+        }
+        box values [expr {$x - 0.08}] $ycut [expr {$x + 0.08}] [expr {$ycut + 0.05}]
+        paint m1
+    }
+}
+
 proc device_height {w} { expr {$w + 0.55} }
 proc device_span {l nf} { expr {$nf * ($l + 0.38) + 0.3} }
 
@@ -184,12 +210,16 @@ proc varactor_half {} {
         lassign $section l nf rows
         set span [device_span $l $nf]
         set centres [list [expr {$x_devices + $span / 2.0}] [expr {$x_second + $span / 2.0}]]
+        trim_contacts $w $l $nf
+        load lcvco_varhalf
         for {set r 0} {$r < $rows} {incr r} {
             set yb [expr {$y + 0.35}]
             foreach xc $centres { place $w $l $nf $xc $yb }
 
             # Gates to the inner trunk on Metal1, Metal2 and Metal3 together:
-            # a Metal1 bar alone along the 48 um row is about 30 ohm.
+            # a Metal1 bar alone along the 48 um row is about 30 ohm. The
+            # straps are 0.6 um wide, which keeps them 0.95 um from the next
+            # row's VTUNE bar and adds 0.075 ohm to the gates' path.
             set yp [expr {[diff_top $w $yb] + 0.14}]
             set x_last [expr {[gate_x [lindex $centres 1] $l $nf [expr {$nf - 1}]] + 0.3}]
             rect m1 0.2 $yp $x_last [expr {$yp + 0.3}]
@@ -200,16 +230,16 @@ proc varactor_half {} {
                     rect via1 [expr {$xg - 0.1}] [expr {$yp + 0.05}] [expr {$xg + 0.1}] [expr {$yp + 0.25}]
                 }
             }
-            rect m2 0 $yp $x_last [expr {$yp + 1.2}]
-            rect m3 0 $yp $x_last [expr {$yp + 1.2}]
-            rect via2 4.3 [expr {$yp + 0.5}] [expr {$x_last - 0.2}] [expr {$yp + 1.0}]
+            rect m2 0 $yp $x_last [expr {$yp + 0.6}]
+            rect m3 0 $yp $x_last [expr {$yp + 0.6}]
+            rect via2 4.3 [expr {$yp + 0.1}] [expr {$x_last - 0.2}] [expr {$yp + 0.5}]
 
             # sources and drains to the outer trunk
             rect m1 [stripe_x [lindex $centres 0] $l $nf 0] $y [expr {$xo2 - 0.3}] [expr {$y + 0.3}]
             foreach xc $centres {
                 for {set i 0} {$i <= $nf} {incr i} {
                     set xs [stripe_x $xc $l $nf $i]
-                    rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {[diff_bottom $yb] + 0.2}]
+                    rect m1 [expr {$xs - 0.08}] $y [expr {$xs + 0.08}] [expr {[diff_bottom $yb] + 0.2}]
                 }
             }
             rect via1 [expr {$xo1 + 0.1}] [expr {$y + 0.05}] [expr {$xo1 + 1.6}] [expr {$y + 0.25}]

@@ -243,3 +243,126 @@ so the gates are about 0.22 ohm from the bus.
 
 The span figures of the extracted core are in the table of the last whole
 run in the README.
+
+## 6. Attempts after the first
+
+The budgets of sections 2 and 3 were missed on the first drawn core. Four
+more attempts, two on each budget, were built on 2026-12-24 from commit
+a160efd with `make layout`. Each build was read from
+build/extracted/lcvco_core.spice by a scratch script. It takes as switch
+nodes the two nets of each unit that join a MIM bottom plate on LP or LN to
+an nmos with its gate on B0 to B4, and sums every coupling on each. For the
+tank it forms the hand sum of section 2, the LP to LN coupling plus the
+series sum of every other coupling on LP and on LN. On the untouched build
+it reads 251.1 fF and 7.04 to 7.68 fF, as sections 2 and 3 do. Span ran as
+`signoff sim signoff/lcvco.toml span --corner ff_hot` and `--corner
+ss_cold`, and the steps bench at ss_cold ran for S1, T2 and S2. An attempt
+was kept only where `signoff run signoff/lcvco_core.toml` passed DRC and LVS
+and span_high, span_low and step_max kept at least the margins of the
+untouched build (6.04 MHz, 6.98 MHz and 0.152 points).
+
+The attempts gave the figures below. The switch node column gives the least
+and most of the 62 nodes with the mean in parentheses, and tank_balance is
+the largest of the three corners. S1 and T1 were each built on the untouched
+sources, T2 on T1 and S2 on T2.
+
+| Attempt | What moved                                                                     | Switch node (fF)    | LP and LN (fF) | span_high ff_hot (MHz) | span_low ss_cold (MHz) | step_max ss_cold (%) | tank_balance (fF) | Kept |
+|---------|--------------------------------------------------------------------------------|---------------------|----------------|------------------------|------------------------|----------------------|-------------------|------|
+| none    | untouched build of a160efd                                                     | 7.04 to 7.68 (7.35) | 251.1          | 1016.04                | 903.02                 | 0.648                | 39.47             |      |
+| S1      | switch stripes and stubs cut to the 0.16 um contacts                           | 6.15 to 6.78 (6.46) | 251.2          | 1019.21                | 903.01                 | 0.664                | 39.68             | no   |
+| T1      | varactor's top contact row out, its stripes cut to 0.16 um, fixed MIM 18.04 um | 7.04 to 7.68 (7.35) | 227.6          | 1016.50                | 902.66                 | not run              | 39.62             | yes  |
+| T2      | T1 with 0.6 um varactor straps, necked TopMetal1 crossings, fixed MIM 18.14 um | 7.04 to 7.68 (7.35) | 217.9          | 1016.50                | 902.35                 | 0.647                | 38.70             | yes  |
+| S2      | S1 on T2, fixed MIM 18.30 um                                                   | 6.15 to 6.78 (6.46) | 218.1          | 1016.16                | 899.57                 | 0.659                | 38.87             | no   |
+
+S1. Most of the 3.2 fF between the two switch nodes of a unit lies in the
+switch itself. Its five source and drain stripes alternate between the two
+nodes, 3.9 um long at a 0.25 um gap, where Magic's Metal1 sidewall rule
+gives about 0.15 fF/um. The generator's 0.26 um Metal1 was cut back to the
+0.16 um contacts, which widens the gap to 0.35 um, and the stubs under the
+switch were narrowed the same way. The coupling fell to 2.34 fF and each
+node by 0.89 fF. span_high rose by 3.2 MHz and span_low held, but step_max
+rose from 0.648% to 0.664% (0.672% against 0.654% over the 30 mismatch
+samples), so S1 was reverted. The largest step is the LSB at code 0, and a
+smaller off capacitance widens every unit's swing.
+
+S2. S1 was built again on T2 with the fixed MIMs grown to 18.30 um, to spend
+its span_high gain on step_max. span_high came back to 1016.16 MHz and
+span_low fell to 899.57 MHz, 2.8 MHz below T2, but step_max only came down
+to 0.659%, so S2 was reverted. To first order span_high fixes the tank at
+code 0 and span_low fixes it at code 31, which fixes a unit's swing and with
+it the step at code 0. Under these three margins any cut of the switch-node
+wiring moves margin from step_max to the span rows. The 1 fF budget, about 6
+fF more off each node, would need either a looser step_max margin or a
+smaller unit MIM.
+
+T1. The 145 fF from each tank node to VTUNE lay mostly in the varactor rows.
+Each of the 1180 source and drain stripes of a side (VTUNE) ended 0.21 um
+below the Metal1 gate pads and bar. The generator's top contact row was
+taken out of every stripe, which ends it 0.50 um below the pads, and the two
+rows left and the stubs were cut to 0.16 um with a 0.05 um end cap, which
+meets the contact enclosure rule (M1.c1). LP to VTUNE fell from 145.2 fF to
+96.8 fF. The fixed MIMs grew from 17.82 um to 18.04 um, 11.9 fF each, so
+that the tank keeps its capacitance at typical. The MIMs follow the cap
+corner and the wiring does not, so span_high gained 0.47 MHz and span_low
+0.37 MHz. Magic's as and ps for the varactor's VTUNE diffusion fell by about
+a third, because Magic counts contact area into them. That junction lies
+between VTUNE and VSS, outside the tank.
+
+T2. The 1.2 um varactor straps came within 0.35 um of the next row's VTUNE
+bar, and at 0.6 um they keep 0.95 um from it (5.1 fF differential). The
+TopMetal1 crossings under the headers now narrow between their via arrays,
+to 6 um for the three LP straps and 8 um for the LN port, which took the LP
+to LN coupling from 60.1 fF to 54.9 fF. The fixed MIMs grew to 18.14 um.
+This is the drawn core as committed.
+
+The varactor and the bank, each extracted alone on the same builds, carry
+the couplings below (fF). The varactor is build/gds/lcvco_var.gds, and the
+bank is its cell flattened out of the core GDS. The bank was not read on T1,
+where only its fixed MIMs moved. On this build the bank reads 96.2 fF
+against the 89.0 fF of section 2, which was read on the earlier build with 6
+um headers.
+
+| Coupling                       | Untouched | T1     | T2     |
+|--------------------------------|-----------|--------|--------|
+| varactor, LP to VTUNE          | 144.09    | 95.70  | 85.39  |
+| varactor, LP to VSS            | 124.55    | 125.48 | 124.96 |
+| varactor, differential by hand | 134.3     | 110.6  | 105.2  |
+| bank, LP to LN                 | 51.30     |        | 46.29  |
+| bank, differential by hand     | 96.2      |        | 91.8   |
+
+The drawn core still misses both budgets, by 17.9 fF across LP and LN and by
+6.0 to 6.7 fF on each switch node. Of the varactor's 125 fF a side to VSS,
+about 64 fF lies in the gate poly outside the channel (the contact heads and
+end caps of 1160 fingers a side), by a Magic run of the varactor with that
+poly removed. Fewer, wider fingers would cut it, and that is a change to the
+varactor cell.
+
+The bus resistance was summed by hand again as in section 4, with the
+crossings' new TopMetal1 widths. The mesh was not run again. The LP units of
+columns 1 to 6 now pass a neck, and the farthest of them (columns 5 and 6,
+bottom row) is reached as below.
+
+| Segment                                    | Drawn                                          | Squares or cuts | Ohm   |
+|--------------------------------------------|------------------------------------------------|-----------------|-------|
+| core bus, jog and bank port                | as in section 4                                |                 | 0.104 |
+| LP header, port to columns 5 and 6         | TopMetal2 10 um wide, 61.4 um                  | 6.14 sq         | 0.068 |
+| TopVia2 down to TopMetal1                  | in the LP header                               | 35 cuts         | 0.031 |
+| TopMetal1 under the LN header              | 14.76 um wide, 7.95 um, and 6 um wide, 14.0 um | 2.87 sq         | 0.052 |
+| TopVia2 up to the strap                    | below the LN header                            | 21 cuts         | 0.052 |
+| strap of columns 5 and 6 to the bottom row | TopMetal2 14.76 um wide, 58.7 um               | 3.98 sq         | 0.044 |
+| TopVia2 onto the unit's plate              | 3 x 3                                          | 9 cuts          | 0.122 |
+| farthest LP unit through a crossing        |                                                |                 | 0.473 |
+
+For the farthest LN unit the TopMetal1 under the LP header is now 2.95 um at
+16 um, 14.0 um at 8 um and 5.0 um at 16 um wide, 2.25 squares and 0.040 ohm
+against 0.025 ohm. The units come to the resistances below, all within the
+budget of 0.5 ohm a side. The varactor's gates are not under that budget and
+are given for completeness, with a third of each 0.6 um strap taken as in
+section 4.
+
+| Path                                               | Before (ohm) | T2 (ohm) |
+|----------------------------------------------------|--------------|----------|
+| farthest LP unit (column 7, no crossing)           | 0.483        | 0.483    |
+| farthest LP unit through a crossing (columns 5, 6) | 0.448        | 0.473    |
+| farthest LN unit (columns 0 and 1)                 | 0.461        | 0.476    |
+| varactor gates from the core bus                   | 0.22         | 0.30     |
