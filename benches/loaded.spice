@@ -16,8 +16,8 @@ xdecap  VDD  VSS  cap_cmim  w=18u  l=18u  m=12
 * (runs/macro_extraction.md, made by records/macro_extraction.tcl on the
 * layout of the commit that set these values). Each net's couplings are
 * taken to VSS; CK4's largest is 2.2 fF to EN.
-xwlp  LP   VSS  cparasitic  c=10.27f
-xwln  LN   VSS  cparasitic  c=9.76f
+xwlp  LP   VSS  cparasitic  c=9.19f
+xwln  LN   VSS  cparasitic  c=8.73f
 xwc1  CK1  VSS  cparasitic  c=1.86f
 xwc4  CK4  VSS  cparasitic  c=25.63f
 .ends lcvco_loaded

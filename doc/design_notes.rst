@@ -547,7 +547,8 @@ corner, a cut of 0.24 pF differential put ff_hot code 0 and ss_cold code 31
 about 1% inside their limits, so each fixed MIM went from 19.935 um to
 17.82 um (0.479 pF). The span bench then gave 1039.5 and 901.1 MHz at tt,
 1056.0 and 904.5 MHz at ss_cold and 1018.1 and 898.5 MHz at ff_hot (same
-command).
+command). The fixed MIM grew back to 18.14 um (0.496 pF) when the varactor's
+wiring was cut (9.10).
 
 5.10 Extracted core twice as slow
 ---------------------------------
@@ -1140,3 +1141,27 @@ layout together: the NMOS feedback switches take their gates from the ENB
 track instead of EN. The feedback is then closed in sleep, as before, and
 open while the buffer runs. Swapping both switches' enables shorted EN to
 ENB, because their gate stubs share one x.
+
+9.10 Extraction budgets, second and third attempts
+--------------------------------------------------
+
+Two more attempts were made at each of the core's missed extraction
+budgets (runs/extraction.md section 6). The non-MIM capacitance across LP
+and LN fell from 251.1 to 217.9 fF, still 17.9 fF over its 0.2 pF, once
+the varactor's top contact row was taken out of every source and drain
+stripe (which ended 0.21 um from the gate pads) and its straps and the
+bank's TopMetal1 crossings were narrowed. The fixed MIMs grew from 17.82 to
+18.14 um to keep code 16 at 960 MHz, and span_high at ff_hot gained
+0.5 MHz. Magic's junction area of the varactor's VTUNE diffusion fell by a
+third with the contact row, since it counts contact area, and that
+junction lies outside the tank.
+
+Cutting the switch's Metal1 stripes back to its contacts took each off
+unit's switch node from 7.0 to 7.7 fF down to 6.2 to 6.8 fF, against a
+budget of 1 fF, and raised step_max at ss_cold from 0.648 to 0.664%. With
+the fixed MIM grown to spend the span gain, it was still 0.659%. The span
+rows fix the tank at codes 0 and 31, and with it the step at code 0, so a
+smaller off capacitance moves margin from step_max to span. Both cuts were
+reverted, and the budget would need a smaller unit MIM. A fixed MIM of
+18.135 um was avoided because the generator places it by its centre, and
+half of it would fall off the 5 nm grid.

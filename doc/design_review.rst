@@ -147,8 +147,9 @@ vb_ringing. No limit was eased.
        simulates them (one finger a device, rfmode=1, pre_layout=0), the
        window refit and the fixed MIM raised to 2 x 0.599 pF.
      - span_high and span_low at every corner on the extracted core, with
-       the fixed MIM cut to 2 x 0.479 pF for the drawn wiring (design notes
-       5.9; figures in the README's results table).
+       the fixed MIM cut to 2 x 0.479 pF for the drawn wiring and grown to
+       2 x 0.496 pF when the varactor's wiring was cut (design notes 5.9
+       and 9.10; figures in the README's results table).
    * - L2
      - The extracted varactor is 1,344 NQS devices, far too slow for CI.
      - high

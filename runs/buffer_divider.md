@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The squaring buffer (cells/sqbuf.spice) couples LP and LN through 97 fF MIM capacitors (8 um x 8 um) into two self-biased inverters (2 um / 1 um, L = 0.13 um), each held at its trip point by a 100 kohm rhigh bar from output to input. A second inverter of the same ratio follows on each side, and a weak latch at 0.3 of its strength pulls the two paths into antiphase. The P path then drives CK1 through a 2 um / 1 um stage and a 4 um / 2 um driver. The N path ends in a matching stage with an open output, so that both latch nodes carry the same load.
+The squaring buffer (cells/sqbuf.spice) couples LP and LN through 97 fF MIM capacitors (8 um x 8 um) into two self-biased inverters (2 um / 1 um, L = 0.13 um), each held at its trip point by a 100 kohm rhigh bar from output to input. A second inverter of the same ratio follows on each side, and a weak latch pulls the two paths into antiphase (at 0.3 of the second inverter's strength when this record was made; the second inverter is 3 um / 1.5 um and the latch 0.2 of it since the buffer was drawn). The P path then drives CK1 through a 2 um / 1 um stage and a 4 um / 2 um driver. The N path ends in a matching stage with an open output, so that both latch nodes carry the same load.
 
 The divider (cells/tspc_div2.spice) is a nine-transistor TSPC flip-flop whose inverted state node feeds its own data input, followed by a 1 um / 0.5 um inverter on Q. It has no reset and starts dividing from the supply ramp.
 

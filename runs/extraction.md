@@ -2,7 +2,7 @@
 
 The drawn core (layout/lcvco_core.tcl with the bank of layout/lcvco_bank.tcl)
 passes the kit's DRC with no error and matches cells/lcvco_core.spice in
-LVS, 309 devices and 11 ports, and measures 196.14 x 187.61 um (36,798 um2),
+LVS, 324 devices and 12 ports since its power-down devices, and measures 196.14 x 187.61 um (36,798 um2),
 from `signoff run signoff/lcvco_core.toml` in the CI run named in the
 README. Extraction is capacitance only.
 

@@ -8,8 +8,8 @@ difference is the top's own wiring, which benches/loaded.spice adds.
 
 | Net | Macro (fF) | Leaves (fF) | Top wiring (fF) |
 |---|---|---|---|
-| LP | 466.71 | 456.44 | 10.27 |
-| LN | 443.74 | 433.98 | 9.76 |
+| LP | 403.74 | 394.55 | 9.19 |
+| LN | 381.60 | 372.87 | 8.73 |
 | ck1 | 14.85 | 12.99 | 1.86 |
 | ck2 | 7.38 | 7.37 | 0.02 |
 | CK4 | 27.10 | 1.47 | 25.63 |
@@ -19,8 +19,8 @@ and VDD, are listed below (fF, the five largest above 0.1 fF).
 
 | Net | Couplings |
 |---|---|
-| LP | VTUNE 145.24, LN 59.89, xcore_x1_tail 6.76, xcore_x3_bias4 1.66, B4 1.15 |
-| LN | VTUNE 145.31, LP 59.89, xcore_x1_tail 11.94, IREF 1.90, xcore_x3_bias4 1.60 |
+| LP | VTUNE 86.52, LN 54.87, xcore_x1_tail 6.76, xcore_x3_bias4 1.66, B4 1.15 |
+| LN | VTUNE 86.59, LP 54.87, xcore_x1_tail 11.94, IREF 1.89, xcore_x3_bias4 1.61 |
 | ck1 | xbuf_enb 2.15, xdiv1_b 1.46, EN 1.27, xdiv1_d 0.85, xdiv1_s1 0.46 |
 | ck2 | xdiv2_b 1.43, xdiv2_d 0.84, xdiv1_d 0.81, xdiv2_s1 0.44, xdiv2_a 0.39 |
 | CK4 | EN 2.20, xdiv2_d 0.81 |
