@@ -1165,3 +1165,16 @@ smaller off capacitance moves margin from step_max to span. Both cuts were
 reverted, and the budget would need a smaller unit MIM. A fixed MIM of
 18.135 um was avoided because the generator places it by its centre, and
 half of it would fall off the 5 nm grid.
+
+9.11 Model fit lost its probe
+-----------------------------
+
+The model's AC block runs read the tail current through a probe that
+scripts/model_params.tcl puts in the inductor's center-tap line. Once the
+tank harness returned the center tap through its inductance (lct, 0 in
+every bench but steps), the fit found no line to probe, and the model and
+trim benches stopped at every corner in the first whole run (CI of commit
+74a948a, stopped after the spec stage). The probe now goes into the
+center-tap inductance's line of the tank harness, or into the inductor's
+line of the whole-circuit harness, and a unit test builds the tank harness
+and probes it.

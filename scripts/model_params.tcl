@@ -32,10 +32,13 @@ proc fit::capacitance {frequency} {
 # ------------------------------------------------------------------------------
 
 # The inductor's centre tap fed through a probe (vtap), so that the tail
-# current is read directly.
+# current is read directly. The tank harness returns the tap through its
+# center-tap inductance, the whole-circuit harness straight to VDD.
 proc fit::probe_tap {text} {
     set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n\s*$} $text \
         "xind   lp  ln  tap  ind_ct10n\nvtap   vdd  tap  dc 0" text]
+    incr count [regsub -line {^lct\s+ct\s+vdd\s+\{lct\}\s*$} $text \
+        "lct    ct  tap  {lct}\nvtap   vdd  tap  dc 0" text]
     if {$count != 1} {
         error "fit: the deck has no inductor line to probe"
     }

@@ -239,6 +239,14 @@ test probe-1.1 {the inductor's centre tap is fed through vtap} -body {
         [regexp -line {^vtap\s+vdd\s+tap\s+dc 0$} $text]
 } -result {1 1}
 
+test probe-1.3 {the tank harness's center-tap inductance is fed through vtap} -body {
+    set text [vco::harness ".temp 27\n.param vdd=1.2" 0.6 0 tank]
+    set text [fit::probe_tap $text]
+    list [regexp -line {^lct\s+ct\s+tap\s+\{lct\}$} $text] \
+        [regexp -line {^vtap\s+vdd\s+tap\s+dc 0$} $text] \
+        [regexp -line {^xind\s+lp\s+ln\s+ct\s+ind_ct10n$} $text]
+} -result {1 1 1}
+
 test probe-1.2 {a deck with no inductor line is an error} -body {
     fit::probe_tap "* deck\nr1 a b 1"
 } -returnCodes error -result {fit: the deck has no inductor line to probe}

@@ -314,7 +314,8 @@ What is not built or not met is listed in signoff/pending, each with its
 reason. The tester's search on the whole transistor circuit takes about
 12 CPU-hours and has not been run to its end, while the same logic against
 the model passes at the five process corners. The drawn core misses two of
-its extraction budgets, the wiring on each off unit's switch nodes and the
-non-MIM capacitance across LP and LN, while every row is met on its
-extraction. The shutdown current is held at tt, and at ff_hot the
+its extraction budgets after three recorded attempts each, the wiring on
+each off unit's switch nodes (7.0 to 7.7 fF against 1 fF) and the non-MIM
+capacitance across LP and LN (0.218 pF against 0.2 pF), while every row is
+met on its extraction (runs/extraction.md section 6). The shutdown current is held at tt, and at ff_hot the
 core's leakage alone is over 3 uA.
