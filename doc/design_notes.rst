@@ -1178,3 +1178,16 @@ trim benches stopped at every corner in the first whole run (CI of commit
 center-tap inductance's line of the tank harness, or into the inductor's
 line of the whole-circuit harness, and a unit test builds the tank harness
 and probes it.
+
+9.12 Buffer current below zero at DC
+------------------------------------
+
+The model takes the buffer's, dividers' and bias current as ibuf + kdiv f
+through the runs at codes 0 and 31. With the buffer and dividers
+extracted, that line crossed zero at -36 uA at ss_cold, because the
+current rises faster with frequency than its offset allows, and the model
+bench stopped there (CI of commit caa5912). Where the line crosses zero
+above DC, and each run's current over its frequency lies within 10% of the
+other's, the current is now taken as kdiv f through the mean of the two
+runs. A current far from proportional still fails the fit, and the row
+model_current still holds the fitted current to 5% at codes 8, 15 and 16.

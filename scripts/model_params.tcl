@@ -419,7 +419,10 @@ proc fit::report {params} {
 # The buffer's, dividers' and bias current (all but the tap and IREF) as
 # ibuf + kdiv f through two oscillating runs at frequencies far apart. A
 # switching current never falls with frequency, so a fall is taken as a
-# constant current at the mean of the two.
+# constant current at the mean of the two. Where the line crosses zero above
+# DC (the extracted buffer at ss_cold) the current is taken as kdiv f through
+# the mean of the two, if each run's current over its frequency lies within
+# 10% of the other's; else the fit fails.
 proc fit::buffer_current {runs iref} {
     if {[llength $runs] != 2} {
         error "fit: the buffer current needs exactly two runs, not [llength $runs]"
@@ -441,7 +444,13 @@ proc fit::buffer_current {runs iref} {
     set kdiv [expr {max(0.0, ($i2 - $i1) / ($f2 - $f1))}]
     set ibuf [expr {0.5 * ($i1 + $i2 - $kdiv * ($f1 + $f2))}]
     if {$ibuf < 0} {
-        error "fit: the buffer current runs below zero at DC ($ibuf A)"
+        set r1 [expr {$i1 / $f1}]
+        set r2 [expr {$i2 / $f2}]
+        if {$r1 <= 0 || $r2 <= 0 || abs($r2 - $r1) > 0.1 * min($r1, $r2)} {
+            error "fit: the buffer current runs below zero at DC ($ibuf A) and is not proportional to frequency"
+        }
+        set ibuf 0.0
+        set kdiv [expr {($i1 + $i2) / ($f1 + $f2)}]
     }
     dict create ibuf $ibuf kdiv $kdiv
 }

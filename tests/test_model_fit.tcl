@@ -110,6 +110,15 @@ test buffer-1.8 {a slope that puts the current below zero at DC is an error} -bo
     fit::buffer_current [list $low $high] 100e-6
 } -returnCodes error -match glob -result {fit: the buffer current runs below zero at DC*}
 
+test buffer-1.9 {a line below zero at DC near a proportional current goes through zero} -body {
+    set low [dict create frequency 900e6 tap 1.6e-3 supply [expr {1.7e-3 + 2.5e-13 * 900e6 - 20e-6}]]
+    set high [dict create frequency 1050e6 tap 1.6e-3 supply [expr {1.7e-3 + 2.6e-13 * 1050e6 - 20e-6}]]
+    set fit [fit::buffer_current [list $low $high] 100e-6]
+    set i1 [expr {2.5e-13 * 900e6 - 20e-6}]
+    set i2 [expr {2.6e-13 * 1050e6 - 20e-6}]
+    list [dict get $fit ibuf] [expr {abs([dict get $fit kdiv] - ($i1 + $i2) / 1950e6) < 1e-18}]
+} -result {0.0 1}
+
 # ------------------------------------------------------------------------------
 #  Loss slope
 # ------------------------------------------------------------------------------
