@@ -987,6 +987,14 @@ the whole circuit at each corner and a second at tt) and the model's start
 from EN, and took 52 min 50 s (spec stage 2528 s, faults 604 s with the
 buffer feedback fault's power-down bench at tt).
 
+With every block extracted (the buffer's and dividers' own netlists and the
+inverter load from the kit's layout), the lcvco spec stage of commit
+40a8ffb took 3607 s in a CI run that a restart of the machine cut off
+after that stage, and 4709 s in the next, whole, CI run of the same commit
+(96 min 58 s of wall time), which shared the machine with other
+simulations. The rise from 2528 s comes from the extracted buffer and
+dividers in every transient of the whole circuit.
+
 8. Power-down
 =============
 
