@@ -24,6 +24,7 @@ MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 gds:
 	$(MAGIC_RUN) layout/lcvco_core.tcl </dev/null
+	$(MAGIC_RUN) layout/lcvco_tailsw.tcl </dev/null
 	$(MAGIC_RUN) layout/sqbuf.tcl </dev/null
 	$(MAGIC_RUN) layout/tspc_div2.tcl </dev/null
 	$(MAGIC_RUN) layout/lcvco.tcl </dev/null
@@ -31,6 +32,7 @@ gds:
 layout: gds
 	$(SIGNOFF) extract -D merged= signoff/lcvco_core.toml lcvco_core
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
+	$(SIGNOFF) extract signoff/lcvco_tailsw.toml lcvco_tailsw
 	$(SIGNOFF) extract signoff/sqbuf.toml sqbuf
 	$(SIGNOFF) extract signoff/tspc_div2.toml tspc_div2
 	$(SIGNOFF) extract -D merged= signoff/lcvco_macro.toml lcvco

@@ -4,8 +4,9 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/lcvco_core.spice
+.include ../cells/lcvco_tailsw.spice
 
-* supplies, bias and code 16, enabled
+* supplies, bias, code 16 and tail code 5, enabled
 vdd    vdd    0     dc {vdd}
 iref   vdd    iref  dc 100u
 vtune  vtune  0     dc 0.6
@@ -14,12 +15,16 @@ vb1    b1     0     dc 0
 vb2    b2     0     dc 0
 vb3    b3     0     dc 0
 vb4    b4     0     dc {vdd}
+va0    a0     0     dc {vdd}
+va1    a1     0     dc 0
+va2    a2     0     dc {vdd}
 
 * The tank nodes sit on the supply, as the inductor's center tap holds them.
 vlp    lp     vdd   dc 0 ac 1
 vln    ln     vdd   dc 0 ac 0
 
-xcore  lp ln vtune iref b0 b1 b2 b3 b4 vdd vdd 0 lcvco_core
+xcore  lp ln vtune iref g0 g1 g2 b0 b1 b2 b3 b4 vdd vdd 0 lcvco_core
+xsw    a0 a1 a2 iref g0 g1 g2 vdd 0 lcvco_tailsw
 
 .control
 ac lin 1 960meg 960meg

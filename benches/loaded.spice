@@ -1,12 +1,13 @@
 * ----------------------------------------------------------------------------
 * loaded.spice  lcvco top with the macro's own wiring loads
 * ----------------------------------------------------------------------------
-* The four blocks of cells/lcvco.spice with the capacitance of the nets that
+* The five blocks of cells/lcvco.spice with the capacitance of the nets that
 * the macro layout adds between them. The leaves bring their own extracted
 * wiring, so only the top's tracks are added here.
 
-.subckt lcvco_loaded VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4
-xcore  LP  LN  VTUNE  IREF  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
+.subckt lcvco_loaded VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4
+xcore  LP  LN  VTUNE  IREF  G0  G1  G2  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
+xsw    A0  A1  A2  IREF  G0  G1  G2  VDD  VSS  lcvco_tailsw
 xbuf   LP  LN  CK1  EN  VDD  VSS  sqbuf
 xdiv1  CK1  CK2  EN  VDD  VSS  tspc_div2
 xdiv2  CK2  CK4  EN  VDD  VSS  tspc_div2

@@ -11,10 +11,11 @@
 .include ../build/extracted/lcvco_core_merged.spice
 .include ../build/extracted/sqbuf.spice
 .include ../build/extracted/tspc_div2.spice
+.include ../build/extracted/lcvco_tailsw.spice
 .include loaded.spice
 .include ../models/ind_ct10n.spice
 
-* supplies, bias, code and tuning
+* supplies, bias, codes and tuning
 vdd    vdd   0  dc {vdd}
 ira    vdd   ira  dc 100u
 irl    vdd   irl  dc 100u
@@ -24,11 +25,14 @@ vb1    b1    0  dc 0
 vb2    b2    0  dc 0
 vb3    b3    0  dc 0
 vb4    b4    0  dc 0
+va0    a0    0  dc {vdd}
+va1    a1    0  dc 0
+va2    a2    0  dc {vdd}
 ven    en    0  dc {vdd}
 
 * assembled macro and leaves
-xmacro   vdd 0 ira vtune b0 b1 b2 b3 b4 en lpa lna ck4a  lcvco
-xleaves  vdd 0 irl vtune b0 b1 b2 b3 b4 en lpl lnl ck4l  lcvco_loaded
+xmacro   vdd 0 ira vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpa lna ck4a  lcvco
+xleaves  vdd 0 irl vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpl lnl ck4l  lcvco_loaded
 xinda    lpa lna vdd  ind_ct10n
 xindl    lpl lnl vdd  ind_ct10n
 cla      ck4a 0  2f

@@ -15,6 +15,7 @@
 * figures by 0.5 MHz/V (VSS held) and 0.8 MHz/V (VDD held).
 
 .include ../cells/lcvco_core.spice
+.include ../cells/lcvco_tailsw.spice
 .include ../cells/sqbuf.spice
 .include ../models/ind_ct10n.spice
 .include conditions.spice
@@ -25,9 +26,10 @@
 
 * core, buffer and inductor, CK1 loaded as by the first divider; the
 * dividers load only CK1, and without them a run takes about a sixth less
-xcore  lp   ln    vtune iref  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xcore  lp   ln    vtune iref  g0 g1 g2  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xsw    a0   a1    a2    iref  g0 g1 g2  vdd  0  lcvco_tailsw
 xbuf   lp   ln    ck1   en    vdd   0  sqbuf
-xind   lp   ln    vdd   ind_ct10n
+xind   lp   ln    vdd   ind_ct10n  rs={rs}
 xwc1   ck1  0     cparasitic  c=14f
 
 * supply, reference and code
@@ -39,11 +41,17 @@ vb1    bs1  0     pwl(0 0 20n {vdd*b1})
 vb2    bs2  0     pwl(0 0 20n {vdd*b2})
 vb3    bs3  0     pwl(0 0 20n {vdd*b3})
 vb4    bs4  0     pwl(0 0 20n {vdd*b4})
+va0    as0  0     pwl(0 0 20n {vdd*(amp-2*floor(amp/2))})
+va1    as1  0     pwl(0 0 20n {vdd*(floor(amp/2)-2*floor(amp/4))})
+va2    as2  0     pwl(0 0 20n {vdd*floor(amp/4)})
 rb0    bs0  b0    1k
 rb1    bs1  b1    1k
 rb2    bs2  b2    1k
 rb3    bs3  b3    1k
 rb4    bs4  b4    1k
+ra0    as0  a0    1k
+ra1    as1  a1    1k
+ra2    as2  a2    1k
 ren    vdd  en    1k
 
 * tuning input

@@ -5,7 +5,8 @@
 * and the sleep are bench conditions (conditions.spice) that the header may
 * set,
 * and vtune, ramp (1: supply ramp from 0, 0: DC supply and a start from the
-* operating point) and the code bits b0..b4 are set by each bench.
+* operating point) and the code bits b0..b4 are set by each bench. The
+* tail code's bits a0..a2 follow amp.
 
 * supply, reference and code
 .if (ramp == 1)
@@ -19,6 +20,9 @@ vb1    bs1  0     pwl(0 0 20n {vdd*b1})
 vb2    bs2  0     pwl(0 0 20n {vdd*b2})
 vb3    bs3  0     pwl(0 0 20n {vdd*b3})
 vb4    bs4  0     pwl(0 0 20n {vdd*b4})
+va0    as0  0     pwl(0 0 20n {vdd*(amp-2*floor(amp/2))})
+va1    as1  0     pwl(0 0 20n {vdd*(floor(amp/2)-2*floor(amp/4))})
+va2    as2  0     pwl(0 0 20n {vdd*floor(amp/4)})
 ikick  0    kick  pwl(0 0 20n 0 {20n+100p} {kick} {21n+100p} {kick} {21n+200p} 0
 +                     {sleep_to} 0 {sleep_to+100p} {kick} {sleep_to+1n+100p} {kick}
 +                     {sleep_to+1n+200p} 0)
@@ -31,6 +35,9 @@ vb1    bs1  0     dc {vdd*b1}
 vb2    bs2  0     dc {vdd*b2}
 vb3    bs3  0     dc {vdd*b3}
 vb4    bs4  0     dc {vdd*b4}
+va0    as0  0     dc {vdd*(amp-2*floor(amp/2))}
+va1    as1  0     dc {vdd*(floor(amp/2)-2*floor(amp/4))}
+va2    as2  0     dc {vdd*floor(amp/4)}
 ikick  0    kick  pulse(0 {kick} 1n 100p 100p 1n 1)
 .endif
 rsup   sup  vdd  1
@@ -39,6 +46,9 @@ rb1    bs1  b1   1k
 rb2    bs2  b2   1k
 rb3    bs3  b3   1k
 rb4    bs4  b4   1k
+ra0    as0  a0   1k
+ra1    as1  a1   1k
+ra2    as2  a2   1k
 ren    ens  en   1k
 
 * tuning input

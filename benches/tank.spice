@@ -8,15 +8,17 @@
 * the whole circuit about 17 times as slow.
 
 .include ../cells/lcvco_core.spice
+.include ../cells/lcvco_tailsw.spice
 .include ../cells/sqbuf.spice
 .include ../models/ind_ct10n.spice
 .include conditions.spice
 .include sources.spice
 
 * core, buffer and inductor
-xcore  lp  ln  vtune  iref  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xcore  lp  ln  vtune  iref  g0 g1 g2  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
+xsw    a0  a1  a2  iref  g0  g1  g2  vdd  0  lcvco_tailsw
 xbuf   lp  ln  ck1  en  vdd  0  sqbuf
-xind   lp  ln  ct  ind_ct10n
+xind   lp  ln  ct  ind_ct10n  rs={rs}
 lct    ct  vdd  {lct}
 
 * CK1's top track (1.9 fF, runs/macro_extraction.md) and the first

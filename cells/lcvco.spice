@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* lcvco.spice  lcvco top: core, squaring buffer, dividers
+* lcvco.spice  lcvco top: core, tail switches, buffer, dividers
 * ----------------------------------------------------------------------------
 * The leaf blocks come from their own files. The macro's LVS compares its
 * layout with this file, so it holds no wire loads: the benches' own top
@@ -8,9 +8,11 @@
 .include lcvco_core.spice
 .include sqbuf.spice
 .include tspc_div2.spice
+.include lcvco_tailsw.spice
 
-.subckt lcvco VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4
-xcore  LP  LN  VTUNE  IREF  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
+.subckt lcvco VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4
+xcore  LP  LN  VTUNE  IREF  G0  G1  G2  B0  B1  B2  B3  B4  EN  VDD  VSS  lcvco_core
+xsw    A0  A1  A2  IREF  G0  G1  G2  VDD  VSS  lcvco_tailsw
 xbuf   LP  LN  CK1  EN  VDD  VSS  sqbuf
 xdiv1  CK1  CK2  EN  VDD  VSS  tspc_div2
 xdiv2  CK2  CK4  EN  VDD  VSS  tspc_div2

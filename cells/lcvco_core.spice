@@ -6,8 +6,8 @@
 .include lcvco_var.spice
 .include lcvco_bank.spice
 
-.subckt lcvco_core LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS
-x1  LP  LN  IREF   ENB  VSS  lcvco_pair
+.subckt lcvco_core LP LN VTUNE IREF G0 G1 G2 B0 B1 B2 B3 B4 EN VDD VSS
+x1  LP  LN  IREF  G0  G1  G2  ENB  VSS  lcvco_pair
 x2  LP  LN  VTUNE  VSS  lcvco_var
 x3  LP  LN  B0  B1  B2  B3  B4  EN  ENB  VDD  VSS  lcvco_bank
 

@@ -1191,3 +1191,54 @@ above DC, and each run's current over its frequency lies within 10% of the
 other's, the current is now taken as kdiv f through the mean of the two
 runs. A current far from proportional still fails the fit, and the row
 model_current still holds the fitted current to 5% at codes 8, 15 and 16.
+
+10. Amplitude control
+=====================
+
+The tail mirror is split into a fixed part of 22 units and segments of 2, 4
+and 8 units on their own gate lines, which the switch cell (lcvco_tailsw)
+ties to IREF or to VSS under the code amp[2:0]. Code 5 is the 1.6 mA of the
+fixed tail before, and the range is 1.1 to 1.8 mA in 0.1 mA steps. A peak
+detector (lcvco_pkdet) and two clocked comparators (lcvco_cmp) give the
+logic its flags.
+
+10.1 Tail rows too wide for the centre column
+---------------------------------------------
+
+The tail had two rows of 17 fingers at a 2 um pitch. The segments need 19
+a row, which at that pitch ran into the varactor's inner trunks. Four rows
+of 10 would have fitted the width but not the height under the pair. The
+pitch is now 1.9 um, which leaves the fingers' diffusions 0.22 um apart,
+the tracks end 0.25 um short of the trunks, and the second row is the first
+turned end for end, so every group keeps its centroid on the axis. At that
+pitch the via pads of two neighbouring stripes on the same track left a
+0.16 um Metal1 notch at the row's right end (the kit's DRC, M1.b), so such
+stripes are now joined on Metal1 at their track.
+
+10.2 Segment gate lines shorted to VTUNE
+----------------------------------------
+
+The gate lines first rose from the band under the varactor to the tail
+rows on Metal4, which crossed the varactor's Metal4 VTUNE bar, and the
+core's LVS reported VTUNE shorted to G0, G1 and G2. They now rise on
+Metal5 and turn onto Metal4 only in the band.
+
+10.3 Segment switches slow at ss_cold
+-------------------------------------
+
+With IREF at 0.556 V and VDD at 1.08 V, both devices of each pass gate are
+near threshold at ss_cold, and with 1 um devices the largest segment's gates
+stayed more than 5 mV from IREF for 123 ns after the code stepped
+(signoff/lcvco_tailsw.toml, tailsw_settle). The pass gates are now 2 um a
+side, which gives 47.7 ns at ss_cold and under 8 ns at tt and ff_hot,
+against the 333 ns between the loop's steps. The same run shows IREF dip by
+78 to 127 mV when all three segments switch on at once, the charge that
+their gates take from the mirror's line.
+
+10.4 Code pins found at their track labels
+------------------------------------------
+
+The switch cell labelled its A tracks with the same names as its A pins,
+so the macro script found the track's point label instead of the pin and
+drew 5 nm wide pin lines, which the kit's DRC refused (M2.a). Only the
+internal AB tracks are labelled now.

@@ -20,14 +20,17 @@
 # CK1 runs on Metal2 round the LP side of the first divider, CK2 jumps the
 # gap between the dividers, CK4 leaves to a channel right of the core on
 # Metal2 and runs down it on Metal3. EN runs down the same channel and
-# along a bus under the dividers. Every other pin is the core's own,
-# continued on Metal2 to the bottom edge.
+# along a bus under the dividers. The tail segment switches sit under the
+# core, left of its IREF pin, and their gate lines jog up on Metal2 to the
+# core's G pins; their A pins go down to the bottom edge. Every other pin
+# is the core's own, continued on Metal2 to the bottom edge.
 
 set gap_core        2.5     ;# core top to divider bottom, room for the EN bus
 set gap_blocks      3.0     ;# dividers to buffer, room for CK1 and EN
 set gap_dividers    1.0
 set margin_top      1.5
-set margin_bottom   5.0
+set margin_bottom   5.0     ;# bottom edge to the switches, room for the buses
+set gap_switch      3.0     ;# switches to the core, room for the gate line jogs
 set margin_side     1.0
 
 # decoupling: capacitor size and pitch, and the via columns
@@ -55,6 +58,7 @@ set channel_width   7.1
 set bottom_en       3.2
 set bottom_vdd      1.8
 set bottom_ck4_via  1.2
+set bottom_vss      4.2
 
 # ------------------------------------------------------------------------------
 #  Leaf cells
@@ -70,7 +74,7 @@ units microns
 snap internal
 source layout/primitives.tcl
 
-foreach cell {lcvco_core sqbuf tspc_div2} {
+foreach cell {lcvco_core lcvco_tailsw sqbuf tspc_div2} {
     gds read build/gds/$cell.gds
 }
 
@@ -104,7 +108,9 @@ proc cell_ports {cell names} {
 set core_box [cell_box lcvco_core]
 set buf_box  [cell_box sqbuf]
 set div_box  [cell_box tspc_div2]
-set core_ports [cell_ports lcvco_core {LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS}]
+set core_ports [cell_ports lcvco_core {LP LN VTUNE IREF G0 G1 G2 B0 B1 B2 B3 B4 EN VDD VSS}]
+set sw_box   [cell_box lcvco_tailsw]
+set sw_ports [cell_ports lcvco_tailsw {A0 A1 A2 IREF G0 G1 G2 VDD VSS}]
 set buf_ports  [cell_ports sqbuf {LP LN CK1 EN VDD VSS}]
 set div_ports  [cell_ports tspc_div2 {CK Q EN VDD VSS}]
 
@@ -156,7 +162,13 @@ set at_div2 [put tspc_div2 $div_box [expr {$gap_dividers / 2.0}] $y_div]
 set y_buf [expr {$y_div + $div_h + $gap_blocks}]
 set at_buf [put sqbuf $buf_box [expr {-$buf_w / 2.0}] $y_buf]
 set y_top [expr {$y_buf + ($buf_y2 - $buf_y1) + $margin_top}]
-set y_bottom [expr {$core_y1 - $margin_bottom}]
+lassign $sw_box sw_x1 sw_y1 sw_x2 sw_y2
+set sw_w [expr {$sw_x2 - $sw_x1}]
+set sw_h [expr {$sw_y2 - $sw_y1}]
+set x_sw [expr {[lindex [dict get $core_ports IREF] 1] - 0.55 - $sw_w}]
+set y_sw [expr {$core_y1 - $gap_switch - $sw_h}]
+set at_sw [put lcvco_tailsw $sw_box $x_sw $y_sw]
+set y_bottom [expr {$y_sw - $margin_bottom}]
 set x_left [expr {$core_x1 - $margin_side}]
 set x_channel $core_x2
 set x_right [expr {$core_x2 + $channel_width}]
@@ -261,6 +273,43 @@ set core_en [moved $core_ports EN $at_core]
 set xc [centre_x $core_en]
 rect m3 $xc [expr {$y_en_bottom - $track_w / 2}] $x_en [expr {$y_en_bottom + $track_w / 2}]
 via m2 m3 $xc $y_en_bottom
+
+# ------------------------------------------------------------------------------
+#  Tail segment switches
+# ------------------------------------------------------------------------------
+
+# Gate lines: up from the switches, across at y_jog, up to the core's pin.
+# G0 crosses lowest, so that no line crosses another on Metal2.
+set y_sw_top [expr {$y_sw + $sw_h}]
+foreach k {0 1 2} {
+    set from [moved $sw_ports G$k $at_sw]
+    set to [moved $core_ports G$k $at_core]
+    set xf [centre_x $from]
+    set xt [centre_x $to]
+    set y_jog [expr {$y_sw_top + 0.75 + 0.7 * $k}]
+    rect m2 [expr {$xf - 0.15}] $y_sw_top [expr {$xf + 0.15}] [expr {$y_jog + 0.15}]
+    rect m2 [expr {$xf - 0.15}] [expr {$y_jog - 0.15}] [expr {$xt + 0.15}] [expr {$y_jog + 0.15}]
+    rect m2 [expr {$xt - 0.15}] [expr {$y_jog - 0.15}] [expr {$xt + 0.15}] $core_y1
+}
+
+# IREF: the switches' track joins the core's IREF pin line on its way down
+set sw_iref [moved $sw_ports IREF $at_sw]
+set core_iref [moved $core_ports IREF $at_core]
+rect m2 [lindex $sw_iref 1] [lindex $sw_iref 2] [expr {[lindex $core_iref 1] + 0.1}] [lindex $sw_iref 4]
+
+# VDD from the top rail down to the bottom strip's Metal4 bus, VSS from the
+# bottom rail to a Metal3 bus along the strip to the core's VSS pin
+set y_vdd_bus [expr {$y_bottom + $bottom_vdd}]
+set xs [expr {$x_sw + 0.5}]
+via m1 m4 $xs [expr {$y_sw_top - 0.3}]
+rect m4 [expr {$xs - 0.3}] $y_vdd_bus [expr {$xs + 0.3}] [expr {$y_sw_top - 0.3}]
+set y_vss_bus [expr {$y_bottom + $bottom_vss}]
+via m1 m3 $xs [expr {$y_sw + 0.3}]
+rect m3 [expr {$xs - 0.2}] [expr {$y_vss_bus - 0.2}] [expr {$xs + 0.2}] [expr {$y_sw + 0.3}]
+set core_vss [moved $core_ports VSS $at_core]
+set xv [centre_x $core_vss]
+rect m3 [expr {$xv - 0.2}] [expr {$y_vss_bus - 0.2}] [expr {$xs + 0.2}] [expr {$y_vss_bus + 0.2}]
+via m2 m3 $xv $y_vss_bus
 
 # ------------------------------------------------------------------------------
 #  Decoupling
@@ -383,7 +432,7 @@ array set pin_kind {
     VDD {inout power}  VSS {inout ground}  LP {inout analog}  LN {inout analog}
     VTUNE {input analog}  IREF {input analog}  B0 {input signal}  B1 {input signal}
     B2 {input signal}  B3 {input signal}  B4 {input signal}  EN {input signal}
-    CK4 {output signal}
+    CK4 {output signal}  A0 {input signal}  A1 {input signal}  A2 {input signal}
 }
 
 # the core's bottom pins continued to the bottom edge, with their labels
@@ -400,6 +449,14 @@ foreach name {LP LN} bar {core_lp core_ln} {
     incr index
 }
 pin CK4 m2 [expr {$x_ck4 - 0.3}] $y_bottom [expr {$x_ck4 + 0.3}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind(CK4)
+incr index
+
+# the switches' code pins straight down to the bottom edge
+foreach name {A0 A1 A2} {
+    lassign [moved $sw_ports $name $at_sw] layer x1 y1 x2 y2
+    pin $name m2 $x1 $y_bottom $x2 $y2 $index {*}$pin_kind($name)
+    incr index
+}
 
 # VDD and VSS again at the top edge, as further shapes of the same ports
 foreach side {-1 1} {

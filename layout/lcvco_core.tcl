@@ -16,11 +16,12 @@ set pair_width          2.0
 set pair_length         0.13
 set pair_fingers        10
 
-# tail mirror, fingers a device, in two rows
+# tail mirror, one finger a device, in two rows: the first row's order
+# left to right (F fixed, R reference, S0 S1 S2 the segments of 2, 4 and
+# 8 fingers); the second row is its mirror image
 set tail_width          4.0
 set tail_length         1.0
-set tail_fingers        32
-set reference_fingers   2
+set tail_order          {F S2 F S1 F S2 F F R S0 F F S2 F S1 F S2 F F}
 
 # ------------------------------------------------------------------------------
 #  Placement rules
@@ -39,8 +40,10 @@ set reference_fingers   2
 # each device of a row, so that no nmos lies more than 13 um from a tap.
 # The pair is one row of single fingers, ABBA repeated, with an end dummy on
 # each side, between the varactor halves. The tail lies under it in two
-# identical rows, each a dummy, half the tail, the reference finger, the
-# other half and a dummy, so the reference sits on the tail's centroid.
+# rows, each with a dummy at both ends, the second the first turned end for
+# end, so every group of fingers (fixed part, reference, each segment) has
+# its centroid on the axis, halfway between the rows. Each segment's gate
+# line comes from the right channel on Metal4 and drops to its track.
 # Dummies have every terminal on VSS, so LVS drops them.
 # The bank cell lies under all of this, with the enable inverter, the
 # sleep switches and clamps in its generator. LP and LN leave on TopMetal2
@@ -254,6 +257,7 @@ proc varactor_half {} {
 # Each role is {gate left right}, the track of each terminal.
 proc finger_row {w l x0 pitch y roles tracks} {
     set k 0
+    set previous ""
     foreach role $roles {
         set x [expr {$x0 + $k * $pitch}]
         place $w $l 1 $x $y
@@ -265,6 +269,14 @@ proc finger_row {w l x0 pitch y roles tracks} {
             set yt [dict get $tracks $left]
             rect m1 [stripe_x $x $l 1 0] [expr {$yt - 0.18}] [stripe_x $x $l 1 1] [expr {$yt + 0.18}]
         }
+
+        # A stripe on the same track as its neighbour's is joined to it, so
+        # that their via pads leave no notch at a tight pitch.
+        if {$previous eq $left} {
+            set yt [dict get $tracks $left]
+            rect m1 [stripe_x [expr {$x - $pitch}] $l 1 1] [expr {$yt - 0.18}] [stripe_x $x $l 1 0] [expr {$yt + 0.18}]
+        }
+        set previous $right
         incr k
     }
 }
@@ -353,26 +365,27 @@ getcell lcvco_vargroup child 0 0 parent 0 0
 select clear
 
 # ------------------------------------------------------------------------------
-#  Tail: two rows, dummy, half tail, reference, half tail, dummy
+#  Tail: two rows of dummy, fixed fingers, reference and segments, dummy
 # ------------------------------------------------------------------------------
 
-set tail_pitch 2.0
-set half [expr {$tail_fingers / 4}]
-set roles [list {VSSg VSSs VSSs}]
-for {set i 0} {$i < $half} {incr i} { lappend roles {IREFg TAILd VSSs} }
-for {set i 0} {$i < $reference_fingers / 2} {incr i} { lappend roles {IREFg IREFd VSSs} }
-for {set i 0} {$i < $half} {incr i} { lappend roles {IREFg TAILd VSSs} }
-lappend roles {VSSg VSSs VSSs}
-set count [llength $roles]
+# At 1.9 um the fingers' diffusions are 0.22 um apart, and the tracks end
+# 0.25 um short of the varactor's inner trunks.
+set tail_pitch 1.9
+array set tail_gate {F IREFg R IREFg S0 G0g S1 G1g S2 G2g}
+array set tail_drain {F TAILd R IREFd S0 TAILd S1 TAILd S2 TAILd}
+set count [expr {[llength $tail_order] + 2}]
 set tail_x0 [expr {-($count - 1) * $tail_pitch / 2.0}]
 set tail_x1 [expr {-$tail_x0}]
 
 set y_row 4.1
 set tail_rows {}
-foreach r {0 1} {
-    set tracks [row_tracks $tail_width $y_row {IREFg VSSg} {TAILd IREFd VSSs}]
+foreach order [list $tail_order [lreverse $tail_order]] {
+    set roles [list {VSSg VSSs VSSs}]
+    foreach finger $order { lappend roles [list $tail_gate($finger) $tail_drain($finger) VSSs] }
+    lappend roles {VSSg VSSs VSSs}
+    set tracks [row_tracks $tail_width $y_row {IREFg G0g G1g G2g VSSg} {TAILd IREFd VSSs}]
     finger_row $tail_width $tail_length $tail_x0 $tail_pitch $y_row $roles $tracks
-    dict for {name yt} $tracks { track m2 [expr {$tail_x0 - 1.3}] [expr {$tail_x1 + 1.3}] $yt }
+    dict for {name yt} $tracks { track m2 [expr {$tail_x0 - 1.25}] [expr {$tail_x1 + 1.25}] $yt }
     foreach name {VSSg VSSs} { via m2 m3 [expr {$tail_x0 - 1.0}] [dict get $tracks $name] }
     foreach name {IREFg IREFd} { via m2 m3 [expr {$tail_x1 + 1.0}] [dict get $tracks $name] }
     via m2 m3 0 [dict get $tracks TAILd]
@@ -441,6 +454,23 @@ rect m1 [expr {-$column - 0.1}] -0.9 [expr {$column + 0.1}] -0.4
 via m1 m3 $x -0.65
 set x_iref [expr {$tail_x1 + 1.0}]
 rect m3 [expr {$x_iref - 0.2}] -3.2 [expr {$x_iref + 0.2}] [dict get [lindex $tail_rows 1] IREFg]
+
+# Segment gate lines: on Metal5 up into both rows at x_gate, over the
+# varactor's VTUNE bar, then on Metal4 along the band between the varactor
+# and the bank at y_band and down the right channel at x_channel, over the
+# IREF rail, to pins left of IREF. The lines are ordered so that none
+# crosses another on Metal4.
+set x_gate    {16.4 17.2 18.0}
+set y_band    {-3.5 -2.7 -1.9}
+set x_edge [expr {$lcvco_bank::geo(width) / 2.0}]
+set x_channel [list [expr {$x_edge + 0.66}] [expr {$x_edge + 1.46}] [expr {$x_edge + 2.26}]]
+foreach k {0 1 2} xg $x_gate yb $y_band {
+    set yt [dict get [lindex $tail_rows 1] G${k}g]
+    rect m5 [expr {$xg - 0.2}] [expr {$yb - 0.2}] [expr {$xg + 0.2}] [expr {$yt + 0.2}]
+    via m4 m5 $xg $yb
+    foreach row $tail_rows { via m2 m5 $xg [dict get $row G${k}g] }
+    rect m4 [expr {$xg - 0.2}] [expr {$yb - 0.2}] [expr {[lindex $x_channel $k] + 0.2}] [expr {$yb + 0.2}]
+}
 
 # ------------------------------------------------------------------------------
 #  LP and LN on TopMetal2
@@ -529,6 +559,19 @@ pin IREF  m2 [expr {$x_out - 0.3}] $y_pin [expr {$x_out + 0.3}] [expr {$y_pin + 
 # leaves its right edge and joins the IREF rail here.
 lassign $bank_port(IREF) x1 y1 x2 y2
 rect m3 $x1 $y1 [expr {$x_out + 0.2}] $y2
+
+# segment gate lines from the channel to their pins, G0 nearest IREF
+set x_gpin [list [expr {$x_edge + 0.06}] [expr {$x_edge - 0.74}] [expr {$x_edge - 1.54}]]
+set y_jog  [list [expr {$y_ring_bottom + 1.9}] [expr {$y_ring_bottom + 1.1}] [expr {$y_ring_bottom + 0.3}]]
+set index 13
+foreach k {0 1 2} xc $x_channel xp $x_gpin yj $y_jog yb $y_band {
+    rect m4 [expr {$xc - 0.2}] [expr {$yj - 0.2}] [expr {$xc + 0.2}] [expr {$yb + 0.2}]
+    rect m4 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xc + 0.2}] [expr {$yj + 0.2}]
+    via m2 m4 $xp $yj
+    rect m2 [expr {$xp - 0.15}] $y_pin [expr {$xp + 0.15}] $yj
+    pin G$k m2 [expr {$xp - 0.15}] $y_pin [expr {$xp + 0.15}] [expr {$y_pin + 0.7}] $index
+    incr index
+}
 
 # code bits, enable and supplies straight down from the bank; VSS joins the ring
 set index 5
