@@ -141,7 +141,7 @@ Two commands serve.
 
 `make model` compiles the behavioural model models/lcvco.va with OpenVAF
 into build/models/, and `make test` does it too. `make layout` draws the
-core, the buffer, the divider and the macro, writes the macro's GDS and LEF,
+core, the buffer, the divider, the peak detector and the macro, writes the macro's GDS and LEF,
 extracts each and writes the merged netlists of the core and the macro.
 `make views` copies the built LEF to lef/lcvco.lef, the abstract view that
 users take, which the macro's configuration holds equal to the build's.
@@ -206,6 +206,7 @@ Each block is one SPICE subcircuit in its own file.
 | Core | cells/lcvco_core.spice | LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS |
 | Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
+| Peak detector | cells/lcvco_pkdet.spice | LP LN IREF DH DL REF VDD VSS |
 | Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4 |
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
@@ -236,6 +237,11 @@ blocks are in the benches' own top, benches/loaded.spice, from the macro's
 extraction (runs/macro_extraction.md), and the bench load sg13g2_inv_1 is
 the kit's layout, extracted. The comparison of the core with its extraction
 budgets is in runs/extraction.md.
+
+The peak detector of the amplitude loop (layout/lcvco_pkdet.tcl) is drawn
+and signed off on its own extraction by signoff/lcvco_pkdet.toml, with its
+thresholds, common mode, settling, ripple, current and tank load as rows.
+It is not yet placed in the macro or the top.
 
 ## 4. Benches
 
@@ -269,6 +275,7 @@ every deck, while a header parameter that no bench source reads fails.
 | core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
 | sqbuf_duty | benches/sqbuf_duty.sp | duty_pct, ck1_overshoot_mv (signoff/sqbuf.toml) |
 | div_toggle | benches/div_toggle.sp | max_toggle_mhz (signoff/tspc_div2.toml) |
+| pkdet | benches/pkdet.sp | pkdet_low_v, pkdet_high_v, pkdet_ratio, pkdet_cm_drop_v, pkdet_settle_ns, pkdet_ripple_mv, pkdet_current_ua, pkdet_cin_ff (signoff/lcvco_pkdet.toml) |
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
