@@ -71,8 +71,8 @@ file delete -force $work
 file mkdir $work
 
 set config [file join $flow::root flow config.mk]
-set rtl    [file join $flow::root rtl $flow::design.sv]
-foreach path [list $config $rtl] {
+set sources [list [file join $flow::root rtl $flow::design.sv] [file join $flow::root rtl lcvco_amp.sv]]
+foreach path [list $config {*}$sources] {
     if {![file readable $path]} {
         flow::fail "can't read $path"
     }

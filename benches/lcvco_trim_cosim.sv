@@ -19,20 +19,25 @@ module lcvco_trim_cosim (
     assign outputs = {bank, code, done, miss};
 
     // The model's own EN pin is tied high in the trim loop's decks, and the
-    // logic bench drives this input.
+    // logic bench drives this input. The model has no swing comparators, so
+    // the amplitude loop sees neither flag and keeps its reset code.
 
     lcvco_trim logic_under_test (
-        .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .en      (1'b1),
-        .trim    (trim),
-        .start   (start),
-        .ck4     (ck4),
-        .fuse    (fuse),
-        .bank    (bank),
-        .code    (code),
-        .done    (done),
-        .miss    (miss)
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .en       (1'b1),
+        .trim     (trim),
+        .start    (start),
+        .ck4      (ck4),
+        .fuse     (fuse),
+        .update   (1'b0),
+        .amp_high (1'b0),
+        .amp_low  (1'b0),
+        .bank     (bank),
+        .code     (code),
+        .done     (done),
+        .miss     (miss),
+        .amp      ()
     );
 
 endmodule

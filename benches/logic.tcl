@@ -4,7 +4,7 @@
 
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable sources {rtl/lcvco_trim.sv tests/logic/lcvco_trim_tb.sv}
+    variable sources {rtl/lcvco_trim.sv rtl/lcvco_amp.sv tests/logic/lcvco_trim_tb.sv}
     variable names {failures reset_unknowns}
 }
 

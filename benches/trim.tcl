@@ -9,7 +9,7 @@ set folder  [vco::need SIGNOFF_DIR]
 set netlist [vco::need SIGNOFF_NETLIST]
 set header  [vco::trim_header]
 set osdi    [file join $vco::root build models lcvco.osdi]
-set rtl     [file join $vco::root rtl lcvco_trim.sv]
+set rtl     [list [file join $vco::root rtl lcvco_trim.sv] [file join $vco::root rtl lcvco_amp.sv]]
 
 # parameters at 27 C and 1.2 V
 vco::ngspice_all [list [fit::ac_deck $folder $header $netlist 1.2] \

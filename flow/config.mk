@@ -7,7 +7,7 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 export PLATFORM           = ihp-sg13g2
 export DESIGN_NAME        = lcvco_trim
 export DESIGN_NICKNAME    = lcvco_trim
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/lcvco_trim.sv)
+export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/lcvco_trim.sv $(FLOW_DIR)/../rtl/lcvco_amp.sv)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -28,8 +28,12 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------------------------
 #  Ports
 # ------------------------------------------------------------------------------
-set ref_inputs  [get_ports {rst_n trim start}]
-set ref_outputs [get_ports {bank[*] code[*] done miss}]
+# The swing comparators are clocked by clk_ref and change shortly after its
+# rising edge. They and the update pulse still enter through two-flop
+# synchronisers, and are timed here like trim and start so that no
+# synchroniser input is left unconstrained.
+set ref_inputs  [get_ports {rst_n trim start update amp_high amp_low}]
+set ref_outputs [get_ports {bank[*] code[*] done miss amp[*]}]
 
 set_input_delay  -clock clk_ref -max [expr {0.25 * $ref_period}] $ref_inputs
 set_input_delay  -clock clk_ref -min 0.0                         $ref_inputs

@@ -191,7 +191,7 @@ set netlist [vco::need SIGNOFF_NETLIST]
 set process [vco::need SIGNOFF_PROCESS]
 set header  [vco::trim_header]
 set osdi    [file join $vco::root build models lcvco.osdi]
-set rtl     [file join $vco::root rtl lcvco_trim.sv]
+set rtl     [list [file join $vco::root rtl lcvco_trim.sv] [file join $vco::root rtl lcvco_amp.sv]]
 
 # Parameters at 27 C and 1.2 V, from block runs one after the other, so
 # that two corners side by side keep to two ngspice processes.

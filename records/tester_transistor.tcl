@@ -313,7 +313,8 @@ if {[catch {exec iverilog -g2012 -s lcvco_trim_tester -o $image \
         "-DWINDOWS_FILE=\"[file join $folder tester_windows.txt]\"" \
         [file join $vco::root benches lcvco_trim_tester.sv] \
         [file join $vco::root benches lcvco_trim_cosim.sv] \
-        [file join $vco::root rtl lcvco_trim.sv]} message]} {
+        [file join $vco::root rtl lcvco_trim.sv] \
+        [file join $vco::root rtl lcvco_amp.sv]} message]} {
     error "tester: iverilog failed: $message"
 }
 

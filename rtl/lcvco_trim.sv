@@ -12,10 +12,14 @@ module lcvco_trim (
     input  logic       start,
     input  logic       ck4,
     input  logic [4:0] fuse,
+    input  logic       update,
+    input  logic       amp_high,
+    input  logic       amp_low,
     output logic [4:0] bank,
     output logic [4:0] code,
     output logic       done,
-    output logic       miss
+    output logic       miss,
+    output logic [2:0] amp
 );
 
     // window cycles and counts
@@ -37,6 +41,7 @@ module lcvco_trim (
     logic        awake;
     logic [1:0]  awake_pipe;
     logic        awake_q;
+    logic        amp_clear_n;
 
     logic        running;
     logic [2:0]  window;
@@ -85,6 +90,25 @@ module lcvco_trim (
         else          awake_pipe <= {awake_pipe[0], awake};
 
     assign awake_q = awake_pipe[1];
+
+    // ------------------------------------------------------------------------
+    //  Amplitude loop
+    // ------------------------------------------------------------------------
+
+    // The loop is cleared straight from awake, so the tail takes the strong
+    // reset code as soon as EN falls and still has it when the oscillator
+    // restarts. awake rises on a clk_ref edge, so the release is synchronous.
+    assign amp_clear_n = reset_n & awake;
+
+    lcvco_amp amplitude (
+        .clk_ref  (clk_ref),
+        .clear_n  (amp_clear_n),
+        .hold     (running),
+        .update   (update),
+        .amp_high (amp_high),
+        .amp_low  (amp_low),
+        .amp      (amp)
+    );
 
     // ------------------------------------------------------------------------
     //  Bank source

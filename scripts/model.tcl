@@ -464,25 +464,28 @@ proc model::start_en {folder osdi params vdd {code 16} {vtune 0.6}} {
 #  Trim loop
 # ------------------------------------------------------------------------------
 
-# The trim logic compiled for d_cosim, inside its wrapper. With a log
-# file, the wrapper is the one that writes each window to that file.
+# The trim logic compiled for d_cosim, inside its wrapper. rtl is the list
+# of the logic's source files. With a log file, the wrapper is the one that
+# writes each window to that file.
 proc model::compile_trim {folder rtl {log ""}} {
     variable root
     set wrapper [file join $root benches lcvco_trim_cosim.sv]
-    check_file $rtl "trim logic"
+    foreach source $rtl {
+        check_file $source "trim logic"
+    }
     check_file $wrapper "trim wrapper"
     set image [file join $folder lcvco_trim.vvp]
     file delete $image
     if {$log eq ""} {
-        set command [list iverilog -g2012 -s lcvco_trim_cosim -o $image $wrapper $rtl]
+        set command [list iverilog -g2012 -s lcvco_trim_cosim -o $image $wrapper {*}$rtl]
     } else {
         set logger [file join $root benches lcvco_trim_tester.sv]
         check_file $logger "window logger"
         set command [list iverilog -g2012 -s lcvco_trim_tester -o $image \
-            "-DWINDOWS_FILE=\"$log\"" $logger $wrapper $rtl]
+            "-DWINDOWS_FILE=\"$log\"" $logger $wrapper {*}$rtl]
     }
     if {[catch {exec {*}$command 2>@1} message] || ![file exists $image]} {
-        error "model: iverilog failed on $rtl: $message"
+        error "model: iverilog failed on [join $rtl {, }]: $message"
     }
     return $image
 }

@@ -12,6 +12,7 @@ module lcvco_trim_tb;
     localparam real DONE_LIMIT  = 37250.0;
     localparam real RUN_LIMIT   = 45000.0;
     localparam real FIVE_WINDOW = 800.0 * REF_PERIOD;
+    localparam int  STEP_CYCLES = 8;
 
     // A chosen code may sit this many counts farther from the target than the
     // best code, because each measured count is the model's count rounded
@@ -22,34 +23,42 @@ module lcvco_trim_tb;
     localparam int FREQUENCY = 1;
     localparam int COUNTS    = 2;
 
-    logic       clk_ref = 1'b0;
-    logic       rst_n   = 1'b1;
-    logic       en      = 1'b1;
-    logic       trim    = 1'b0;
-    logic       start   = 1'b0;
-    logic       ck4     = 1'b0;
-    logic [4:0] fuse    = 5'b10110;
+    logic       clk_ref  = 1'b0;
+    logic       rst_n    = 1'b1;
+    logic       en       = 1'b1;
+    logic       trim     = 1'b0;
+    logic       start    = 1'b0;
+    logic       ck4      = 1'b0;
+    logic [4:0] fuse     = 5'b10110;
+    logic       update   = 1'b0;
+    logic       amp_high = 1'b0;
+    logic       amp_low  = 1'b0;
     logic [4:0] bank;
     logic [4:0] code;
     logic       done;
     logic       miss;
+    logic [2:0] amp;
 
     lcvco_trim dut (
-        .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .en      (en),
-        .trim    (trim),
-        .start   (start),
-        .ck4     (ck4),
-        .fuse    (fuse),
-        .bank    (bank),
-        .code    (code),
-        .done    (done),
-        .miss    (miss)
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .en       (en),
+        .trim     (trim),
+        .start    (start),
+        .ck4      (ck4),
+        .fuse     (fuse),
+        .update   (update),
+        .amp_high (amp_high),
+        .amp_low  (amp_low),
+        .bank     (bank),
+        .code     (code),
+        .done     (done),
+        .miss     (miss),
+        .amp      (amp)
     );
 
     int          failures     = 0;
-    logic [11:0] unknown_seen = '0;
+    logic [14:0] unknown_seen = '0;
     logic        clock_run    = 1'b0;
 
     // ------------------------------------------------------------------------
@@ -208,6 +217,58 @@ module lcvco_trim_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    //  Swing comparators
+    // ------------------------------------------------------------------------
+
+    localparam int FLAGS_DRIVEN   = 0;
+    localparam int FLAGS_DETECTOR = 1;
+    localparam int DETECTOR_LAG   = 5;
+
+    int         flag_mode   = FLAGS_DRIVEN;
+    logic       want_high   = 1'b0;
+    logic       want_low    = 1'b0;
+    int         window_code = 4;
+    logic [2:0] code_seen [DETECTOR_LAG];
+
+    // The flags change 2 ns after a rising reference edge and hold for the
+    // cycle. In detector mode the swing is in the window at window_code
+    // alone, and the detector sees the code of five edges before, which is
+    // as late as the step spacing allows.
+    always @(posedge clk_ref) begin
+        #2.0;
+        for (int index = DETECTOR_LAG - 1; index > 0; index--)
+            code_seen[index] = code_seen[index - 1];
+        code_seen[0] = amp;
+        if (flag_mode == FLAGS_DETECTOR) begin
+            amp_high = code_seen[DETECTOR_LAG - 1] > window_code;
+            amp_low  = code_seen[DETECTOR_LAG - 1] < window_code;
+        end else begin
+            amp_high = want_high;
+            amp_low  = want_low;
+        end
+    end
+
+    // Every change of the amplitude code while awake and out of reset is one
+    // step, and no two steps come closer than the step spacing.
+    real        amp_changed = 0.0;
+    int         amp_steps   = 0;
+    logic [2:0] amp_last    = 3'd4;
+
+    always @(amp) begin
+        if (rst_n === 1'b1 && en === 1'b1 && !$isunknown(amp) && !$isunknown(amp_last)) begin
+            amp_steps = amp_steps + 1;
+            if (int'(amp) - int'(amp_last) != 1 && int'(amp_last) - int'(amp) != 1)
+                fail($sformatf("amplitude code from %0d to %0d at %0.3f us, more than one step",
+                               amp_last, amp, $realtime / 1000.0));
+            if ($realtime - amp_changed < STEP_CYCLES * REF_PERIOD - 1.0)
+                fail($sformatf("amplitude steps %0.1f ns apart at %0.3f us", $realtime - amp_changed,
+                               $realtime / 1000.0));
+        end
+        amp_changed = $realtime;
+        amp_last    = amp;
+    end
+
+    // ------------------------------------------------------------------------
     //  Checks
     // ------------------------------------------------------------------------
 
@@ -217,14 +278,14 @@ module lcvco_trim_tb;
     endtask
 
     task automatic sample_outputs;
-        logic [11:0] outputs;
-        outputs = {bank, code, done, miss};
-        for (int index = 0; index < 12; index++)
+        logic [14:0] outputs;
+        outputs = {bank, code, done, miss, amp};
+        for (int index = 0; index < 15; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 unknown_seen[index] = 1'b1;
     endtask
 
-    always @(bank or code or done or miss)
+    always @(bank or code or done or miss or amp)
         if ($realtime > 0.0) sample_outputs();
 
     task automatic expect_bank(input string name, input logic [4:0] wanted);
@@ -236,9 +297,9 @@ module lcvco_trim_tb;
 
     task automatic expect_idle(input string name);
         sample_outputs();
-        if (code !== 5'd0 || done !== 1'b0 || miss !== 1'b0)
-            fail($sformatf("%s: code %b done %b miss %b at %0.3f us, expected reset values",
-                           name, code, done, miss, $realtime / 1000.0));
+        if (code !== 5'd0 || done !== 1'b0 || miss !== 1'b0 || amp !== 3'd4)
+            fail($sformatf("%s: code %b done %b miss %b amp %b at %0.3f us, expected reset values",
+                           name, code, done, miss, amp, $realtime / 1000.0));
     endtask
 
     // ------------------------------------------------------------------------
@@ -317,6 +378,64 @@ module lcvco_trim_tb;
         if (done === 1'b1 && (missed !== 1'b0 || distance > best + COUNT_SLACK))
             fail($sformatf("%s: code %0d (%0.2f counts off) miss %b, nearest is %0d (%0.2f counts off)",
                            name, found, distance, missed, nearest, best));
+    endtask
+
+    // ------------------------------------------------------------------------
+    //  Amplitude loop
+    // ------------------------------------------------------------------------
+
+    task automatic expect_amp(input string name, input int wanted);
+        sample_outputs();
+        if (amp !== wanted[2:0])
+            fail($sformatf("%s: amp %b at %0.3f us, expected %0d", name, amp,
+                           $realtime / 1000.0, wanted));
+    endtask
+
+    task automatic set_flags(input logic high, input logic low);
+        want_high = high;
+        want_low  = low;
+    endtask
+
+    // waits at falling edges for the code to leave its value
+    task automatic expect_change(input string name, input int wanted, input int limit);
+        logic [2:0] previous;
+        int         waited;
+        previous = amp;
+        waited = 0;
+        while (amp === previous && waited < limit) begin
+            @(negedge clk_ref);
+            waited = waited + 1;
+        end
+        expect_amp($sformatf("%s, after %0d cycles", name, waited), wanted);
+    endtask
+
+    // from a step just seen, one more step every STEP_CYCLES cycles
+    task automatic expect_spaced(input string name, input int direction, input int steps);
+        int previous;
+        for (int step = 0; step < steps; step++) begin
+            previous = amp;
+            repeat (STEP_CYCLES - 1) @(negedge clk_ref);
+            expect_amp($sformatf("%s, before step %0d", name, step + 1), previous);
+            @(negedge clk_ref);
+            expect_amp($sformatf("%s, step %0d", name, step + 1), previous + direction);
+        end
+    endtask
+
+    task automatic expect_held(input string name, input int cycles);
+        int previous;
+        previous = amp;
+        repeat (cycles) begin
+            @(negedge clk_ref);
+            expect_amp(name, previous);
+        end
+    endtask
+
+    // an update pulse, then time for its step to settle
+    task automatic pulse_update(input int cycles);
+        @(negedge clk_ref) update = 1'b1;
+        repeat (cycles) @(negedge clk_ref);
+        update = 1'b0;
+        repeat (12) @(negedge clk_ref);
     endtask
 
     // ------------------------------------------------------------------------
@@ -585,6 +704,148 @@ module lcvco_trim_tb;
             expect_bank("fused, clock running", fuse);
             expect_idle("fused, clock running");
         end
+
+        // --------------------------------------------------------------------
+        //  Amplitude loop
+        // --------------------------------------------------------------------
+
+        // free mode from reset, down with amp_high
+        rst_n = 1'b0;
+        set_flags(1'b1, 1'b0);
+        #100.0;
+        expect_amp("amp reset", 4);
+        @(negedge clk_ref) rst_n = 1'b1;
+        expect_change("free, first step down", 3, 2 * STEP_CYCLES);
+        expect_spaced("free, stepping down", -1, 3);
+        expect_held("free, clamped at 0", 4 * STEP_CYCLES);
+
+        // up with amp_low, the flags swapped on one edge
+        set_flags(1'b0, 1'b1);
+        expect_change("free, first step up", 1, STEP_CYCLES + 1);
+        expect_spaced("free, stepping up", 1, 6);
+        expect_held("free, clamped at 7", 4 * STEP_CYCLES);
+
+        // Both flags high hold the code and leave the free mode running,
+        // which the next step down shows.
+        set_flags(1'b1, 1'b1);
+        expect_held("free, both flags high", 4 * STEP_CYCLES);
+        set_flags(1'b1, 1'b0);
+        expect_change("free, down after both flags", 6, STEP_CYCLES + 1);
+        $display("case %-22s amp %0d after %0d steps", "free mode", amp, amp_steps);
+
+        // the window entered, then no step without an update
+        set_flags(1'b0, 1'b0);
+        repeat (2 * STEP_CYCLES) @(negedge clk_ref);
+        set_flags(1'b1, 1'b0);
+        expect_held("tracking, high, no update", 6 * STEP_CYCLES);
+        set_flags(1'b0, 1'b1);
+        expect_held("tracking, low, no update", 6 * STEP_CYCLES);
+
+        // one step an update, however long it is held
+        set_flags(1'b1, 1'b0);
+        pulse_update(1);
+        expect_amp("tracking, update with high", 5);
+        pulse_update(40);
+        expect_amp("tracking, long update with high", 4);
+        set_flags(1'b0, 1'b1);
+        pulse_update(3);
+        expect_amp("tracking, update with low", 5);
+        set_flags(1'b0, 1'b0);
+        pulse_update(3);
+        expect_amp("tracking, update in the window", 5);
+        set_flags(1'b1, 1'b1);
+        pulse_update(3);
+        expect_amp("tracking, update with both flags", 5);
+
+        // no step in a search, an update included, and none after it
+        set_flags(1'b0, 1'b0);
+        trim = 1'b1;
+        model_frequency(scale_at(9.2));
+        begin_search();
+        repeat (20) @(negedge clk_ref);
+        set_flags(1'b1, 1'b0);
+        pulse_update(3);
+        expect_amp("search, update with high", 5);
+        finish_search("amp held, tracking");
+        expect_nearest("amp held, tracking");
+        expect_amp("search done, tracking", 5);
+        pulse_update(3);
+        expect_amp("update after a search", 4);
+        pulse_update(3);
+        expect_amp("update after a search", 3);
+
+        // rst_n low gives the reset code at once
+        #7.0 rst_n = 1'b0;
+        #1.0;
+        expect_amp("rst_n low", 4);
+
+        // A search begun as reset ends holds the free mode until done, and
+        // the steps then go on.
+        set_flags(1'b0, 1'b1);
+        model_frequency(scale_at(22.8));
+        @(negedge clk_ref);
+        start   = 1'b1;
+        rst_n   = 1'b1;
+        started = $realtime;
+        repeat (6) @(negedge clk_ref);
+        start = 1'b0;
+        begin : held_search
+            int steps;
+            steps = amp_steps;
+            finish_search("amp held, free");
+            expect_nearest("amp held, free");
+            expect_amp("search done, free", 4);
+            if (amp_steps != steps)
+                fail("free mode: the code stepped in a search");
+        end
+        expect_change("free, first step after a search", 5, STEP_CYCLES + 1);
+        expect_spaced("free, after a search", 1, 1);
+
+        // EN low gives the reset code at once, and the free mode
+        set_flags(1'b1, 1'b0);
+        expect_change("free, down before a sleep", 5, STEP_CYCLES + 1);
+        set_flags(1'b0, 1'b0);
+        repeat (2 * STEP_CYCLES) @(negedge clk_ref);
+        set_flags(1'b1, 1'b0);
+        pulse_update(3);
+        expect_amp("tracking before a sleep", 4);
+        pulse_update(3);
+        expect_amp("tracking before a sleep", 3);
+        #7.0 en = 1'b0;
+        #1.0;
+        expect_amp("EN low", 4);
+        repeat (10) @(negedge clk_ref);
+        expect_amp("EN low, clock running", 4);
+        set_flags(1'b0, 1'b1);
+        en = 1'b1;
+        expect_change("free after a sleep", 5, STEP_CYCLES + 4);
+        expect_spaced("free after a sleep", 1, 2);
+
+        // an EN pulse of 10 ns
+        @(negedge clk_ref);
+        #7.0 en = 1'b0;
+        #10.0 en = 1'b1;
+        expect_amp("EN pulse of 10 ns", 4);
+        expect_change("free after an EN pulse", 5, STEP_CYCLES + 4);
+
+        // A detector five cycles late gives no overshoot. The loop settles
+        // from the reset code, then follows a new window on updates alone.
+        rst_n = 1'b0;
+        flag_mode   = FLAGS_DETECTOR;
+        window_code = 6;
+        repeat (DETECTOR_LAG + 1) @(negedge clk_ref);
+        rst_n = 1'b1;
+        expect_change("detector, first step", 5, 2 * STEP_CYCLES);
+        expect_change("detector, second step", 6, 2 * STEP_CYCLES);
+        expect_held("detector, settled", 12 * STEP_CYCLES);
+        window_code = 2;
+        expect_held("detector, new window, no update", 6 * STEP_CYCLES);
+        for (int index = 0; index < 6; index++)
+            pulse_update(2);
+        expect_amp("detector, after six updates", 2);
+        $display("case %-22s amp %0d after %0d steps", "amplitude loop", amp, amp_steps);
+        flag_mode = FLAGS_DRIVEN;
+        set_flags(1'b0, 1'b0);
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", $countones(unknown_seen));

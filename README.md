@@ -184,7 +184,7 @@ The tree is laid out by role.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top |
 | models/ | the inductor model and the behavioural model |
-| rtl/, flow/ | the trim logic and its stock-flow settings |
+| rtl/, flow/ | the trim logic with its amplitude loop, and their stock-flow settings |
 | layout/ | the Magic scripts that draw each block and assemble the macro |
 | lef/ | the macro's LEF |
 | benches/ | plain ngspice decks and the Tcl command benches that signoff runs |
@@ -210,7 +210,8 @@ Each block is one SPICE subcircuit in its own file.
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
 | Inductor model | models/ind_ct10n.spice | LP LN CT |
-| Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n en trim start ck4 fuse[4:0] bank[4:0] code[4:0] done miss |
+| Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n en trim start ck4 fuse[4:0] update amp_high amp_low bank[4:0] code[4:0] done miss amp[2:0] |
+| Amplitude loop, inside the trim logic | rtl/lcvco_amp.sv | clk_ref clear_n hold update amp_high amp_low amp[2:0] |
 | Behavioural model | models/lcvco.va | LP LN VDD VSS VTUNE B4 B3 B2 B1 B0 EN |
 
 The datasheet, doc/datasheet.rst, describes the macro for its users: pins,
@@ -282,9 +283,10 @@ at VTUNE 0.2 and 1.0 V and in supply current. The trim bench runs the
 model with the trim logic in Icarus through ngspice's d_cosim at 27 C and
 1.2 V of each process, and at tt the whole transistor circuit at the code
 that the logic chose. The logic bench is a self-checking Icarus testbench
-around a behavioural oscillator (tests/logic/), and the flow bench takes
-the logic through the kit's stock OpenROAD flow (flow/) and times the
-routed result at the slow and the fast library with a 5% derate.
+around a behavioural oscillator and swing comparators (tests/logic/), and
+the flow bench takes the logic through the kit's stock OpenROAD flow (flow/)
+and times the routed result at the slow and the fast library with a 5%
+derate.
 
 The trimmed code is found as the trim logic finds it, at 27 C and 1.2 V of
 the corner's process, and every bench point runs its own search, so that
@@ -296,7 +298,7 @@ interpolated zero crossings of LP-LN over 100 cycles from 90 ns with an
 operating point of the cross-coupled pair is solved. The waveform measures
 are in scripts/measure.tcl, with their tests in tests/.
 
-Five slips that a designer could make are planted as [[fault]] entries,
+Six slips that a designer could make are planted as [[fault]] entries,
 each a patch under tests/faults/ that signoff applies to a copy, and each
 must fail the row named below.
 
@@ -306,6 +308,7 @@ must fail the row named below.
 | lp_wire_load | a Metal1 plate joined to LP alone, which LVS cannot see (layout) | tank_balance (signoff/lcvco_core.toml) |
 | bank_bit3_small_mim | bit 3's units with 5.48 um MIMs in place of 6.48 um (circuit and layout) | trim_bank_weight, the bank weights of the model that the trim logic searches |
 | nearer_code_inverted | the trim logic keeps the farther of the two bracketing codes | logic_bench |
+| amp_step_inverted | the amplitude loop steps the tail current up while the swing is high and down while it is low | logic_bench |
 | buffer_feedback_closed_asleep | the buffer's NMOS feedback switches gated from the ENB track in place of EN, so its feedback is closed in sleep (circuit and layout) | shutdown_current |
 
 ## 5. Open items
