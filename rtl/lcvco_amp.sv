@@ -14,7 +14,7 @@ module lcvco_amp (
     output logic [2:0] amp
 );
 
-    localparam logic [2:0] RESET_CODE  = 3'd4;
+    localparam logic [2:0] RESET_CODE  = 3'd5;
     localparam logic [2:0] CODE_MAX    = 3'd7;
     localparam logic [3:0] STEP_CYCLES = 4'd8;
 

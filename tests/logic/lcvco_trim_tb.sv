@@ -13,6 +13,7 @@ module lcvco_trim_tb;
     localparam real RUN_LIMIT   = 45000.0;
     localparam real FIVE_WINDOW = 800.0 * REF_PERIOD;
     localparam int  STEP_CYCLES = 8;
+    localparam logic [2:0] AMP_RESET = 3'd5;
 
     // A chosen code may sit this many counts farther from the target than the
     // best code, because each measured count is the model's count rounded
@@ -252,7 +253,7 @@ module lcvco_trim_tb;
     // step, and no two steps come closer than the step spacing.
     real        amp_changed = 0.0;
     int         amp_steps   = 0;
-    logic [2:0] amp_last    = 3'd4;
+    logic [2:0] amp_last    = AMP_RESET;
 
     always @(amp) begin
         if (rst_n === 1'b1 && en === 1'b1 && !$isunknown(amp) && !$isunknown(amp_last)) begin
@@ -297,7 +298,7 @@ module lcvco_trim_tb;
 
     task automatic expect_idle(input string name);
         sample_outputs();
-        if (code !== 5'd0 || done !== 1'b0 || miss !== 1'b0 || amp !== 3'd4)
+        if (code !== 5'd0 || done !== 1'b0 || miss !== 1'b0 || amp !== AMP_RESET)
             fail($sformatf("%s: code %b done %b miss %b amp %b at %0.3f us, expected reset values",
                            name, code, done, miss, amp, $realtime / 1000.0));
     endtask
@@ -713,10 +714,10 @@ module lcvco_trim_tb;
         rst_n = 1'b0;
         set_flags(1'b1, 1'b0);
         #100.0;
-        expect_amp("amp reset", 4);
+        expect_amp("amp reset", AMP_RESET);
         @(negedge clk_ref) rst_n = 1'b1;
-        expect_change("free, first step down", 3, 2 * STEP_CYCLES);
-        expect_spaced("free, stepping down", -1, 3);
+        expect_change("free, first step down", AMP_RESET - 1, 2 * STEP_CYCLES);
+        expect_spaced("free, stepping down", -1, AMP_RESET - 1);
         expect_held("free, clamped at 0", 4 * STEP_CYCLES);
 
         // up with amp_low, the flags swapped on one edge
@@ -777,7 +778,7 @@ module lcvco_trim_tb;
         // rst_n low gives the reset code at once
         #7.0 rst_n = 1'b0;
         #1.0;
-        expect_amp("rst_n low", 4);
+        expect_amp("rst_n low", AMP_RESET);
 
         // A search begun as reset ends holds the free mode until done, and
         // the steps then go on.
@@ -794,49 +795,49 @@ module lcvco_trim_tb;
             steps = amp_steps;
             finish_search("amp held, free");
             expect_nearest("amp held, free");
-            expect_amp("search done, free", 4);
+            expect_amp("search done, free", AMP_RESET);
             if (amp_steps != steps)
                 fail("free mode: the code stepped in a search");
         end
-        expect_change("free, first step after a search", 5, STEP_CYCLES + 1);
+        expect_change("free, first step after a search", AMP_RESET + 1, STEP_CYCLES + 1);
         expect_spaced("free, after a search", 1, 1);
 
         // EN low gives the reset code at once, and the free mode
         set_flags(1'b1, 1'b0);
-        expect_change("free, down before a sleep", 5, STEP_CYCLES + 1);
+        expect_change("free, down before a sleep", AMP_RESET + 1, STEP_CYCLES + 1);
         set_flags(1'b0, 1'b0);
         repeat (2 * STEP_CYCLES) @(negedge clk_ref);
         set_flags(1'b1, 1'b0);
         pulse_update(3);
-        expect_amp("tracking before a sleep", 4);
+        expect_amp("tracking before a sleep", AMP_RESET);
         pulse_update(3);
-        expect_amp("tracking before a sleep", 3);
+        expect_amp("tracking before a sleep", AMP_RESET - 1);
         #7.0 en = 1'b0;
         #1.0;
-        expect_amp("EN low", 4);
+        expect_amp("EN low", AMP_RESET);
         repeat (10) @(negedge clk_ref);
-        expect_amp("EN low, clock running", 4);
+        expect_amp("EN low, clock running", AMP_RESET);
         set_flags(1'b0, 1'b1);
         en = 1'b1;
-        expect_change("free after a sleep", 5, STEP_CYCLES + 4);
-        expect_spaced("free after a sleep", 1, 2);
+        expect_change("free after a sleep", AMP_RESET + 1, STEP_CYCLES + 4);
+        expect_spaced("free after a sleep", 1, 1);
 
         // an EN pulse of 10 ns
         @(negedge clk_ref);
         #7.0 en = 1'b0;
         #10.0 en = 1'b1;
-        expect_amp("EN pulse of 10 ns", 4);
-        expect_change("free after an EN pulse", 5, STEP_CYCLES + 4);
+        expect_amp("EN pulse of 10 ns", AMP_RESET);
+        expect_change("free after an EN pulse", AMP_RESET + 1, STEP_CYCLES + 4);
 
         // A detector five cycles late gives no overshoot. The loop settles
         // from the reset code, then follows a new window on updates alone.
         rst_n = 1'b0;
         flag_mode   = FLAGS_DETECTOR;
-        window_code = 6;
+        window_code = 7;
         repeat (DETECTOR_LAG + 1) @(negedge clk_ref);
         rst_n = 1'b1;
-        expect_change("detector, first step", 5, 2 * STEP_CYCLES);
-        expect_change("detector, second step", 6, 2 * STEP_CYCLES);
+        expect_change("detector, first step", 6, 2 * STEP_CYCLES);
+        expect_change("detector, second step", 7, 2 * STEP_CYCLES);
         expect_held("detector, settled", 12 * STEP_CYCLES);
         window_code = 2;
         expect_held("detector, new window, no update", 6 * STEP_CYCLES);
