@@ -200,9 +200,9 @@ A third review read the landing of commit 85caf6e as a designer reads it
 it beyond the signed-off corners. The findings below concern the benches,
 the model and the figures that a PLL designer needs. The power-down
 findings (T12 to T17) and those on the drawn macro (T7 and T10) are built
-and listed below. The findings on amplitude control and temperature
-tracking (T8 and T9) belong to parts that are not built yet. No limit was
-eased.
+and listed below, with the part of amplitude control (T9) that is built.
+The finding on temperature tracking (T8) belongs to a part that is not
+built yet. No limit was eased.
 
 .. list-table:: Faults found in the built macro
    :header-rows: 1
@@ -282,6 +282,21 @@ eased.
        LEF held equal to the built one, and the project's row
        macro_tank_shift (1 MHz), the AC resonance at codes 0 and 31 of
        the assembled macro against the leaves with the top tracks.
+   * - T9
+     - With the inductor's series resistance given copper's +0.39%/K
+       (Q about 16 at -40 C and 9 at 105 C), the swing settled at
+       0.931 V at ss_cold, past 0.9 V, and at 0.462 V at ff_hot.
+     - high
+     - A tail code on A2..A0 (1.1 to 1.8 mA in 0.1 mA steps, 1.6 mA at
+       the reset code 5) through drawn gate switches, a peak detector
+       against a replica, and a loop in the trim logic that steps the
+       code freely until the swing enters its window and then on update
+       pulses only.
+     - Partly built. signoff/lcvco_tailsw.toml and signoff/lcvco_pkdet.toml
+       for the switches and the detector, the logic bench's amplitude
+       cases and the planted fault amp_step_inverted. The amplitude bench
+       with its rows at Q 9 and 16 is not built and stands in
+       signoff/pending (amplitude_bench).
    * - T10
      - With VDD and VSS only at the bottom edge, the center tap's
        common-mode current returns through 0.2 to 0.3 nH of loop, and

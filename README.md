@@ -200,17 +200,18 @@ Each block is one SPICE subcircuit in its own file.
 
 | Block | File | Ports |
 |---|---|---|
-| Pair and tail | cells/lcvco_pair.spice | LP LN IREF ENB VSS |
+| Pair and tail | cells/lcvco_pair.spice | LP LN IREF G0 G1 G2 ENB VSS |
 | Varactors | cells/lcvco_var.spice | LP LN VTUNE VSS |
 | Bank | cells/lcvco_bank.spice | LP LN B0 B1 B2 B3 B4 EN ENB VDD VSS |
-| Core | cells/lcvco_core.spice | LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS |
+| Core | cells/lcvco_core.spice | LP LN VTUNE IREF G0 G1 G2 B0 B1 B2 B3 B4 EN VDD VSS |
+| Tail segment switches | cells/lcvco_tailsw.spice | A0 A1 A2 IREF G0 G1 G2 VDD VSS |
 | Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
 | Peak detector | cells/lcvco_pkdet.spice | LP LN IREF DH DL REF VDD VSS |
-| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4 |
+| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4 |
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
-| Inductor model | models/ind_ct10n.spice | LP LN CT |
+| Inductor model | models/ind_ct10n.spice | LP LN CT, series resistance rs a half (2.513 ohm, Q 12) |
 | Trim logic | rtl/lcvco_trim.sv | clk_ref rst_n en trim start ck4 fuse[4:0] update amp_high amp_low bank[4:0] code[4:0] done miss amp[2:0] |
 | Amplitude loop, inside the trim logic | rtl/lcvco_amp.sv | clk_ref clear_n hold update amp_high amp_low amp[2:0] |
 | Behavioural model | models/lcvco.va | LP LN VDD VSS VTUNE B4 B3 B2 B1 B0 EN |
@@ -221,12 +222,13 @@ fuse interface, the model, use in a PLL (Kvco, supply pushing and the loop
 filter's return), the area and the power-down mode.
 
 The macro is drawn: layout/lcvco.tcl assembles the core (layout/lcvco_core.tcl
-with the bank of layout/lcvco_bank.tcl), the squaring buffer
-(layout/sqbuf.tcl) and the two dividers (layout/tspc_div2.tcl) in a
-204.44 x 246.29 um outline (doc/layout.png, datasheet section 7), and Magic
-writes its LEF, lef/lcvco.lef. Each block has its own configuration with
-DRC, LVS, its area and one row on that block alone (signoff/lcvco_core.toml,
-signoff/sqbuf.toml, signoff/tspc_div2.toml), and signoff/lcvco_macro.toml
+with the bank of layout/lcvco_bank.tcl), the tail segment switches
+(layout/lcvco_tailsw.tcl), the squaring buffer (layout/sqbuf.tcl) and the
+two dividers (layout/tspc_div2.tcl) in a 204.44 x 260.97 um outline
+(doc/layout.png, datasheet section 7), and Magic writes its LEF,
+lef/lcvco.lef. Each block has its own configuration with DRC, LVS, its area
+and one row on that block alone (signoff/lcvco_core.toml,
+signoff/lcvco_tailsw.toml, signoff/sqbuf.toml, signoff/tspc_div2.toml), and signoff/lcvco_macro.toml
 holds the macro's DRC, LVS against cells/lcvco.spice, the LEF check and an
 AC row on its merged extraction. Every bench of signoff/lcvco.toml runs on
 the blocks' extractions. The core's is Magic's netlist with the parallel
@@ -239,10 +241,14 @@ extraction (runs/macro_extraction.md), and the bench load sg13g2_inv_1 is
 the kit's layout, extracted. The comparison of the core with its extraction
 budgets is in runs/extraction.md.
 
-The peak detector of the amplitude loop (layout/lcvco_pkdet.tcl) is drawn
-and signed off on its own extraction by signoff/lcvco_pkdet.toml, with its
-thresholds, common mode, settling, ripple, current and tank load as rows.
-It is not yet placed in the macro or the top.
+The tail current is set by the code on A2..A0 (1.1 to 1.8 mA, 1.6 mA at
+code 5, which every bench of signoff/lcvco.toml uses), and the inductor
+model's series resistance is a bench condition (rs), so that a bench can
+sweep its Q. The peak detector of the amplitude loop (layout/lcvco_pkdet.tcl)
+is drawn and signed off on its own extraction by signoff/lcvco_pkdet.toml,
+with its thresholds, common mode, settling, ripple, current and tank load as
+rows. It is not yet placed in the macro or the top, and the amplitude bench
+is not built (signoff/pending).
 
 ## 4. Benches
 
@@ -277,6 +283,7 @@ every deck, while a header parameter that no bench source reads fails.
 | sqbuf_duty | benches/sqbuf_duty.sp | duty_pct, ck1_overshoot_mv (signoff/sqbuf.toml) |
 | div_toggle | benches/div_toggle.sp | max_toggle_mhz (signoff/tspc_div2.toml) |
 | pkdet | benches/pkdet.sp | pkdet_low_v, pkdet_high_v, pkdet_ratio, pkdet_cm_drop_v, pkdet_settle_ns, pkdet_ripple_mv, pkdet_current_ua, pkdet_cin_ff (signoff/lcvco_pkdet.toml) |
+| tailsw_settle | benches/tailsw_settle.sp | settle_ns, iref_dip_mv (signoff/lcvco_tailsw.toml) |
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
