@@ -35,8 +35,8 @@ proc fit::capacitance {frequency} {
 # current is read directly. The tank harness returns the tap through its
 # center-tap inductance, the whole-circuit harness straight to VDD.
 proc fit::probe_tap {text} {
-    set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n\s*$} $text \
-        "xind   lp  ln  tap  ind_ct10n\nvtap   vdd  tap  dc 0" text]
+    set count [regsub -line {^xind\s+lp\s+ln\s+vdd\s+ind_ct10n((?:\s+\w+=\S+)*)\s*$} $text \
+        "xind   lp  ln  tap  ind_ct10n\\1\nvtap   vdd  tap  dc 0" text]
     incr count [regsub -line {^lct\s+ct\s+vdd\s+\{lct\}\s*$} $text \
         "lct    ct  tap  {lct}\nvtap   vdd  tap  dc 0" text]
     if {$count != 1} {

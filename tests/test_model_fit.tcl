@@ -253,8 +253,15 @@ test probe-1.3 {the tank harness's center-tap inductance is fed through vtap} -b
     set text [fit::probe_tap $text]
     list [regexp -line {^lct\s+ct\s+tap\s+\{lct\}$} $text] \
         [regexp -line {^vtap\s+vdd\s+tap\s+dc 0$} $text] \
-        [regexp -line {^xind\s+lp\s+ln\s+ct\s+ind_ct10n$} $text]
+        [regexp -line {^xind\s+lp\s+ln\s+ct\s+ind_ct10n\s+rs=\{rs\}$} $text]
 } -result {1 1 1}
+
+test probe-1.4 {the whole-circuit harness keeps the inductor's series resistance} -body {
+    set text [vco::harness ".temp 27\n.param vdd=1.2" 0.6 0 harness]
+    set text [fit::probe_tap $text]
+    list [regexp -line {^xind\s+lp\s+ln\s+tap\s+ind_ct10n\s+rs=\{rs\}$} $text] \
+        [regexp -line {^vtap\s+vdd\s+tap\s+dc 0$} $text]
+} -result {1 1}
 
 test probe-1.2 {a deck with no inductor line is an error} -body {
     fit::probe_tap "* deck\nr1 a b 1"
