@@ -26,6 +26,7 @@ gds:
 	$(MAGIC_RUN) layout/lcvco_core.tcl </dev/null
 	$(MAGIC_RUN) layout/sqbuf.tcl </dev/null
 	$(MAGIC_RUN) layout/tspc_div2.tcl </dev/null
+	$(MAGIC_RUN) layout/lcvco_cmp.tcl </dev/null
 	$(MAGIC_RUN) layout/lcvco.tcl </dev/null
 
 layout: gds
@@ -33,6 +34,7 @@ layout: gds
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco_core.spice build/extracted/lcvco_core_merged.spice
 	$(SIGNOFF) extract signoff/sqbuf.toml sqbuf
 	$(SIGNOFF) extract signoff/tspc_div2.toml tspc_div2
+	$(SIGNOFF) extract signoff/lcvco_cmp.toml lcvco_cmp
 	$(SIGNOFF) extract -D merged= signoff/lcvco_macro.toml lcvco
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lcvco.spice build/extracted/lcvco_merged.spice
 

@@ -141,7 +141,7 @@ Two commands serve.
 
 `make model` compiles the behavioural model models/lcvco.va with OpenVAF
 into build/models/, and `make test` does it too. `make layout` draws the
-core, the buffer, the divider and the macro, writes the macro's GDS and LEF,
+core, the buffer, the divider, the amplitude comparator and the macro, writes the macro's GDS and LEF,
 extracts each and writes the merged netlists of the core and the macro.
 `make views` copies the built LEF to lef/lcvco.lef, the abstract view that
 users take, which the macro's configuration holds equal to the build's.
@@ -206,6 +206,7 @@ Each block is one SPICE subcircuit in its own file.
 | Core | cells/lcvco_core.spice | LP LN VTUNE IREF B0 B1 B2 B3 B4 EN VDD VSS |
 | Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
+| Amplitude comparator | cells/lcvco_cmp.spice | INP INN CLK OUT VDD VSS |
 | Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 EN LP LN CK4 |
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
@@ -226,7 +227,9 @@ writes its LEF, lef/lcvco.lef. Each block has its own configuration with
 DRC, LVS, its area and one row on that block alone (signoff/lcvco_core.toml,
 signoff/sqbuf.toml, signoff/tspc_div2.toml), and signoff/lcvco_macro.toml
 holds the macro's DRC, LVS against cells/lcvco.spice, the LEF check and an
-AC row on its merged extraction. Every bench of signoff/lcvco.toml runs on
+AC row on its merged extraction. The comparator of the amplitude loop
+(layout/lcvco_cmp.tcl, signoff/lcvco_cmp.toml) is drawn and signed off on its
+own, and is not yet placed in the macro. Every bench of signoff/lcvco.toml runs on
 the blocks' extractions. The core's is Magic's netlist with the parallel
 one-finger devices of each section merged by m, and the couplings under
 0.1 fF that touch neither LP nor LN folded into each node's capacitor to
@@ -269,6 +272,8 @@ every deck, while a header parameter that no bench source reads fails.
 | core_ac | benches/core_ac.sp | imbalance_ff (signoff/lcvco_core.toml) |
 | sqbuf_duty | benches/sqbuf_duty.sp | duty_pct, ck1_overshoot_mv (signoff/sqbuf.toml) |
 | div_toggle | benches/div_toggle.sp | max_toggle_mhz (signoff/tspc_div2.toml) |
+| cmp | benches/cmp.sp | wrong_decisions, clk_to_out_ns, kickback_mv, kickback_diff_mv (signoff/lcvco_cmp.toml) |
+| cmp_offset | benches/cmp_offset.sp | offset_low_mv, offset_high_mv, memory_mv (signoff/lcvco_cmp.toml) |
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
