@@ -1250,3 +1250,103 @@ The switch cell labelled its A tracks with the same names as its A pins,
 so the macro script found the track's point label instead of the pin and
 drew 5 nm wide pin lines, which the kit's DRC refused (M2.a). Only the
 internal AB tracks are labelled now.
+
+10.5 Peak detector sink drifting over the corners
+-------------------------------------------------
+
+A single 0.5 um / 1 um sink carried 0.72 to 0.99 of its nominal current
+between ss_cold and ff_hot, against the reference's 4 um fingers, because
+of the narrow-width effect, and put the low threshold at ss_cold near
+0.44 V. One 4 um / 4 um device was worse (1.18 to 1.48). Each sink is now
+four of the reference's own 4 um / 1 um fingers in series, which track at
+0.94 to 0.98 (signoff/lcvco_pkdet.toml).
+
+10.6 Threshold resistor
+-----------------------
+
+rhigh moves by 25% over process and by -2300 ppm/K, which would add to the
+thresholds' spread over temperature. The string is rppd (10%,
++170 ppm/K), whose process shift partly cancels the detector's own drift
+with temperature.
+
+10.7 Tank ripple on the detector's outputs
+------------------------------------------
+
+In the first layout the LP and LN tracks crossed the REF and DH lines with
+0.17 fF each, and the extraction showed 1.8 to 1.9 mV of 960 MHz ripple on
+them (none on REF in the schematic). REF and DH now rise between the sink
+stacks, inside the LP and LN tracks, to pins at the top edge, and REF
+carries 0.6 mV.
+
+10.8 Detector settling read at a ripple crossing
+------------------------------------------------
+
+The pkdet bench first took the settling time as the last crossing of the
+5 mV band, and at ff_hot the ripple crossed it at the next step, which read
+1501 ns. It now takes the last sample within each hold that lies more than
+5 mV from the final level. The bench also lost its supply value once,
+because a value made with let in the operating point's plot cannot be read
+after the transient; it now saves v(vdd).
+
+10.9 Detector layout spacing
+----------------------------
+
+The RSRC track sat 0.20 um from the HOLD via pad (Metal2 spacing), and
+after the reroute 0.3 um lines met larger via pads with notches on Metal2
+and Metal3. The track moved up to 10.9 um and the lines are 0.4 um wide.
+
+10.10 Comparator too slow at ss_cold
+------------------------------------
+
+At ss, 1.08 V, -40 C and an input level of VDD - 0.45 V the PMOS input pair
+of the StrongARM latch runs in weak inversion, about 0.5 uA/um at best, and
+the first sizing took 12 ns from the clock to the output. The inputs were
+widened and the P and Q nodes are no longer reset, so each evaluation
+starts near the PMOS threshold, which saved about 3 ns. The extracted
+comparator still takes 5.74 ns against its 5 ns row (3.98 ns on the
+schematic); the X and Y wiring (6.2 fF each) and the output nodes cost the
+rest. Spreading the X and Y tracks took it from 6.15 to 5.74 ns but the
+cell to 302 um2, over its 300 um2 row. A 4 um tail, a 0.7 um inverter PMOS
+and 0.13 um latch PMOS reach 5.0 ns but raise the offset at VDD - 0.8 V.
+All three rows stand in signoff/pending.
+
+10.11 Wide single fingers in the comparator
+-------------------------------------------
+
+A 24 um single finger carried less current than a 16 um one in the kit's
+model, and the comparator never decided at the high end of its input range.
+Every device of the comparator is now made of 3 um fingers.
+
+10.12 Tolerance read as hysteresis
+----------------------------------
+
+With reltol=1e-4 the comparator's threshold moved by up to 0.94 mV with its
+previous decision, and with tight tolerances the shift vanished. Its
+configuration sets reltol=1e-5, and the cmp_offset bench holds the memory
+of the previous decision to 1 mV (0.25 mV at most in the run of
+signoff/lcvco_cmp.toml).
+
+10.13 Comparator offset at the low end
+--------------------------------------
+
+At VDD - 0.8 V the input overdrive is high and the latch's own mismatch
+reaches the input (xmpx and xmpy at 0.28 of their offset, xmnx and xmny at
+0.14, measured with a 10 mV gate source). A 2 um tail now limits the
+current there and the latch devices are 0.25 um long, which leaves 3 sigma
+at -10.07 mV over 30 samples against 10 mV (signoff/pending). In the first
+extracted layout the inverted clock coupled 1.19 fF into Y and 0.30 fF into
+X, and the comparator decided wrongly at 5 mV. The channel tracks were
+reordered, the Y drop mirrored and the inverted clock run the full width,
+which leaves 6.2 fF on each and a systematic -1.5 mV, from the P and Q
+wiring (5.9 and 6.5 fF).
+
+10.14 Amplitude loop logic
+--------------------------
+
+The synchronisers on update, amp_high and amp_low were first given a false
+path, as EN has, and the flow's check_setup reported three unconstrained
+endpoints, because these flops take their input from the port. They are
+timed as clk_ref inputs like trim and start. In the testbench a variable
+named before failed in Icarus, since it is a SystemVerilog keyword. The
+loop's reset code was first 4, from a tail plan of 24 fixed units; the
+drawn tail has 22 (note 10.1), so the reset code is 5, which is 1.6 mA.

@@ -173,7 +173,8 @@ Two commands serve.
 
 `make model` compiles the behavioural model models/lcvco.va with OpenVAF
 into build/models/, and `make test` does it too. `make layout` draws the
-core, the buffer, the divider, the peak detector and the macro, writes the macro's GDS and LEF,
+core, the tail switches, the buffer, the divider, the peak detector, the
+amplitude comparator and the macro, writes the macro's GDS and LEF,
 extracts each and writes the merged netlists of the core and the macro.
 `make views` copies the built LEF to lef/lcvco.lef, the abstract view that
 users take, which the macro's configuration holds equal to the build's.
@@ -240,6 +241,7 @@ Each block is one SPICE subcircuit in its own file.
 | Squaring buffer | cells/sqbuf.spice | LP LN CK1 EN VDD VSS |
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
 | Peak detector | cells/lcvco_pkdet.spice | LP LN IREF DH DL REF VDD VSS |
+| Amplitude comparator | cells/lcvco_cmp.spice | INP INN CLK OUT VDD VSS |
 | Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4 |
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
@@ -279,8 +281,11 @@ model's series resistance is a bench condition (rs), so that a bench can
 sweep its Q. The peak detector of the amplitude loop (layout/lcvco_pkdet.tcl)
 is drawn and signed off on its own extraction by signoff/lcvco_pkdet.toml,
 with its thresholds, common mode, settling, ripple, current and tank load as
-rows. It is not yet placed in the macro or the top, and the amplitude bench
-is not built (signoff/pending).
+rows, and the clocked comparator (layout/lcvco_cmp.tcl) by
+signoff/lcvco_cmp.toml, whose clock-to-output delay at ss_cold, area and
+offset at the low end of its input range are not yet met (signoff/pending).
+Neither is placed in the macro or the top yet, and the amplitude bench is
+not built.
 
 ## 4. Benches
 
@@ -316,6 +321,8 @@ every deck, while a header parameter that no bench source reads fails.
 | div_toggle | benches/div_toggle.sp | max_toggle_mhz (signoff/tspc_div2.toml) |
 | pkdet | benches/pkdet.sp | pkdet_low_v, pkdet_high_v, pkdet_ratio, pkdet_cm_drop_v, pkdet_settle_ns, pkdet_ripple_mv, pkdet_current_ua, pkdet_cin_ff (signoff/lcvco_pkdet.toml) |
 | tailsw_settle | benches/tailsw_settle.sp | settle_ns, iref_dip_mv (signoff/lcvco_tailsw.toml) |
+| cmp | benches/cmp.sp | wrong_decisions, clk_to_out_ns, kickback_mv, kickback_diff_mv (signoff/lcvco_cmp.toml) |
+| cmp_offset | benches/cmp_offset.sp | offset_low_mv, offset_high_mv, memory_mv (signoff/lcvco_cmp.toml) |
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
