@@ -1350,3 +1350,16 @@ timed as clk_ref inputs like trim and start. In the testbench a variable
 named before failed in Icarus, since it is a SystemVerilog keyword. The
 loop's reset code was first 4, from a tail plan of 24 fixed units; the
 drawn tail has 22 (note 10.1), so the reset code is 5, which is 1.6 mA.
+
+10.15 Tail code range against the inductor's Q
+----------------------------------------------
+
+Two start benches outside CI checked the ends of the range on the extracted
+blocks (signoff sim of the start bench with rs and amp set, commit a03729c):
+at ss_cold with Q 16 (rs 1.885 ohm) and code 0 (1.1 mA) the swing settled
+at 0.640 V, and at ff_hot with Q 9 (rs 3.351 ohm) and code 7 (1.8 mA) at
+0.540 V, with stress 1.194 and 1.429 V. The range therefore brings the
+swing at ss_cold with Q 16 into the middle of its window, but at ff_hot
+with Q 9 even code 7 leaves it under the detector's low threshold
+(0.56 V), so the loop stays at 7 there with the swing at 0.54 V. The
+amplitude bench, which would show this at every corner, is not built.
