@@ -993,7 +993,10 @@ inverter load from the kit's layout), the lcvco spec stage of commit
 after that stage, and 4709 s in the next, whole, CI run of the same commit
 (96 min 58 s of wall time), which shared the machine with other
 simulations. The rise from 2528 s comes from the extracted buffer and
-dividers in every transient of the whole circuit.
+dividers in every transient of the whole circuit. The CI run of commit
+a14ec41, with the tail switches and three more block configurations, took
+101 min 33 s (spec stage 4145 s, planted faults 1560 s, the logic fault
+added).
 
 8. Power-down
 =============

@@ -306,8 +306,8 @@ built yet. No limit was eased.
        LN, over 5.8 pF of MIM decoupling at the core's top edge. The
        datasheet allows at most 0.1 nH from the center tap to those pins.
      - The steps bench puts 0.1 nH in series with the center tap, and the
-       project's row cm_ratio (1.5) holds with it (1.610 at ff_hot in the
-       CI run of commit 40a8ffb).
+       project's row cm_ratio (1.5) holds with it (1.606 at ff_hot in the
+       CI run of commit a14ec41).
    * - T11
      - Repeating the search at every point adds 50 to 60 CPU-minutes and
        takes CI past 30 minutes on 8 cores.
