@@ -12,6 +12,8 @@
 .include ../build/extracted/sqbuf.spice
 .include ../build/extracted/tspc_div2.spice
 .include ../build/extracted/lcvco_tailsw.spice
+.include ../build/extracted/lcvco_pkdet.spice
+.include ../build/extracted/lcvco_cmp.spice
 .include loaded.spice
 .include ../models/ind_ct10n.spice
 
@@ -31,8 +33,8 @@ va2    a2    0  dc {vdd}
 ven    en    0  dc {vdd}
 
 * assembled macro and leaves
-xmacro   vdd 0 ira vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpa lna ck4a  lcvco
-xleaves  vdd 0 irl vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpl lnl ck4l  lcvco_loaded
+xmacro   vdd 0 ira vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpa lna ck4a 0 ahia aloa  lcvco
+xleaves  vdd 0 irl vtune b0 b1 b2 b3 b4 a0 a1 a2 en lpl lnl ck4l 0 ahil alol  lcvco_loaded
 xinda    lpa lna vdd  ind_ct10n
 xindl    lpl lnl vdd  ind_ct10n
 cla      ck4a 0  2f

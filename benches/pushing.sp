@@ -17,6 +17,7 @@
 .include ../cells/lcvco_core.spice
 .include ../cells/lcvco_tailsw.spice
 .include ../cells/sqbuf.spice
+.include ../cells/lcvco_pkdet.spice
 .include ../models/ind_ct10n.spice
 .include conditions.spice
 
@@ -29,6 +30,7 @@
 xcore  lp   ln    vtune iref  g0 g1 g2  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
 xsw    a0   a1    a2    iref  g0 g1 g2  vdd  0  lcvco_tailsw
 xbuf   lp   ln    ck1   en    vdd   0  sqbuf
+xpk    lp   ln    iref  dh    dl    ref  vdd  0  lcvco_pkdet
 xind   lp   ln    vdd   ind_ct10n  rs={rs}
 xwc1   ck1  0     cparasitic  c=14f
 

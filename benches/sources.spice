@@ -51,6 +51,11 @@ ra1    as1  a1   1k
 ra2    as2  a2   1k
 ren    ens  en   1k
 
+* The amplitude comparators' clock rests low, so both stay in reset; the
+* clocked loop is run by the amplitude record.
+vck    cks    0      dc 0
+rck    cks    clk    1k
+
 * tuning input
 vtn    tn0    0      dc {vtune}
 rtn    tn0    vtune  1k

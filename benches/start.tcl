@@ -14,7 +14,7 @@ set vdd     [vco::need SIGNOFF_VDD]
 if {$argv eq "schematic"} {
     set text [vco::slurp $netlist]
     set schematics {}
-    foreach cell {lcvco_core lcvco_tailsw sqbuf tspc_div2} {
+    foreach cell {lcvco_core lcvco_tailsw sqbuf tspc_div2 lcvco_pkdet lcvco_cmp} {
         set text [vco::without_subckt $text $cell]
         lappend schematics [vco::inlined [file join $vco::root cells $cell.spice]]
     }

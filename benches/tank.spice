@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tank.spice  core, buffer and inductor with bench sources, no dividers
+* tank.spice  core, buffer, detector and inductor with bench sources
 * ----------------------------------------------------------------------------
 * For AC and noise runs at the operating point, and for frequency
 * transients. The dividers load only CK1, and their dynamic nodes, which
@@ -10,6 +10,7 @@
 .include ../cells/lcvco_core.spice
 .include ../cells/lcvco_tailsw.spice
 .include ../cells/sqbuf.spice
+.include ../cells/lcvco_pkdet.spice
 .include ../models/ind_ct10n.spice
 .include conditions.spice
 .include sources.spice
@@ -18,6 +19,7 @@
 xcore  lp  ln  vtune  iref  g0 g1 g2  b0 b1 b2 b3 b4  en  vdd  0  lcvco_core
 xsw    a0  a1  a2  iref  g0  g1  g2  vdd  0  lcvco_tailsw
 xbuf   lp  ln  ck1  en  vdd  0  sqbuf
+xpk    lp  ln  iref  dh  dl  ref  vdd  0  lcvco_pkdet
 xind   lp  ln  ct  ind_ct10n  rs={rs}
 lct    ct  vdd  {lct}
 

@@ -303,7 +303,7 @@ built yet. No limit was eased.
        0.175 nH takes cm_ratio at ff_hot from 1.77 to 1.5.
      - medium
      - VDD and VSS also leave on TopMetal2 at the top edge beside LP and
-       LN, over 5.8 pF of MIM decoupling at the core's top edge. The
+       LN, over 10.3 pF of MIM decoupling at the core's top edge. The
        datasheet allows at most 0.1 nH from the center tap to those pins.
      - The steps bench puts 0.1 nH in series with the center tap, and the
        project's row cm_ratio (1.5) holds with it (1.606 at ff_hot in the

@@ -28,7 +28,8 @@
 set gap_core        2.5     ;# core top to divider bottom, room for the EN bus
 set gap_blocks      3.0     ;# dividers to buffer, room for CK1 and EN
 set gap_dividers    1.0
-set margin_top      1.5
+set gap_detector    1.6     ;# buffer to detector, room for its IREF track
+set margin_top      2.6     ;# detector to top edge, room for DH, DL and REF
 set margin_bottom   5.0     ;# bottom edge to the switches, room for the buses
 set gap_switch      3.0     ;# switches to the core, room for the gate line jogs
 set margin_side     1.0
@@ -53,6 +54,13 @@ set channel_en      1.9
 set channel_vdd     {2.8 4.8}
 set channel_ck4     5.8
 set channel_width   7.1
+# Under the VDD strap, on Metal3: IREF to the detector, beside EN, which
+# is static, and the comparators' outputs. CLK takes Metal2 at the outer
+# edge, clear of CK4's Metal2 turn.
+set channel_iref    2.9
+set channel_alo     3.9
+set channel_ahi     4.85
+set channel_clk     6.6
 
 # bottom strip tracks, up from the bottom edge
 set bottom_en       3.2
@@ -74,7 +82,7 @@ units microns
 snap internal
 source layout/primitives.tcl
 
-foreach cell {lcvco_core lcvco_tailsw sqbuf tspc_div2} {
+foreach cell {lcvco_core lcvco_tailsw sqbuf tspc_div2 lcvco_pkdet lcvco_cmp} {
     gds read build/gds/$cell.gds
 }
 
@@ -113,6 +121,10 @@ set sw_box   [cell_box lcvco_tailsw]
 set sw_ports [cell_ports lcvco_tailsw {A0 A1 A2 IREF G0 G1 G2 VDD VSS}]
 set buf_ports  [cell_ports sqbuf {LP LN CK1 EN VDD VSS}]
 set div_ports  [cell_ports tspc_div2 {CK Q EN VDD VSS}]
+set pk_box     [cell_box lcvco_pkdet]
+set pk_ports   [cell_ports lcvco_pkdet {LP LN IREF DH DL REF VDD VSS}]
+set cmp_box    [cell_box lcvco_cmp]
+set cmp_ports  [cell_ports lcvco_cmp {INP INN CLK OUT VDD VSS}]
 
 lassign $core_box core_x1 core_y1 core_x2 core_y2
 lassign $buf_box buf_x1 buf_y1 buf_x2 buf_y2
@@ -161,7 +173,11 @@ set at_div1 [put tspc_div2 $div_box [expr {-$gap_dividers / 2.0 - $div_w}] $y_di
 set at_div2 [put tspc_div2 $div_box [expr {$gap_dividers / 2.0}] $y_div]
 set y_buf [expr {$y_div + $div_h + $gap_blocks}]
 set at_buf [put sqbuf $buf_box [expr {-$buf_w / 2.0}] $y_buf]
-set y_top [expr {$y_buf + ($buf_y2 - $buf_y1) + $margin_top}]
+lassign $pk_box pk_x1 pk_y1 pk_x2 pk_y2
+set y_pk [expr {$y_buf + ($buf_y2 - $buf_y1) + $gap_detector}]
+set at_pk [put lcvco_pkdet $pk_box [expr {-($pk_x2 - $pk_x1) / 2.0}] $y_pk]
+set y_pk_top [expr {$y_pk + ($pk_y2 - $pk_y1)}]
+set y_top [expr {$y_pk_top + $margin_top}]
 lassign $sw_box sw_x1 sw_y1 sw_x2 sw_y2
 set sw_w [expr {$sw_x2 - $sw_x1}]
 set sw_h [expr {$sw_y2 - $sw_y1}]
@@ -336,6 +352,10 @@ set y_decap_end 0
 foreach side {-1 1} {
     for {set c 0} {$c < $columns} {incr c} {
         for {set r 0} {$r < $rows} {incr r} {
+            # the comparators take the top row on the LN side
+            if {$side > 0 && $r == $rows - 1} {
+                continue
+            }
             set x [expr {$side * ($x_first_decap + 0.6 + $decap_size / 2.0 + $c * $decap_pitch)}]
             set y [expr {$y_first_decap + 0.6 + $decap_size / 2.0 + $r * $decap_pitch}]
             box values $x $y $x $y
@@ -390,6 +410,142 @@ foreach name {VDD VSS} {
 }
 
 # ------------------------------------------------------------------------------
+#  Amplitude detector and comparators
+# ------------------------------------------------------------------------------
+
+# The detector sits on the axis above the buffer, its LP and LN pins facing
+# the bars. The two comparators stand in the top row of the LN side's
+# decoupling array, the high one inner, so that DH, DL and REF stay short
+# and only CLK, AHI and ALO, which are logic, run the length of the channel.
+# DH, DL and REF rise from the detector's top edge to Metal4 tracks above
+# it and drop on Metal3 beside the comparators' inputs.
+lassign $cmp_box cmp_x1 cmp_y1 cmp_x2 cmp_y2
+set cmp_w [expr {$cmp_x2 - $cmp_x1}]
+set y_row_top [expr {$y_first_decap + 0.6 + ($rows - 1) * $decap_pitch}]
+set y_cmp [expr {$y_row_top + 1.0}]
+set x_hi [expr {$x_first_decap + 2.3}]
+set x_lo [expr {$x_hi + $cmp_w + 4.0}]
+if {$x_lo + $cmp_w + 2.0 > $x_first_decap + 0.6 + $columns * $decap_pitch} {
+    error "lcvco: the comparators do not fit in the decoupling row"
+}
+if {$y_cmp + ($cmp_y2 - $cmp_y1) > $y_row_top + $decap_size} {
+    error "lcvco: the comparators are taller than a decoupling row"
+}
+set at_hi [put lcvco_cmp $cmp_box $x_hi $y_cmp]
+set at_lo [put lcvco_cmp $cmp_box $x_lo $y_cmp]
+
+# detector's LP and LN on Metal5 out to the bars
+foreach {net bar} {LP core_lp LN core_ln} {
+    lassign [moved $pk_ports $net $at_pk] layer x1 y1 x2 y2
+    set xb [centre_x $p($bar)]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m5 [expr {min($x1, $xb)}] $y1 [expr {max($x2, $xb)}] $y2
+    via m5 m7 $xb $yc 1.0 2.0
+}
+
+# detector's rails: VSS across the cell to the columns, VDD from its centre
+# strip out through the free Metal1 band at its height
+set pk_half [expr {($pk_x2 - $pk_x1) / 2.0}]
+rail [moved $pk_ports VSS $at_pk] $pk_half m5 $x_vss_column
+rail [moved $pk_ports VDD $at_pk] [lindex [moved $pk_ports VDD $at_pk] 3] m6 $x_vdd_column
+
+# comparators' rails: joined across the gap, out to the VDD column and down
+# to the VSS sheet inside their own edge
+foreach name {VDD VSS} {
+    lassign [moved $cmp_ports $name $at_hi] layer x1 y1 x2 y2
+    lassign [moved $cmp_ports $name $at_lo] layer lx1
+    rect m1 $x2 $y1 $lx1 $y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {$name eq "VDD"} {
+        rect m1 [expr {$x_vdd_column - 0.8}] $y1 $x1 $y2
+        via m1 m6 $x_vdd_column $yc
+    } else {
+        rect m1 [expr {$x_vss_column - 0.8}] $y1 $x1 $y2
+        via m1 m5 $x_vss_column $yc
+    }
+}
+
+# DH, DL and REF: risers, tracks and drops
+set y_track(DH)  [expr {$y_pk_top + 0.6}]
+set y_track(DL)  [expr {$y_pk_top + 1.3}]
+set y_track(REF) [expr {$y_pk_top + 2.0}]
+set x_drop(DH)  [expr {$x_vss_column - 1.0}]
+set x_drop(REF) [expr {$x_hi + $cmp_w + 2.0}]
+set x_drop(DL)  [expr {$x_lo + $cmp_w + 1.5}]
+foreach net {DH DL REF} {
+    set riser [moved $pk_ports $net $at_pk]
+    set xr [centre_x $riser]
+    set yt $y_track($net)
+    rect m3 [expr {$xr - 0.15}] [lindex $riser 4] [expr {$xr + 0.15}] $yt
+    via m3 m4 $xr $yt
+    rect m4 $xr [expr {$yt - 0.15}] $x_drop($net) [expr {$yt + 0.15}]
+    via m3 m4 $x_drop($net) $yt
+}
+# each drop ends on a Metal2 stub into its comparator inputs
+proc drop {x y_from port} {
+    lassign $port layer x1 y1 x2 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m3 [expr {$x - 0.2}] [expr {$yc - 0.2}] [expr {$x + 0.2}] $y_from
+    via m2 m3 $x $yc
+    rect m2 [expr {min($x, $x1)}] $y1 [expr {max($x, $x2)}] $y2
+}
+drop $x_drop(DH)  $y_track(DH)  [moved $cmp_ports INP $at_hi]
+drop $x_drop(REF) $y_track(REF) [moved $cmp_ports INN $at_hi]
+drop $x_drop(REF) $y_track(REF) [moved $cmp_ports INP $at_lo]
+drop $x_drop(DL)  $y_track(DL)  [moved $cmp_ports INN $at_lo]
+
+# IREF: from the core's pin line right into the channel under the VDD
+# strap, up it, and across above the buffer to the detector's pin
+set x_iref [expr {$x_channel + $channel_iref}]
+set core_iref [moved $core_ports IREF $at_core]
+set y_iref_branch [expr {$core_y1 - 1.5}]
+rect m2 [lindex $core_iref 1] [expr {$y_iref_branch - 0.15}] [expr {$x_iref + 0.2}] [expr {$y_iref_branch + 0.15}]
+via m2 m3 $x_iref $y_iref_branch
+set pk_iref [moved $pk_ports IREF $at_pk]
+set y_iref_top [expr {$y_pk - 0.8}]
+rect m3 [expr {$x_iref - 0.2}] $y_iref_branch [expr {$x_iref + 0.2}] [expr {$y_iref_top + 0.2}]
+set xp [centre_x $pk_iref]
+rect m3 $xp [expr {$y_iref_top - 0.2}] $x_iref [expr {$y_iref_top + 0.2}]
+via m2 m3 $xp $y_iref_top
+rect m2 [lindex $pk_iref 1] $y_iref_top [lindex $pk_iref 3] [lindex $pk_iref 4]
+
+# CLK up the channel's outer edge on Metal2, along under the comparators
+# and up into each clock pin
+set x_clk [expr {$x_channel + $channel_clk}]
+set y_clk [expr {$y_cmp - 0.8}]
+rect m2 [expr {$x_clk - 0.15}] $y_bottom [expr {$x_clk + 0.15}] [expr {$y_clk + 0.15}]
+set x_clk_hi [expr {$x_hi - 0.5}]
+rect m2 $x_clk_hi [expr {$y_clk - 0.15}] $x_clk [expr {$y_clk + 0.15}]
+foreach at [list $at_hi $at_lo] {
+    lassign [moved $cmp_ports CLK $at] layer x1 y1 x2 y2
+    set xc [expr {$x1 - 0.5}]
+    rect m2 [expr {$xc - 0.15}] $y_clk [expr {$xc + 0.15}] $y2
+    rect m2 $xc $y1 $x2 $y2
+}
+
+# AHI: out of the high comparator into the gap, down under the CLK track
+# and along to the channel; ALO: straight out to the channel. Both run down
+# the channel on Metal3 to the bottom edge.
+set x_ahi [expr {$x_channel + $channel_ahi}]
+set x_alo [expr {$x_channel + $channel_alo}]
+set y_ahi [expr {$y_cmp - 1.6}]
+lassign [moved $cmp_ports OUT $at_hi] layer x1 y1 x2 y2
+set xg [expr {$x2 + 0.8}]
+set yo [expr {($y1 + $y2) / 2.0}]
+rect m2 $x1 $y1 [expr {$xg + 0.2}] $y2
+via m2 m3 $xg $yo
+rect m3 [expr {$xg - 0.2}] [expr {$y_ahi - 0.2}] [expr {$xg + 0.2}] $yo
+via m2 m3 $xg $y_ahi
+rect m2 $xg [expr {$y_ahi - 0.15}] $x_ahi [expr {$y_ahi + 0.15}]
+via m2 m3 $x_ahi $y_ahi
+rect m3 [expr {$x_ahi - 0.2}] $y_bottom [expr {$x_ahi + 0.2}] $y_ahi
+lassign [moved $cmp_ports OUT $at_lo] layer x1 y1 x2 y2
+set yo [expr {($y1 + $y2) / 2.0}]
+rect m2 $x1 $y1 $x_alo [expr {$y2}]
+via m2 m3 $x_alo $yo
+rect m3 [expr {$x_alo - 0.2}] $y_bottom [expr {$x_alo + 0.2}] $yo
+
+# ------------------------------------------------------------------------------
 #  Supplies to the pins
 # ------------------------------------------------------------------------------
 
@@ -433,6 +589,7 @@ array set pin_kind {
     VTUNE {input analog}  IREF {input analog}  B0 {input signal}  B1 {input signal}
     B2 {input signal}  B3 {input signal}  B4 {input signal}  EN {input signal}
     CK4 {output signal}  A0 {input signal}  A1 {input signal}  A2 {input signal}
+    CLK {input signal}  AHI {output signal}  ALO {output signal}
 }
 
 # the core's bottom pins continued to the bottom edge, with their labels
@@ -455,6 +612,14 @@ incr index
 foreach name {A0 A1 A2} {
     lassign [moved $sw_ports $name $at_sw] layer x1 y1 x2 y2
     pin $name m2 $x1 $y_bottom $x2 $y2 $index {*}$pin_kind($name)
+    incr index
+}
+
+# the amplitude loop's clock and flags at the channel's foot
+pin CLK m2 [expr {$x_clk - 0.15}] $y_bottom [expr {$x_clk + 0.15}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind(CLK)
+incr index
+foreach name {AHI ALO} x [list $x_ahi $x_alo] {
+    pin $name m3 [expr {$x - 0.2}] $y_bottom [expr {$x + 0.2}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind($name)
     incr index
 }
 

@@ -49,14 +49,24 @@ set macro [capacitors [file join $extracted lcvco.spice]]
 set core  [capacitors [file join $extracted lcvco_core.spice]]
 set buf   [capacitors [file join $extracted sqbuf.spice]]
 set div   [capacitors [file join $extracted tspc_div2.spice]]
+set sw    [capacitors [file join $extracted lcvco_tailsw.spice]]
+set pk    [capacitors [file join $extracted lcvco_pkdet.spice]]
+set cmp   [capacitors [file join $extracted lcvco_cmp.spice]]
 
 # each top net with the leaf nets that it joins
 set joins {
-    LP  {core LP buf LP}
-    LN  {core LN buf LN}
-    ck1 {buf CK1 div CK}
-    ck2 {div Q div CK}
-    CK4 {div Q}
+    LP   {core LP buf LP pk LP}
+    LN   {core LN buf LN pk LN}
+    ck1  {buf CK1 div CK}
+    ck2  {div Q div CK}
+    CK4  {div Q}
+    IREF {core IREF sw IREF pk IREF}
+    dh   {pk DH cmp INP}
+    dl   {pk DL cmp INN}
+    ref  {pk REF cmp INN cmp INP}
+    CLK  {cmp CLK cmp CLK}
+    AHI  {cmp OUT}
+    ALO  {cmp OUT}
 }
 
 set lines [list \

@@ -558,7 +558,7 @@ proc vco::probe {node} {
 proc vco::stress_lines {netlist} {
     variable root
     set table [subcircuits [list [slurp $netlist] [slurp $root/benches/loaded.spice]]]
-    set top {vdd 0 iref vtune b0 b1 b2 b3 b4 a0 a1 a2 en lp ln ck4}
+    set top {vdd 0 iref vtune b0 b1 b2 b3 b4 a0 a1 a2 en lp ln ck4 clk ahi alo}
     set found [devices $table lcvco_loaded xdut $top]
     if {[llength $found] == 0} {
         error "vco: no sg13_lv device found under the top cell"

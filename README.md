@@ -265,8 +265,10 @@ filter's return), the area and the power-down mode.
 
 The macro is drawn: layout/lcvco.tcl assembles the core (layout/lcvco_core.tcl
 with the bank of layout/lcvco_bank.tcl), the tail segment switches
-(layout/lcvco_tailsw.tcl), the squaring buffer (layout/sqbuf.tcl) and the
-two dividers (layout/tspc_div2.tcl) in a 204.44 x 260.97 um outline
+(layout/lcvco_tailsw.tcl), the squaring buffer (layout/sqbuf.tcl), the
+two dividers (layout/tspc_div2.tcl), the peak detector
+(layout/lcvco_pkdet.tcl) and the two comparators (layout/lcvco_cmp.tcl) in
+a 204.44 x 292.37 um outline
 (doc/layout.png, datasheet section 7), and Magic writes its LEF,
 lef/lcvco.lef. Each block has its own configuration with DRC, LVS, its area
 and one row on that block alone (signoff/lcvco_core.toml,
@@ -292,8 +294,10 @@ with its thresholds, common mode, settling, ripple, current and tank load as
 rows, and the clocked comparator (layout/lcvco_cmp.tcl) by
 signoff/lcvco_cmp.toml, whose clock-to-output delay at ss_cold, area and
 offset at the low end of its input range are not yet met (signoff/pending).
-Neither is placed in the macro or the top yet, and the amplitude bench is
-not built.
+Both are placed in the macro and the top, with the pins CLK, AHI and ALO.
+The benches of signoff/lcvco.toml hold CLK low, so the comparators rest in
+reset there; the loop is closed in the logic bench and the amplitude
+record. The amplitude bench is not built.
 
 ## 4. Benches
 

@@ -8,19 +8,33 @@ difference is the top's own wiring, which benches/loaded.spice adds.
 
 | Net | Macro (fF) | Leaves (fF) | Top wiring (fF) |
 |---|---|---|---|
-| LP | 403.74 | 394.55 | 9.19 |
-| LN | 381.60 | 372.87 | 8.73 |
+| LP | 414.76 | 400.27 | 14.49 |
+| LN | 393.20 | 378.93 | 14.27 |
 | ck1 | 14.85 | 12.99 | 1.86 |
 | ck2 | 7.38 | 7.37 | 0.02 |
-| CK4 | 27.10 | 1.47 | 25.63 |
+| CK4 | 39.95 | 1.47 | 38.48 |
+| IREF | 183.75 | 129.35 | 54.40 |
+| dh | 18.14 | 13.72 | 4.42 |
+| dl | 25.00 | 10.07 | 14.92 |
+| ref | 31.12 | 19.77 | 11.35 |
+| CLK | 40.33 | 3.54 | 36.79 |
+| AHI | 64.28 | 6.77 | 57.50 |
+| ALO | 63.37 | 6.77 | 56.60 |
 
 The largest couplings of each top net in the macro, other than to VSS
 and VDD, are listed below (fF, the five largest above 0.1 fF).
 
 | Net | Couplings |
 |---|---|
-| LP | VTUNE 86.52, LN 54.87, xcore_x1_tail 6.76, xcore_x3_bias4 1.66, B4 1.15 |
-| LN | VTUNE 86.59, LP 54.87, xcore_x1_tail 11.94, IREF 1.89, xcore_x3_bias4 1.61 |
+| LP | VTUNE 86.52, LN 54.88, xcore_x1_tail 6.93, xcore_x3_bias4 1.66, IREF 1.45 |
+| LN | VTUNE 86.52, LP 54.88, xcore_x1_tail 12.07, IREF 5.13, xcore_x3_bias4 1.61 |
 | ck1 | xbuf_enb 2.15, xdiv1_b 1.46, EN 1.27, xdiv1_d 0.85, xdiv1_s1 0.46 |
 | ck2 | xdiv2_b 1.43, xdiv2_d 0.84, xdiv1_d 0.81, xdiv2_s1 0.44, xdiv2_a 0.39 |
-| CK4 | EN 2.20, xdiv2_d 0.81 |
+| CK4 | AHI 15.98, CLK 3.44, xdiv2_d 0.81, EN 0.12 |
+| IREF | ALO 16.32, g0 15.45, EN 14.49, xcore_x1_tail 13.91, xcore_x3_endelay 8.20 |
+| dh | ref 3.28, dl 3.21, xcmph_q 1.15, xcmph_p 0.52, IREF 0.48 |
+| dl | ref 8.49, dh 3.21, xcmpl_q 0.60, xpk_hold 0.39, xcmpl_t 0.34 |
+| ref | dl 8.49, dh 3.28, xcmpl_q 1.15, xpk_hold 0.88, xcmph_q 0.59 |
+| CLK | AHI 5.41, CK4 3.44, xcmph_ckn 1.14, xcmpl_ckn 1.14, ALO 0.71 |
+| AHI | ALO 19.96, CK4 15.98, CLK 5.41, xcmph_yb 1.72, xcmph_x 1.30 |
+| ALO | AHI 19.96, IREF 16.32, xcmpl_yb 1.72, xcmpl_x 1.30, xcmpl_outb 0.82 |
