@@ -19,7 +19,7 @@ xdecap  VDD  VSS  cap_cmim  w=18u  l=18u  m=21
 * Top tracks, from Magic's netlist of the macro less those of its leaves
 * (runs/macro_extraction.md, made by records/macro_extraction.tcl on the
 * layout of the commit that set these values). Each net's couplings are
-* taken to VSS; CK4's largest is 16.0 fF to AHI, beside it in the channel,
+* taken to VSS; CK4's largest is 16.0 fF to CLK, beside it in the channel,
 * and IREF's 16.3 fF to ALO.
 xwlp  LP   VSS  cparasitic  c=14.49f
 xwln  LN   VSS  cparasitic  c=14.27f
@@ -29,7 +29,7 @@ xwir  IREF VSS  cparasitic  c=54.40f
 xwdh  DH   VSS  cparasitic  c=4.42f
 xwdl  DL   VSS  cparasitic  c=14.92f
 xwrf  REF  VSS  cparasitic  c=11.35f
-xwck  CLK  VSS  cparasitic  c=36.79f
-xwah  AHI  VSS  cparasitic  c=57.50f
-xwal  ALO  VSS  cparasitic  c=56.60f
+xwck  CLK  VSS  cparasitic  c=59.52f
+xwah  AHI  VSS  cparasitic  c=34.87f
+xwal  ALO  VSS  cparasitic  c=56.63f
 .ends lcvco_loaded

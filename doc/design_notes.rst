@@ -1366,3 +1366,25 @@ swing at ss_cold with Q 16 into the middle of its window, but at ff_hot
 with Q 9 even code 7 leaves it under the detector's low threshold
 (0.56 V), so the loop stays at 7 there with the swing at 0.54 V. The
 amplitude bench, which would show this at every corner, is not built.
+
+10.16 Detector and comparators in the macro
+-------------------------------------------
+
+The first plan stacked the detector and both comparators on the axis above
+the buffer, which would have made the macro about 204 x 330 um, over the
+60,000 um2 of the macro_area row. The detector alone now sits on the axis
+(31.4 um more height, 59,772 um2), and the comparators take the top row of
+the LN side's decoupling array, which the taller outline made one row
+longer (21 capacitors instead of 12). The flags and the clock then share
+the channel right of the core with CK4. With AHI first laid beside CK4 on
+Metal3, the extraction gave 16.0 fF between them, so that every CK4 edge,
+unrelated to clk_ref, would have kicked AHI. AHI now runs on Metal2 at the
+channel's outer edge (3.4 fF to CK4) and CLK, which is driven from outside,
+lies beside CK4 instead (16.0 fF). CLK couples 20.4 fF to ALO, but its
+rising edge, on which the logic samples, can only push a low ALO up, by
+about a quarter of the supply by the ratio of the extracted capacitances,
+short of the logic's threshold; no bench has checked that estimate. ALO
+couples 16.3 fF to the detector's IREF line and changes only with a
+decision. The detector's stubs on Metal5 add 5.3 fF to LP and 5.5 fF to
+LN, and the IREF line, where it passes under the LN bar, 3.7 fF to LN
+alone (runs/macro_extraction.md).

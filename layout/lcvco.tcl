@@ -54,13 +54,13 @@ set channel_en      1.9
 set channel_vdd     {2.8 4.8}
 set channel_ck4     5.8
 set channel_width   7.1
-# Under the VDD strap, on Metal3: IREF to the detector, beside EN, which
-# is static, and the comparators' outputs. CLK takes Metal2 at the outer
-# edge, clear of CK4's Metal2 turn.
+# On Metal3 under the VDD strap: IREF to the detector beside EN, which is
+# static, then ALO, then CLK beside CK4, since CLK is driven hard from
+# outside. AHI takes Metal2 at the outer edge, clear of CK4's Metal2 turn.
 set channel_iref    2.9
 set channel_alo     3.9
-set channel_ahi     4.85
-set channel_clk     6.6
+set channel_clk     4.85
+set channel_ahi     6.6
 
 # bottom strip tracks, up from the bottom edge
 set bottom_en       3.2
@@ -509,11 +509,12 @@ rect m3 $xp [expr {$y_iref_top - 0.2}] $x_iref [expr {$y_iref_top + 0.2}]
 via m2 m3 $xp $y_iref_top
 rect m2 [lindex $pk_iref 1] $y_iref_top [lindex $pk_iref 3] [lindex $pk_iref 4]
 
-# CLK up the channel's outer edge on Metal2, along under the comparators
-# and up into each clock pin
+# CLK up the channel on Metal3, along under the comparators on Metal2 and
+# up into each clock pin
 set x_clk [expr {$x_channel + $channel_clk}]
 set y_clk [expr {$y_cmp - 0.8}]
-rect m2 [expr {$x_clk - 0.15}] $y_bottom [expr {$x_clk + 0.15}] [expr {$y_clk + 0.15}]
+rect m3 [expr {$x_clk - 0.2}] $y_bottom [expr {$x_clk + 0.2}] $y_clk
+via m2 m3 $x_clk $y_clk
 set x_clk_hi [expr {$x_hi - 0.5}]
 rect m2 $x_clk_hi [expr {$y_clk - 0.15}] $x_clk [expr {$y_clk + 0.15}]
 foreach at [list $at_hi $at_lo] {
@@ -523,9 +524,9 @@ foreach at [list $at_hi $at_lo] {
     rect m2 $xc $y1 $x2 $y2
 }
 
-# AHI: out of the high comparator into the gap, down under the CLK track
-# and along to the channel; ALO: straight out to the channel. Both run down
-# the channel on Metal3 to the bottom edge.
+# AHI: out of the high comparator into the gap, down under the CLK track,
+# along to the channel's outer edge and down it on Metal2. ALO: straight
+# out to the channel and down it on Metal3.
 set x_ahi [expr {$x_channel + $channel_ahi}]
 set x_alo [expr {$x_channel + $channel_alo}]
 set y_ahi [expr {$y_cmp - 1.6}]
@@ -536,9 +537,8 @@ rect m2 $x1 $y1 [expr {$xg + 0.2}] $y2
 via m2 m3 $xg $yo
 rect m3 [expr {$xg - 0.2}] [expr {$y_ahi - 0.2}] [expr {$xg + 0.2}] $yo
 via m2 m3 $xg $y_ahi
-rect m2 $xg [expr {$y_ahi - 0.15}] $x_ahi [expr {$y_ahi + 0.15}]
-via m2 m3 $x_ahi $y_ahi
-rect m3 [expr {$x_ahi - 0.2}] $y_bottom [expr {$x_ahi + 0.2}] $y_ahi
+rect m2 $xg [expr {$y_ahi - 0.15}] [expr {$x_ahi + 0.15}] [expr {$y_ahi + 0.15}]
+rect m2 [expr {$x_ahi - 0.15}] $y_bottom [expr {$x_ahi + 0.15}] [expr {$y_ahi + 0.15}]
 lassign [moved $cmp_ports OUT $at_lo] layer x1 y1 x2 y2
 set yo [expr {($y1 + $y2) / 2.0}]
 rect m2 $x1 $y1 $x_alo [expr {$y2}]
@@ -616,12 +616,12 @@ foreach name {A0 A1 A2} {
 }
 
 # the amplitude loop's clock and flags at the channel's foot
-pin CLK m2 [expr {$x_clk - 0.15}] $y_bottom [expr {$x_clk + 0.15}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind(CLK)
-incr index
-foreach name {AHI ALO} x [list $x_ahi $x_alo] {
+foreach name {CLK ALO} x [list $x_clk $x_alo] {
     pin $name m3 [expr {$x - 0.2}] $y_bottom [expr {$x + 0.2}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind($name)
     incr index
 }
+pin AHI m2 [expr {$x_ahi - 0.15}] $y_bottom [expr {$x_ahi + 0.15}] [expr {$y_bottom + 0.7}] $index {*}$pin_kind(AHI)
+incr index
 
 # VDD and VSS again at the top edge, as further shapes of the same ports
 foreach side {-1 1} {

@@ -250,7 +250,7 @@ Each block is one SPICE subcircuit in its own file.
 | Divider | cells/tspc_div2.spice | CK Q EN VDD VSS |
 | Peak detector | cells/lcvco_pkdet.spice | LP LN IREF DH DL REF VDD VSS |
 | Amplitude comparator | cells/lcvco_cmp.spice | INP INN CLK OUT VDD VSS |
-| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4 |
+| Top | cells/lcvco.spice | VDD VSS IREF VTUNE B0 B1 B2 B3 B4 A0 A1 A2 EN LP LN CK4 CLK AHI ALO |
 | Macro layout and LEF | layout/lcvco.tcl, lef/lcvco.lef | as the top |
 | Benches' top | benches/loaded.spice (lcvco_loaded) | as the top |
 | Inductor model | models/ind_ct10n.spice | LP LN CT, series resistance rs a half (2.513 ohm, Q 12) |

@@ -17,9 +17,9 @@ difference is the top's own wiring, which benches/loaded.spice adds.
 | dh | 18.14 | 13.72 | 4.42 |
 | dl | 25.00 | 10.07 | 14.92 |
 | ref | 31.12 | 19.77 | 11.35 |
-| CLK | 40.33 | 3.54 | 36.79 |
-| AHI | 64.28 | 6.77 | 57.50 |
-| ALO | 63.37 | 6.77 | 56.60 |
+| CLK | 63.06 | 3.54 | 59.52 |
+| AHI | 41.64 | 6.77 | 34.87 |
+| ALO | 63.40 | 6.77 | 56.63 |
 
 The largest couplings of each top net in the macro, other than to VSS
 and VDD, are listed below (fF, the five largest above 0.1 fF).
@@ -30,11 +30,11 @@ and VDD, are listed below (fF, the five largest above 0.1 fF).
 | LN | VTUNE 86.52, LP 54.88, xcore_x1_tail 12.07, IREF 5.13, xcore_x3_bias4 1.61 |
 | ck1 | xbuf_enb 2.15, xdiv1_b 1.46, EN 1.27, xdiv1_d 0.85, xdiv1_s1 0.46 |
 | ck2 | xdiv2_b 1.43, xdiv2_d 0.84, xdiv1_d 0.81, xdiv2_s1 0.44, xdiv2_a 0.39 |
-| CK4 | AHI 15.98, CLK 3.44, xdiv2_d 0.81, EN 0.12 |
+| CK4 | CLK 15.98, AHI 3.44, xdiv2_d 0.81, EN 0.12 |
 | IREF | ALO 16.32, g0 15.45, EN 14.49, xcore_x1_tail 13.91, xcore_x3_endelay 8.20 |
 | dh | ref 3.28, dl 3.21, xcmph_q 1.15, xcmph_p 0.52, IREF 0.48 |
 | dl | ref 8.49, dh 3.21, xcmpl_q 0.60, xpk_hold 0.39, xcmpl_t 0.34 |
 | ref | dl 8.49, dh 3.28, xcmpl_q 1.15, xpk_hold 0.88, xcmph_q 0.59 |
-| CLK | AHI 5.41, CK4 3.44, xcmph_ckn 1.14, xcmpl_ckn 1.14, ALO 0.71 |
-| AHI | ALO 19.96, CK4 15.98, CLK 5.41, xcmph_yb 1.72, xcmph_x 1.30 |
-| ALO | AHI 19.96, IREF 16.32, xcmpl_yb 1.72, xcmpl_x 1.30, xcmpl_outb 0.82 |
+| CLK | ALO 20.41, CK4 15.98, AHI 5.44, xcmph_ckn 1.14, xcmpl_ckn 1.14 |
+| AHI | CLK 5.44, CK4 3.44, xcmph_yb 1.72, xcmph_x 1.30, xcmph_outb 0.83 |
+| ALO | CLK 20.41, IREF 16.32, xcmpl_yb 1.72, xcmpl_x 1.30, xcmpl_outb 0.82 |
