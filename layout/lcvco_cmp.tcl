@@ -17,12 +17,12 @@ set devices {
     xmnb1  n 1.0 0.13  3  SB   OUTB XB
     xmpxb  p 1.0 0.13  4  VDD  XB   X
     xmnxb  n 0.5 0.13  4  VSS  XB   X
-    xmpx   p 1.0 0.25  5  P    X    Y
-    xmnx   n 1.0 0.25  5  VSS  X    Y
-    xmrx   n 0.5 0.13  6  X    VSS  CKN
-    xmry   n 0.5 0.13  7  VSS  Y    CKN
-    xmpy   p 1.0 0.25  8  Y    Q    X
-    xmny   n 1.0 0.25  8  Y    VSS  X
+    xmrx   n 0.5 0.13  5  VSS  X    CKN
+    xmpx   p 1.4 0.13  6  X    P    Y
+    xmnx   n 0.5 0.25  6  X    VSS  Y
+    xmpy   p 1.4 0.13  7  Q    Y    X
+    xmny   n 0.5 0.25  7  VSS  Y    X
+    xmry   n 0.5 0.13  8  Y    VSS  CKN
     xmpyb  p 1.0 0.13  9  YB   VDD  Y
     xmnyb  n 0.5 0.13  9  YB   VSS  Y
     xmpo1  p 1.0 0.13 10  VDD  OUT  YB
@@ -34,15 +34,15 @@ set devices {
 # Input row, two-finger pmos: name, slot, finger width, length, outer
 # stripes, middle stripe, gate. Slot 0 is the axis of the cell.
 set pair {
-    xminp1 -4 3.0 0.25 T P   INP
-    xminn1 -3 3.0 0.25 T Q   INN
-    xminn2 -2 3.0 0.25 T Q   INN
-    xminp2 -1 3.0 0.25 T P   INP
+    xminp1 -4 4.0 0.25 T P   INP
+    xminn1 -3 4.0 0.25 T Q   INN
+    xminn2 -2 4.0 0.25 T Q   INN
+    xminp2 -1 4.0 0.25 T P   INP
     xmtail  0 1.0 0.13 T VDD CKN
-    xminp3  1 3.0 0.25 T P   INP
-    xminn3  2 3.0 0.25 T Q   INN
-    xminn4  3 3.0 0.25 T Q   INN
-    xminp4  4 3.0 0.25 T P   INP
+    xminp3  1 4.0 0.25 T P   INP
+    xminn3  2 4.0 0.25 T Q   INN
+    xminn4  3 4.0 0.25 T Q   INN
+    xminp4  4 4.0 0.25 T P   INP
 }
 
 # ------------------------------------------------------------------------------
@@ -54,38 +54,44 @@ set pair {
 # that rail. The first two follow the divider: each column holds a pmos
 # over an nmos, six Metal2 tracks run in the channel between them, gates
 # that share a net are strapped across it, and stripes jog out by 0.45 um
-# before they drop to a track. Columns 6 and 7 hold the two reset nmos only.
+# before they drop to a track. Columns 5 and 8 hold the two reset nmos only.
 #
 # Matching. Every device of the latch is mirrored about the axis between
 # columns 6 and 7, xmpx with xmpy, xmnx with xmny, xmrx with xmry and the
-# two inverters of X and Y, so that X and Y carry the same wiring. The input
-# row is common-centroid: INP INN INN INP on each side of the tail, mirrored
-# about the tail's centre, so that a gradient in either axis moves both
-# inputs alike. Its devices hang from one line of gate pads. The row's P,
-# T and Q tracks run over it on Metal2, all of one length and T between the
-# other two, so that P and Q see the same neighbours, and the short tail's
-# T stripes reach down to theirs. Its gates meet INP, INN and CKN tracks above
-# it, with INP leaving at the left edge and INN at the right. P and Q climb
-# from xmpx and xmpy on Metal3 at mirrored places and to one height, and CKN
-# climbs on the axis from the top channel track, clear of X and Y.
-# CLK leaves at the left edge and OUT at the right, both on Metal2.
+# two inverters of X and Y, so that X and Y carry the same wiring. The
+# cross-coupled pair stands in the two middle columns with the reset nmos
+# and the inverters outside it, which keeps the X and Y tracks to three
+# column pitches and their overlap to one. The input row is
+# common-centroid: INP INN INN INP on each side of the tail, mirrored about
+# the tail's centre, so that a gradient in either axis moves both inputs
+# alike. Its devices hang from one line of gate pads. The row's tracks run
+# over it on Metal2, all of one length, in the order T P Q T, so that P and
+# Q each lie between T and the other and neither sees the rail or a gate
+# track. The short tail's T stripes reach the upper T track. Its gates meet
+# INP, INN and CKN tracks above it, with INP leaving at the left edge and
+# INN at the right. P and Q climb from xmpx and xmpy on Metal3 at mirrored
+# places and to one height. CKN climbs at the left end, outside the input
+# row, because a CKN edge coupled into X or Y alone moves the threshold by
+# about 40 mV/fF. CLK leaves at the left edge and OUT at the
+# right, both on Metal2.
 
-set width         19.0
+set width         18.4
 set rail          0.6
-set column_first  1.5
+set column_first  1.0
 set column_pitch  1.6
 set jog           0.45
 set npad_top      2.7
-set ppad_bottom   7.72
-# channel tracks and their heights; nets on one level have disjoint spans,
-# and X and Y lie 0.96 um apart to keep their coupling down
-set levels        {{CLK XB YB} 3.1 OUT 3.76 X 4.42 Y 5.38 OUTB 6.04 CKN 6.7}
+set ppad_bottom   7.02
+# channel tracks and their heights; nets on one level have disjoint spans.
+# X and Y lie between OUT and OUTB, which hold still while they decide, and
+# CKN keeps to the bottom track, where the reset gates' straps are short.
+set levels        {{CLK CKN} 3.1 OUT 3.76 X 4.42 Y 5.22 OUTB 5.88 {XB YB} 6.54}
 
-set mid_rail      9.7
+set mid_rail      9.0
 set slot_pitch    1.8
-set pair_top      14.0
-set pair_tracks   {P 10.9 T 12.13 Q 13.36}
-set gate_tracks   {INP 14.4 INN 15.06 CKN_TOP 15.72}
+set pair_top      14.3
+set pair_tracks   {T 10.2 P 11.35 Q 12.5 T_TOP 13.65}
+set gate_tracks   {INP 14.7 INN 15.36 CKN_TOP 16.02}
 
 # ------------------------------------------------------------------------------
 #  Drawing primitives
@@ -242,9 +248,8 @@ rect nsc 0.4 [expr {$mid_rail + 0.12}] [expr {$width - 0.4}] [expr {$mid_rail + 
 # ------------------------------------------------------------------------------
 
 # Same-net stripes of neighbouring columns: row, left column, net, and the
-# side whose stripe drops to the track. Y drops from the right of its pair,
-# the mirror of X, which keeps it as far from the CKN gate of column 7 as X
-# is from that of column 6.
+# side whose stripe drops to the track. X drops from the reset nmos, 1.15 um
+# from the Y strap of column 6, and Y in the mirror.
 set bridges {p 2 OUTB left  n 2 SB left  n 5 X left  n 7 Y right  p 10 OUT left  n 10 SO left}
 array set bridged {}
 foreach {type column net side} $bridges {
@@ -255,10 +260,11 @@ foreach {type column net side} $bridges {
     }
 }
 
-# X drops beside xmpx and Y beside xmpy 0.7 um from the gate straps of the
-# opposite net, where the next column leaves room; at 0.45 um the straps and
-# drops of the cross-coupled pair added 1 ns at ss_cold.
-array set far_jog {5,1 0.7  8,-1 0.7}
+# Far jogs: xmpx and xmpy drop onto the reset nmos' drops, clear of the
+# opposite gate strap, and XB, YB and CKN keep 0.7 um from the gate strap
+# beside them. At 0.45 um the straps and drops of the cross-coupled pair
+# added 1 ns at ss_cold.
+array set far_jog {1,1 0.7  4,1 0.7  6,-1 1.15  7,1 1.15  9,-1 0.7}
 
 # P and Q leave xmpx and xmpy upwards, on Metal3 to the input row
 array set climb {}
@@ -368,11 +374,19 @@ foreach {name slot w l outer middle gate} $pair {
     set pitch [expr {2 * [stripe_offset $w $l]}]
     set stripe_top [expr {$pair_top - 0.44}]
     set stripe_bottom [expr {$stripe_top - $w + 0.14}]
+    # T has a track at each end of the row; the short tail reaches the top one
+    set ys [expr {$outer eq "T" ? [list $row_y(T) $row_y(T_TOP)] : [list $row_y($outer)]}]
+    set inside {}
+    foreach y $ys {
+        if {$y - 0.18 >= $stripe_bottom} { lappend inside $y }
+    }
+    if {$inside eq ""} { set inside [list [lindex [lsort -real $ys] end]] }
+    set lowest [lindex [lsort -real $inside] 0]
     foreach xs [list [expr {$x - $pitch}] [expr {$x + $pitch}]] {
-        if {$row_y($outer) - 0.18 < $stripe_bottom} {
-            rect m1 [expr {$xs - 0.13}] [expr {$row_y($outer) - 0.18}] [expr {$xs + 0.13}] [expr {$stripe_bottom + 0.1}]
+        if {$lowest - 0.18 < $stripe_bottom} {
+            rect m1 [expr {$xs - 0.13}] [expr {$lowest - 0.18}] [expr {$xs + 0.13}] [expr {$stripe_bottom + 0.1}]
         }
-        via1 $xs $row_y($outer)
+        foreach y $inside { via1 $xs $y }
     }
     if {$middle eq "VDD"} {
         rect m1 [expr {$x - 0.13}] [expr {$rail_top - 0.1}] [expr {$x + 0.13}] [expr {$stripe_bottom + 0.1}]
@@ -390,24 +404,25 @@ foreach {name slot w l outer middle gate} $pair {
     lappend row_reach($track) $x
 }
 
-# P and Q climb on Metal3, CKN on the axis
+# P and Q climb on Metal3, CKN at the left end
 set climb_top [expr {max($row_y(P), $row_y(Q)) + 0.2}]
 foreach net {P Q} {
     lassign $climb($net) xs ym
     rect m3 [expr {$xs - 0.2}] [expr {$ym - 0.2}] [expr {$xs + 0.2}] $climb_top
     stack 2 3 $xs $row_y($net)
 }
-stack 2 3 $axis $track_y(CKN)
-reach CKN $axis
-rect m3 [expr {$axis - 0.2}] [expr {$track_y(CKN) - 0.2}] [expr {$axis + 0.2}] [expr {$top_y(CKN_TOP) + 0.2}]
-stack 2 3 $axis $top_y(CKN_TOP)
+set ckn_x [expr {[column_x 1] + 0.7}]
+stack 2 3 $ckn_x $track_y(CKN)
+rect m3 [expr {$ckn_x - 0.2}] [expr {$track_y(CKN) - 0.2}] [expr {$ckn_x + 0.2}] [expr {$top_y(CKN_TOP) + 0.2}]
+stack 2 3 $ckn_x $top_y(CKN_TOP)
+lappend row_reach(CKN_TOP) $ckn_x
 
 # ------------------------------------------------------------------------------
 #  Tracks and ports
 # ------------------------------------------------------------------------------
 
 reach CLK 0
-# CKN runs on to the right edge as well, so that it passes X, Y, P and Q alike
+# CKN runs on to the right edge, so that its track is mirrored about the axis
 reach CKN [expr {$width - 0.2}]
 reach OUT $width
 foreach {level y} $levels {
