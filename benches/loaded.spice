@@ -26,10 +26,10 @@ xwln  LN   VSS  cparasitic  c=14.27f
 xwc1  CK1  VSS  cparasitic  c=1.86f
 xwc4  CK4  VSS  cparasitic  c=38.48f
 xwir  IREF VSS  cparasitic  c=54.40f
-xwdh  DH   VSS  cparasitic  c=4.42f
-xwdl  DL   VSS  cparasitic  c=14.92f
-xwrf  REF  VSS  cparasitic  c=11.35f
-xwck  CLK  VSS  cparasitic  c=59.52f
-xwah  AHI  VSS  cparasitic  c=34.87f
-xwal  ALO  VSS  cparasitic  c=56.63f
+xwdh  DH   VSS  cparasitic  c=4.35f
+xwdl  DL   VSS  cparasitic  c=14.64f
+xwrf  REF  VSS  cparasitic  c=11.13f
+xwck  CLK  VSS  cparasitic  c=59.51f
+xwah  AHI  VSS  cparasitic  c=34.90f
+xwal  ALO  VSS  cparasitic  c=56.69f
 .ends lcvco_loaded

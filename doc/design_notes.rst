@@ -1388,3 +1388,57 @@ couples 16.3 fF to the detector's IREF line and changes only with a
 decision. The detector's stubs on Metal5 add 5.3 fF to LP and 5.5 fF to
 LN, and the IREF line, where it passes under the LN bar, 3.7 fF to LN
 alone (runs/macro_extraction.md).
+
+10.17 Comparator redrawn for speed, area and offset
+---------------------------------------------------
+
+In the second layout (note 10.10) X crossed half VDD 4.46 ns after the
+clock edge at ss_cold, against 3.21 ns on the schematic, and the
+inverters and the NAND latch took 1.28 ns more to OUT (0.77 ns on the
+schematic). On the schematic at ss_cold each fF on both X and Y cost
+0.2 ns, on P and Q 0.074 ns and on XB and YB 0.054 ns, so the X and Y
+tracks, four column pitches long and passing over the OUT track, cost the
+most. The cross-coupled pair now stands in the two middle columns with the
+reset devices beside it and the inverters outside, which leaves 4.55 fF on
+each of X and Y. A first try ran CKN between X and Y as a shield; it put
+1.6 fF of CKN on each and gave a threshold of -3.3 mV with no mismatch,
+since a CKN edge coupled into X alone moves the threshold by about
+40 mV/fF. CKN now climbs at the left end, outside the input row. The input
+row's tracks run T P Q T, so that P and Q carry 7.54 and 7.57 fF instead of
+5.9 and 6.5 fF.
+
+The sizes came from offset runs at VDD - 0.8 V on the second layout's
+extraction with the sizes edited in, 30 fixed seeds and one side of the
+previous decision only, which rank the options but are not sign-off
+figures: sigma fell from 3.04 mV to 1.90 mV with 4 um input fingers, 1.5 x
+0.13 um latch PMOS and 0.5 um latch NMOS, while a 4 um tail raised it to
+4.12 mV. The latch PMOS is 1.4 um, the widest whose diffusion clears the
+tap in the VDD rail, and the tail stays at 2 um. The channel lost 0.7 um
+and the cell is 18.4 x 16.22 um.
+
+The three attempts on the open rows were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Clock to OUT at ss_cold (ns)
+     - Area (um2)
+     - Offset at VDD - 0.8 V, 3 sigma (mV)
+   * - First extraction, X and Y 0.66 um apart
+     - 6.15
+     - not recorded
+     - not recorded
+   * - Second, X and Y 0.96 um apart (commit 5d226f4)
+     - 5.74
+     - 302.48
+     - -10.07
+   * - Third, redrawn and resized (commit 462ee5f)
+     - 4.33
+     - 298.45
+     - -6.70
+
+The third meets every row of signoff/lcvco_cmp.toml on the extracted cell
+(signoff run of commit 462ee5f). The kickback, which no row judges, rose at
+ss_cold from 30.6 to 38.7 mV (4.2 to 7.0 mV differential) with the larger
+input devices.

@@ -292,8 +292,8 @@ sweep its Q. The peak detector of the amplitude loop (layout/lcvco_pkdet.tcl)
 is drawn and signed off on its own extraction by signoff/lcvco_pkdet.toml,
 with its thresholds, common mode, settling, ripple, current and tank load as
 rows, and the clocked comparator (layout/lcvco_cmp.tcl) by
-signoff/lcvco_cmp.toml, whose clock-to-output delay at ss_cold, area and
-offset at the low end of its input range are not yet met (signoff/pending).
+signoff/lcvco_cmp.toml, with its decisions, clock-to-output delay at
+ss_cold, area, offset at both ends of its input range and memory as rows.
 Both are placed in the macro and the top, with the pins CLK, AHI and ALO.
 The benches of signoff/lcvco.toml hold CLK low, so the comparators rest in
 reset there; the loop is closed in the logic bench and the amplitude

@@ -14,12 +14,12 @@ difference is the top's own wiring, which benches/loaded.spice adds.
 | ck2 | 7.38 | 7.37 | 0.02 |
 | CK4 | 39.95 | 1.47 | 38.48 |
 | IREF | 183.75 | 129.35 | 54.40 |
-| dh | 18.14 | 13.72 | 4.42 |
-| dl | 25.00 | 10.07 | 14.92 |
-| ref | 31.12 | 19.77 | 11.35 |
-| CLK | 63.06 | 3.54 | 59.52 |
-| AHI | 41.64 | 6.77 | 34.87 |
-| ALO | 63.40 | 6.77 | 56.63 |
+| dh | 18.48 | 14.13 | 4.35 |
+| dl | 25.86 | 11.21 | 14.64 |
+| ref | 32.45 | 21.32 | 11.13 |
+| CLK | 61.56 | 2.05 | 59.51 |
+| AHI | 42.75 | 7.86 | 34.90 |
+| ALO | 64.54 | 7.86 | 56.69 |
 
 The largest couplings of each top net in the macro, other than to VSS
 and VDD, are listed below (fF, the five largest above 0.1 fF).
@@ -32,9 +32,9 @@ and VDD, are listed below (fF, the five largest above 0.1 fF).
 | ck2 | xdiv2_b 1.43, xdiv2_d 0.84, xdiv1_d 0.81, xdiv2_s1 0.44, xdiv2_a 0.39 |
 | CK4 | CLK 15.98, AHI 3.44, xdiv2_d 0.81, EN 0.12 |
 | IREF | ALO 16.32, g0 15.45, EN 14.49, xcore_x1_tail 13.91, xcore_x3_endelay 8.20 |
-| dh | ref 3.28, dl 3.21, xcmph_q 1.15, xcmph_p 0.52, IREF 0.48 |
-| dl | ref 8.49, dh 3.21, xcmpl_q 0.60, xpk_hold 0.39, xcmpl_t 0.34 |
-| ref | dl 8.49, dh 3.28, xcmpl_q 1.15, xpk_hold 0.88, xcmph_q 0.59 |
-| CLK | ALO 20.41, CK4 15.98, AHI 5.44, xcmph_ckn 1.14, xcmpl_ckn 1.14 |
-| AHI | CLK 5.44, CK4 3.44, xcmph_yb 1.72, xcmph_x 1.30, xcmph_outb 0.83 |
-| ALO | CLK 20.41, IREF 16.32, xcmpl_yb 1.72, xcmpl_x 1.30, xcmpl_outb 0.82 |
+| dh | ref 3.28, dl 3.22, xcmph_t 1.54, xcmph_p 0.62, IREF 0.48 |
+| dl | ref 8.42, dh 3.22, xcmpl_ckn 1.12, xcmpl_q 0.63, xcmpl_t 0.54 |
+| ref | dl 8.42, dh 3.28, xcmpl_t 1.54, xcmph_ckn 1.11, xpk_hold 0.88 |
+| CLK | ALO 20.31, CK4 15.98, AHI 5.39, xcmph_ckn 0.65, xcmpl_ckn 0.64 |
+| AHI | CLK 5.39, CK4 3.44, xcmph_ckn 3.19, xcmph_yb 1.12, xcmph_x 1.01 |
+| ALO | CLK 20.31, IREF 16.32, xcmpl_ckn 3.18, xcmpl_yb 1.12, xcmpl_x 1.01 |
