@@ -46,7 +46,7 @@ foreach run [lrange $runs 1 end] {
 set ac [fit::ac_read $folder]
 lassign [fit::small_signal $ac $vdd] params curve_error
 set params [fit::large_signal $params [dict get $transistor 8] \
-    [lmap name $current_fit {dict get $transistor $name}]]
+    [lmap name $current_fit {dict get $transistor $name}] $ac]
 dict set params clarge [fit::code8_correction $folder $osdi $params $vdd scale8 \
     [dict get $transistor 8 frequency]]
 

@@ -11,14 +11,16 @@
 `define PASSES 4
 
 // LN is spelled ln_ because ln is the natural logarithm in Verilog-A.
-module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
-    inout lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en;
-    electrical lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en;
+module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en, a2, a1, a0, ahi, alo);
+    inout lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en, a2, a1, a0, ahi, alo;
+    electrical lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en, a2, a1, a0, ahi, alo;
     electrical x, y;
 
-    // tank, differential
+    // tank, differential; the loss terms below hold with the inductor's
+    // series resistance at rfit, and r sets the inductor of the run
     parameter real l      = 10e-9    from (0:inf);
     parameter real r      = 5.026    from [0:inf);
+    parameter real rfit   = 5.026    from [0:inf);
     parameter real clarge = 0.0;
     parameter real cfix   = 2.02e-12 from [0:inf);
     parameter real cbit0  = 24.8e-15 from [0:inf);
@@ -46,7 +48,14 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
     parameter real gbit4  = 80e-6;
     parameter real kloss  = 0.0      from [0:inf);
     parameter real vloss  = 0.6;
-    parameter real itail  = 1.59e-3  from [0:inf);
+    parameter real itail0 = 1.093e-3 from [0:inf);
+    parameter real itail1 = 1.193e-3 from [0:inf);
+    parameter real itail2 = 1.292e-3 from [0:inf);
+    parameter real itail3 = 1.391e-3 from [0:inf);
+    parameter real itail4 = 1.491e-3 from [0:inf);
+    parameter real itail5 = 1.59e-3  from [0:inf);
+    parameter real itail6 = 1.689e-3 from [0:inf);
+    parameter real itail7 = 1.789e-3 from [0:inf);
     parameter real kswing = 1.0      from (0:inf);
     parameter real alim0  = 1.2      from (0:inf);
     parameter real alim1  = 1.0;
@@ -54,6 +63,11 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
     parameter real ibuf   = 0.23e-3  from [0:inf);
     parameter real kdiv   = 0.0;
     parameter real ioff   = 0.0      from [0:inf);
+
+    // peak detector and comparators: flags against the peak differential
+    // swing
+    parameter real vlow   = 0.5624   from (0:inf);
+    parameter real vhigh  = 0.7408   from (0:inf);
 
     // start-up, and the state's floor in sleep
     parameter real grow   = 2.9e8    from (0:inf);
@@ -66,6 +80,7 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
     real cstate, asmooth, bitwidth, rout;
 
     real bit0, bit1, bit2, bit3, bit4, enable, growth;
+    real tail0, tail1, tail2, itail, cfixed, envelope, high, low;
     real vvar, closs, gbank, gcode, alimit, acurrent, amp;
     real theta, weight, vhalf, cvar, cavg, ctank, freq;
     real radius;
@@ -84,6 +99,15 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - V(vdd, vss) / 2) / bitwidth));
         bit4 = 0.5 * (1 + tanh((V(b4, vss) - V(vdd, vss) / 2) / bitwidth));
         enable = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / bitwidth));
+        tail0 = 0.5 * (1 + tanh((V(a0, vss) - V(vdd, vss) / 2) / bitwidth));
+        tail1 = 0.5 * (1 + tanh((V(a1, vss) - V(vdd, vss) / 2) / bitwidth));
+        tail2 = 0.5 * (1 + tanh((V(a2, vss) - V(vdd, vss) / 2) / bitwidth));
+
+        // tail current of the code, interpolated between the codes
+        itail = (1 - tail2) * ((1 - tail1) * ((1 - tail0) * itail0 + tail0 * itail1)
+                    + tail1 * ((1 - tail0) * itail2 + tail0 * itail3))
+                + tail2 * ((1 - tail1) * ((1 - tail0) * itail4 + tail0 * itail5)
+                    + tail1 * ((1 - tail0) * itail6 + tail0 * itail7));
 
         // The inductor's series loss seen across the tank is r C / l at
         // resonance, so the loss follows the varactor's capacitance over
@@ -96,6 +120,8 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
         gbank = gtank + bit0 * gbit0 + bit1 * gbit1 + bit2 * gbit2
                 + bit3 * gbit3 + bit4 * gbit4;
         alimit = alim0 + alim1 * (V(vdd, vss) - 1.2);
+        cfixed = cfix + bit0 * cbit0 + bit1 * cbit1 + bit2 * cbit2
+                 + bit3 * cbit3 + bit4 * cbit4 + clarge;
 
         // Each varactor half sees half the differential swing. The weights
         // are the describing-function weight sin^2 at the Chebyshev points
@@ -104,7 +130,8 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
         amp  = 0;
         for (pass = 1; pass <= `PASSES; pass = pass + 1) begin
             // peak differential swing, current or supply limited
-            gcode    = gbank + kloss * (cavg - closs);
+            // series resistance away from rfit adds (r - rfit) C / l
+            gcode    = gbank + kloss * (cavg - closs) + (r - rfit) * (cfixed + cavg) / l;
             acurrent = kswing * 2 / `M_PI * itail / gcode;
             amp      = 0.5 * (acurrent + alimit
                        - sqrt((acurrent - alimit) * (acurrent - alimit) + asmooth * asmooth));
@@ -122,8 +149,7 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
         end
 
         // tank capacitance and frequency with the series loss
-        ctank = cfix + bit0 * cbit0 + bit1 * cbit1 + bit2 * cbit2
-                + bit3 * cbit3 + bit4 * cbit4 + cavg + clarge;
+        ctank = cfixed + cavg;
         freq  = sqrt(1 - r * r * ctank / l) / (2 * `M_PI * sqrt(l * ctank));
 
         // Quadrature state, kicked as EN rises (EN tied to VDD rises with
@@ -139,6 +165,15 @@ module lcvco(lp, ln_, vdd, vss, vtune, b4, b3, b2, b1, b0, en);
         // tank nodes around the centre tap
         I(lp, vdd) <+ (V(lp, vdd) - amp / 2 * V(x)) / rout;
         I(ln_, vdd) <+ (V(ln_, vdd) + amp / 2 * V(x)) / rout;
+
+        // Detector flags at full supply levels. The swing is the state's
+        // envelope, so the flags see the start-up as the detector does. The
+        // 1e-12 under the root keeps its derivative finite at a zero state.
+        envelope = amp * sqrt(V(x) * V(x) + V(y) * V(y) + 1e-12);
+        high = 0.5 * (1 + tanh((envelope - vhigh) / 1e-3));
+        low  = 0.5 * (1 + tanh((vlow - envelope) / 1e-3));
+        I(ahi, vss) <+ (V(ahi, vss) - high * V(vdd, vss)) / rout;
+        I(alo, vss) <+ (V(alo, vss) - low * V(vdd, vss)) / rout;
 
         // supply current; asleep, the reference is gated off outside
         I(vdd, vss) <+ enable * (itail + iref + ibuf + kdiv * freq) + (1 - enable) * ioff;

@@ -13,6 +13,7 @@ namespace eval model {
     variable defaults {
         l      10e-9
         r      5.026
+        rfit   5.026
         clarge 0.0
         cfix   2.02e-12
         cbit0  24.8e-15
@@ -35,7 +36,14 @@ namespace eval model {
         gbit4  80e-6
         kloss  0.0
         vloss  0.6
-        itail  1.59e-3
+        itail0 1.093e-3
+        itail1 1.193e-3
+        itail2 1.292e-3
+        itail3 1.391e-3
+        itail4 1.491e-3
+        itail5 1.59e-3
+        itail6 1.689e-3
+        itail7 1.789e-3
         kswing 1.0
         alim0  1.2
         alim1  1.0
@@ -44,7 +52,16 @@ namespace eval model {
         kdiv   0.0
         grow   2.9e8
         kick   1.0
+        vlow   0.5624
+        vhigh  0.7408
     }
+
+    # parameters that the model bench leaves at their defaults
+    variable unfitted {kick vlow vhigh}
+
+    # tail code at reset, and the code of every deck that does not run the
+    # amplitude loop
+    variable reset_amp 5
 
     # constants of models/lcvco.va, for the predicted frequency
     variable points   24
@@ -102,10 +119,11 @@ proc model::merged {params} {
 }
 
 # The parameters that a model bench log lists after "# parameters" (see
-# fit::report), every one the model takes but kick, which the bench leaves
-# at its default. WHERE names the log in the errors.
+# fit::report), every one the model takes but those of model::unfitted,
+# which the bench leaves at their defaults. WHERE names the log in the errors.
 proc model::logged_parameters {text where} {
     variable defaults
+    variable unfitted
     set params {}
     set inside 0
     foreach line [split $text \n] {
@@ -121,7 +139,7 @@ proc model::logged_parameters {text where} {
         }
     }
     foreach key [dict keys $defaults] {
-        if {$key ne "kick" && ![dict exists $params $key]} {
+        if {$key ni $unfitted && ![dict exists $params $key]} {
             error "$where gives no parameter $key"
         }
     }
@@ -149,14 +167,20 @@ proc model::varactor {params bias} {
 }
 
 # Frequency and differential peak swing that the model's equations give in
-# the bench: code bits, Vtune, and a supply vdd behind the bench's 1 ohm,
-# whose drop moves the varactor bias.
-proc model::predicted {params vdd code vtune} {
+# the bench: code bits, Vtune, the tail code amp, and a supply vdd behind
+# the bench's 1 ohm, whose drop moves the varactor bias.
+proc model::predicted {params vdd code vtune {amp ""}} {
     variable rsupply
+    variable reset_amp
+    if {$amp eq ""} {
+        set amp $reset_amp
+    }
     check_code $code
+    check_amp $amp
     set p [merged $params]
     dict with p {}
     set pi [expr {acos(-1)}]
+    set tail [set itail$amp]
 
     # bank, which the supply does not move
     set conductance $gtank
@@ -171,31 +195,42 @@ proc model::predicted {params vdd code vtune} {
     set supply $vdd
     for {set iteration 0} {$iteration < 4} {incr iteration} {
         # swing and varactor over the swing
-        lassign [swing_average $p $conductance $supply $vtune] amplitude average
+        lassign [swing_average $p $conductance $supply $vtune $amp $fixed] amplitude average
 
         # tank
         set tank [expr {$fixed + $average}]
         set frequency [expr {sqrt(1 - $r * $r * $tank / $l)
             / (2 * $pi * sqrt($l * $tank))}]
-        set current [expr {$itail + $iref + $ibuf + $kdiv * $frequency}]
+        set current [expr {$tail + $iref + $ibuf + $kdiv * $frequency}]
         set supply [expr {$vdd - $rsupply * $current}]
     }
     dict create frequency $frequency swing $amplitude
 }
 
 # Swing at a bank conductance and the varactor capacitance averaged over
-# it, solved together as models/lcvco.va does. Returns {swing capacitance}.
-proc model::swing_average {params conductance supply vtune} {
+# it, solved together as models/lcvco.va does, at tail code amp with the
+# capacitance fixed (bank, cfix and clarge) for the loss of r away from
+# rfit. Returns {swing capacitance}.
+proc model::swing_average {params conductance supply vtune {amp ""} {fixed ""}} {
     variable passes
     variable asmooth
+    variable reset_amp
+    if {$amp eq ""} {
+        set amp $reset_amp
+    }
     dict with params {}
+    if {$fixed eq ""} {
+        set fixed [expr {$cfix + $clarge}]
+    }
+    set tail [set itail$amp]
     set pi [expr {acos(-1)}]
     set reference [varactor $params $vloss]
     set supply_limit [expr {$alim0 + $alim1 * ($supply - 1.2)}]
     set average $reference
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        set loss [expr {$conductance + $kloss * ($average - $reference)}]
-        set current_limit [expr {$kswing * 2 / $pi * $itail / $loss}]
+        set loss [expr {$conductance + $kloss * ($average - $reference)
+            + ($r - $rfit) * ($fixed + $average) / $l}]
+        set current_limit [expr {$kswing * 2 / $pi * $tail / $loss}]
         set amplitude [expr {0.5 * ($current_limit + $supply_limit
             - sqrt(($current_limit - $supply_limit) ** 2 + $asmooth ** 2))}]
         set average [varactor_average $params [expr {$supply - $vtune}] $amplitude]
@@ -268,9 +303,9 @@ proc model::check_file {path what} {
 }
 
 # VDD ramps from 0 in 20 ns through 1 ohm, VTUNE comes through 1 kohm with
-# 10 pF. The bits of a code follow the ramp through 1 kohm; an empty code
-# leaves the bit pins to the deck.
-proc model::sources {vdd vtune code} {
+# 10 pF. The bits of a code and of the tail code amp follow the ramp through
+# 1 kohm; an empty code or amp leaves those pins to the deck.
+proc model::sources {vdd vtune code amp} {
     variable rsupply
     foreach {name value} [list vdd $vdd vtune $vtune] {
         if {![measure::is_number $value]} {
@@ -290,12 +325,21 @@ proc model::sources {vdd vtune code} {
                 "rb$bit    bs$bit    b$bit     1k"
         }
     }
+    if {$amp ne ""} {
+        check_amp $amp
+        for {set bit 0} {$bit < 3} {incr bit} {
+            set level [expr {($amp >> $bit) & 1 ? $vdd : 0}]
+            lappend lines "va$bit    as$bit    0      pwl(0 0 20n $level)" \
+                "ra$bit    as$bit    a$bit     1k"
+        }
+    }
     return [join $lines \n]
 }
 
-# EN is tied to VDD unless a deck drives a node of its own.
+# EN is tied to VDD unless a deck drives a node of its own. The detector
+# flags come out on ahi and alo.
 proc model::instance {params {en vdd}} {
-    return "n1  lp ln vdd 0 vtune b4 b3 b2 b1 b0 $en  lcvco_model\n[card $params]"
+    return "n1  lp ln vdd 0 vtune b4 b3 b2 b1 b0 $en a2 a1 a0 ahi alo  lcvco_model\n[card $params]"
 }
 
 # First lines of every control section: the model library before the
@@ -315,23 +359,34 @@ proc model::check_code {code} {
     }
 }
 
+proc model::check_amp {amp} {
+    if {![string is integer -strict $amp] || $amp < 0 || $amp > 7} {
+        error "model: tail code must be an integer from 0 to 7, not \"$amp\""
+    }
+}
+
 # ------------------------------------------------------------------------------
 #  Frequency and start-up runs
 # ------------------------------------------------------------------------------
 
 # A run of the model from the supply ramp with no initial conditions, its
-# LP and LN written to NAME.txt in the folder.
-proc model::run_deck {folder name osdi params vdd code vtune} {
+# LP and LN written to NAME.txt in the folder. The tail code is the reset
+# code unless amp is given.
+proc model::run_deck {folder name osdi params vdd code vtune {amp ""}} {
     variable step
     variable run_stop
+    variable reset_amp
     check_file $osdi "model library"
     check_code $code
+    if {$amp eq ""} {
+        set amp $reset_amp
+    }
     file mkdir $folder
     set deck [file join $folder $name.sp]
     vco::spit $deck [join [list \
-        "* lcvco model at code $code, VTUNE $vtune" \
+        "* lcvco model at code $code, VTUNE $vtune, tail code $amp" \
         ".options reltol=1e-4" \
-        [sources $vdd $vtune $code] \
+        [sources $vdd $vtune $code $amp] \
         [instance $params] \
         [control $osdi] \
         "save v(lp) v(ln) i(vsup)" \
@@ -343,7 +398,7 @@ proc model::run_deck {folder name osdi params vdd code vtune} {
     return $deck
 }
 
-# One deck per run {name code vtune}, each from the supply ramp. Returns a
+# One deck per run {name code vtune ?amp?}, each from the supply ramp. Returns a
 # dict of name -> frequency in Hz, from the interpolated zero crossings of
 # LP-LN over the window to the end of the run. A variable named by
 # swing_name gets a dict of name -> swing, the mean cycle peak over the
@@ -355,8 +410,8 @@ proc model::frequencies {folder osdi params vdd runs {swing_name ""} {current_na
 
     set decks {}
     foreach run $runs {
-        lassign $run name code vtune
-        lappend decks [run_deck $folder $name $osdi $params $vdd $code $vtune]
+        lassign $run name code vtune amp
+        lappend decks [run_deck $folder $name $osdi $params $vdd $code $vtune $amp]
     }
     vco::ngspice_all $decks
 
@@ -415,6 +470,7 @@ proc model::start {folder osdi params vdd {code 16} {vtune 0.6}} {
 # supply current over it.
 proc model::start_en {folder osdi params vdd {code 16} {vtune 0.6}} {
     variable step
+    variable reset_amp
     check_file $osdi "model library"
     check_code $code
     set fall 200e-9
@@ -427,7 +483,7 @@ proc model::start_en {folder osdi params vdd {code 16} {vtune 0.6}} {
     vco::spit $deck [join [list \
         "* lcvco model started from EN at code $code, VTUNE $vtune" \
         ".options reltol=1e-4" \
-        [sources $vdd $vtune $code] \
+        [sources $vdd $vtune $code $reset_amp] \
         "ven    en     0      pwl(0 0 20n $vdd [seconds $fall] $vdd\
             [seconds [expr {$fall + $edge}]] 0 [seconds $rise] 0\
             [seconds [expr {$rise + $edge}]] $vdd)" \
@@ -646,6 +702,7 @@ proc model::cycle_result {text} {
 # supply, so it keeps its state through the cycle.
 proc model::trim {folder osdi params vdd rtl {log ""}} {
     variable step
+    variable reset_amp
     variable ref_period
     variable reset_release
     variable trim_rise
@@ -690,7 +747,7 @@ proc model::trim {folder osdi params vdd rtl {log ""}} {
     set lines [list \
         "* lcvco model trim loop" \
         ".options reltol=1e-4" \
-        [sources $vdd 0.6 ""] \
+        [sources $vdd 0.6 "" $reset_amp] \
         [instance $params] \
         "" \
         "* reference, reset, trim and start" \
@@ -809,4 +866,167 @@ proc model::trim {folder osdi params vdd rtl {log ""}} {
         [lindex $times 0] [lindex $times end] 100]
     file delete $cycled
     return $result
+}
+
+# ------------------------------------------------------------------------------
+#  Amplitude loop
+# ------------------------------------------------------------------------------
+
+namespace eval model {
+    # Detector thresholds (V of peak differential swing) as {low high} at
+    # each corner, from the pkdet bench of signoff/lcvco_pkdet.toml on the
+    # extracted detector (signoff sim at tt, ss_cold and ff_hot, commit
+    # d1b385f): DL and DH rising through REF on the swing ramp.
+    variable thresholds {
+        tt       {0.56236 0.74082}
+        ss_cold  {0.54963 0.73319}
+        ff_hot   {0.56723 0.74404}
+    }
+
+    # the loop's reference, its clock periods between reads, and the run
+    # past the last read that a settled code must hold through
+    variable amp_period   [expr {1.0 / 24e6}]
+    variable amp_reads    8
+    variable amp_release  200e-9
+    variable amp_held     2
+}
+
+# Model parameters of the detector at a corner: vlow and vhigh.
+proc model::detector {corner} {
+    variable thresholds
+    if {![dict exists $thresholds $corner]} {
+        error "model: no detector thresholds at corner \"$corner\"\
+            (measured: [join [dict keys $thresholds]])"
+    }
+    lassign [dict get $thresholds $corner] low high
+    dict create vlow $low vhigh $high
+}
+
+# The amplitude loop of the trim logic, compiled for d_cosim.
+proc model::compile_amplitude {folder rtl} {
+    variable root
+    set wrapper [file join $root benches lcvco_amp_cosim.sv]
+    foreach source [list $wrapper {*}$rtl] {
+        check_file $source "amplitude logic"
+    }
+    set image [file join $folder lcvco_amp.vvp]
+    file delete $image
+    if {[catch {exec iverilog -g2012 -s lcvco_amp_cosim -o $image $wrapper {*}$rtl 2>@1} message]
+            || ![file exists $image]} {
+        error "model: iverilog failed on [join $rtl {, }]: $message"
+    }
+    return $image
+}
+
+# The tail code as the logic steps it: a list of {time code} from the event
+# table of the logic's outputs t2 t1 t0 and the flags, and the flags
+# {high low} at the end.
+proc model::amplitude_steps {text} {
+    set history {}
+    set flags {}
+    foreach row [events $text {t2 t1 t0 amp_high amp_low}] {
+        lassign $row time values
+
+        # d_cosim shows its outputs low until Icarus first answers
+        if {$time <= 0 || "U" in [lrange $values 0 2]} {
+            continue
+        }
+        set code [expr "0b[join [lrange $values 0 2] {}]"]
+        if {[llength $history] == 0 || [lindex $history end 1] != $code} {
+            lappend history [list $time $code]
+        }
+        set flags [lrange $values 3 4]
+    }
+    if {[llength $history] == 0} {
+        error "model: the amplitude logic never drove a known tail code"
+    }
+    if {"U" in $flags} {
+        error "model: the detector flags ended unknown ([join $flags])"
+    }
+    list $history $flags
+}
+
+# The model with the trim logic's amplitude loop through d_cosim, from
+# reset, with the inductor's series resistance rs a half (the model's r is
+# the whole), bank code and VTUNE 0.6 V. The comparators sample the model's
+# flags on each rising edge of the 24 MHz reference. Returns a dict of code
+# (where the loop settled), history ({time code} from reset), flags
+# ({high low} at the end), settled_time (s, the last step) and cpu_s. The
+# code must hold for amp_held reads before the run ends, and the flags must
+# lie in the window or push against the end of the range; else the loop
+# never settled and the run fails.
+proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}} {
+    variable step
+    variable amp_period
+    variable amp_reads
+    variable amp_release
+    variable amp_held
+    check_file $osdi "model library"
+    check_code $code
+    if {![measure::is_number $rs] || $rs < 0} {
+        error "model: rs must be a resistance in ohm, not \"$rs\""
+    }
+    file mkdir $folder
+    set image [compile_amplitude $folder $rtl]
+    set params [dict merge $params [dict create r [expr {2.0 * $rs}]]]
+
+    set edge 100e-12
+    set clock [lmap value [list [expr {$amp_period / 2}] $edge $edge \
+        [expr {$amp_period / 2 - $edge}] $amp_period] {seconds $value}]
+    set deck [file join $folder amplitude.sp]
+    vco::spit $deck [join [list \
+        "* lcvco model amplitude loop, rs $rs ohm, code $code" \
+        ".options reltol=1e-4" \
+        [sources $vdd 0.6 $code ""] \
+        [instance $params] \
+        "" \
+        "* reference and reset" \
+        "vclk    clk  0  pulse(0 $vdd [join $clock])" \
+        "vrst    rst  0  pwl(0 0 [seconds $amp_release] 0\
+            [seconds [expr {$amp_release + $edge}]] $vdd)" \
+        "vupd    upd  0  dc 0" \
+        "acontrol  \[clk rst upd\] \[ref rst_n update\]  logic_in" \
+        ".model logic_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
+            rise_delay=10p fall_delay=10p" \
+        "" \
+        "* comparators on the reference's rising edge" \
+        "aflags  \[ahi alo\] \[high_now low_now\]  logic_in" \
+        "ahigh   high_now ref null null amp_high high_n  latch" \
+        "alow    low_now ref null null amp_low low_n  latch" \
+        ".model latch d_dff clk_delay=10p set_delay=10p reset_delay=10p\
+            rise_delay=10p fall_delay=10p" \
+        "" \
+        "* amplitude loop in Icarus, its code back to the tail pins" \
+        "aloop   \[ref rst_n update amp_high amp_low\] \[t2 t1 t0\]  amp_logic" \
+        ".model amp_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
+        "atail   \[t2 t1 t0\] \[a2 a1 a0\]  tail_out" \
+        ".model tail_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p" \
+        "" \
+        [control $osdi] \
+        "save v(ahi) v(alo)" \
+        "tran 10p [seconds $stop] 0 $step" \
+        "eprint t2 t1 t0 amp_high amp_low" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    set text [vco::ngspice $deck]
+    set cpu [vco::cpu_seconds $deck]
+
+    lassign [amplitude_steps $text] history flags
+    lassign [lindex $history end] settled_time chosen
+    lassign $flags high low
+    set held [expr {$stop - $amp_held * $amp_reads * $amp_period}]
+    set history_text [join [lmap row $history {format "%.3f us %d" [expr {[lindex $row 0] * 1e6}] [lindex $row 1]}] ", "]
+    if {$settled_time > $held} {
+        error "model: the tail code still stepped at [format %.3f [expr {$settled_time * 1e6}]] us,\
+            within [expr {$amp_held * $amp_reads}] reference cycles of the end ($history_text)"
+    }
+    if {$high && $low} {
+        error "model: both detector flags ended high ($history_text)"
+    }
+    if {($high && $chosen != 0) || ($low && $chosen != 7)} {
+        error "model: the tail code stopped at $chosen with [expr {$high ? {amp_high} : {amp_low}}]\
+            still set ($history_text)"
+    }
+    dict create code $chosen history $history flags $flags settled_time $settled_time cpu_s $cpu
 }

@@ -12,6 +12,9 @@ namespace eval fit {
 
     variable codes {0 1 2 4 8 16}
 
+    # tail codes, at each of which the operating point gives the tap current
+    variable tail_codes {0 1 2 3 4 5 6 7}
+
     # VDD - VTUNE across each varactor half, past both ends of the tuning
     # range by the half swing
     variable bias_points {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.25 0.3 0.35 0.4 0.45
@@ -60,14 +63,38 @@ proc fit::code_alters {code} {
     return $lines
 }
 
-# One deck: the resonance and conductance at each code of fit::codes at
-# VTUNE 0.6 V, the same at code 0 over fit::bias_points, and the tank
-# conductance with the tail off.
+# The tail code's pins at a code, each following the supply.
+proc fit::tail_alters {amp} {
+    set lines {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "alter va$bit dc=[expr {($amp >> $bit) & 1 ? {$supply} : 0}]"
+    }
+    return $lines
+}
+
+# One deck: the tap current at the operating point at each tail code, the
+# resonance and conductance at each code of fit::codes at VTUNE 0.6 V, the
+# same at code 0 over fit::bias_points, and the tank conductance with the
+# tail off. The sweeps run at the bench's own tail code, which the levels
+# on its pins (tail0 to tail2) give.
 proc fit::ac_deck {folder header netlist vdd} {
     variable codes
     variable bias_points
+    variable tail_codes
     set sweep "ac lin 81 650meg 1350meg"
     set steps [list "op" "let supply = v(sup)" {set supply = "$&supply"}]
+
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend steps "let tail$bit = v(as$bit)" "print tail$bit" \
+            "set tail$bit = \"\$&tail$bit\""
+    }
+    lappend steps "print supply"
+    foreach amp $tail_codes {
+        lappend steps {*}[tail_alters $amp] "op" "let tap$amp = i(vtap)" "print tap$amp"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend steps "alter va$bit dc=\$tail$bit"
+    }
 
     foreach code $codes {
         lappend steps {*}[code_alters $code] $sweep \
@@ -117,9 +144,21 @@ proc fit::ac_deck {folder header netlist vdd} {
 proc fit::ac_read {folder} {
     variable codes
     variable bias_points
+    variable tail_codes
     set text [vco::checked_log [file join $folder model_ac.sp]]
 
-    set result {}
+    # bench's tail code, from its pins against half the supply
+    set supply [vco::logged $text supply]
+    set amp 0
+    for {set bit 0} {$bit < 3} {incr bit} {
+        if {[vco::logged $text tail$bit] > $supply / 2} {
+            incr amp [expr {1 << $bit}]
+        }
+    }
+    set result [dict create amp $amp]
+    foreach code $tail_codes {
+        dict set result tap$code [vco::logged $text tap$code]
+    }
     foreach code $codes {
         dict set result f$code [vco::logged $text fcode$code]
         dict set result g$code [vco::logged $text gcode$code]
@@ -356,7 +395,7 @@ proc fit::small_signal {ac vdd} {
     variable resistance
 
     set c0 [capacitance [dict get $ac f0]]
-    set params [dict create l $inductance r $resistance]
+    set params [dict create l $inductance r $resistance rfit $resistance]
     foreach code [lrange $codes 1 end] bit {0 1 2 3 4} {
         dict set params cbit$bit [expr {[capacitance [dict get $ac f$code]] - $c0}]
     }
@@ -455,23 +494,57 @@ proc fit::buffer_current {runs iref} {
     dict create ibuf $ibuf kdiv $kdiv
 }
 
-# Swing and currents from the oscillating runs. itail is the mean tap
-# current of the current runs, and ibuf and kdiv come from two of them (see
-# fit::buffer_current); with none, the run at code 8 alone gives itail and
-# ibuf, and kdiv is 0. The swing is the current-limited (2/pi) itail / G of
-# each code, scaled by kswing to the swing of the run at code 8; the limit
-# alim is the supply, which the swing never reaches in this circuit.
-proc fit::large_signal {params large {currents {}}} {
+# Tail current at each tail code: the oscillating current at the bench's
+# own code, scaled by the operating point's tap current at each code over
+# that at the bench's code. ac holds amp and tap0 to tap7 (fit::ac_read).
+proc fit::tail_currents {ac current} {
+    variable tail_codes
+    set amp [dict get $ac amp]
+    set reference [dict get $ac tap$amp]
+    if {![measure::is_number $reference] || $reference <= 0} {
+        error "fit: the tap current at the bench's tail code $amp is not above zero"
+    }
+    set result {}
+    set last 0.0
+    foreach code $tail_codes {
+        set tap [dict get $ac tap$code]
+        if {![measure::is_number $tap] || $tap <= $last} {
+            error "fit: the tap current does not rise with the tail code at code $code ($tap A)"
+        }
+        set last $tap
+        dict set result itail$code [expr {$current * $tap / $reference}]
+    }
+    return $result
+}
+
+# Swing and currents from the oscillating runs at the bench's tail code
+# amp. Its tail current is the mean tap current of the current runs, and
+# ibuf and kdiv come from two of them (see fit::buffer_current); with none,
+# the run at code 8 alone gives the tail current and ibuf, and kdiv is 0.
+# The other tail codes follow from the operating points in ac
+# (fit::tail_currents); with no ac, every code takes the bench's current.
+# The swing is the current-limited (2/pi) itail / G of each code, scaled by
+# kswing to the swing of the run at code 8; the limit alim is the supply,
+# which the swing never reaches in this circuit.
+proc fit::large_signal {params large {currents {}} {ac {}}} {
+    variable tail_codes
     set pi [expr {acos(-1)}]
     dict set params iref 100e-6
     if {[llength $currents] == 0} {
-        dict set params itail [dict get $large tap]
+        set tail [dict get $large tap]
         dict set params ibuf [expr {[dict get $large supply] - [dict get $large tap] - 100e-6}]
         dict set params kdiv 0.0
     } else {
         set taps [lmap run $currents {dict get $run tap}]
-        dict set params itail [expr {[tcl::mathop::+ {*}$taps] / [llength $taps]}]
+        set tail [expr {[tcl::mathop::+ {*}$taps] / [llength $taps]}]
         set params [dict merge $params [buffer_current $currents [dict get $params iref]]]
+    }
+    if {[dict size $ac]} {
+        set params [dict merge $params [tail_currents $ac $tail]]
+    } else {
+        foreach code $tail_codes {
+            dict set params itail$code $tail
+        }
     }
 
     # loss at code 8 with the varactor averaged over the run's own swing
@@ -484,7 +557,7 @@ proc fit::large_signal {params large {currents {}}} {
             - [model::varactor $full $vloss])}]
     }
     dict set params kswing [expr {[dict get $large swing]
-        / (2 / $pi * [dict get $params itail] / $conductance)}]
+        / (2 / $pi * $tail / $conductance)}]
     dict set params alim0 1.2
     dict set params alim1 1.0
     return $params
@@ -536,9 +609,10 @@ proc fit::code8_correction {folder osdi params vdd name measured} {
 # and fit::large_deck in FOLDER, which the caller has run; the model's own
 # run at code 8 is model8 there.
 proc fit::trim_parameters {folder osdi} {
-    set params [lindex [small_signal [ac_read $folder] 1.2] 0]
+    set ac [ac_read $folder]
+    set params [lindex [small_signal $ac 1.2] 0]
     set large [large_read $folder]
-    set params [large_signal $params $large]
+    set params [large_signal $params $large {} $ac]
     dict set params clarge [code8_correction $folder $osdi $params 1.2 model8 \
         [dict get $large frequency]]
     return $params

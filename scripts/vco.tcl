@@ -203,16 +203,26 @@ proc vco::ngspice {deck} {
 
 # Runs decks side by side, one single-thread ngspice each, and returns their
 # logs in the same order. Each run's exit status and CPU time are kept
-# beside its log.
+# beside its log. LCVCO_JOBS, where set, caps the runs at once on a shared
+# machine.
 proc vco::ngspice_all {decks} {
-    set command {}
-    foreach deck $decks {
-        set base [file rootname $deck]
-        file delete $base.log $base.rc $base.cpu
-        append command "(OMP_NUM_THREADS=1 ngspice -b '$deck' > '$base.log' 2>&1;\
-            echo \$? > '$base.rc'; times > '$base.cpu') & "
+    set width [llength $decks]
+    if {[info exists ::env(LCVCO_JOBS)]} {
+        if {![string is integer -strict $::env(LCVCO_JOBS)] || $::env(LCVCO_JOBS) < 1} {
+            error "vco: LCVCO_JOBS must be a whole number of runs, not \"$::env(LCVCO_JOBS)\""
+        }
+        set width [expr {min($width, $::env(LCVCO_JOBS))}]
     }
-    catch {exec sh -c "${command}wait"}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set command {}
+        foreach deck [lrange $decks $first [expr {$first + $width - 1}]] {
+            set base [file rootname $deck]
+            file delete $base.log $base.rc $base.cpu
+            append command "(OMP_NUM_THREADS=1 ngspice -b '$deck' > '$base.log' 2>&1;\
+                echo \$? > '$base.rc'; times > '$base.cpu') & "
+        }
+        catch {exec sh -c "${command}wait"}
+    }
     set logs {}
     foreach deck $decks {
         if {![file exists [file rootname $deck].rc]} {

@@ -36,7 +36,7 @@ test card-1.1 {an empty dict gives every default} -body {
     list [string match {.model lcvco_model lcvco*} $card] \
         [card_value $card l] [card_value $card cfix] [card_value $card kick] \
         [llength [regexp -all -inline {\m[a-z0-9]+=} $card]]
-} -result {1 1e-08 2.02e-12 1 33}
+} -result {1 1e-08 2.02e-12 1 43}
 
 test card-1.2 {a given key replaces its default and the others are kept} -body {
     set card [model::card {cfix 1.5e-12 grow 2e8}]
@@ -111,12 +111,38 @@ test run-1.1 {the model runs at the frequency and swing of its equations} -body 
 } -result {1 1 1}
 
 test run-1.3 {the model draws itail + iref + ibuf + kdiv f from its supply} -body {
-    set params {itail 1.6e-3 iref 100e-6 ibuf 300e-6 kdiv 2e-13}
+    set params {itail5 1.6e-3 iref 100e-6 ibuf 300e-6 kdiv 2e-13}
     set result [model::frequencies [file join $work run4] $osdi $params 1.2 \
         {{mid 16 0.6}} {} currents]
     set expected [expr {2.0e-3 + 2e-13 * [dict get $result mid]}]
     expr {abs([dict get $currents mid] / $expected - 1) < 1e-4}
 } -result 1
+
+test run-2.1 {the tail pins choose the tail current and its swing} -body {
+    set params {itail0 1.1e-3 itail7 1.8e-3 iref 100e-6 ibuf 300e-6 kdiv 0}
+    set result [model::frequencies [file join $work run6] $osdi $params 1.2 \
+        {{weak 16 0.6 0} {strong 16 0.6 7}} swings currents]
+    set weak [model::predicted $params 1.2 16 0.6 0]
+    set strong [model::predicted $params 1.2 16 0.6 7]
+    list \
+        [expr {abs([dict get $currents weak] / 1.5e-3 - 1) < 1e-4}] \
+        [expr {abs([dict get $currents strong] / 2.2e-3 - 1) < 1e-4}] \
+        [expr {abs([dict get $swings weak] / [dict get $weak swing] - 1) < 3e-3}] \
+        [expr {abs([dict get $swings strong] / [dict get $strong swing] - 1) < 3e-3}]
+} -result {1 1 1 1}
+
+test run-2.2 {a larger series resistance lowers the swing by its loss} -body {
+    set fitted [dict get [model::predicted {} 1.2 16 0.6] swing]
+    set lossy [dict get [model::predicted {r 6.702} 1.2 16 0.6] swing]
+    set result [model::frequencies [file join $work run7] $osdi {r 6.702} 1.2 \
+        {{lossy 16 0.6}} swings]
+    list [expr {$lossy < 0.85 * $fitted}] \
+        [expr {abs([dict get $swings lossy] / $lossy - 1) < 3e-3}]
+} -result {1 1}
+
+test run-2.3 {a tail code out of range is an error} -body {
+    model::predicted {} 1.2 16 0.6 8
+} -returnCodes error -match glob -result {model: tail code must be an integer from 0 to 7*}
 
 test run-1.2 {a missing model library is an error} -body {
     model::frequencies [file join $work run2] [file join $work nothing.osdi] {} 1.2 \
@@ -136,6 +162,43 @@ test run-1.4 {a parameter out of the model's bounds fails the run} -body {
 test run-1.5 {a missing trim logic file is an error} -body {
     model::trim [file join $work run5] $osdi {} 1.2 [file join $work nothing.sv]
 } -returnCodes error -match glob -result {model: trim logic * not found}
+
+# ------------------------------------------------------------------------------
+#  Amplitude loop
+# ------------------------------------------------------------------------------
+
+set amp_rtl [list [file join $here .. rtl lcvco_trim.sv] [file join $here .. rtl lcvco_amp.sv]]
+
+proc amp_table {rows} {
+    set lines {"time t2 t1 t0 amp_high amp_low"}
+    foreach row $rows {
+        lappend lines "[lindex $row 0] [join [lmap value [lrange $row 1 end] {string cat $value s}]]"
+    }
+    join $lines \n
+}
+
+test amp-1.1 {the steps list each new code once, after time zero} -body {
+    model::amplitude_steps [amp_table {
+        {0.0 0 0 0 U U} {1e-11 1 0 1 U U} {2e-7 1 0 1 0 1}
+        {6e-7 1 1 0 0 1} {9e-7 1 1 0 0 0}}]
+} -result {{{1e-11 5} {6e-7 6}} {0 0}}
+
+test amp-1.2 {flags that end unknown are an error} -body {
+    model::amplitude_steps [amp_table {{1e-11 1 0 1 U U}}]
+} -returnCodes error -match glob -result {model: the detector flags ended unknown*}
+
+test amp-1.3 {a corner with no measured thresholds is an error} -body {
+    model::detector ss_bcs
+} -returnCodes error -match glob -result {model: no detector thresholds at corner "ss_bcs"*}
+
+test amp-2.1 {at Q 16 the loop steps down from the reset code into the window} -body {
+    set params [dict merge [model::detector tt] {itail0 1.1e-3}]
+    set result [model::amplitude_code [file join $work amp1] $osdi $params 1.2 1.885 $amp_rtl]
+    set swing [dict get [model::predicted [dict merge $params {r 3.77}] 1.2 16 0.6 \
+        [dict get $result code]] swing]
+    list [lmap row [dict get $result history] {lindex $row 1}] [dict get $result flags] \
+        [expr {$swing > 0.56236 && $swing < 0.74082}]
+} -result {{5 4 3 2 1 0} {0 0} 1}
 
 file delete -force $work
 cleanupTests

@@ -157,7 +157,7 @@ test large-1.1 {two current runs set itail, ibuf and kdiv} -body {
     set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
     set params [fit::large_signal $small $large \
         [list [current_run 900e6 1.5e-3] [current_run 1040e6 1.7e-3]]]
-    list [format %.4g [dict get $params itail]] [format %.4g [dict get $params kdiv]] \
+    list [format %.4g [dict get $params itail5]] [format %.4g [dict get $params kdiv]] \
         [format %.4g [dict get $params iref]]
 } -result {0.0016 1e-13 0.0001}
 
@@ -171,7 +171,7 @@ test large-1.2 {kswing scales (2/pi) itail rp to the swing at code 8} -body {
 test large-1.3 {with no current runs, code 8 alone gives a constant current} -body {
     set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
     set params [fit::large_signal $small $large]
-    list [format %.4g [dict get $params itail]] [format %.4g [dict get $params ibuf]] \
+    list [format %.4g [dict get $params itail5]] [format %.4g [dict get $params ibuf]] \
         [dict get $params kdiv]
 } -result {0.0016 0.0006 0.0}
 
@@ -184,6 +184,36 @@ test large-1.4 {with a loss slope the model swings as the run at code 8} -body {
     set plain [fit::large_signal $small $large]
     list [expr {abs($swing / 0.7 - 1) < 1e-4}] \
         [expr {abs([dict get $params kswing] / [dict get $plain kswing] - 1) > 1e-3}]
+} -result {1 1}
+
+# operating points rising by 0.1 mA a code, the bench at code 5
+set tail_ac [dict create amp 5]
+foreach code {0 1 2 3 4 5 6 7} {
+    dict set tail_ac tap$code [expr {1.1e-3 + 0.1e-3 * $code}]
+}
+
+test tail-1.1 {each code takes the bench's current scaled by its operating point} -body {
+    set currents [fit::tail_currents $tail_ac 1.56e-3]
+    lmap code {0 5 7} {format %.4g [dict get $currents itail$code]}
+} -result {0.001073 0.00156 0.001755}
+
+test tail-1.2 {a tap current that does not rise with the code is an error} -body {
+    fit::tail_currents [dict replace $tail_ac tap4 1.35e-3] 1.56e-3
+} -returnCodes error -match glob -result {fit: the tap current does not rise with the tail code at code 4*}
+
+test tail-1.3 {large_signal scales the codes from the current runs' tail current} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set params [fit::large_signal $small $large \
+        [list [current_run 900e6 1.5e-3] [current_run 1040e6 1.7e-3]] $tail_ac]
+    list [format %.4g [dict get $params itail5]] [format %.4g [dict get $params itail0]]
+} -result {0.0016 0.0011}
+
+test tail-1.4 {the model's swing scales with the tail current of its code} -body {
+    set large [dict create frequency 995e6 swing 0.7 tap 1.6e-3 supply 2.3e-3]
+    set params [fit::large_signal $small $large {} $tail_ac]
+    set at5 [dict get [model::predicted $params 1.2 8 0.6 5] swing]
+    set at0 [dict get [model::predicted $params 1.2 8 0.6 0] swing]
+    list [expr {abs($at5 / 0.7 - 1) < 1e-3}] [expr {abs($at0 / $at5 / (1.1 / 1.6) - 1) < 1e-3}]
 } -result {1 1}
 
 # ------------------------------------------------------------------------------

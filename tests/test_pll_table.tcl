@@ -21,12 +21,12 @@ file mkdir $work
 set linear [dict merge [dict remove $model::defaults kick] {
     r 0 clarge 0 cfix 2e-12 cdep 0.5e-12 cinv1 0 cinv2 0
     cbit0 0 cbit1 0 cbit2 0 cbit3 0 cbit4 0.4e-12
-    itail 1e-3 iref 1e-4 ibuf 1e-4 kdiv 0
+    itail5 1e-3 iref 1e-4 ibuf 1e-4 kdiv 0
 }]
 
 proc linear_mhz {vdd vtune code} {
     set p $::linear
-    set supply [expr {$vdd - $model::rsupply * ([dict get $p itail] + [dict get $p iref] + [dict get $p ibuf])}]
+    set supply [expr {$vdd - $model::rsupply * ([dict get $p itail5] + [dict get $p iref] + [dict get $p ibuf])}]
     set tank [expr {[dict get $p cfix] + [dict get $p cdep] * ($supply - $vtune)
         + (($code >> 4) & 1) * [dict get $p cbit4]}]
     expr {1 / (2 * acos(-1) * sqrt([dict get $p l] * $tank)) / 1e6}
@@ -34,7 +34,7 @@ proc linear_mhz {vdd vtune code} {
 
 proc linear_kvco {vdd vtune code} {
     set p $::linear
-    set supply [expr {$vdd - $model::rsupply * ([dict get $p itail] + [dict get $p iref] + [dict get $p ibuf])}]
+    set supply [expr {$vdd - $model::rsupply * ([dict get $p itail5] + [dict get $p iref] + [dict get $p ibuf])}]
     set tank [expr {[dict get $p cfix] + [dict get $p cdep] * ($supply - $vtune)
         + (($code >> 4) & 1) * [dict get $p cbit4]}]
     expr {[linear_mhz $vdd $vtune $code] * [dict get $p cdep] / (2 * $tank)}
