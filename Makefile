@@ -9,7 +9,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate plots unit signoff varactor span-step grid iref crossings results pending clean
+.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate plots unit signoff varactor span-step grid iref crossings amplitude-ramp results pending clean
 
 # main job: whole circuit at typical, both benches side by side
 all: layout model
@@ -109,6 +109,12 @@ tester-transistor: layout
 
 tester-rate: layout
 	$(SIGNOFF) sim records/records.toml tester_rate --corner tt --out build/tester_rate
+
+# the amplitude loop on the model over -40 to 105 C and back, with the
+# inductor's Q following copper, into runs/
+amplitude-ramp: layout model
+	$(SIGNOFF) sim records/records.toml amplitude_ramp --corner tt --out build/amplitude_ramp
+	$(TCLSH) records/amplitude_ramp.tcl report build/amplitude_ramp
 
 # datasheet plots from the last whole run and one start-up run, into doc/;
 # needs matplotlib in build/venv

@@ -946,45 +946,26 @@ proc model::amplitude_steps {text} {
     list $history $flags
 }
 
-# The model with the trim logic's amplitude loop through d_cosim, from
-# reset, with the inductor's series resistance rs a half (the model's r is
-# the whole), bank code and VTUNE 0.6 V. The comparators sample the model's
-# flags on each rising edge of the 24 MHz reference. Returns a dict of code
-# (where the loop settled), history ({time code} from reset), flags
-# ({high low} at the end), settled_time (s, the last step) and cpu_s. The
-# code must hold for amp_held reads before the run ends, and the flags must
-# lie in the window or push against the end of the range; else the loop
-# never settled and the run fails.
-proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}} {
-    variable step
+# The netlist of the amplitude loop: the model at bank code and VTUNE
+# 0.6 V, the reference and reset, the comparators sampling the model's
+# flags on each rising edge of the reference, and the logic's image with
+# its code back to the tail pins. update is the source of the update input.
+proc model::amplitude_netlist {params vdd code image update} {
     variable amp_period
-    variable amp_reads
     variable amp_release
-    variable amp_held
-    check_file $osdi "model library"
-    check_code $code
-    if {![measure::is_number $rs] || $rs < 0} {
-        error "model: rs must be a resistance in ohm, not \"$rs\""
-    }
-    file mkdir $folder
-    set image [compile_amplitude $folder $rtl]
-    set params [dict merge $params [dict create r [expr {2.0 * $rs}]]]
-
     set edge 100e-12
     set clock [lmap value [list [expr {$amp_period / 2}] $edge $edge \
         [expr {$amp_period / 2 - $edge}] $amp_period] {seconds $value}]
-    set deck [file join $folder amplitude.sp]
-    vco::spit $deck [join [list \
-        "* lcvco model amplitude loop, rs $rs ohm, code $code" \
+    join [list \
         ".options reltol=1e-4" \
         [sources $vdd 0.6 $code ""] \
         [instance $params] \
         "" \
-        "* reference and reset" \
+        "* reference, reset and update" \
         "vclk    clk  0  pulse(0 $vdd [join $clock])" \
         "vrst    rst  0  pwl(0 0 [seconds $amp_release] 0\
             [seconds [expr {$amp_release + $edge}]] $vdd)" \
-        "vupd    upd  0  dc 0" \
+        "vupd    upd  0  $update" \
         "acontrol  \[clk rst upd\] \[ref rst_n update\]  logic_in" \
         ".model logic_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}]\
             rise_delay=10p fall_delay=10p" \
@@ -1001,7 +982,36 @@ proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}}
         ".model amp_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
         "atail   \[t2 t1 t0\] \[a2 a1 a0\]  tail_out" \
         ".model tail_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p" \
-        "" \
+        ""] \n
+}
+
+# The model with the trim logic's amplitude loop through d_cosim, from
+# reset, with the inductor's series resistance rs a half (the model's r is
+# the whole), bank code and VTUNE 0.6 V. The comparators sample the model's
+# flags on each rising edge of the 24 MHz reference. Returns a dict of code
+# (where the loop settled), history ({time code} from reset), flags
+# ({high low} at the end), settled_time (s, the last step) and cpu_s. The
+# code must hold for amp_held reads before the run ends, and the flags must
+# lie in the window or push against the end of the range; else the loop
+# never settled and the run fails.
+proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}} {
+    variable step
+    variable amp_period
+    variable amp_reads
+    variable amp_held
+    check_file $osdi "model library"
+    check_code $code
+    if {![measure::is_number $rs] || $rs < 0} {
+        error "model: rs must be a resistance in ohm, not \"$rs\""
+    }
+    file mkdir $folder
+    set image [compile_amplitude $folder $rtl]
+    set params [dict merge $params [dict create r [expr {2.0 * $rs}]]]
+
+    set deck [file join $folder amplitude.sp]
+    vco::spit $deck [join [list \
+        "* lcvco model amplitude loop, rs $rs ohm, code $code" \
+        [amplitude_netlist $params $vdd $code $image "dc 0"] \
         [control $osdi] \
         "save v(ahi) v(alo)" \
         "tran 10p [seconds $stop] 0 $step" \
@@ -1016,7 +1026,8 @@ proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}}
     lassign [lindex $history end] settled_time chosen
     lassign $flags high low
     set held [expr {$stop - $amp_held * $amp_reads * $amp_period}]
-    set history_text [join [lmap row $history {format "%.3f us %d" [expr {[lindex $row 0] * 1e6}] [lindex $row 1]}] ", "]
+    set history_text [join [lmap row $history {
+        format "%.3f us %d" [expr {[lindex $row 0] * 1e6}] [lindex $row 1]}] ", "]
     if {$settled_time > $held} {
         error "model: the tail code still stepped at [format %.3f [expr {$settled_time * 1e6}]] us,\
             within [expr {$amp_held * $amp_reads}] reference cycles of the end ($history_text)"
@@ -1029,4 +1040,64 @@ proc model::amplitude_code {folder osdi params vdd rs rtl {code 16} {stop 3e-6}}
             still set ($history_text)"
     }
     dict create code $chosen history $history flags $flags settled_time $settled_time cpu_s $cpu
+}
+
+# The amplitude loop on the model through a sequence of parameter sets, each
+# {start params} taking effect at its start (s, the first at 0) by altermod
+# in a paused run, with update pulses of 100 ns every period from delay. The
+# model's state and the logic's carry through. The time step is limit (s),
+# coarser than the frequency runs' since only the swing is read. Returns the
+# event table of {t2 t1 t0 update amp_high amp_low} (model::events) and the
+# CPU time, as a dict of rows and cpu_s.
+proc model::amplitude_ramp {folder osdi points vdd rtl code period delay stop {limit 40e-12}} {
+    check_file $osdi "model library"
+    check_code $code
+    if {[llength $points] == 0 || [lindex $points 0 0] != 0} {
+        error "model: the first parameter set of a ramp must start at 0"
+    }
+    file mkdir $folder
+    set image [compile_amplitude $folder $rtl]
+    set edge 100e-12
+    set update "pulse(0 $vdd [seconds $delay] [seconds $edge] [seconds $edge]\
+        [seconds 100e-9] [seconds $period])"
+
+    set steps {}
+    set later [lrange $points 1 end]
+    foreach point $later {
+        lassign $point start params
+        if {$start >= $stop} {
+            error "model: a parameter set of the ramp starts at $start s, past the end"
+        }
+        set words [lmap {key value} [merged $params] {
+            if {$key eq "kick"} continue
+            string cat $key = [format %.12g $value]
+        }]
+        lappend steps "stop when time > [seconds $start]"
+        if {[llength $steps] == 1} {
+            lappend steps "tran 10p [seconds $stop] 0 [seconds $limit]"
+        } else {
+            lappend steps "resume"
+        }
+        lappend steps "delete all" "altermod lcvco_model [join $words]"
+    }
+    if {[llength $steps] == 0} {
+        lappend steps "tran 10p [seconds $stop] 0 [seconds $limit]"
+    } else {
+        lappend steps "resume"
+    }
+
+    set deck [file join $folder ramp.sp]
+    vco::spit $deck [join [list \
+        "* lcvco model amplitude loop through [llength $points] parameter sets" \
+        [amplitude_netlist [lindex $points 0 1] $vdd $code $image $update] \
+        [control $osdi] \
+        "save v(ahi) v(alo)" \
+        {*}$steps \
+        "eprint t2 t1 t0 update amp_high amp_low" \
+        ".endc" \
+        ".end" \
+    ] \n]
+    set text [vco::ngspice $deck]
+    dict create rows [events $text {t2 t1 t0 update amp_high amp_low}] \
+        cpu_s [vco::cpu_seconds $deck]
 }
