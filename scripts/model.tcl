@@ -979,7 +979,7 @@ proc model::amplitude_netlist {params vdd code image update} {
         "" \
         "* amplitude loop in Icarus, its code back to the tail pins" \
         "aloop   \[ref rst_n update amp_high amp_low\] \[t2 t1 t0\]  amp_logic" \
-        ".model amp_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
+        ".model amp_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=100p" \
         "atail   \[t2 t1 t0\] \[a2 a1 a0\]  tail_out" \
         ".model tail_out dac_bridge out_low=0 out_high=$vdd t_rise=10p t_fall=10p" \
         ""] \n
@@ -1061,17 +1061,30 @@ proc model::amplitude_ramp {folder osdi points vdd rtl code period delay stop {l
     set update "pulse(0 $vdd [seconds $delay] [seconds $edge] [seconds $edge]\
         [seconds 100e-9] [seconds $period])"
 
+    # Only the parameters that change are altered. ngspice's altermod drops
+    # the whole line when it holds l, which it takes as a device length.
     set steps {}
-    set later [lrange $points 1 end]
-    foreach point $later {
+    set before [merged [lindex $points 0 1]]
+    foreach point [lrange $points 1 end] {
         lassign $point start params
         if {$start >= $stop} {
             error "model: a parameter set of the ramp starts at $start s, past the end"
         }
-        set words [lmap {key value} [merged $params] {
-            if {$key eq "kick"} continue
-            string cat $key = [format %.12g $value]
-        }]
+        set now [merged $params]
+        set words {}
+        dict for {key value} $now {
+            if {$value == [dict get $before $key]} {
+                continue
+            }
+            if {$key eq "l"} {
+                error "model: a ramp can't change the inductance l"
+            }
+            lappend words $key=[format %.12g $value]
+        }
+        set before $now
+        if {[llength $words] == 0} {
+            lappend words r=[format %.12g [dict get $now r]]
+        }
         lappend steps "stop when time > [seconds $start]"
         if {[llength $steps] == 1} {
             lappend steps "tran 10p [seconds $stop] 0 [seconds $limit]"
