@@ -234,7 +234,14 @@ set reversals 0
 set last_code ""
 set up {}
 set down {}
-set half [expr {[llength $temps] / 2}]
+# the falling half begins at the first temperature below the one before
+set half [llength $temps]
+foreach before [lrange $temps 0 end-1] after [lrange $temps 1 end] index [lsearch -all $temps *] {
+    if {$after < $before} {
+        set half [expr {$index + 1}]
+        break
+    }
+}
 foreach temp $temps index [lsearch -all $temps *] {
     set pulse [expr {$index * $ramp::period + $ramp::delay}]
     lassign [model::events_at $rows $pulse] t2 t1 t0 update high low

@@ -1061,8 +1061,9 @@ proc model::amplitude_ramp {folder osdi points vdd rtl code period delay stop {l
     set update "pulse(0 $vdd [seconds $delay] [seconds $edge] [seconds $edge]\
         [seconds 100e-9] [seconds $period])"
 
-    # Only the parameters that change are altered. ngspice's altermod drops
-    # the whole line when it holds l, which it takes as a device length.
+    # Only the parameters that change are altered, one to an altermod line.
+    # ngspice's altermod dropped a whole line holding l, and applied only
+    # part of a line of 34 parameters.
     set steps {}
     set before [merged [lindex $points 0 1]]
     foreach point [lrange $points 1 end] {
@@ -1091,7 +1092,7 @@ proc model::amplitude_ramp {folder osdi points vdd rtl code period delay stop {l
         } else {
             lappend steps "resume"
         }
-        lappend steps "delete all" "altermod lcvco_model [join $words]"
+        lappend steps "delete all" {*}[lmap word $words {string cat "altermod lcvco_model " $word}]
     }
     if {[llength $steps] == 0} {
         lappend steps "tran 10p [seconds $stop] 0 [seconds $limit]"
