@@ -126,15 +126,23 @@ proc ramp::report {folder} {
             error "ramp: $path holds no $key"
         }
     }
+    # a flag that the code cannot answer, at the end of its range
     set table {}
+    set pinned 0
+    set previous ""
     foreach row $rows {
         lassign $row temp rs q code high low swing
+        if {$code eq $previous && (($code == 7 && $low) || ($code == 0 && $high))} {
+            incr pinned
+        }
+        set previous $code
         lappend table [format "| %d | %.3f | %.1f | %d | %d | %d | %.3f |" \
             $temp $rs $q $code $high $low $swing]
     }
     set verdict [expr {[dict get $figures reversals] == 0 && [dict get $figures outside] == 0
         ? "The code moved one way on each half of the ramp, never back, and the\
-            swing lay inside the window at every update."
+            swing lay inside the window at every update but $pinned, at which the\
+            code was held at the end of its range with its flag still set."
         : "The code reversed [dict get $figures reversals] times, and the swing lay outside\
             the window at [dict get $figures outside] updates."}]
     vco::spit runs/amplitude_ramp.md [join [list \

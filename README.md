@@ -201,6 +201,7 @@ in records/, whose corners and benches are named in records/records.toml.
 | `make grid` | the span bench over five process corners and the supply and temperature extremes, runs/grid.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
 | `make macro-extraction` | the capacitance of the macro's top nets against its leaves, runs/macro_extraction.md |
+| `make amplitude-ramp` | the amplitude loop on the model from -40 to 105 C and back, with the inductor's Q following copper, runs/amplitude_ramp.md |
 
 `make results RUN="..."` rewrites the table of section 1 from the last
 whole run in build/signoff/lcvco, and `tclsh doc/tools/datasheet_table.tcl`
