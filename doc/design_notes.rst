@@ -1442,3 +1442,48 @@ The third meets every row of signoff/lcvco_cmp.toml on the extracted cell
 (signoff run of commit 462ee5f). The kickback, which no row judges, rose at
 ss_cold from 30.6 to 38.7 mV (4.2 to 7.0 mV differential) with the larger
 input devices.
+
+10.18 Detector flags of the model at zero state
+-----------------------------------------------
+
+The model's first runs with the detector's flags failed with "Transient op
+failed, timestep too small". The flags read the envelope of the state,
+sqrt(x^2 + y^2), whose derivative is 0/0 at the zero state of the
+operating point. 1e-12 is added under the root, and the growth term keeps
+its own radius.
+
+10.19 Model parameters altered along a ramp
+-------------------------------------------
+
+The temperature ramp changes the model's parameters in a paused run by
+altermod. A line holding l changed nothing, since ngspice takes l as a
+device length, and a line of 34 parameters was applied only in part: after
+the -40 C set was altered to the 30 C set, the swing read 0.5278 V against
+0.5198 V from a static run at the 30 C set. With one parameter to each line
+the two agree within 0.12%. The ramp now alters only the parameters that
+change, one to a line, and never l; the first whole ramp, made before this,
+disagreed with the equations by about 6% in swing and was discarded. The
+stop condition is deleted before each resume, as in the trim loop.
+
+10.20 Time reversal in the amplitude loop's cosimulation
+--------------------------------------------------------
+
+With a 40 ps step limit in the ramp, ngspice rejected a step at a code
+change and went back 9.5 ps, past the last event of the logic, which had
+10 ps of delay, and the run failed with "time reversal in Icarus Shim
+VPI". The amplitude loop's logic has 100 ps of delay. The trim loop keeps
+its 8 ps step and 10 ps delay.
+
+10.21 Model swing at low Q
+--------------------------
+
+Against the whole transistor circuit, at the code that the loop chose, the
+model overstates the swing at Q 9 by 4.5 to 8.4% and is within 1% at Q 16
+(amplitude bench, signoff sim at commits 0feac38, 8edbf4d and bfeb324).
+Its swing scale is fitted at Q 12 and code 5 only, and at low Q the pair no
+longer switches fully, so the swing falls faster than (2/pi) I / G. At
+ss_cold with Q 9 the loop on the model stopped at code 6, where the
+transistors give 0.548 V, just under the detector's low threshold of
+0.550 V, so the real loop would go on to code 7. The swing row holds at
+either code. A fit of the swing scale at a second Q would correct the
+model; it has not been made.
