@@ -48,26 +48,32 @@ dict for {name rs} $inductors {
         [format %.3f [expr {[dict get $loop settled_time] * 1e6}]] us, flags [dict get $loop flags]"
 }
 
-# whole circuit from the ramp at each chosen code, no initial conditions
+# Whole circuit from the ramp at each chosen code, no initial conditions,
+# and at the reset code with the mode off, for the datasheet
 lassign [vco::stress_lines $netlist] found stress nodes
-set decks {}
+set runs {}
 dict for {name rs} $inductors {
+    lappend runs $name $rs [dict get $chosen $name] off_$name $rs 5
+}
+set decks {}
+foreach {name rs tail} $runs {
     set deck [file join $folder whole_$name.sp]
     vco::spit $deck [join [list \
-        "* lcvco at code $code, tail code [dict get $chosen $name], rs $rs ohm" \
+        "* lcvco at code $code, tail code $tail, rs $rs ohm" \
         $header \
         ".include \"$netlist\"" \
         [vco::code_params $code] \
         [vco::harness $header 0.6 1] \
-        ".param rs=$rs amp=[dict get $chosen $name]" \
+        ".param rs=$rs amp=$tail" \
         ".options method=gear reltol=1e-4" \
-        ".save v(lp) v(ln) [join [lmap node $nodes {string cat v( $node )}]]" \
+        ".save v(lp) v(ln) v(sup) i(vsup) [join [lmap node $nodes {string cat v( $node )}]]" \
         ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $vco::step" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "run" \
-        "wrdata [file join $folder whole_$name.txt] v(lp) v(ln)" \
+        "let supply_power = -v(sup)*i(vsup)" \
+        "wrdata [file join $folder whole_$name.txt] v(lp) v(ln) supply_power" \
         {*}$stress \
         ".endc" \
         ".end" \
@@ -77,10 +83,12 @@ dict for {name rs} $inductors {
 set logs [vco::ngspice_all $decks]
 
 set worst 0.0
-foreach {name rs} $inductors text $logs {
+foreach {name rs tail} $runs text $logs {
     set wave [file join $folder whole_$name.txt]
-    set data [measure::read_waveform $wave {time v(lp) v(ln)}]
+    set data [measure::read_waveform $wave {time v(lp) v(ln) supply_power}]
     file delete $wave
+    set power [model::mean [measure::column $data time] [measure::column $data supply_power] \
+        [expr {$stop - $window}] $stop]
     set swing [measure::swing $data v(lp) v(ln) $window]
     if {[dict get $swing settle_ns] * 1e-9 > $stop - $window} {
         error "amplitude: the swing at $name had not settled by\
@@ -88,16 +96,22 @@ foreach {name rs} $inductors text $logs {
             (last peak off by 2% at [format %.1f [dict get $swing settle_ns]] ns)"
     }
     lassign [vco::worst_stress $text $found] peak where
-    set worst [expr {max($worst, $peak)}]
+    if {![string match off_* $name]} {
+        set worst [expr {max($worst, $peak)}]
+    }
     puts "# $name worst stress at $where"
-    puts "code_$name = [dict get $chosen $name]"
+    puts "code_$name = $tail"
     puts "swing_${name}_v = [format %.4f [dict get $swing swing_v]]"
-    puts "model_swing_${name}_v = [format %.4f [dict get $modelled $name]]"
-    puts "model_swing_err_${name}_pct = [format %.3f \
-        [expr {([dict get $modelled $name] / [dict get $swing swing_v] - 1) * 100}]]"
+    puts "power_${name}_mw = [format %.4f [expr {$power * 1e3}]]"
+    if {[dict exists $modelled $name]} {
+        puts "model_swing_${name}_v = [format %.4f [dict get $modelled $name]]"
+        puts "model_swing_err_${name}_pct = [format %.3f \
+            [expr {([dict get $modelled $name] / [dict get $swing swing_v] - 1) * 100}]]"
+    }
     puts "settle_${name}_ns = [format %.3f [dict get $swing settle_ns]]"
     puts "stress_${name}_v = [format %.4f $peak]"
 }
 puts "# parameters\n[fit::report $params]"
 puts "bank_code = $code"
+# worst of the runs with the mode on
 puts "stress_v = [format %.4f $worst]"
