@@ -9,7 +9,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate plots unit signoff varactor span-step grid iref crossings results pending clean
+.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate amplitude-transistor plots unit signoff varactor span-step grid iref crossings results pending clean
 
 # main job: whole circuit at typical, both benches side by side
 all: layout model
@@ -109,6 +109,11 @@ tester-transistor: layout
 
 tester-rate: layout
 	$(SIGNOFF) sim records/records.toml tester_rate --corner tt --out build/tester_rate
+
+# the amplitude loop from code 5 against the whole transistor circuit at
+# ss_cold with Q 16, into runs/
+amplitude-transistor: layout
+	$(SIGNOFF) sim records/records.toml amplitude_transistor --corner ss_cold --out build/amplitude_transistor
 
 # datasheet plots from the last whole run and one start-up run, into doc/;
 # needs matplotlib in build/venv
