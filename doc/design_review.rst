@@ -200,7 +200,7 @@ A third review read the landing of commit 85caf6e as a designer reads it
 it beyond the signed-off corners. The findings below concern the benches,
 the model and the figures that a PLL designer needs. The power-down
 findings (T12 to T17) and those on the drawn macro (T7 and T10) are built
-and listed below, with the part of amplitude control (T9) that is built.
+and listed below, with amplitude control (T9).
 The finding on temperature tracking (T8) belongs to a part that is not
 built yet. No limit was eased.
 
@@ -289,14 +289,19 @@ built yet. No limit was eased.
      - high
      - A tail code on A2..A0 (1.1 to 1.8 mA in 0.1 mA steps, 1.6 mA at
        the reset code 5) through drawn gate switches, a peak detector
-       against a replica, and a loop in the trim logic that steps the
-       code freely until the swing enters its window and then on update
-       pulses only.
-     - Partly built. signoff/lcvco_tailsw.toml and signoff/lcvco_pkdet.toml
-       for the switches and the detector, the logic bench's amplitude
-       cases and the planted fault amp_step_inverted. The amplitude bench
-       with its rows at Q 9 and 16 is not built and stands in
-       signoff/pending (amplitude_bench).
+       against a replica, two clocked comparators, and a loop in the trim
+       logic that steps the code freely until the swing enters its window
+       and then on update pulses only. The detector and comparators are
+       placed in the macro, with the pins CLK, AHI and ALO.
+     - The amplitude bench of signoff/lcvco.toml and its rows
+       amp_swing_q9 and amp_swing_q16 (0.5 to 0.8 V at every corner) and
+       amp_stress, on the extracted blocks at the code that the model with
+       the logic chooses; signoff/lcvco_tailsw.toml,
+       signoff/lcvco_pkdet.toml and signoff/lcvco_cmp.toml for the new
+       blocks; the logic bench's amplitude cases and the planted fault
+       amp_step_inverted; the model's temperature ramp
+       (runs/amplitude_ramp.md) and one whole transistor run with the
+       logic at ss_cold and Q 16 (runs/amplitude_transistor.md).
    * - T10
      - With VDD and VSS only at the bottom edge, the center tap's
        common-mode current returns through 0.2 to 0.3 nH of loop, and

@@ -194,13 +194,45 @@ foreach corner $corners {
 set powerdown $lines
 
 # ------------------------------------------------------------------------------
+#  Amplitude control
+# ------------------------------------------------------------------------------
+
+set lines [list \
+    "The amplitude bench of the same run let the model with the logic choose" \
+    "the tail code from the reset code at each corner and Q, then started the" \
+    "whole circuit from the supply ramp at that code, and again at the reset" \
+    "code with the mode off. Swing is the peak differential swing and power" \
+    "the supply's, both over the last 100 ns of 250 ns." \
+    "" \
+    ".. list-table:: Swing and power against the inductor's Q" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - Corner" \
+    "     - Q" \
+    "     - Code, mode on" \
+    "     - Swing, mode on (V)" \
+    "     - Power, mode on (mW)" \
+    "     - Swing, mode off (V)" \
+    "     - Power, mode off (mW)"]
+foreach corner $corners {
+    set log [vco::slurp [file join $folder spec amplitude $corner command.log]]
+    foreach q {9 16} {
+        lappend lines "   * - $corner" "     - $q"
+        foreach key [list code_q$q swing_q${q}_v power_q${q}_mw swing_off_q${q}_v power_off_q${q}_mw] {
+            lappend lines "     - [number [vco::logged $log $key]]"
+        }
+    }
+}
+set amplitude $lines
+
+# ------------------------------------------------------------------------------
 #  Datasheet between the markers
 # ------------------------------------------------------------------------------
 
 set path [file join $vco::root doc datasheet.rst]
 set text [vco::slurp $path]
 foreach {marker body} [list characteristics $characteristics trim $trim model $model \
-        powerdown $powerdown] {
+        powerdown $powerdown amplitude $amplitude] {
     set text [marked::replace $text ".. $marker begin" ".. $marker end" "\n\n[join $body \n]\n\n"]
 }
 vco::spit $path $text

@@ -202,6 +202,7 @@ in records/, whose corners and benches are named in records/records.toml.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
 | `make macro-extraction` | the capacitance of the macro's top nets against its leaves, runs/macro_extraction.md |
 | `make amplitude-ramp` | the amplitude loop on the model from -40 to 105 C and back, with the inductor's Q following copper, runs/amplitude_ramp.md |
+| `make amplitude-transistor` | the amplitude loop from code 5 against the whole transistor circuit at ss_cold with Q 16, several CPU-hours, runs/amplitude_transistor.md |
 
 `make results RUN="..."` rewrites the table of section 1 from the last
 whole run in build/signoff/lcvco, and `tclsh doc/tools/datasheet_table.tcl`
@@ -298,7 +299,10 @@ ss_cold, area, offset at both ends of its input range and memory as rows.
 Both are placed in the macro and the top, with the pins CLK, AHI and ALO.
 The benches of signoff/lcvco.toml hold CLK low, so the comparators rest in
 reset there; the loop is closed in the logic bench and the amplitude
-record. The amplitude bench is not built.
+record. The amplitude bench lets the model with the logic choose the code
+at Q 9 and Q 16 from the reset code and runs the whole circuit at that
+code (rows amp_swing_q9, amp_swing_q16 and amp_stress), and the model's
+temperature ramp from -40 to 105 C is in runs/amplitude_ramp.md.
 
 ## 4. Benches
 
@@ -339,6 +343,7 @@ every deck, while a header parameter that no bench source reads fails.
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
 | trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
+| amplitude | benches/amplitude.tcl | code, swing, power and stress at Q 9 and 16 with the mode on (code_q9, swing_q9_v, ...) and at code 5 with it off (swing_off_q9_v, ...), stress_v |
 | logic | benches/logic.tcl | failures, reset_unknowns |
 | flow | benches/flow.tcl | violations, slack_slow_ns, slack_fast_ns |
 
