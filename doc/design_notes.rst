@@ -1487,3 +1487,18 @@ transistors give 0.548 V, just under the detector's low threshold of
 0.550 V, so the real loop would go on to code 7. The swing row holds at
 either code. A fit of the swing scale at a second Q would correct the
 model; it has not been made.
+
+10.22 Whole-circuit amplitude record
+------------------------------------
+
+The first check of the record's deck paused on a stop condition on the
+logic's settled flag, which was not in the save list; ngspice printed "no
+such node" at each of its 93,405 time points and the log check voided the
+run. The flag is now the first saved vector. The deck then ran at 4.8 CPU
+seconds a simulated nanosecond at ss_cold, against 1.27 for the tester's
+deck at tt: 623 time points a nanosecond against 425, from the corner and
+the comparators' regeneration at each clk_ref edge, and 5.7 ms a point
+against 3.6 ms, from the detector and comparators' 70 devices. The step
+and tolerances stay as the project sets them; rst_n is released at 100 ns,
+once the swing has settled at code 5, and the run ends 100 ns after the
+loop first finds the swing in its window.
