@@ -1501,4 +1501,8 @@ the comparators' regeneration at each clk_ref edge, and 5.7 ms a point
 against 3.6 ms, from the detector and comparators' 70 devices. The step
 and tolerances stay as the project sets them; rst_n is released at 100 ns,
 once the swing has settled at code 5, and the run ends 100 ns after the
-loop first finds the swing in its window.
+loop first finds the swing in its window. The run, with the detector and
+comparators as schematics, stepped from code 5 to 2 and settled there at
+0.7546 V after 1579 ns and 6283 CPU seconds (runs/amplitude_transistor.md,
+which also gives a difference between the flags read and the detector's
+levels that was not explained).
