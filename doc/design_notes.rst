@@ -1506,3 +1506,14 @@ comparators as schematics, stepped from code 5 to 2 and settled there at
 0.7546 V after 1579 ns and 6283 CPU seconds (runs/amplitude_transistor.md,
 which also gives a difference between the flags read and the detector's
 levels that was not explained).
+
+10.23 Pushing deck past signoff's time-out
+------------------------------------------
+
+In the CI run of commit 2df7e96 the pushing deck at tt, whose four
+transients run in one ngspice, had finished three of them when signoff's
+30 minutes for one run ran out, and the configuration ended SIGNOFF FAIL
+with no figure for pushing_vdd_held. It had taken 762 s at commit a14ec41.
+In that run every bench of the configuration started at once on 8 cores,
+with a load average near 26, and the deck now also holds the detector. The
+bench allows 60 minutes (minutes = 60); the deck itself was left as it is.
