@@ -1515,5 +1515,8 @@ transients run in one ngspice, had finished three of them when signoff's
 30 minutes for one run ran out, and the configuration ended SIGNOFF FAIL
 with no figure for pushing_vdd_held. It had taken 762 s at commit a14ec41.
 In that run every bench of the configuration started at once on 8 cores,
-with a load average near 26, and the deck now also holds the detector. The
-bench allows 60 minutes (minutes = 60); the deck itself was left as it is.
+with a load average near 26, and the deck now also holds the detector. Run
+alone at commit 9438e35 it took 19 min 35 s and met its row (20.70 MHz/V
+against 40), so the detector adds about half to its time; why was not
+found. The bench allows 90 minutes
+(minutes = 90), and the deck itself was left as it is.

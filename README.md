@@ -91,8 +91,8 @@ The run ended SIGNOFF FAIL.
 It failed on one item only: the pushing deck at tt had not finished after
 signoff's 30 minutes for a run, with every bench of the configuration
 started at once on 8 cores, so pushing_vdd_held has no figure. It had taken
-762 s at commit a14ec41, and a run of the same bench alone at tt is given in
-signoff/pending (ci_time). The bench now allows 60 minutes (minutes = 60 in
+762 s at commit a14ec41, and 19 min 35 s alone at commit 9438e35, where
+pushing_vdd_held was 20.70 MHz/V (design notes 10.23). The bench now allows 90 minutes (minutes = 90 in
 signoff/lcvco.toml); no whole run has checked that change. The other 40
 items of the spec check passed and the five planted faults were caught.
 make stops at the first configuration that fails, so the block
@@ -135,11 +135,11 @@ The amplitude bench chose code 7 at Q 9 at every corner, and code 1, 1 and
 was 0.449 to 0.512 V at Q 9 and 0.914 to 0.923 V at Q 16, outside the
 0.5 to 0.8 V that the mode holds (datasheet section 11).
 
-The block configurations did not run in that run. Their rows in the table
-below are from the CI run of commit a14ec41, except lcvco_macro and
-lcvco_cmp, which were run alone at commit d55cbe4 and ended SIGNOFF PASS
-(macro area 59,772 um2, macro_tank_shift 0.22 MHz; the comparator's rows
-as in doc/design_notes.rst note 10.17).
+The block configurations did not run in that run. Each was run alone
+(signoff run) in that run's clone, brought to commit 9438e35, and all seven ended
+SIGNOFF PASS. Their rows in the table below are from the CI run of commit
+a14ec41, except those of lcvco_macro and lcvco_cmp, which are from their
+own runs at commit d55cbe4, since both changed after it.
 
 <!-- blocks begin -->
 
