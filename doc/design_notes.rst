@@ -1517,6 +1517,6 @@ with no figure for pushing_vdd_held. It had taken 762 s at commit a14ec41.
 In that run every bench of the configuration started at once on 8 cores,
 with a load average near 26, and the deck now also holds the detector. Run
 alone at commit 9438e35 it took 19 min 35 s and met its row (20.70 MHz/V
-against 40), so the detector adds about half to its time; why was not
-found. The bench allows 90 minutes
+against 40), more than the 762 s that the deck took without the detector
+inside the CI run of a14ec41; why the detector slows it was not found. The bench allows 90 minutes
 (minutes = 90), and the deck itself was left as it is.
