@@ -36,40 +36,10 @@ namespace eval amplitude {
 # clock sources taken out: the logic drives A2..A0 through the same 1 kohm,
 # and the deck's own clock runs the comparators.
 proc amplitude::harness {header} {
-    set sources [file join $vco::root benches sources.spice]
-    set kept {}
-    set dropped 0
-    set clocks 0
-    foreach line [split [vco::slurp $sources] \n] {
-        if {[regexp {^va[0-2]\s} $line]} {
-            incr dropped
-        } elseif {[regexp {^(vck|rck)\s} $line]} {
-            incr clocks
-        } else {
-            lappend kept $line
-        }
+    vco::harness_without $header {
+        {{^va[0-2]\s} 6 "tail code sources"}
+        {{^(vck|rck)\s} 2 "the comparators' clock"}
     }
-    if {$dropped != 6} {
-        error "amplitude: $sources holds $dropped tail code sources, not two sets of three"
-    }
-    if {$clocks != 2} {
-        error "amplitude: $sources holds $clocks lines of the comparators' clock, not two"
-    }
-    set lines {}
-    set found 0
-    foreach line [split [vco::harness $header 0.6 1] \n] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]
-                && [file normalize $path] eq [file normalize $sources]} {
-            lappend lines {*}$kept
-            incr found
-        } else {
-            lappend lines $line
-        }
-    }
-    if {$found != 1} {
-        error "amplitude: benches/harness.spice does not include $sources once"
-    }
-    join $lines \n
 }
 
 proc amplitude::deck {folder header netlist image vdd stress nodes} {

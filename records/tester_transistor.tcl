@@ -51,34 +51,7 @@ namespace eval transistor {
 # taken out: the logic drives the bits through the same 1 kohm with 100 ps
 # edges.
 proc transistor::harness {header} {
-    set sources [file join $vco::root benches sources.spice]
-    set kept {}
-    set dropped 0
-    foreach line [split [vco::slurp $sources] \n] {
-        if {[regexp {^vb[0-4]\s} $line]} {
-            incr dropped
-        } else {
-            lappend kept $line
-        }
-    }
-    if {$dropped != 10} {
-        error "tester: $sources holds $dropped bit sources, not two sets of five"
-    }
-    set lines {}
-    set found 0
-    foreach line [split [vco::harness $header 0.6 1] \n] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]
-                && [file normalize $path] eq [file normalize $sources]} {
-            lappend lines {*}$kept
-            incr found
-        } else {
-            lappend lines $line
-        }
-    }
-    if {$found != 1} {
-        error "tester: benches/harness.spice does not include $sources once"
-    }
-    join $lines \n
+    vco::harness_without $header {{{^vb[0-4]\s} 10 "bit sources"}}
 }
 
 # changes: settings that differ from transistor::settings; stop: the end of a

@@ -191,6 +191,52 @@ proc vco::harness {header vtune ramp {name harness}} {
     return ".param ramp=$ramp vtune=$vtune\n[join $lines \n]\n[join $overrides \n]"
 }
 
+# The harness with benches/sources.spice written in and some of its sources
+# taken out, for a deck whose own logic drives those nodes. drops is a list
+# of {pattern count what}: each pattern must match exactly count lines.
+proc vco::harness_without {header drops} {
+    variable root
+    set sources [file join $root benches sources.spice]
+    set kept {}
+    set counts {}
+    foreach line [split [slurp $sources] \n] {
+        set dropped 0
+        foreach drop $drops {
+            lassign $drop pattern
+            if {[regexp $pattern $line]} {
+                dict incr counts $pattern
+                set dropped 1
+                break
+            }
+        }
+        if {!$dropped} {
+            lappend kept $line
+        }
+    }
+    foreach drop $drops {
+        lassign $drop pattern count what
+        set found [expr {[dict exists $counts $pattern] ? [dict get $counts $pattern] : 0}]
+        if {$found != $count} {
+            error "vco: $sources holds $found lines of $what, not $count"
+        }
+    }
+    set lines {}
+    set found 0
+    foreach line [split [harness $header 0.6 1] \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]
+                && [file normalize $path] eq [file normalize $sources]} {
+            lappend lines {*}$kept
+            incr found
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$found != 1} {
+        error "vco: benches/harness.spice does not include $sources once"
+    }
+    join $lines \n
+}
+
 # ------------------------------------------------------------------------------
 #  ngspice
 # ------------------------------------------------------------------------------
