@@ -293,6 +293,60 @@ sixteenth of xmf and the VREF divider lowered to hold VB near 0.6 VDD at
 the higher shunt current. The generator now draws about 36 uA, above the
 10 uA of the plan's budget, which is not a row.
 
+2.7 Span at the supply extremes
+-------------------------------
+
+Held at the four supply and temperature extremes of every corner, the span
+rows fail at six of the twelve points. Code 0 at VTUNE 0.6 V reads
+1003.4 MHz at ss, 1.32 V and 105 C and 1006.0 MHz at -40 C, and code 31
+reads 936.7 and 932.2 MHz at ff and 1.08 V and 919.6 and 914.9 MHz at tt
+and 1.08 V (runs/span_attempts.md, variant drawn, the core of commit
+4357167). The rows had run at tt, ss_cold and ff_hot only, which pair ss
+with 1.08 V and ff with 1.32 V, where the varactor's drift at VTUNE 0.6 V
+runs against the MIMs' spread. At ss and 1.32 V the two add at code 0, and
+at ff and 1.08 V at code 31. The varactor sees VDD minus VTUNE, so between
+1.08 and 1.32 V it moves either code by 4.3 to 4.9%, and the MIMs' 10%
+moves code 31 by 3.9% between ss and ff at 1.08 V and -40 C. The two worst
+points leave a ratio of 1.071 where both rows need 1.110, while the bank's
+own ratio is bound by the largest step at ss_cold (0.645%), where the
+small-signal varactor is depleted (note 2.3). The crossings record showed
+code 31 at 930.7 MHz at ff, 1.08 V and 105 C on the schematic, but that
+point was counted among the crossings of passives against transistors and
+reached no row.
+
+Three attempts were simulated with the sizes changed alike in cells/ and in
+the merged extraction, every device on its drawn wiring, through the span
+bench at the twelve extremes and the steps bench at the three corners
+(make span-attempts).
+
+1. Wider units. Unit MIMs of 7.01 um with the fixed MIMs at 18.02 um spend
+   the step margin, 0.779% at ss_cold, and bring the worst points to
+   1004.5 MHz (ss, 1.32 V, 105 C) and 914.9 MHz (ff, 1.08 V, -40 C). Drawn
+   by the layout scripts, these units put the macro at 210.12 x 294.49 um
+   (61,878 um2) against the 60,000 um2 of macro_area, and at 204.44 x
+   295.99 um (60,512 um2) when each unit is drawn 6.655 x 7.385 um to keep
+   the bank's width.
+2. Smaller varactor. 986 fingers a side with units of 7.10 um and fixed
+   MIMs of 19.08 um gave 1005.8 and 913.5 MHz at a step of 0.786%. The
+   varactor's supply drift shrinks with it, and so does its process shift,
+   which offsets the MIMs' spread. tune_low at ff, 1.08 V and 105 C fell to
+   -3.125% (-3.551% drawn).
+3. More swing. The sizes of the first attempt at tail code 7 (1.8 mA), whose
+   larger swing flattens the swing-averaged varactor, gave 1006.4 and
+   914.0 MHz with the steps unchanged, a swing of 0.757 V and a stress of
+   1.429 V at ff_hot.
+
+Each point's 1/f^2 was fitted as linear in the unit MIM area, the fixed MIM
+area and the varactor's fingers over four of the runs, and the fit
+predicts the second attempt within 0.2 MHz. It needs a largest step of
+0.84 to 0.86% at ss_cold before both rows hold at every extreme, so no
+sizing inside the 0.8% step reaches the span, and none of the attempts was
+kept. span_high and span_low stay in signoff/pending as unmet with the
+drawn core's figures and the best of the attempts (1006.4 and 913.5 MHz),
+and the datasheet names the failing extremes. The trim at 27 C and 1.2 V
+still brackets 960 MHz at every process, and the tune rows hold at all
+twelve extremes.
+
 3. Buffer and divider
 =====================
 

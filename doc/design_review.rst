@@ -96,11 +96,11 @@ built yet says so.
      - None within the specification. Those crossings are run and their
        misses listed, and the trim must still bracket 960 MHz there.
      - runs/crossings.md (make crossings, schematic). span_high misses at ff
-       with wcs passives (978.4 MHz), span_low at ss with bcs passives
-       (961.1 MHz) and at ff, 1.08 V, 105 C (930.7 MHz), and code 31 at ff
-       with wcs passives ran below the bench's 833 MHz window. The trim still
-       brackets 960 MHz at 27 C and 1.2 V at every crossing (957.4 to
-       961.5 MHz at codes 7 to 26), and every other row is met there.
+       with wcs passives (978.4 MHz) and span_low at ss with bcs passives
+       (961.1 MHz), and code 31 at ff with wcs passives ran below the
+       bench's 833 MHz window. The trim still brackets 960 MHz at 27 C
+       and 1.2 V at both crossings (961.0 MHz at code 26 and 960.2 MHz at
+       code 7), and every other row is met there.
    * - R10
      - Seven-transient searches put CI at 60 to 90 minutes on 2 cores.
      - low
@@ -392,3 +392,9 @@ built yet. No limit was eased.
      - The project's row model_vtune (0.4%), 0.1248, 0.3055 and 0.3643% at
        tt, ss_cold and ff_hot (model bench at each corner, design notes
        7.8).
+   * - T19
+     - Span ran at three corners only. Code 0 reads 1003.4 MHz at ss,
+       1.32 V, and code 31 936.7 MHz at ff, 1.08 V.
+     - medium
+     - None inside the 0.8% step, after three attempts.
+     - Both rows at every extreme, runs/span_attempts.md.

@@ -219,6 +219,7 @@ in records/, whose corners and benches are named in records/records.toml.
 | `make iref` | the start bench at ss_cold and ff_hot with IREF at 90, 100 and 110 uA, runs/iref.md |
 | `make varactor` | the swing-averaged varactor C-V at each process corner, runs/varactor_cv.md |
 | `make span-step` | the span bench at half its time step, runs/span_step.md |
+| `make span-attempts` | the span at every extreme and the steps for the drawn core and sized variants of its bank and varactor, with their macro outlines and the step that a sized bank needs, runs/span_attempts.md |
 | `make grid` | the span bench over five process corners and the supply and temperature extremes, runs/grid.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
 | `make macro-extraction` | the capacitance of the macro's top nets against its leaves, runs/macro_extraction.md |
@@ -406,8 +407,16 @@ must fail the row named below.
 ## 5. Open items
 
 What is not built or not met is listed in signoff/pending, each with its
-reason. The tester's search on the whole transistor circuit takes about
-12 CPU-hours and has not been run to its end, while the same logic against
+reason. The bank span at VTUNE 0.6 V is held at every supply and
+temperature extreme of each corner and fails at six of the twelve. Code 0
+stays below 1010 MHz at ss and 1.32 V (1003.4 MHz at 105 C), and code 31
+above 910 MHz at 1.08 V at ff and tt (936.7 MHz at ff and -40 C), in
+runs/span_attempts.md. Three recorded attempts and a fit of their runs
+need a largest step of 0.84 to 0.86% at ss_cold before both rows hold at
+every extreme, against the 0.8% of step_max (design notes 2.7), so
+span_high and span_low stay open as unmet. The tester's search on the
+whole transistor circuit takes about 12 CPU-hours and has not been run to
+its end, while the same logic against
 the model passes at the five process corners. The drawn core misses two of
 its extraction budgets after three recorded attempts each, the wiring on
 each off unit's switch nodes (7.0 to 7.7 fF against 1 fF) and the non-MIM
