@@ -22,6 +22,7 @@ foreach line [lrange [split [string trim [vco::slurp [file join $folder spec val
         error "datasheet_table: $name at $where has no number ($value)"
     }
     lappend values($name) [list [lindex [split $where] 0] $value]
+    lappend points($name) [list $where $value]
 }
 
 proc spread {name} {
@@ -57,8 +58,8 @@ proc number {value} {
 set table {
     {"f against 960 MHz at VTUNE 0.2 V" "trimmed code, every corner at its supply and temperature extremes" tune_low % extracted}
     {"f against 960 MHz at VTUNE 1.0 V" "as above" tune_high % extracted}
-    {"Frequency at code 0" "VTUNE 0.6 V, every corner" span_high MHz extracted}
-    {"Frequency at code 31" "VTUNE 0.6 V, every corner" span_low MHz extracted}
+    {"Frequency at code 0" "VTUNE 0.6 V, every corner at its supply and temperature extremes" span_high MHz extracted}
+    {"Frequency at code 31" "VTUNE 0.6 V, every corner at its supply and temperature extremes" span_low MHz extracted}
     {"Step between adjacent codes, largest" "AC resonance, every corner" step_max % extracted}
     {"Step between adjacent codes, smallest" "AC resonance, every corner" step_monotonic % extracted}
     {"Largest step, 30 mismatch samples" "tt, worst code of each sample" step_max_mismatch % extracted}
@@ -96,6 +97,43 @@ foreach entry $table {
     lassign [spread $row] low high
     lappend lines "   * - $parameter" "     - $conditions" \
         "     - [number $low]" "     - [number $high]" "     - $unit" "     - $source"
+}
+
+# span points outside the specification's limits, named in one sentence
+proc point_text {where value} {
+    set words [split $where]
+    set place [list [lindex [split [lindex $words 0] _] 0]]
+    foreach key {vdd temp} unit {V C} {
+        set setting [lsearch -inline $words $key=*]
+        if {$setting ne ""} {
+            lappend place "[string range $setting [string length $key=] end] $unit"
+        }
+    }
+    return "[format %.1f $value] MHz ([join $place {, }])"
+}
+proc and_list {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+set counts {one two three four five six seven eight nine ten eleven twelve}
+set clauses {}
+foreach {row bound code side order} {span_high 1010 0 below -increasing span_low 910 31 above -decreasing} {
+    set failing {}
+    foreach pair [lsort -index 1 -real $order [expr {[info exists points($row)] ? $points($row) : {}}]] {
+        lassign $pair where value
+        if {($side eq "below" && $value < $bound) || ($side eq "above" && $value > $bound)} {
+            lappend failing [point_text $where $value]
+        }
+    }
+    if {[llength $failing]} {
+        set count [lindex $counts [llength $failing]-1]
+        lappend clauses "code $code stayed $side $bound MHz at $count [expr {[llength $failing] == 1 ? {extreme} : {extremes}}], [and_list $failing]"
+    }
+}
+if {[llength $clauses]} {
+    lappend lines "" "In that run [join $clauses {, and }], which fails the specification's span; see signoff/pending."
 }
 set characteristics $lines
 
