@@ -330,7 +330,7 @@ bench at the twelve extremes and the steps bench at the three corners
    MIMs of 19.08 um gave 1005.8 and 913.5 MHz at a step of 0.786%. The
    varactor's supply drift shrinks with it, and so does its process shift,
    which offsets the MIMs' spread. tune_low at ff, 1.08 V and 105 C fell to
-   -3.125% (-3.551% drawn).
+   -3.125%, from -3.551% drawn (CI run of commit 2df7e96).
 3. More swing. The sizes of the first attempt at tail code 7 (1.8 mA), whose
    larger swing flattens the swing-averaged varactor, gave 1006.4 and
    914.0 MHz with the steps unchanged, a swing of 0.757 V and a stress of
@@ -1051,6 +1051,19 @@ dividers in every transient of the whole circuit. The CI run of commit
 a14ec41, with the tail switches and three more block configurations, took
 101 min 33 s (spec stage 4145 s, planted faults 1560 s, the logic fault
 added).
+
+7.12 Benches past the time-out with the span at every extreme
+-------------------------------------------------------------
+
+With the span bench at its twelve points, the CI run of commit 7bc713d on a
+clean clone ended its spec stage after 5228 s with the power-down bench at
+ss_cold stopped by signoff's 30 minutes, so start_from_en,
+powerdown_stress and ck4_asleep had no figure there. The load average
+stood at 11 to 12 on 8 cores, and by the times of their run folders start
+at ss_cold took 28 minutes, power-down at tt 28, and the model and
+amplitude benches at ss_cold 23. The run was stopped in its planted faults.
+These four benches now allow 60 minutes (signoff/lcvco.toml), as the
+pushing deck allows 90.
 
 8. Power-down
 =============
