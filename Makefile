@@ -9,7 +9,7 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OPENVAF  ?= openvaf
 
-.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate amplitude-transistor plots unit signoff varactor span-step span-attempts grid iref crossings amplitude-ramp results pending clean
+.PHONY: all test gds layout views macro-extraction model tester tester-transistor tester-rate amplitude-transistor plots unit signoff varactor span-step span-attempts window grid iref crossings amplitude-ramp results pending clean
 
 # main job: whole circuit at typical, both benches side by side
 all: layout model
@@ -79,6 +79,11 @@ varactor:
 # span bench at half its maximum time step, into runs/
 span-step:
 	$(TCLSH) records/span_step.tcl
+
+# one tank run over the benches' frequency window and a longer one, at ten
+# points of process, supply, temperature, code and VTUNE, into runs/
+window: layout
+	$(TCLSH) records/window.tcl
 
 # span and steps at every extreme for sized variants of the bank and
 # varactor, and the sizing limit fitted from them, into runs/

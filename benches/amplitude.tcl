@@ -66,6 +66,7 @@ foreach {name rs tail} $runs {
         [vco::harness $header 0.6 1] \
         ".param rs=$rs amp=$tail" \
         ".options method=gear reltol=1e-4" \
+        $vco::solver \
         ".save v(lp) v(ln) v(sup) i(vsup) [join [lmap node $nodes {string cat v( $node )}]]" \
         ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $vco::step" \
         ".control" \

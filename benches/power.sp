@@ -15,6 +15,9 @@
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 .save v(ck4) v(sup) i(vsup)
 
+* KLU solves the transients faster than Sparse 1.3 (scripts/vco.tcl)
+.options klu
+
 .control
 tran 10p 150n 0 8p
 meas tran cycle_start when v(ck4)=0.6 rise=1 td=100n

@@ -50,6 +50,7 @@ foreach {name scale} $runs {
             ahead=[model::seconds $ahead]" \
         ".param kick=[format %.6g [expr {$scale * $kick}]]" \
         ".options method=gear reltol=1e-4" \
+        $vco::solver \
         ".save v(lp) v(ln) v(ck4) v(en) i(vsup) i(ven) [join [lmap node $nodes {string cat v( $node )}]]" \
         ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $vco::step" \
         ".control" \

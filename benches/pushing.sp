@@ -9,9 +9,10 @@
 * and then vdd + dv within each run, with a 2 ns step at tswitch.
 * held = 0 returns the VTUNE source and its 10 pF to VSS, held = 1 to VDD,
 * where it keeps VDD - VTUNE at vdd - vtune as a loop filter referenced to
-* VDD would. Both windows are 100 cycles, the first from 80 ns after the
-* ramp and the second from 40 ns after the step. At code 0 and tt, the last
-* 40 cycles before the step and 100 cycles from 90 ns after it moved the
+* VDD would. Both windows are 50 cycles, the first from 80 ns after the
+* ramp and the second from 40 ns after the step; at 880 MHz the first ends
+* by 158 ns, before the step at 160 ns. At code 0 and tt, the last 40
+* cycles before the step and 100 cycles from 90 ns after it moved the
 * figures by 0.5 MHz/V (VSS held) and 0.8 MHz/V (VDD held).
 
 .include ../cells/lcvco_core.spice
@@ -21,7 +22,7 @@
 .include ../models/ind_ct10n.spice
 .include conditions.spice
 
-.param vtune=0.6 dv=0.06 held=0 tswitch=200n kick=1m
+.param vtune=0.6 dv=0.06 held=0 tswitch=160n kick=1m
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 .save v(lp) v(ln) v(vdd) v(vtune) v(tn0)
 
@@ -70,68 +71,70 @@ rtn    tn0    vtune  1k
 ikick  0     kick  pulse(0 {kick} 20n 100p 100p 1n 1)
 rkick  kick  lp    1k
 
+* KLU solves the transients faster than Sparse 1.3 (scripts/vco.tcl)
+.options klu
+
 .control
 * code 0, VTUNE held to VSS
-tran 10p 340n 0 8p
+tran 10p 262n 0 8p
 let vd = v(lp)-v(ln)
 meas tran low_start_vss0 when vd=0 rise=1 td=100n
-meas tran low_end_vss0 when vd=0 rise=101 td=100n
-meas tran high_start_vss0 when vd=0 rise=1 td=240n
-meas tran high_end_vss0 when vd=0 rise=101 td=240n
+meas tran low_end_vss0 when vd=0 rise=51 td=100n
+meas tran high_start_vss0 when vd=0 rise=1 td=200n
+meas tran high_end_vss0 when vd=0 rise=51 td=200n
 meas tran low_vdd_vss0 avg v(vdd) from=$&low_start_vss0 to=$&low_end_vss0
 meas tran high_vdd_vss0 avg v(vdd) from=$&high_start_vss0 to=$&high_end_vss0
 let vtune_drop_vss0 = v(tn0)-v(vtune)
 meas tran vtune_v_vss0 avg vtune_drop_vss0 from=$&low_start_vss0 to=$&low_end_vss0
 let vtune_ua_vss0 = vtune_v_vss0*1e3
 print vtune_ua_vss0
-let f_low_vss_code0_mhz = 100/(low_end_vss0-low_start_vss0)/1e6
-let f_high_vss_code0_mhz = 100/(high_end_vss0-high_start_vss0)/1e6
+let f_low_vss_code0_mhz = 50/(low_end_vss0-low_start_vss0)/1e6
+let f_high_vss_code0_mhz = 50/(high_end_vss0-high_start_vss0)/1e6
 let vss_held_code0_mhz_per_v = (f_high_vss_code0_mhz-f_low_vss_code0_mhz)/(high_vdd_vss0-low_vdd_vss0)
 print f_low_vss_code0_mhz f_high_vss_code0_mhz vss_held_code0_mhz_per_v
 
 * code 0, VTUNE held to VDD
 alterparam held=1
 reset
-tran 10p 340n 0 8p
+tran 10p 262n 0 8p
 let vd = v(lp)-v(ln)
 meas tran low_start_vdd0 when vd=0 rise=1 td=100n
-meas tran low_end_vdd0 when vd=0 rise=101 td=100n
-meas tran high_start_vdd0 when vd=0 rise=1 td=240n
-meas tran high_end_vdd0 when vd=0 rise=101 td=240n
+meas tran low_end_vdd0 when vd=0 rise=51 td=100n
+meas tran high_start_vdd0 when vd=0 rise=1 td=200n
+meas tran high_end_vdd0 when vd=0 rise=51 td=200n
 meas tran low_vdd_vdd0 avg v(vdd) from=$&low_start_vdd0 to=$&low_end_vdd0
 meas tran high_vdd_vdd0 avg v(vdd) from=$&high_start_vdd0 to=$&high_end_vdd0
 let vtune_drop_vdd0 = v(tn0)-v(vtune)
 meas tran vtune_v_vdd0 avg vtune_drop_vdd0 from=$&low_start_vdd0 to=$&low_end_vdd0
 let vtune_ua_vdd0 = vtune_v_vdd0*1e3
 print vtune_ua_vdd0
-let f_low_vdd_code0_mhz = 100/(low_end_vdd0-low_start_vdd0)/1e6
-let f_high_vdd_code0_mhz = 100/(high_end_vdd0-high_start_vdd0)/1e6
+let f_low_vdd_code0_mhz = 50/(low_end_vdd0-low_start_vdd0)/1e6
+let f_high_vdd_code0_mhz = 50/(high_end_vdd0-high_start_vdd0)/1e6
 let vdd_held_code0_mhz_per_v = (f_high_vdd_code0_mhz-f_low_vdd_code0_mhz)/(high_vdd_vdd0-low_vdd_vdd0)
 print f_low_vdd_code0_mhz f_high_vdd_code0_mhz vdd_held_code0_mhz_per_v
 set held0 = "$&vdd_held_code0_mhz_per_v"
 
-* code 31, VTUNE held to VDD; 100 cycles take up to 112 ns here
+* code 31, VTUNE held to VDD; 50 cycles take up to 57 ns here
 alterparam b0=1
 alterparam b1=1
 alterparam b2=1
 alterparam b3=1
 alterparam b4=1
-alterparam tswitch=214n
 reset
-tran 10p 370n 0 8p
+tran 10p 262n 0 8p
 let vd = v(lp)-v(ln)
 meas tran low_start_vdd31 when vd=0 rise=1 td=100n
-meas tran low_end_vdd31 when vd=0 rise=101 td=100n
-meas tran high_start_vdd31 when vd=0 rise=1 td=254n
-meas tran high_end_vdd31 when vd=0 rise=101 td=254n
+meas tran low_end_vdd31 when vd=0 rise=51 td=100n
+meas tran high_start_vdd31 when vd=0 rise=1 td=200n
+meas tran high_end_vdd31 when vd=0 rise=51 td=200n
 meas tran low_vdd_vdd31 avg v(vdd) from=$&low_start_vdd31 to=$&low_end_vdd31
 meas tran high_vdd_vdd31 avg v(vdd) from=$&high_start_vdd31 to=$&high_end_vdd31
 let vtune_drop_vdd31 = v(tn0)-v(vtune)
 meas tran vtune_v_vdd31 avg vtune_drop_vdd31 from=$&low_start_vdd31 to=$&low_end_vdd31
 let vtune_ua_vdd31 = vtune_v_vdd31*1e3
 print vtune_ua_vdd31
-let f_low_vdd_code31_mhz = 100/(low_end_vdd31-low_start_vdd31)/1e6
-let f_high_vdd_code31_mhz = 100/(high_end_vdd31-high_start_vdd31)/1e6
+let f_low_vdd_code31_mhz = 50/(low_end_vdd31-low_start_vdd31)/1e6
+let f_high_vdd_code31_mhz = 50/(high_end_vdd31-high_start_vdd31)/1e6
 let vdd_held_code31_mhz_per_v = (f_high_vdd_code31_mhz-f_low_vdd_code31_mhz)/(high_vdd_vdd31-low_vdd_vdd31)
 print f_low_vdd_code31_mhz f_high_vdd_code31_mhz vdd_held_code31_mhz_per_v
 set held31 = "$&vdd_held_code31_mhz_per_v"
@@ -139,20 +142,20 @@ set held31 = "$&vdd_held_code31_mhz_per_v"
 * code 31, VTUNE held to VSS
 alterparam held=0
 reset
-tran 10p 370n 0 8p
+tran 10p 262n 0 8p
 let vd = v(lp)-v(ln)
 meas tran low_start_vss31 when vd=0 rise=1 td=100n
-meas tran low_end_vss31 when vd=0 rise=101 td=100n
-meas tran high_start_vss31 when vd=0 rise=1 td=254n
-meas tran high_end_vss31 when vd=0 rise=101 td=254n
+meas tran low_end_vss31 when vd=0 rise=51 td=100n
+meas tran high_start_vss31 when vd=0 rise=1 td=200n
+meas tran high_end_vss31 when vd=0 rise=51 td=200n
 meas tran low_vdd_vss31 avg v(vdd) from=$&low_start_vss31 to=$&low_end_vss31
 meas tran high_vdd_vss31 avg v(vdd) from=$&high_start_vss31 to=$&high_end_vss31
 let vtune_drop_vss31 = v(tn0)-v(vtune)
 meas tran vtune_v_vss31 avg vtune_drop_vss31 from=$&low_start_vss31 to=$&low_end_vss31
 let vtune_ua_vss31 = vtune_v_vss31*1e3
 print vtune_ua_vss31
-let f_low_vss_code31_mhz = 100/(low_end_vss31-low_start_vss31)/1e6
-let f_high_vss_code31_mhz = 100/(high_end_vss31-high_start_vss31)/1e6
+let f_low_vss_code31_mhz = 50/(low_end_vss31-low_start_vss31)/1e6
+let f_high_vss_code31_mhz = 50/(high_end_vss31-high_start_vss31)/1e6
 let vss_held_code31_mhz_per_v = (f_high_vss_code31_mhz-f_low_vss_code31_mhz)/(high_vdd_vss31-low_vdd_vss31)
 print f_low_vss_code31_mhz f_high_vss_code31_mhz vss_held_code31_mhz_per_v
 

@@ -46,6 +46,7 @@ vco::spit $deck [join [list \
     [vco::code_params $code] \
     [vco::harness $header 0.6 1] \
     ".options method=gear reltol=1e-4" \
+    $vco::solver \
     ".save v(lp) v(ln) v(ck4) [join [lmap node $nodes {string cat v( $node )}]]" \
     ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $vco::step" \
     ".control" \

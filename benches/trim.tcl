@@ -30,7 +30,6 @@ puts "# search done at [format %.3f [expr {[dict get $result done_time] * 1e6}]]
 puts "code = $code"
 puts "f_model_mhz = [format %.4f [expr {$modelled / 1e6}]]"
 puts "model_err_pct = [format %.4f [expr {($modelled / $vco::target - 1) * 100}]]"
-puts "weight_err_lsb = [format %.4f [expr {abs([fit::weight_error $params])}]]"
 
 # The transistors are held to the logic's code at the typical corner only,
 # where the divider output is counted as the logic counts it.
@@ -38,7 +37,7 @@ if {[vco::need SIGNOFF_CORNER] eq "tt"} {
     set deck [vco::tran_deck $folder $header $netlist chosen $code 0.6 v(ck4)]
     vco::ngspice $deck
     set data [vco::tran_wave $folder chosen v(ck4)]
-    set ck4 [measure::clock_frequency $data v(ck4) 0.6 {*}$vco::window 20]
+    set ck4 [measure::clock_frequency $data v(ck4) 0.6 {*}$vco::window 12]
     puts "f_ck4_mhz = [format %.4f [expr {$ck4 / 1e6}]]"
     puts "transistor_err_pct = [format %.4f [expr {(4 * $ck4 / $vco::target - 1) * 100}]]"
 }

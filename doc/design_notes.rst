@@ -1065,6 +1065,54 @@ amplitude benches at ss_cold 23. The run was stopped in its planted faults.
 These four benches now allow 60 minutes (signoff/lcvco.toml), as the
 pushing deck allows 90.
 
+7.13 CI past its two hours
+--------------------------
+
+The CI run of commit 0c47d43 ended its lcvco spec stage after 5549 s, 39
+of 41 items passed and the span rows open, and was stopped at 7200 s in
+its planted faults. signoff gives the five faults the 8 cores between
+them, one each, so the bank-weight fault ran the trim bench at its three
+corners one after another: each an AC run, a 210 ns run of the whole
+circuit and the logic's search on the model, which alone took about 8.5
+minutes at tt. The trim bench took 906 s of wall time at tt (`signoff sim
+signoff/lcvco.toml trim --corner tt`, with the shorter window below), so
+that fault took over half an hour, and the power-down fault's bench at tt,
+two 700 ns runs of the whole circuit side by side, 870 s.
+
+Four changes cut the runs to what their figures need:
+
+1. The frequency window of every transient of the tune, trim, start and
+   model benches and of the span deck is 50 cycles from 90 ns, and the
+   run ends at 152 ns in place of 200 or 210 ns. runs/window.md (make
+   window) read one 210 ns run at ten points of process, supply,
+   temperature, code and VTUNE both ways: 50 cycles read 0.0003 to 0.0056%
+   above 100 cycles, and 0.0011% below at one point, while 40 cycles from
+   60 ns read up to 0.069% above, so the window still starts at 90 ns. The
+   model fit takes the swing over the same window and the supply and tap
+   currents over the last 48 cycles, 12 whole CK4 cycles. At tt the trim
+   search's transients took 113 to 123 CPU s against 144 to 161 s, and the
+   tune bench read within 0.002% of its old figures at its two -40 C
+   points; the model bench read agree_pct 0.0557, vtune_agree_pct 0.1176
+   and current_err_pct 0.347 at tt (0.0554, 0.1203 and 0.343 in the CI run
+   of commit 2df7e96) and vtune_agree_pct 0.3598 at ff_hot (0.3614).
+2. The pushing deck counts 50 cycles in each window, with the supply step
+   at 160 ns and each of its four runs 262 ns long in place of 340 and
+   370 ns. At tt it read 20.04 and 15.80 MHz/V with VDD - VTUNE held and
+   -197.1 and -160.4 MHz/V with VTUNE held to VSS at codes 0 and 31
+   (20.69, 16.3, -197.5 and -160.6 MHz/V in the datasheet's run). The
+   VTUNE current over the first window, 100 to 148 ns, read -0.18 to
+   -0.41 uA against -0.09 to -0.22 uA over 100 to 200 ns, since the
+   varactors' current still falls after the ramp: it is a figure of that
+   window and not a settled one.
+3. The transient decks use KLU, which ran a 152 ns run of the whole circuit
+   in 204 CPU s against 231 s with Sparse 1.3 and read the same frequency
+   to 0.00001%. The AC and noise decks keep Sparse 1.3.
+4. The bank weights that the trim bench's model takes come from its AC run
+   alone, so the bank_weights bench runs that AC deck and prints them
+   (31 s at tt, 0.039 LSB as in the trim bench), and trim_bank_weight
+   reads it. In a copy with the bit-3 fault planted it read 1.1265, 1.1167
+   and 1.1379 LSB at tt, ss_cold and ff_hot.
+
 8. Power-down
 =============
 

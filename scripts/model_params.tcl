@@ -355,18 +355,19 @@ proc fit::tran_deck {folder header netlist name code vtune} {
     return $deck
 }
 
-# Frequency, swing, and the mean supply and tap currents over the last 100
-# counted cycles, which are 25 whole CK4 cycles.
+# Frequency and swing over the frequency window, and the mean supply and
+# tap currents over the last 48 cycles, which are 12 whole CK4 cycles.
 proc fit::tran_read {folder name} {
     vco::checked_log [file join $folder $name.sp]
     set data [vco::tran_wave $folder $name {i(vsup) i(vtap)}]
     file delete [file join $folder $name.txt]
-    set frequency [measure::differential_frequency $data v(lp) v(ln) {*}$vco::window 100]
-    set swing [dict get [measure::swing $data v(lp) v(ln) 100e-9] swing_v]
+    lassign $vco::window from to
+    set frequency [measure::differential_frequency $data v(lp) v(ln) $from $to $vco::cycles]
+    set swing [dict get [measure::swing $data v(lp) v(ln) [expr {$to - $from}]] swing_v]
 
     set times [measure::column $data time]
     set stop [lindex $times end]
-    set start [expr {$stop - 100 / $frequency}]
+    set start [expr {$stop - 48 / $frequency}]
     set supply [expr {-[model::mean $times [measure::column $data i(vsup)] $start $stop]}]
     set tap [model::mean $times [measure::column $data i(vtap)] $start $stop]
     dict create frequency $frequency swing $swing supply $supply tap $tap

@@ -9,11 +9,17 @@ namespace eval vco {
     variable target 960e6
     variable step 8p
 
-    # Frequency windows of a transient, which end the run: 100 cycles down
-    # to 833 MHz for the coverage runs, and down to 909 MHz for the trim
-    # search, whose codes bracket 960 MHz at 27 C and 1.2 V.
-    variable window      {90e-9 210e-9}
-    variable trim_window     {90e-9 200e-9}
+    # Frequency window of a transient, which ends the run, and the whole
+    # cycles that it must hold: 50 down to 833 MHz, counted from the first
+    # rising crossing after 90 ns.
+    variable window {90e-9 152e-9}
+    variable cycles 50
+
+    # Matrix solver of the transient decks. KLU ran a 152 ns run of the
+    # whole circuit in 204 CPU s against 231 s with Sparse 1.3, with the
+    # same frequency to 0.00001% and supply current to 0.05%. It stays out
+    # of the AC and noise decks: KLU breaks .noise.
+    variable solver ".options klu"
 
     # a search confirms at most this many codes by transient
     variable max_transients 6
@@ -22,7 +28,7 @@ namespace eval vco {
     # the transient runs above the AC resonance at the trimmed code, by an
     # amount that follows the process. The factor only picks the first pair
     # to confirm and the walk corrects a wrong guess, but every wrong guess
-    # costs a 210 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
+    # costs a 152 ns transient. Ratios at the trimmed code, 27 C and 1.2 V:
     # tt 1.0139, ss 1.0044, ff 1.0180 extracted, and 0.1% less on the
     # schematic (signoff run of lcvco.toml, 2026-12-23).
     variable ac_scale
@@ -393,15 +399,17 @@ proc vco::ac_prediction {folder header netlist vtune} {
 }
 
 # Tank frequencies from transients started on the supply ramp, each the
-# interpolated zero crossings of LP-LN over 100 cycles from 90 ns. A run
-# never solves an operating point of the cross-coupled pair, which failed at
-# some process, supply and temperature points. A 1 mA kick at the end of the
-# ramp starts the tank near its full swing. At ss_cold a window from 60 ns
-# read 0.06% above one from 280 ns, and one from 150 ns read the same; on
-# the extracted core, 90 to 200 ns read within 0.004% of 120 to 240 ns at
-# code 0, VTUNE 0.2 V and at code 31, VTUNE 1.0 V. The window is 120 ns
-# long, so that it holds 100 cycles down to 833 MHz: code 31 at ss, 1.32 V,
-# -40 C runs near 865 MHz.
+# interpolated zero crossings of LP-LN over the whole cycles of the window,
+# from 90 ns to the end of the run. A run never solves an operating point
+# of the cross-coupled pair, which failed at some process, supply and
+# temperature points. A 1 mA kick at the end of the ramp starts the tank
+# near its full swing. At ss_cold a window from 60 ns read 0.06% above one
+# from 280 ns, and one from 150 ns read the same; on the extracted core,
+# 90 to 200 ns read within 0.004% of 120 to 240 ns at code 0, VTUNE 0.2 V
+# and at code 31, VTUNE 1.0 V, and 50 cycles from 90 ns read within 0.007%
+# of 100 cycles at ten points of process, supply, temperature, VTUNE and
+# code (runs/window.md). The window is 62 ns long, so that it holds 50
+# cycles down to 833 MHz: code 31 at ss, 1.32 V, -40 C runs near 862 MHz.
 # runs is a list of {name code vtune}, simulated side by side on the core
 # and buffer alone (benches/tank.spice). Without the dividers a 300 ns run
 # took 148 s against 177 s and read 0.0013% lower at tt, code 16.
@@ -428,6 +436,7 @@ proc vco::tran_frequencies {folder header netlist runs {window ""}} {
 proc vco::tran_deck {folder header netlist name code vtune {saves {}} {harness harness} {stop ""}} {
     variable step
     variable window
+    variable solver
     if {$stop eq ""} {
         set stop [lindex $window 1]
     }
@@ -440,6 +449,7 @@ proc vco::tran_deck {folder header netlist name code vtune {saves {}} {harness h
         [code_params $code] \
         [harness $header $vtune 1 $harness] \
         ".param kick=1m" \
+        $solver \
         ".save [join $vectors]" \
         ".tran 10p [format %.0fn [expr {$stop * 1e9}]] 0 $step" \
         ".control" \
@@ -463,7 +473,7 @@ proc vco::tran_frequency {folder name {window ""}} {
     }
     set data [tran_wave $folder $name]
     file delete [file join $folder $name.txt]
-    measure::differential_frequency $data v(lp) v(ln) {*}$window 100
+    measure::differential_frequency $data v(lp) v(ln) {*}$window $vco::cycles
 }
 
 # ------------------------------------------------------------------------------
@@ -479,7 +489,6 @@ proc vco::tran_frequency {folder name {window ""}} {
 proc vco::trim {folder header netlist} {
     variable target
     variable max_transients
-    variable trim_window
     set code [ac_prediction $folder $header $netlist 0.6]
 
     set runs 0
@@ -493,7 +502,7 @@ proc vco::trim {folder header netlist} {
                 lappend probes [list trim$probe $probe 0.6]
             }
         }
-        foreach probe $probes frequency [tran_frequencies $folder $header $netlist $probes $trim_window] {
+        foreach probe $probes frequency [tran_frequencies $folder $header $netlist $probes] {
             set measured([lindex $probe 1]) $frequency
         }
         if {$code >= 0 && $measured($code) < $target} {

@@ -259,9 +259,11 @@ proc pll::body {folder run_name {corners ""}} {
         "The pushing bench ran the whole circuit at tt at 1.14 and 1.26 V, once with" \
         "VTUNE held to VSS and once with VDD - VTUNE held at 0.6 V. Its figures are" \
         "listed below, with the VTUNE pin's mean current into the pin over the" \
-        "first window of each run. The varactors draw no current at the operating" \
-        "point, and the small current seen while the tank swings is what a charge" \
-        "pump must supply at lock." \
+        "first window of each run, 50 cycles from 80 ns after the supply ramp." \
+        "The varactors draw no current at the operating point, and the small" \
+        "current seen while the tank swings is what a charge pump must supply at" \
+        "lock; it still falls in that window, so its magnitude there bounds the" \
+        "settled one from above." \
         "" {*}$push_table "" \
         "A supply ripple of $millivolts mV therefore moves the frequency by up to" \
         "[format %.2f [expr {$to_vss * $ripple}]] MHz with the loop filter returned to VSS, and by up to" \

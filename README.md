@@ -219,6 +219,7 @@ in records/, whose corners and benches are named in records/records.toml.
 | `make iref` | the start bench at ss_cold and ff_hot with IREF at 90, 100 and 110 uA, runs/iref.md |
 | `make varactor` | the swing-averaged varactor C-V at each process corner, runs/varactor_cv.md |
 | `make span-step` | the span bench at half its time step, runs/span_step.md |
+| `make window` | one tank run over the benches' frequency window and a longer one at ten points, runs/window.md |
 | `make span-attempts` | the span at every extreme and the steps for the drawn core and sized variants of its bank and varactor, with their macro outlines and the step that a sized bank needs, runs/span_attempts.md |
 | `make grid` | the span bench over five process corners and the supply and temperature extremes, runs/grid.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, runs/crossings.md |
@@ -364,7 +365,8 @@ every deck, while a header parameter that no bench source reads fails.
 | cmp_offset | benches/cmp_offset.sp | offset_low_mv, offset_high_mv, memory_mv (signoff/lcvco_cmp.toml) |
 | macro_ac | benches/macro_ac.sp | f_code0_mhz, f_code31_mhz, shift_mhz (signoff/lcvco_macro.toml) |
 | model | benches/model_agree.tcl | agree_pct, vtune_agree_pct, current_err_pct, weight_err_lsb, start_ns, start_en_ns |
-| trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct, weight_err_lsb |
+| trim | benches/trim.tcl | code, model_err_pct, transistor_err_pct |
+| bank_weights | benches/bank_weights.tcl | weight0 to weight4, weight_err_lsb (the AC run of the trim bench's model alone) |
 | amplitude | benches/amplitude.tcl | code, swing, power and stress at Q 9 and 16 with the mode on (code_q9, swing_q9_v, ...) and at code 5 with it off (swing_off_q9_v, ...), stress_v |
 | logic | benches/logic.tcl | failures, reset_unknowns |
 | flow | benches/flow.tcl | violations, slack_slow_ns, slack_fast_ns |
@@ -375,7 +377,9 @@ bench compares the model with the transistors at codes 0, 15, 16 and 31,
 at VTUNE 0.2 and 1.0 V and in supply current. The trim bench runs the
 model with the trim logic in Icarus through ngspice's d_cosim at 27 C and
 1.2 V of each process, and at tt the whole transistor circuit at the code
-that the logic chose. The logic bench is a self-checking Icarus testbench
+that the logic chose. The bank_weights bench runs the trim bench's AC
+block run alone and prints the bank weights that its model takes, so that
+a slip in the bank is read without the search. The logic bench is a self-checking Icarus testbench
 around a behavioural oscillator and swing comparators (tests/logic/), and
 the flow bench takes the logic through the kit's stock OpenROAD flow (flow/)
 and times the routed result at the slow and the fast library with a 5%
@@ -386,10 +390,11 @@ the corner's process, and every bench point runs its own search, so that
 no point, sample or fault copy reads what another run wrote. AC resonance
 sweeps, searched by halves over the codes, predict the code, and transients
 confirm the bracketing pair, keeping the nearer. Frequency is taken from
-interpolated zero crossings of LP-LN over 100 cycles from 90 ns with an
-8 ps maximum step, each transient starting on the supply ramp so that no
-operating point of the cross-coupled pair is solved. The waveform measures
-are in scripts/measure.tcl, with their tests in tests/.
+interpolated zero crossings of LP-LN over 50 cycles from 90 ns with an
+8 ps maximum step (within 0.007% of 100 cycles, runs/window.md), each
+transient starting on the supply ramp so that no operating point of the
+cross-coupled pair is solved. The waveform measures are in
+scripts/measure.tcl, with their tests in tests/.
 
 Six slips that a designer could make are planted as [[fault]] entries,
 each a patch under tests/faults/ that signoff applies to a copy, and each
