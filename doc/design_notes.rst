@@ -345,7 +345,9 @@ kept. span_high and span_low stay in signoff/pending as unmet with the
 drawn core's figures and the best of the attempts (1006.4 and 913.5 MHz),
 and the datasheet names the failing extremes. The trim at 27 C and 1.2 V
 still brackets 960 MHz at every process, and the tune rows hold at all
-twelve extremes.
+twelve extremes. With the 50-cycle window (note 7.13), the CI run of commit
+2d5a83f read 1003.5 and 1006.1 MHz at code 0 and the same four code-31
+figures to 0.1 MHz, and held the tune rows at all twelve extremes.
 
 3. Buffer and divider
 =====================
@@ -1112,6 +1114,16 @@ Four changes cut the runs to what their figures need:
    (31 s at tt, 0.039 LSB as in the trim bench), and trim_bank_weight
    reads it. In a copy with the bit-3 fault planted it read 1.1265, 1.1167
    and 1.1379 LSB at tt, ss_cold and ff_hot.
+
+The CI run of commit 2d5a83f on a clean clone (bash .ci/run with an empty
+HOME, 2026-12-26) exited 0 after 80 min 11 s of wall time: lcvco ended
+SIGNOFF OPEN on the two span rows, its spec stage in 3759 s and its five
+planted faults, all caught, in 713 s, and the seven block configurations
+ended SIGNOFF PASS. Every other row kept its status. Against the CI run of
+commit 2df7e96 and runs/span_attempts.md, tune_low at ff_hot read -3.550%
+against -3.551%, span_high at ss_cold 1003.47 against 1003.40 MHz, and
+trim_model at ss_cold, whose model is fitted over the new window,
+0.2295% against 0.2255%.
 
 8. Power-down
 =============
