@@ -14,11 +14,9 @@ set netlist [vco::need SIGNOFF_NETLIST]
 vco::ngspice [fit::ac_deck $folder [vco::trim_header] $netlist 1.2]
 set params [lindex [fit::small_signal [fit::ac_read $folder] 1.2] 0]
 
-set total 0.0
-for {set bit 0} {$bit < 5} {incr bit} {
-    set total [expr {$total + [dict get $params cbit$bit]}]
-}
-for {set bit 0} {$bit < 5} {incr bit} {
-    puts "weight$bit = [format %.4f [expr {[dict get $params cbit$bit] * 31.0 / $total}]]"
+set bit 0
+foreach weight [fit::bit_weights $params] {
+    puts "weight$bit = [format %.4f $weight]"
+    incr bit
 }
 puts "weight_err_lsb = [format %.4f [expr {abs([fit::weight_error $params])}]]"

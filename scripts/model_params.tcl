@@ -431,19 +431,30 @@ proc fit::small_signal {ac vdd} {
     return [list $params $worst]
 }
 
-# Bank weights in units of the mean LSB, and the largest error among them.
-proc fit::weight_error {params} {
+# Bank weights in units of the mean LSB, bit 0 first.
+proc fit::bit_weights {params} {
     set total 0.0
     for {set bit 0} {$bit < 5} {incr bit} {
         set total [expr {$total + [dict get $params cbit$bit]}]
     }
     set unit [expr {$total / 31.0}]
-    set worst 0.0
+    set weights {}
     for {set bit 0} {$bit < 5} {incr bit} {
-        set error [expr {[dict get $params cbit$bit] / $unit - (1 << $bit)}]
+        lappend weights [expr {[dict get $params cbit$bit] / $unit}]
+    }
+    return $weights
+}
+
+# The largest error among the bank weights, in LSB.
+proc fit::weight_error {params} {
+    set worst 0.0
+    set bit 0
+    foreach weight [bit_weights $params] {
+        set error [expr {$weight - (1 << $bit)}]
         if {abs($error) >= abs($worst)} {
             set worst $error
         }
+        incr bit
     }
     return $worst
 }

@@ -413,20 +413,16 @@ proc vco::ac_prediction {folder header netlist vtune} {
 # runs is a list of {name code vtune}, simulated side by side on the core
 # and buffer alone (benches/tank.spice). Without the dividers a 300 ns run
 # took 148 s against 177 s and read 0.0013% lower at tt, code 16.
-proc vco::tran_frequencies {folder header netlist runs {window ""}} {
-    if {$window eq ""} {
-        set window $vco::window
-    }
+proc vco::tran_frequencies {folder header netlist runs} {
     set decks {}
     foreach run $runs {
         lassign $run name code vtune
-        lappend decks [tran_deck $folder $header $netlist $name $code $vtune {} tank \
-            [lindex $window 1]]
+        lappend decks [tran_deck $folder $header $netlist $name $code $vtune {} tank]
     }
     ngspice_all $decks
     set frequencies {}
     foreach run $runs {
-        lappend frequencies [tran_frequency $folder [lindex $run 0] $window]
+        lappend frequencies [tran_frequency $folder [lindex $run 0]]
     }
     return $frequencies
 }
@@ -467,13 +463,12 @@ proc vco::tran_wave {folder name {saves {}}} {
     measure::read_waveform [file join $folder $name.txt] [list time v(lp) v(ln) {*}$saves]
 }
 
-proc vco::tran_frequency {folder name {window ""}} {
-    if {$window eq ""} {
-        set window $vco::window
-    }
+proc vco::tran_frequency {folder name} {
+    variable window
+    variable cycles
     set data [tran_wave $folder $name]
     file delete [file join $folder $name.txt]
-    measure::differential_frequency $data v(lp) v(ln) {*}$window $vco::cycles
+    measure::differential_frequency $data v(lp) v(ln) {*}$window $cycles
 }
 
 # ------------------------------------------------------------------------------
